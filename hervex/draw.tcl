@@ -1,0 +1,96 @@
+# Painting in um on the 5 nm grid of SG13G2. Every coordinate passes
+# through hx::draw::iu, so a value off the grid is an error here and never a
+# silent rounding in Magic.
+
+namespace eval hx::draw {}
+
+# um -> Magic internal units (the kit's magicrc sets 1 unit = 5 nm).
+proc hx::draw::iu {um} {
+    set g [hx::rule grid]
+    set n [expr {round($um / $g)}]
+    if {abs($n * $g - $um) > 1e-6} {
+        error "hx::draw: $um um is off the [expr {$g * 1000}] nm grid"
+    }
+    return $n
+}
+
+# Round a computed um value to the grid (for centring and pitches that the
+# generator derives; parameters themselves are checked, never rounded).
+proc hx::draw::snap {um} {
+    set g [hx::rule grid]
+    return [expr {round($um / $g) * $g}]
+}
+
+proc hx::draw::snapdown {um} {
+    set g [hx::rule grid]
+    return [expr {floor($um / $g + 1e-9) * $g}]
+}
+
+proc hx::draw::rect {layer x0 y0 x1 y1} {
+    if {$x1 < $x0} { lassign [list $x1 $x0] x0 x1 }
+    if {$y1 < $y0} { lassign [list $y1 $y0] y0 y1 }
+    box values [iu $x0]i [iu $y0]i [iu $x1]i [iu $y1]i
+    paint $layer
+}
+
+# One square cut of a contact type (Cnt.a for Cont, V1.a for Via1), centred at
+# (cx, cy). Magic writes a painted square of exactly the cut size as one cut.
+proc hx::draw::cut {type cx cy} {
+    set a [expr {$type eq "via1" ? [hx::rule V1.a] + 0.01 : [hx::rule Cnt.a]}]
+    set h [expr {$a / 2.0}]
+    rect $type [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]] \
+        [snap [expr {$cx - $h + $a}]] [snap [expr {$cy - $h + $a}]]
+}
+
+# Cut centres along a line from a to b (cut edges stay inside [a, b]), at
+# the given pitch, centred in the span; returns the list of centres.
+proc hx::draw::cut_centres {a b size pitch} {
+    set n [expr {int(floor(($b - $a - $size) / $pitch + 1e-9)) + 1}]
+    if {$n < 1} { return {} }
+    set span [expr {($n - 1) * $pitch + $size}]
+    set first [snap [expr {$a + ($b - $a - $span) / 2.0 + $size / 2.0}]]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out [snap [expr {$first + $i * $pitch}]]
+    }
+    return $out
+}
+
+# A column of contact cuts of `type` between y0 and y1 at x = cx.
+proc hx::draw::cut_column {type cx y0 y1} {
+    set a [hx::rule Cnt.a]
+    set ys [cut_centres $y0 $y1 $a [expr {$a + [hx::rule Cnt.b]}]]
+    foreach cy $ys { cut $type $cx $cy }
+    return $ys
+}
+
+# A row of contact cuts of `type` between x0 and x1 at y = cy.
+proc hx::draw::cut_row {type x0 x1 cy} {
+    set a [hx::rule Cnt.a]
+    set xs [cut_centres $x0 $x1 $a [expr {$a + [hx::rule Cnt.b]}]]
+    foreach cx $xs { cut $type $cx $cy }
+    return $xs
+}
+
+# A label on a metal piece, made a port of the top cell. Every port is
+# labelled once, on metal, as signoff's lvs asks.
+proc hx::draw::pin {name layer x y} {
+    box values [iu $x]i [iu $y]i [iu $x]i [iu $y]i
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# Bounding box arithmetic, boxes as {x0 y0 x1 y1} in um.
+proc hx::draw::grow {bx d} {
+    lassign $bx x0 y0 x1 y1
+    return [list [snap [expr {$x0 - $d}]] [snap [expr {$y0 - $d}]] \
+                 [snap [expr {$x1 + $d}]] [snap [expr {$y1 + $d}]]]
+}
+
+proc hx::draw::union {a b} {
+    if {$a eq ""} { return $b }
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
+                 [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+}

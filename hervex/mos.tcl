@@ -1,0 +1,157 @@
+# Thick-oxide MOS finger rows, painted by Hervex (the kit's Magic device
+# generators are not called). A row is one diffusion strip with vertical
+# gate fingers; every source/drain column is contacted over its whole width
+# so each finger sees the same contact resistance, and every gate has its
+# own poly head above the diffusion.
+
+namespace eval hx::mos {
+    # Magic types and rule names per device kind.
+    variable kinds [dict create \
+        nhv {gate hvnfet diff hvndiff dc hvndc model sg13_hv_nmos lmin Gat.a3} \
+        phv {gate hvpfet diff hvpdiff dc hvpdc model sg13_hv_pmos lmin Gat.a4} ]
+}
+
+proc hx::mos::kind {kind key} {
+    variable kinds
+    return [dict get $kinds $kind $key]
+}
+
+# Width of a source/drain column between two gates: one cut (Cnt.a) and its
+# space to the gate on each side (Cnt.f).
+proc hx::mos::sd_width {} {
+    return [expr {[hx::rule Cnt.a] + 2 * [hx::rule Cnt.f]}]
+}
+
+# Centre-to-centre distance of neighbouring fingers.
+proc hx::mos::pitch {l} {
+    return [hx::draw::snap [expr {[sd_width] + $l}]]
+}
+
+# Metal1 strip half-width over a contact column: Cnt.a plus the M1.c1 endcap
+# on both long sides, so the ends of the strip may sit flush with a cut.
+proc hx::mos::strip_half {} {
+    return [expr {[hx::rule Cnt.a] / 2.0 + [hx::rule M1.c1]}]
+}
+
+# One diffusion strip with n gate fingers starting at (x0, y0); w is the
+# finger width (y), l the gate length (x). Returns the row's geometry:
+# column and gate centres, diffusion box, and the y range of the cuts.
+proc hx::mos::row {kind w l n x0 y0} {
+    set cnt_a [hx::rule Cnt.a]
+    set c0 [hx::draw::snap [expr {$x0 + [hx::rule Cnt.c] + $cnt_a / 2.0}]]
+    set p [pitch $l]
+    set colx {}
+    set gatex {}
+    for {set i 0} {$i <= $n} {incr i} {
+        lappend colx [hx::draw::snap [expr {$c0 + $i * $p}]]
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        lappend gatex [hx::draw::snap [expr {[lindex $colx $i] + $p / 2.0}]]
+    }
+    set x1 [hx::draw::snap [expr {[lindex $colx end] + $cnt_a / 2.0 + [hx::rule Cnt.c]}]]
+    set y1 [hx::draw::snap [expr {$y0 + $w}]]
+    hx::draw::rect [kind $kind diff] $x0 $y0 $x1 $y1
+    foreach gx $gatex { finger $kind $gx $l $y0 $y1 }
+    set cuts {}
+    foreach cx $colx {
+        set cuts [hx::draw::cut_column [kind $kind dc] $cx \
+                      [expr {$y0 + [hx::rule Cnt.c]}] [expr {$y1 - [hx::rule Cnt.c]}]]
+    }
+    set h [expr {$cnt_a / 2.0}]
+    set cy0 [hx::draw::snap [expr {[lindex $cuts 0] - $h}]]
+    set cy1 [hx::draw::snap [expr {[lindex $cuts end] + $h}]]
+    set sh [strip_half]
+    foreach cx $colx {
+        hx::draw::rect metal1 [expr {$cx - $sh}] $cy0 [expr {$cx + $sh}] $cy1
+    }
+    return [dict create kind $kind w $w l $l n $n colx $colx gatex $gatex \
+                diff [list $x0 $y0 $x1 $y1] cuty [list $cy0 $cy1]]
+}
+
+# One gate finger: the channel, the end cap below (Gat.c) and the contact
+# head above. The head's cut keeps Cnt.e from the diffusion and Cnt.d of poly
+# around it; its Metal1 pad is where the gate's route starts.
+proc hx::mos::finger {kind gx l y0 y1} {
+    set hl [expr {$l / 2.0}]
+    set a [hx::rule Cnt.a]
+    set gxl [hx::draw::snap [expr {$gx - $hl}]]
+    set gxr [hx::draw::snap [expr {$gxl + $l}]]
+    hx::draw::rect [kind $kind gate] $gxl $y0 $gxr $y1
+    hx::draw::rect poly $gxl [expr {$y0 - [hx::rule Gat.c]}] $gxr $y0
+    set cy [hx::draw::snap [expr {$y1 + [hx::rule Cnt.e] + $a / 2.0}]]
+    set ytop [hx::draw::snap [expr {$cy + $a / 2.0 + [hx::rule Cnt.d]}]]
+    hx::draw::rect poly $gxl $y1 $gxr $ytop
+    hx::draw::cut pc $gx $cy
+}
+
+# y of the gate contact's centre and the top of its Metal1 pad.
+proc hx::mos::head_cy {y1} {
+    return [hx::draw::snap [expr {$y1 + [hx::rule Cnt.e] + [hx::rule Cnt.a] / 2.0}]]
+}
+
+# Metal2 buses below the row for the source/drain columns and above it for
+# the gates. bottom and top are lists of {net height}, nearest to the row
+# first; colnets and gatenets give each column's and gate's net. A gate whose
+# net is in none of the top buses keeps its pad and is returned in `free`
+# (dummies, which the caller ties to its ring). Returns the bus boxes by net
+# and the bounding box of the routing.
+proc hx::mos::route {rowg colnets gatenets bottom top} {
+    set sh [strip_half]
+    set v [expr {[hx::rule V1.a] + 0.01}]
+    set endcap [hx::rule V1.c1]
+    set space [hx::rule M2.e]
+    lassign [dict get $rowg diff] dx0 dy0 dx1 dy1
+    set colx [dict get $rowg colx]
+    set gatex [dict get $rowg gatex]
+    set bx0 [hx::draw::snap [expr {[lindex $colx 0] - $sh}]]
+    set bx1 [hx::draw::snap [expr {[lindex $colx end] + $sh}]]
+    set buses [dict create]
+    # Below: clear of the poly end caps by more than M1.b.
+    set y [hx::draw::snap [expr {$dy0 - [hx::rule Gat.c] - 0.4}]]
+    foreach b $bottom {
+        lassign $b net h
+        dict set buses $net [list $bx0 [hx::draw::snap [expr {$y - $h}]] $bx1 $y]
+        set y [hx::draw::snap [expr {$y - $h - $space}]]
+    }
+    set cy [head_cy $dy1]
+    set padh [expr {[hx::rule Cnt.a] / 2.0 + [hx::rule M1.c1]}]
+    set y [hx::draw::snap [expr {$cy + $padh + 0.4}]]
+    foreach b $top {
+        lassign $b net h
+        dict set buses $net [list $bx0 $y $bx1 [hx::draw::snap [expr {$y + $h}]]]
+        set y [hx::draw::snap [expr {$y + $h + $space}]]
+    }
+    dict for {net bx} $buses { hx::draw::rect metal2 {*}$bx }
+    lassign [dict get $rowg cuty] cuty0 cuty1
+    foreach cx $colx net $colnets {
+        set bcy [bus_centre $buses $net]
+        set yb [hx::draw::snap [expr {$bcy - $v / 2.0 - $endcap}]]
+        hx::draw::rect metal1 [expr {$cx - $sh}] $yb [expr {$cx + $sh}] $cuty0
+        hx::draw::cut via1 $cx $bcy
+    }
+    set free {}
+    foreach gx $gatex net $gatenets {
+        set pady0 [hx::draw::snap [expr {$cy - $padh}]]
+        set pady1 [hx::draw::snap [expr {$cy + $padh}]]
+        if {[dict exists $buses $net]} {
+            set bcy [bus_centre $buses $net]
+            set pady1 [hx::draw::snap [expr {$bcy + $v / 2.0 + $endcap}]]
+            hx::draw::cut via1 $gx $bcy
+        } else {
+            lappend free $gx
+        }
+        hx::draw::rect metal1 [expr {$gx - $sh}] $pady0 [expr {$gx + $sh}] $pady1
+    }
+    set bbox [dict get $rowg diff]
+    dict for {net bx} $buses { set bbox [hx::draw::union $bbox $bx] }
+    return [dict create buses $buses free $free bbox $bbox padtop \
+                [hx::draw::snap [expr {$cy + $padh}]]]
+}
+
+proc hx::mos::bus_centre {buses net} {
+    if {![dict exists $buses $net]} {
+        error "hx::mos::route: no bus for net '$net'"
+    }
+    lassign [dict get $buses $net] x0 y0 x1 y1
+    return [hx::draw::snap [expr {($y0 + $y1) / 2.0}]]
+}

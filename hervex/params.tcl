@@ -1,0 +1,88 @@
+# Parameter checking for the generators. Each generator declares its keys
+# with a kind and a range; hx::params::check refuses an unknown key, a
+# missing key, a garbled value, a length off the 5 nm grid and a value out of
+# range, with an error that names the key and what it allows. It runs before
+# anything is drawn or written, so a refused call leaves no file behind.
+
+namespace eval hx::params {
+    variable specs [dict create]
+}
+
+# spec: a dict key -> {um MIN MAX} | {int MIN MAX ?MULTIPLE?} | {enum A B ...}
+proc hx::params::declare {generator spec} {
+    variable specs
+    dict set specs $generator $spec
+}
+
+proc hx::params::spec {generator} {
+    variable specs
+    if {![dict exists $specs $generator]} {
+        error "hx::params: no generator '$generator'"
+    }
+    return [dict get $specs $generator]
+}
+
+proc hx::params::allowed {rule} {
+    set kind [lindex $rule 0]
+    switch -- $kind {
+        um   { return "[lindex $rule 1] to [lindex $rule 2] um, on the 5 nm grid" }
+        int  {
+            set s "an integer from [lindex $rule 1] to [lindex $rule 2]"
+            if {[llength $rule] > 3} { append s ", a multiple of [lindex $rule 3]" }
+            return $s
+        }
+        enum { return "one of [join [lrange $rule 1 end] {, }]" }
+    }
+    error "hx::params: unknown kind '$kind'"
+}
+
+proc hx::params::check {generator values} {
+    set spec [spec $generator]
+    if {[catch {dict size $values}]} {
+        error "$generator: parameters must be a dict of key value pairs"
+    }
+    dict for {key value} $values {
+        if {![dict exists $spec $key]} {
+            error "$generator: unknown key '$key' (keys: [join [dict keys $spec] {, }])"
+        }
+    }
+    dict for {key rule} $spec {
+        if {![dict exists $values $key]} {
+            error "$generator: missing key '$key' ([allowed $rule])"
+        }
+        check_one $generator $key [dict get $values $key] $rule
+    }
+    return $values
+}
+
+proc hx::params::check_one {generator key value rule} {
+    set kind [lindex $rule 0]
+    set what "$generator: key '$key' = '$value'"
+    if {$kind eq "enum"} {
+        if {$value ni [lrange $rule 1 end]} {
+            error "$what is not allowed ([allowed $rule])"
+        }
+        return
+    }
+    if {$kind eq "int"} {
+        if {![string is entier -strict $value]} {
+            error "$what is not an integer ([allowed $rule])"
+        }
+    } elseif {![string is double -strict $value] || [string is alpha -strict [string index $value end]]} {
+        # NaN and Inf pass 'string is double' but are no dimension.
+        error "$what is not a number ([allowed $rule])"
+    }
+    lassign $rule kind min max mult
+    if {$value < $min || $value > $max} {
+        error "$what is out of range ([allowed $rule])"
+    }
+    if {$kind eq "um"} {
+        set n [expr {round($value / 0.005)}]
+        if {abs($n * 0.005 - $value) > 1e-9} {
+            error "$what is off the 5 nm grid ([allowed $rule])"
+        }
+    }
+    if {$kind eq "int" && $mult ne "" && $value % $mult != 0} {
+        error "$what is not a multiple of $mult ([allowed $rule])"
+    }
+}
