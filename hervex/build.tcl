@@ -13,6 +13,9 @@ proc hx::build::gap {} {
 }
 
 proc hx::build::fresh {name} {
+    if {[tech name] ne "ihp-sg13g2"} {
+        error "hx: Magic runs the technology '[tech name]'; Hervex draws for ihp-sg13g2 only (start Magic with the kit's ihp-sg13g2.magicrc)"
+    }
     load $name -silent
     select top cell
     box values -4000000i -4000000i 4000000i 4000000i

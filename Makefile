@@ -1,0 +1,48 @@
+# Hervex flow. `make` builds every primitive and its benches and signs them
+# off; `make test` runs the tests. Outputs go to build/ only; `make
+# netlists` refreshes the committed copies of the generated LVS netlists.
+
+# KIT, not PDK: the machine's environment sets PDK to another kit, and
+# Hervex is drawn for SG13G2 only (hervex/build.tcl refuses any other tech).
+PDK_ROOT ?= /opt/pdk
+KIT      ?= ihp-sg13g2
+KITRC    := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(KITRC)
+CELLS    := $(shell tclsh hervex/list_cells.tcl)
+HERVEX   := $(wildcard hervex/*.tcl) cells/primitives.tcl
+export PDK_ROOT
+
+.PHONY: all kit primitives netlists benches signoff test clean
+all: signoff
+
+# A kit name that is not under PDK_ROOT stops here, before Magic starts.
+kit:
+	@test -f "$(KITRC)" || { echo "no kit '$(KIT)' under $(PDK_ROOT): $(KITRC) is missing" >&2; exit 1; }
+
+primitives: $(CELLS:%=build/gds/%.gds)
+
+# One Magic run a cell: the GDS, build/netlists/CELL.spice and
+# build/rings/CELL.rings are written together.
+build/gds/%.gds: $(HERVEX) | kit
+	HX_CELLS=$* $(MAGIC) hervex/make_cell.tcl </dev/null >build/$*.make.log 2>&1 || { cat build/$*.make.log; exit 1; }
+
+$(CELLS:%=build/gds/%.gds): | build
+build:
+	mkdir -p build
+
+netlists: primitives
+	cp $(CELLS:%=build/netlists/%.spice) netlists/
+
+benches: build/benches/pair.spice
+
+build/benches/%.spice: benches/%.sch benches/netlist.sh
+	bash benches/netlist.sh $< $@
+
+signoff: primitives benches
+	signoff run signoff/primitives.toml
+
+test: kit primitives benches
+	$(MAGIC) tests/all.tcl </dev/null
+
+clean:
+	rm -rf build
