@@ -41,8 +41,12 @@ build/benches/%.spice: benches/%.sch benches/netlist.sh
 signoff: primitives benches
 	signoff run signoff/primitives.toml
 
+# The tests run in Magic's Tcl (generator tests draw); tests/verdict.tcl
+# then judges the log against the tests: rows of signoff/pending and prints
+# "N passed, N failed".
 test: kit primitives benches
-	$(MAGIC) tests/all.tcl </dev/null
+	$(MAGIC) tests/all.tcl </dev/null >build/tests.out 2>&1 || { cat build/tests.out; exit 1; }
+	tclsh tests/verdict.tcl build/tests/tcltest.log signoff/pending
 
 clean:
 	rm -rf build

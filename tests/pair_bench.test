@@ -140,23 +140,26 @@ test pair-balanced {equal devices give |vos| < 1 uV at every size} -body {
 } -result {}
 
 # (b) Side A 1 % wider is the stronger side, so G1 needs less drive: vos < 0.
-# First order, at equal currents: vos = -(Id/gm) * dId/Id, where dId/Id is the
-# current split of the operating point at vos = 0. It stands for dW/W because
-# the kit's narrow-width effect gives the 2 um fingers of pair_s only about
-# 0.67 % more current for 1 % more w. 10 % agreement catches a factor of 2
-# (the gates driven with the whole Vid each) and a swapped sense.
-test pair-unbalanced {vos of a 1 % wider side A matches -(dId)/gm} -body {
+# First order, at equal currents: vos = -(Id/gm) * dW/W. With dW/W = 1 % this
+# holds for the 5 and 10 um fingers of pair_m and pair_l (within 20 %); the
+# kit's narrow-width effect gives the 2 um fingers of pair_s only about 0.67 %
+# more current for 1 % more w, so for every size the current split dId/Id of
+# the operating point at vos = 0 stands for dW/W too (within 10 %). Both catch
+# a factor of 2 (the gates driven with the whole Vid each) and a swapped sense.
+test pair-unbalanced {vos of a 1 % wider side A matches -(Id/gm) dW/W} -body {
     set cells [widen $balanced 1.01]
     set v [measure unbalanced $cells]
     set op [op_point unbalanced_op $cells]
     set bad {}
     foreach s {s m l} {
-        set split [expr {[dict get $op ${s}aids] / [dict get $op ${s}bids] - 1}]
+        set ia [dict get $op ${s}aids]
+        set ib [dict get $op ${s}bids]
         set gm [expr {([dict get $op ${s}agm] + [dict get $op ${s}bgm]) / 2}]
-        set hand [expr {-1e6 * ([dict get $op ${s}aids] - [dict get $op ${s}bids]) / $gm}]
+        set by_split [expr {-1e6 * ($ia - $ib) / $gm}]
+        set by_w [expr {-1e6 * ($ia + $ib) / 2 / $gm * 0.01}]
         set vos [dict get $v vos_${s}_uv]
-        if {$split < 0.005 || $split > 0.015} {lappend bad "$s: split [format %.4f $split] is not about 1 %"}
-        if {$vos >= 0 || abs($vos / $hand - 1) > 0.10} {lappend bad "$s: vos $vos uV, hand $hand uV"}
+        if {$vos >= 0 || abs($vos / $by_split - 1) > 0.10} {lappend bad "$s: vos $vos uV, -dId/gm $by_split uV"}
+        if {$s ne "s" && abs($vos / $by_w - 1) > 0.20} {lappend bad "$s: vos $vos uV, -(Id/gm) dW/W $by_w uV"}
     }
     set bad
 } -result {}
