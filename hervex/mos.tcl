@@ -124,10 +124,10 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
     dict for {net bx} $buses { hx::draw::rect metal2 {*}$bx }
     lassign [dict get $rowg cuty] cuty0 cuty1
     foreach cx $colx net $colnets {
-        set bcy [bus_centre $buses $net]
-        set yb [hx::draw::snap [expr {$bcy - $v / 2.0 - $endcap}]]
+        set vys [bus_vias $buses $net]
+        set yb [hx::draw::snap [expr {[lindex $vys 0] - $v / 2.0 - $endcap}]]
         hx::draw::rect metal1 [expr {$cx - $sh}] $yb [expr {$cx + $sh}] $cuty0
-        hx::draw::cut via1 $cx $bcy
+        foreach vy $vys { hx::draw::cut via1 $cx $vy }
     }
     set free {}
     foreach gx $gatex net $gatenets {
@@ -154,4 +154,18 @@ proc hx::mos::bus_centre {buses net} {
     }
     lassign [dict get $buses $net] x0 y0 x1 y1
     return [hx::draw::snap [expr {($y0 + $y1) / 2.0}]]
+}
+
+# Centres of the Via1 cuts where a column lands on its bus: as many as the
+# bus height holds at V1.a + V1.b pitch, keeping the M2.c1 endcap, so a wide
+# source bus takes each finger's current through several cuts in parallel.
+proc hx::mos::bus_vias {buses net} {
+    if {![dict exists $buses $net]} {
+        error "hx::mos::route: no bus for net '$net'"
+    }
+    lassign [dict get $buses $net] x0 y0 x1 y1
+    set a [expr {[hx::rule V1.a] + 0.01}]
+    set e [hx::rule M2.c1]
+    return [hx::draw::cut_centres [expr {$y0 + $e}] [expr {$y1 - $e}] $a \
+                [expr {$a + [hx::rule V1.b]}]]
 }

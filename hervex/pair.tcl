@@ -51,7 +51,7 @@ proc hx::nmos_pair {name params} {
     set n [llength $gates]
     set rowg [hx::mos::row nhv $w $l $n 0 0]
     set rt [hx::mos::route $rowg $cols $gates \
-                {{S 0.8} {D1 0.5} {D2 0.5}} {{G1 0.3} {G2 0.3}}]
+                {{S 1.25} {D1 0.5} {D2 0.5}} {{G1 0.3} {G2 0.3}}]
     set ring [hx::build::ring_around sub VSUB [dict get $rt bbox] $tap_w]
     hx::build::tie_up [dict get $rt free] [dict get $rt padtop] $ring
     foreach net {D1 D2 G1 G2 S} {
