@@ -2,6 +2,14 @@
 # `make test`, so generator tests can draw) and writes the tcltest log to
 # build/tests/tcltest.log, which tests/verdict.tcl reads. Exits 0; the verdict
 # (listed misses against signoff/pending) is tests/verdict.tcl's.
+# Magic's Tcl drops the `clock` command (its own command set has
+# `clockwise`) while keeping ::tcl::clock; tcltest needs `clock`.
+if {[info commands ::clock] eq "" && [namespace exists ::tcl::clock]} {
+    namespace eval ::tcl::clock {
+        namespace ensemble create -command ::clock -subcommands \
+            {add clicks format microseconds milliseconds scan seconds}
+    }
+}
 package require tcltest
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

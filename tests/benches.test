@@ -1,0 +1,55 @@
+# The netlisted benches that signoff runs: a bench must not carry its own copy
+# of a cell it measures (signoff supplies the extracted cells; a copy left in
+# the deck could be the one simulated: design review DR2), and must print the
+# figures its rows read.
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# The subcircuits a deck defines (uncommented .subckt lines) and the cells it
+# instantiates (x lines' last model word). A missing deck is an error.
+proc deck_summary {path} {
+    if {![file exists $path]} { error "no netlisted bench $path" }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set defs {}
+    set cells {}
+    set prints {}
+    foreach line $lines {
+        set t [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> n]} { lappend defs $n }
+        if {[regexp -nocase {^x\S*\s.*\s(pair_[sml])\s*$} $t -> c]} { lappend cells $c }
+        if {[regexp {^print\s+(\S+)} $t -> p]} { lappend prints $p }
+    }
+    return [dict create defs $defs cells [lsort $cells] prints [lsort $prints]]
+}
+
+test benches-pair-defines-no-cell {the pair deck defines no subcircuit} -body {
+    dict get [deck_summary [file join $root build benches pair.spice]] defs
+} -result {}
+
+test benches-pair-instantiates-three-sizes {the pair deck uses pair_s, _m, _l} -body {
+    dict get [deck_summary [file join $root build benches pair.spice]] cells
+} -result {pair_l pair_m pair_s}
+
+test benches-pair-prints-row-figures {the pair deck prints the three row figures} -body {
+    dict get [deck_summary [file join $root build benches pair.spice]] prints
+} -result {vos_l_uv vos_m_uv vos_s_uv}
+
+test benches-reader-catches-copy {a deck with a copy of a cell is seen} -setup {
+    set tmp [file join $root build tests benches_copy.spice]
+    file mkdir [file dirname $tmp]
+    set f [open $tmp w]
+    puts $f "* bench\n.subckt pair_s D1 D2 G1 G2 S VSUB\n.ends\nx1 a b c d e 0 pair_s\n.end"
+    close $f
+} -body {
+    dict get [deck_summary $tmp] defs
+} -cleanup { file delete $tmp } -result {pair_s}
+
+test benches-reader-missing-deck {a missing deck is an error, not an empty summary} -body {
+    deck_summary [file join $root build benches no_such_bench.spice]
+} -returnCodes error -match glob -result {no netlisted bench *}
+
+cleanupTests
