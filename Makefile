@@ -12,7 +12,7 @@ CELLS    := $(shell tclsh hervex/list_cells.tcl)
 HERVEX   := $(wildcard hervex/*.tcl) cells/primitives.tcl
 export PDK_ROOT
 
-.PHONY: all kit primitives netlists benches signoff test clean
+.PHONY: all kit primitives netlists benches signoff test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -47,6 +47,14 @@ signoff: primitives benches
 test: kit primitives benches
 	$(MAGIC) tests/all.tcl </dev/null >build/tests.out 2>&1 || { cat build/tests.out; exit 1; }
 	tclsh tests/verdict.tcl build/tests/tcltest.log signoff/pending
+
+# Cells at the edges of every parameter range, judged by signoff's drc and
+# lvs (tests/edges/): every range a generator accepts must draw clean.
+EDGE_LIST  := tests/edges/cells.tcl
+EDGE_CELLS := $(shell HX_LIST=$(EDGE_LIST) tclsh hervex/list_cells.tcl)
+edges: kit | build
+	HX_LIST=$(EDGE_LIST) HX_BUILD=build/edges HX_CELLS="$(EDGE_CELLS)" $(MAGIC) hervex/make_cell.tcl </dev/null >build/edges.make.log 2>&1 || { cat build/edges.make.log; exit 1; }
+	signoff run tests/edges/edges.toml --only drc,lvs
 
 clean:
 	rm -rf build

@@ -45,13 +45,18 @@ proc hx::mos::row {kind w l n x0 y0} {
     for {set i 0} {$i <= $n} {incr i} {
         lappend colx [hx::draw::snap [expr {$c0 + $i * $p}]]
     }
+    # Each gate's left edge sits exactly Cnt.f from its left column's cuts;
+    # its centre, which only places the head's cut and pad, is then snapped.
+    set gatel {}
     for {set i 0} {$i < $n} {incr i} {
-        lappend gatex [hx::draw::snap [expr {[lindex $colx $i] + $p / 2.0}]]
+        set gl [hx::draw::snap [expr {[lindex $colx $i] + $cnt_a / 2.0 + [hx::rule Cnt.f]}]]
+        lappend gatel $gl
+        lappend gatex [hx::draw::snap [expr {$gl + $l / 2.0}]]
     }
     set x1 [hx::draw::snap [expr {[lindex $colx end] + $cnt_a / 2.0 + [hx::rule Cnt.c]}]]
     set y1 [hx::draw::snap [expr {$y0 + $w}]]
     hx::draw::rect [kind $kind diff] $x0 $y0 $x1 $y1
-    foreach gx $gatex { finger $kind $gx $l $y0 $y1 }
+    foreach gl $gatel gx $gatex { finger $kind $gl $gx $l $y0 $y1 }
     set cuts {}
     foreach cx $colx {
         set cuts [hx::draw::cut_column [kind $kind dc] $cx \
@@ -68,13 +73,11 @@ proc hx::mos::row {kind w l n x0 y0} {
                 diff [list $x0 $y0 $x1 $y1] cuty [list $cy0 $cy1]]
 }
 
-# One gate finger: the channel, the end cap below (Gat.c) and the contact
-# head above. The head's cut keeps Cnt.e from the diffusion and Cnt.d of poly
+# One gate finger from its left edge gxl: the channel, the end cap below
+# (Gat.c) and the contact head above, its cut centred at gx. The head's cut keeps Cnt.e from the diffusion and Cnt.d of poly
 # around it; its Metal1 pad is where the gate's route starts.
-proc hx::mos::finger {kind gx l y0 y1} {
-    set hl [expr {$l / 2.0}]
+proc hx::mos::finger {kind gxl gx l y0 y1} {
     set a [hx::rule Cnt.a]
-    set gxl [hx::draw::snap [expr {$gx - $hl}]]
     set gxr [hx::draw::snap [expr {$gxl + $l}]]
     hx::draw::rect [kind $kind gate] $gxl $y0 $gxr $y1
     hx::draw::rect poly $gxl [expr {$y0 - [hx::rule Gat.c]}] $gxr $y0

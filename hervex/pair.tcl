@@ -9,12 +9,15 @@ namespace eval hx::pair {}
 # diffusion surroundings like the inner ones'; they are shorted (both
 # diffusions on S, gate on VSUB). Buses: S, D1, D2 below; G1, G2 above.
 
+# The smallest w and tap_w, 0.32 um, is TGO.f - 2 TGO.a: Magic grows the
+# thick-oxide marker by TGO.a around hv diffusion, and a narrower strip gives
+# a marker under TGO.f. (Cnt.a + 2 Cnt.c, 0.30 um, is the contact's own.)
 hx::params::declare hx::nmos_pair {
-    w      {um 0.30 50}
+    w      {um 0.32 50}
     l      {um 0.45 20}
     nf     {int 4 64 4}
     ndummy {int 1 4}
-    tap_w  {um 0.30 5}
+    tap_w  {um 0.32 5}
 }
 
 # Gate (side) of every active finger, left to right.

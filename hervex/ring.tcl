@@ -72,14 +72,15 @@ proc hx::ring::pin {record} {
 # hx::ring: a ring cell, the guard ring around a box with a MOS finger row
 # inside it (signoff's lvs refuses a cell with no device): sg13_hv_nmos in a
 # substrate ring, sg13_hv_pmos in an n-well ring.
+# w and tap_w from 0.32 um: TGO.f - 2 TGO.a, as for hx::nmos_pair.
 hx::params::declare hx::ring {
     kind    {enum sub nwell}
     inner_w {um 2 500}
     inner_h {um 2 500}
-    w       {um 0.30 50}
+    w       {um 0.32 50}
     l       {um 0.45 20}
     nf      {int 1 64}
-    tap_w   {um 0.30 5}
+    tap_w   {um 0.32 5}
 }
 
 proc hx::ring {name params} {

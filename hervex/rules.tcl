@@ -12,7 +12,7 @@ namespace eval hx::rules {
         Cnt.e   0.14  Cnt.f   0.11  Cnt.g1  0.09  Cnt.g2  0.09 \
         Gat.a3  0.45  Gat.a4  0.40  Gat.b   0.18  Gat.b1  0.25 \
         Gat.c   0.18  Gat.d   0.07  Gat.e   0.09 \
-        TGO.a   0.27  TGO.e   0.86 \
+        TGO.a   0.27  TGO.e   0.86  TGO.f   0.86 \
         NW.a    0.62  NW.c1   0.62  NW.e1   0.62  NW.f1   0.62 \
         pSD.j1  0.40 \
         M1.a    0.16  M1.b    0.18  M1.c1   0.05  M1.d    0.09  M1.e    0.22 \
