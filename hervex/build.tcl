@@ -32,8 +32,7 @@ proc hx::build::ring_around {kind net bbox tap_w} {
 # top side of the ring, which ties the gate to the ring's net.
 proc hx::build::tie_up {gatex padtop ring} {
     set sh [hx::mos::strip_half]
-    lassign [dict get $ring outer] ox0 oy0 ox1 oy1
-    lassign [dict get $ring inner] ix0 iy0 ix1 iy1
+    set oy1 [lindex [dict get $ring outer] 3]
     foreach gx $gatex {
         hx::draw::rect metal1 [expr {$gx - $sh}] [expr {$padtop - 0.1}] \
             [expr {$gx + $sh}] $oy1
@@ -41,12 +40,12 @@ proc hx::build::tie_up {gatex padtop ring} {
 }
 
 # A bus's port label at the middle of its length (where a symmetric row
-# draws its current from), near its top edge, clear of the via row on its
-# centre line, so the label sits on Metal2 itself.
+# draws its current from), 20 nm inside its top edge: above the topmost Via1,
+# which keeps the M2.c1 endcap of 50 nm, so the label sits on Metal2 itself.
 proc hx::build::bus_port {net bx} {
     lassign $bx x0 y0 x1 y1
     hx::draw::pin $net metal2 [hx::draw::snap [expr {($x0 + $x1) / 2.0}]] \
-        [hx::draw::snap [expr {$y1 - 0.05}]]
+        [hx::draw::snap [expr {$y1 - 0.02}]]
 }
 
 proc hx::build::dev {name model d g s b w l ng {m 1}} {
