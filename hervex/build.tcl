@@ -39,6 +39,16 @@ proc hx::build::tie_up {gatex padtop ring} {
     }
 }
 
+# Dummy diffusions: a Metal1 strap from each free column's cuts straight
+# down into the bottom side of the ring.
+proc hx::build::tie_down {colx cutbottom ring} {
+    set sh [hx::mos::strip_half]
+    set oy0 [lindex [dict get $ring outer] 1]
+    foreach cx $colx {
+        hx::draw::rect metal1 [expr {$cx - $sh}] $oy0 [expr {$cx + $sh}] $cutbottom
+    }
+}
+
 # A bus's port label at the middle of its length (where a symmetric row
 # draws its current from), 20 nm inside its top edge: above the topmost Via1,
 # which keeps the M2.c1 endcap of 50 nm, so the label sits on Metal2 itself.

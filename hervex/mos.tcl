@@ -95,8 +95,9 @@ proc hx::mos::head_cy {y1} {
 # Metal2 buses below the row for the source/drain columns and above it for
 # the gates. bottom and top are lists of {net height}, nearest to the row
 # first; colnets and gatenets give each column's and gate's net. A gate whose
-# net is in none of the top buses keeps its pad and is returned in `free`
-# (dummies, which the caller ties to its ring). Returns the bus boxes by net
+# net is in none of the top buses keeps its pad and is returned in `free`, a
+# column whose net has no bus is returned in `freecols` (dummies, which the
+# caller ties to its ring). Returns the bus boxes by net
 # and the bounding box of the routing.
 proc hx::mos::route {rowg colnets gatenets bottom top} {
     set sh [strip_half]
@@ -126,7 +127,12 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
     }
     dict for {net bx} $buses { hx::draw::rect metal2 {*}$bx }
     lassign [dict get $rowg cuty] cuty0 cuty1
+    set freecols {}
     foreach cx $colx net $colnets {
+        if {![dict exists $buses $net]} {
+            lappend freecols $cx
+            continue
+        }
         set vys [bus_vias $buses $net]
         set yb [hx::draw::snap [expr {[lindex $vys 0] - $v / 2.0 - $endcap}]]
         hx::draw::rect metal1 [expr {$cx - $sh}] $yb [expr {$cx + $sh}] $cuty0
@@ -147,8 +153,8 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
     }
     set bbox [dict get $rowg diff]
     dict for {net bx} $buses { set bbox [hx::draw::union $bbox $bx] }
-    return [dict create buses $buses free $free bbox $bbox padtop \
-                [hx::draw::snap [expr {$cy + $padh}]]]
+    return [dict create buses $buses free $free freecols $freecols \
+                bbox $bbox cutbottom $cuty0 padtop [hx::draw::snap [expr {$cy + $padh}]]]
 }
 
 proc hx::mos::bus_centre {buses net} {

@@ -2,7 +2,7 @@
 # declarations): built by `make edges` into build/edges and judged by
 # signoff's drc and lvs (tests/edges/edges.toml). They are not signed-off
 # primitives; they show that every allowed corner of a range draws clean.
-hx::cell e_pair_min  hx::nmos_pair {w 0.32 l 0.45 nf 4 ndummy 1 tap_w 0.32}
+hx::cell e_pair_min  hx::nmos_pair {w 0.32 l 0.45 nf 2 ndummy 1 tap_w 0.32}
 hx::cell e_pair_wide hx::nmos_pair {w 50 l 0.45 nf 4 ndummy 4 tap_w 5}
 hx::cell e_pair_long hx::nmos_pair {w 0.32 l 20 nf 4 ndummy 1 tap_w 0.32}
 hx::cell e_pair_many hx::nmos_pair {w 1 l 0.45 nf 64 ndummy 1 tap_w 0.6}
