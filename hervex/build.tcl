@@ -118,9 +118,10 @@ proc hx::build::cell {name listpath builddir} {
     lassign [dict get $cells $name] generator params
     set result [$generator $name $params]
     foreach d {gds mag netlists rings} { file mkdir [file join $builddir $d] }
-    set tmp [file join $builddir gds tmp_[pid]_$name]
+    # Name the extension: Magic adds .gds only to a path with no dot in it.
+    set tmp [file join $builddir gds tmp_[pid]_$name.gds]
     gds write $tmp
-    file rename -force $tmp.gds [file join $builddir gds $name.gds]
+    file rename -force $tmp [file join $builddir gds $name.gds]
     hx::netlist::write $name $result [file join $builddir netlists $name.spice]
     write_text [file join $builddir rings $name.rings] [rings_text $result]
     return $result

@@ -4,8 +4,12 @@
 
 namespace eval hx::netlist {}
 
+# A size in um as written in the netlist: exact to 1 pm (every drawn size
+# is a sum of 5 nm steps), trailing zeros dropped, never rounded to a few
+# significant digits (w = 63 x 49.995 um is 3149.685 um, not 3149.68).
 proc hx::netlist::num {v} {
-    return [format %.6g $v]
+    set t [string trimright [format %.6f $v] 0]
+    return [string trimright $t .]
 }
 
 proc hx::netlist::text {name result} {

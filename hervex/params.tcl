@@ -65,7 +65,9 @@ proc hx::params::check_one {generator key value rule} {
         return
     }
     if {$kind eq "int"} {
-        if {![string is entier -strict $value]} {
+        # Decimal only: Tcl would read 010 as octal 8 and 0x2 as 2, while the
+        # netlist copies the text and SPICE reads 010 as 10.
+        if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $value]} {
             error "$what is not an integer ([allowed $rule])"
         }
     } elseif {![string is double -strict $value] || [string is alpha -strict [string index $value end]]} {

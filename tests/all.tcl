@@ -16,6 +16,8 @@ set root [file dirname $here]
 lappend auto_path $root
 file mkdir [file join $root build tests]
 set log [file join $root build tests tcltest.log]
+# tcltest appends to its outfile: start each run with an empty log.
+file delete $log
 tcltest::configure -testdir $here -singleproc 1 -verbose {pass error skip} \
     -outfile $log -errfile $log
 if {[info exists env(HX_TESTS)]} { tcltest::configure -file $env(HX_TESTS) }

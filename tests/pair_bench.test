@@ -4,7 +4,11 @@
 #   tclsh tests/pair_bench.test        (needs PDK_ROOT, xschem and ngspice)
 package require tcltest 2.5
 namespace import ::tcltest::*
-::tcltest::configure {*}$argv
+# Run alone (tclsh) it takes tcltest options; under tests/all.tcl, argv is
+# Magic's own command line and the harness has configured tcltest already.
+if {[info exists ::argv0] && [file tail $::argv0] eq "pair_bench.test"} {
+    ::tcltest::configure {*}$argv
+}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists ::env(PDK_ROOT)]} {error "PDK_ROOT is not set: the kit's models are needed"}

@@ -1,0 +1,332 @@
+# netlist.test -- the LVS netlist that hx::build::cell writes for each cell
+# of cells/primitives.tcl, parsed back and compared with the generator's
+# returned ports and devices; the device sizes against hand counts from the
+# listed parameters; the gate fingers that Magic holds against the netlist's
+# ng; and the pair's finger pattern (sides, columns, centroids) against
+# patterns written out by hand.
+source [file join [file dirname [file normalize [info script]]] hxtest.tcl]
+namespace import -force ::tcltest::*
+
+namespace eval netlist_t {
+    variable tmp [hxt::scratch netlist]
+    variable cells [hxt::primitives]
+    variable built [dict create]
+    # SPICE numbers as the writer prints them; an int with a leading zero
+    # would be octal to Tcl and decimal to SPICE, so it is garbled here.
+    variable num {[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    variable int {[1-9][0-9]*}
+}
+
+# Parse one subcircuit as hx::netlist::text writes it. Any line that is not
+# a comment, the .subckt line, a device line with all of w l ng m, or .ends
+# is an error naming the line; nothing is read as zero.
+proc netlist_t::parse {text} {
+    variable num
+    variable int
+    set dev "^(X\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) w=($num)u l=($num)u ng=($int) m=($int)\$"
+    set state before
+    set n 0
+    set devices {}
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} { continue }
+        switch -- $state {
+            before {
+                if {![regexp {^\.subckt (\S+)((?: \S+)*)$} $line -> name ports]} {
+                    error "netlist line $n: expected .subckt: $line"
+                }
+                set state body
+            }
+            body {
+                if {$line eq ".ends"} {
+                    set state after
+                } elseif {[regexp $dev $line -> dn d g s b model w l ng m]} {
+                    lappend devices [dict create name $dn model $model d $d g $g \
+                                         s $s b $b w $w l $l ng $ng m $m]
+                } else {
+                    error "netlist line $n: not a device line with w, l, ng, m: $line"
+                }
+            }
+            after { error "netlist line $n: text after .ends: $line" }
+        }
+    }
+    if {$state ne "after"} { error "netlist: no .subckt ... .ends" }
+    return [dict create name $name ports [string trim $ports] devices $devices]
+}
+
+# Build a listed cell once; keep its result, netlist and Magic's saved view.
+proc netlist_t::build {cell} {
+    variable tmp
+    variable built
+    if {![dict exists $built $cell]} {
+        set list [file join $tmp cells.tcl]
+        hxt::cell_list $list [list [list $cell {*}[dict get $netlist_t::cells $cell]]]
+        set dir [file join $tmp build]
+        set result [hx::build::cell $cell $list $dir]
+        file mkdir [file join $tmp mag]
+        save [file join $tmp mag $cell]
+        dict set built $cell [dict create result $result \
+            spice [hxt::slurp [file join $dir netlists $cell.spice]] \
+            mag [hxt::slurp [file join $tmp mag $cell.mag]]]
+    }
+    return [dict get $built $cell]
+}
+
+proc netlist_t::same {a b} {
+    return [expr {abs($a - $b) <= 1e-9 * max(1.0, abs($b))}]
+}
+
+# Differences between parsed device lines and the returned devices.
+proc netlist_t::compare {parsed returned} {
+    set out {}
+    if {[llength $parsed] != [llength $returned]} {
+        lappend out "[llength $parsed] device lines, [llength $returned] devices returned"
+    }
+    foreach p $parsed r $returned {
+        if {$p eq "" || $r eq ""} { continue }
+        foreach k {name model d g s b} {
+            if {[dict get $p $k] ne [dict get $r $k]} {
+                lappend out "[dict get $r name] $k: netlist [dict get $p $k], returned [dict get $r $k]"
+            }
+        }
+        foreach k {w l ng m} {
+            if {![same [dict get $p $k] [dict get $r $k]]} {
+                lappend out "[dict get $r name] $k: netlist [dict get $p $k], returned [dict get $r $k]"
+            }
+        }
+    }
+    return $out
+}
+
+# Hand counts from the listed parameters: ports, devices, the gate fingers
+# drawn and those the netlist holds. The pair's dummies: the one beside each
+# end drain column is a device D1 VSUB VSUB VSUB; the ndummy - 1 further out
+# have all four terminals on VSUB, are drawn, and are in no netlist.
+proc netlist_t::hand {generator params} {
+    dict with params {}
+    switch -- $generator {
+        hx::ring {
+            lassign [expr {$kind eq "sub" ? {sg13_hv_nmos VSUB} : {sg13_hv_pmos VNW}}] model bulk
+            return [dict create ports [list D G S $bulk] drawn $nf netlisted $nf devices [list \
+                [hx::build::dev XM1 $model D G S $bulk [expr {$nf * $w}] $l $nf]]]
+        }
+        hx::nmos_pair {
+            return [dict create ports {D1 D2 G1 G2 S VSUB} \
+                drawn [expr {2 * $nf + 2 * $ndummy}] netlisted [expr {2 * $nf + 2}] devices [list \
+                [hx::build::dev XMA sg13_hv_nmos D1 G1 S VSUB [expr {$nf * $w}] $l $nf] \
+                [hx::build::dev XMB sg13_hv_nmos D2 G2 S VSUB [expr {$nf * $w}] $l $nf] \
+                [hx::build::dev XMD sg13_hv_nmos D1 VSUB VSUB VSUB [expr {2 * $w}] $l 2]]]
+        }
+    }
+    error "no hand count for $generator"
+}
+
+# Gate rectangles of the saved cell, each {width height} in um (the kit's
+# magicrc: magscale 1 2, one unit 5 nm).
+proc netlist_t::gates {mag} {
+    set out {}
+    set in 0
+    foreach line [split $mag \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> type]} {
+            set in [expr {$type in {hvnmos hvpmos hvnfet hvpfet}}]
+        } elseif {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            lappend out [list [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+        }
+    }
+    return $out
+}
+
+
+# The written netlist against what the generator returned.
+proc netlist_t::check_subckt {cell} {
+    set b [build $cell]
+    set p [parse [dict get $b spice]]
+    set out {}
+    if {[dict get $p name] ne $cell} { lappend out ".subckt [dict get $p name], not $cell" }
+    set want [dict get $b result ports]
+    if {[dict get $p ports] ne $want} { lappend out "ports [dict get $p ports], returned $want" }
+    return $out
+}
+
+proc netlist_t::check_devices {cell} {
+    set b [build $cell]
+    set p [parse [dict get $b spice]]
+    return [compare [dict get $p devices] [dict get $b result devices]]
+}
+
+# The written netlist against the hand counts.
+proc netlist_t::check_hand {cell} {
+    variable cells
+    lassign [dict get $cells $cell] generator params
+    set h [hand $generator $params]
+    set p [parse [dict get [build $cell] spice]]
+    set out [compare [dict get $p devices] [dict get $h devices]]
+    if {[dict get $p ports] ne [dict get $h ports]} {
+        lappend out "ports [dict get $p ports], by hand [dict get $h ports]"
+    }
+    return $out
+}
+
+# What Magic holds: one gate rectangle a finger, w by l, as many as the
+# netlist's ng add up to and as the hand count.
+proc netlist_t::check_drawn {cell} {
+    variable cells
+    lassign [dict get $cells $cell] generator params
+    set b [build $cell]
+    set g [gates [dict get $b mag]]
+    set ng 0
+    foreach d [dict get [parse [dict get $b spice]] devices] { incr ng [dict get $d ng] }
+    set h [hand $generator $params]
+    set out {}
+    if {[llength $g] != [dict get $h drawn]} {
+        lappend out "[llength $g] gates drawn, [dict get $h drawn] by hand"
+    }
+    if {$ng != [dict get $h netlisted]} {
+        lappend out "netlist ng adds to $ng, [dict get $h netlisted] by hand"
+    }
+    foreach r $g {
+        lassign $r gw gh
+        if {![same $gw [dict get $params l]] || ![same $gh [dict get $params w]]} {
+            lappend out "gate $gw x $gh um, not l [dict get $params l] x w [dict get $params w]"
+        }
+    }
+    return $out
+}
+
+dict for {cell entry} $netlist_t::cells {
+    test netlist-$cell-subckt "$cell: .subckt name and ports as returned" \
+        -body [list netlist_t::check_subckt $cell] -result {}
+    test netlist-$cell-devices "$cell: every device line as returned" \
+        -body [list netlist_t::check_devices $cell] -result {}
+    test netlist-$cell-hand "$cell: devices and ports as counted by hand" \
+        -body [list netlist_t::check_hand $cell] -result {}
+    test netlist-$cell-drawn "$cell: gate fingers in Magic against ng and the hand count" \
+        -body [list netlist_t::check_drawn $cell] -result {}
+}
+
+# The pair's unit of four fingers, A B B A over D1 S D2 S D1, units sharing
+# their end D1 columns; written out by hand.
+test netlist-pair-sides-nf4 "sides for nf = 4" -body {
+    hx::pair::sides 4
+} -result {A B B A A B B A}
+
+test netlist-pair-columns-nf4 "columns for nf = 4" -body {
+    hx::pair::columns [hx::pair::sides 4]
+} -result {D1 S D2 S D1 S D2 S D1}
+
+test netlist-pair-sides-nf8 "sides for nf = 8" -body {
+    hx::pair::sides 8
+} -result {A B B A A B B A A B B A A B B A}
+
+test netlist-pair-columns-nf8 "columns for nf = 8" -body {
+    hx::pair::columns [hx::pair::sides 8]
+} -result {D1 S D2 S D1 S D2 S D1 S D2 S D1 S D2 S D1}
+
+# Mean finger index of side A and of side B.
+proc netlist_t::centroids {sides} {
+    set sum [dict create A 0 B 0]
+    set n [dict create A 0 B 0]
+    set i 0
+    foreach s $sides {
+        dict incr sum $s $i
+        dict incr n $s
+        incr i
+    }
+    return [list [expr {[dict get $sum A] / double([dict get $n A])}] \
+                 [expr {[dict get $sum B] / double([dict get $n B])}]]
+}
+
+# Both centroids at the row's centre, (2 nf - 1) / 2 in finger indices.
+test netlist-pair-centroid-nf4 "side A and B centroids for nf = 4" -body {
+    netlist_t::centroids [hx::pair::sides 4]
+} -result {3.5 3.5}
+
+test netlist-pair-centroid-nf8 "side A and B centroids for nf = 8" -body {
+    netlist_t::centroids [hx::pair::sides 8]
+} -result {7.5 7.5}
+
+# Every nf the spec allows: nf fingers a side, equal centroids at the row's
+# centre, each drain between two fingers of its own side (or one, at a row
+# end), each source between one finger of each side, D1 at both ends.
+proc netlist_t::pattern_faults {nf} {
+    set sides [hx::pair::sides $nf]
+    set cols [hx::pair::columns $sides]
+    set out {}
+    foreach s {A B} {
+        set k [llength [lsearch -all $sides $s]]
+        if {$k != $nf} { lappend out "nf $nf: $k fingers on side $s" }
+    }
+    lassign [centroids $sides] ca cb
+    if {$ca != $cb || $ca != (2 * $nf - 1) / 2.0} { lappend out "nf $nf: centroids $ca $cb" }
+    if {[llength $cols] != 2 * $nf + 1 || [lindex $cols 0] ne "D1" || [lindex $cols end] ne "D1"} {
+        lappend out "nf $nf: columns $cols"
+    }
+    for {set c 0} {$c < [llength $cols]} {incr c} {
+        set around [lsort [lrange $sides [expr {max($c - 1, 0)}] [expr {min($c, 2 * $nf - 1)}]]]
+        set want [dict get {D1 A D2 B S {A B}} [lindex $cols $c]]
+        if {[lindex $cols $c] ne "S" && ($c == 0 || $c == 2 * $nf)} {
+            set ok [expr {$around eq $want}]
+        } elseif {[lindex $cols $c] ne "S"} {
+            set ok [expr {$around eq [list $want $want]}]
+        } else {
+            set ok [expr {$around eq $want}]
+        }
+        if {!$ok} { lappend out "nf $nf: column $c [lindex $cols $c] beside fingers $around" }
+    }
+    return $out
+}
+
+test netlist-pair-pattern-every-nf "every allowed nf: centroids, drains and sources shared as designed" -body {
+    lassign [dict get [hx::params::spec hx::nmos_pair] nf] kind min max mult
+    set out {}
+    for {set nf $min} {$nf <= $max} {incr nf $mult} {
+        lappend out {*}[netlist_t::pattern_faults $nf]
+    }
+    set out
+} -result {}
+
+# The parser itself: a good netlist reads back, a garbled one is refused.
+set netlist_t::good {* a comment
+.subckt p D1 D2 VSUB
+XMA D1 G1 S VSUB sg13_hv_nmos w=8u l=1u ng=4 m=1
+.ends
+}
+
+test netlist-parse-good "a well-formed netlist reads back" -body {
+    set p [netlist_t::parse $netlist_t::good]
+    list [dict get $p name] [dict get $p ports] [dict get [lindex [dict get $p devices] 0] w]
+} -result {p {D1 D2 VSUB} 8}
+
+foreach {case from to} {
+    missing-w  { w=8u}          {}
+    empty-w    {w=8u}           {w=u}
+    word-ng    {ng=4}           {ng=four}
+    octal-ng   {ng=4}           {ng=04}
+    missing-m  { m=1}           {}
+    no-ends    {.ends}          {}
+    two-ends   {.ends}          ".ends\n.ends"
+} {
+    test netlist-parse-$case "a garbled netlist ($case) is an error naming the line" \
+        -body [list netlist_t::parse [string map [list $from $to] $netlist_t::good]] \
+        -returnCodes error -match glob -result {netlist*}
+}
+
+# Widths past six significant digits: nf * w of a ring at w = 49.995 um,
+# nf = 63 (both inside the spec) is 3149.685 um.
+test netlist-text-w-seven-digits "a total width of seven digits is written exactly" -body {
+    set r [hx::build::finish x {D G S VSUB} \
+        [list [hx::build::dev XM1 sg13_hv_nmos D G S VSUB [expr {49.995 * 63}] 0.5 63]] {}]
+    dict get [lindex [dict get [netlist_t::parse [hx::netlist::text x $r]] devices] 0] w
+} -result 3149.685
+
+# A build directory with a '.' in its path (as `mktemp -d` makes them).
+test netlist-build-dir-with-dot "hx::build::cell writes all three files into a dotted dir" -body {
+    set dir [file join $netlist_t::tmp with.dot]
+    set list [file join $netlist_t::tmp cells.tcl]
+    hxt::cell_list $list [list [list pair_s {*}[dict get $netlist_t::cells pair_s]]]
+    catch {hx::build::cell pair_s $list $dir} msg
+    list [hxt::files $dir]
+} -result {{gds/pair_s.gds netlists/pair_s.spice rings/pair_s.rings}}
+
+file delete -force $netlist_t::tmp
+cleanupTests
