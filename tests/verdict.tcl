@@ -186,11 +186,13 @@ proc verdict::main {argv} {
     foreach t $tests {
         lassign $t suite name st
         dict set status tests:$suite:$name $st
-        if {$st ne "FAILED"} { continue }
+        if {$st eq "PASSED"} { continue }
+        # A skipped test did not run: it is no pass, so it counts as failed.
+        set why [expr {$st eq "SKIPPED" ? " (skipped)" : ""}]
         if {[dict exists $listed tests:$suite:$name]} {
-            puts "listed miss: $name"
+            puts "listed miss: $name$why"
         } else {
-            puts "FAILED: $name"
+            puts "FAILED: $name$why"
             incr bad
         }
     }
@@ -202,7 +204,7 @@ proc verdict::main {argv} {
         }
     }
     foreach e $errors { puts "error: $e" }
-    puts "[count $tests PASSED] passed, [count $tests FAILED] failed"
+    puts "[count $tests PASSED] passed, [expr {[count $tests FAILED] + [count $tests SKIPPED]}] failed"
     exit [expr {$bad > 0}]
 }
 

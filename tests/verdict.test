@@ -107,9 +107,13 @@ test verdict-stale-row-gone "a tests: row whose test is not in the log: exit 1" 
     verdict_t::case {{file params.test} {pass params-a}} {tests:params:params-gone}
 } -result {1 {{row to remove: tests:params:params-gone} {1 passed, 0 failed}}}
 
-test verdict-skipped-row-kept "a tests: row whose test was skipped stays" -body {
+test verdict-skipped-listed "a skipped test counts as failed; listed, it is a listed miss" -body {
     verdict_t::case {{file params.test} {pass params-a} {skip params-b}} {tests:params:params-b}
-} -result {0 {{1 passed, 0 failed}}}
+} -result {0 {{listed miss: params-b (skipped)} {1 passed, 1 failed}}}
+
+test verdict-skipped-unlisted "a skipped test that is not listed fails the verdict" -body {
+    verdict_t::case {{file params.test} {pass params-a} {skip params-b}} {}
+} -result {1 {{FAILED: params-b (skipped)} {1 passed, 1 failed}}}
 
 test verdict-missing-log "no log: exit 1" -body {
     verdict_t::run [file join $verdict_t::tmp nolog] [verdict_t::pending {}]
@@ -206,8 +210,8 @@ tcltest::configure -testdir DIR -singleproc 1 -verbose {pass error skip} -outfil
 tcltest::runAllTests
 }]
     exec tclsh [file join $dir run.tcl]
-    verdict_t::run $out [verdict_t::pending {tests:demo:demo-error tests:demo:demo-nodesc}]
-} -result {0 {{listed miss: demo-error} {listed miss: demo-nodesc} {1 passed, 2 failed}}}
+    verdict_t::run $out [verdict_t::pending {tests:demo:demo-error tests:demo:demo-skip tests:demo:demo-nodesc}]
+} -result {0 {{listed miss: demo-error} {listed miss: demo-skip (skipped)} {listed miss: demo-nodesc} {1 passed, 3 failed}}}
 
 file delete -force $verdict_t::tmp
 cleanupTests
