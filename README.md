@@ -34,7 +34,7 @@ draws nothing when it refuses.
 | generator | what it draws | parameters (um) |
 |---|---|---|
 | `hx::ring` | a substrate ring (p+ tap, `VSUB`) around an sg13_hv_nmos row, or an n-well ring (n+ tap, `VNW`) around an sg13_hv_pmos row; ports `D G S VSUB` or `D G S VNW` | `kind` sub/nwell, `inner_w`, `inner_h`, row `w l nf`, `tap_w` |
-| `hx::nmos_pair` | sg13_hv_nmos pair, per side nf fingers in units `A A B B B B A A` (one centroid), shorted dummies at both ends, substrate ring; ports `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (multiple of 4), `ndummy`, `tap_w` |
+| `hx::nmos_pair` | sg13_hv_nmos pair, per side nf fingers in units `A B B A` (`D1 S D2 S D1`: one centroid, every source column shared by one finger of each side), dummies at both ends with gate and outer diffusion on `VSUB`, substrate ring; ports `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (even), `ndummy`, `tap_w` |
 
 ## What it needs
 
@@ -48,22 +48,28 @@ draws nothing when it refuses.
 
 ## Cells and figures
 
-From `signoff run signoff/primitives.toml` at commit 5cd8b31 (2026-12-25):
-drc and lvs pass on all nine cells; verdict SIGNOFF OPEN, with only the
-rows of primitives not built yet open. Offsets are the pair bench on the
-extracted netlist (`parasitics = "rc"`), worst of the three corners.
+From `signoff run signoff/primitives.toml` at commit 7161a00 (2026-12-25):
+drc, lvs, pex and rebuilt pass on all nine cells; verdict SIGNOFF OPEN,
+with only the rows of primitives not built yet open. Offsets are the pair
+bench (benches/pair.sch) on the extracted netlist (`parasitics = "rc"`),
+the worst of the three corners; docs/primitives/nmos_pair.md shows how the
+layout got there.
 
-| cell | generator, parameters | area um2 | pair offset uV |
-|---|---|---|---|
-| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | |
-| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | |
-| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | |
-| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | |
-| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | |
-| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | |
-| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 160.0 | −22.7 (limit ±100) |
-| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 335.0 | −19.0 |
-| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1666.9 | −10.0 |
+| cell | generator, parameters (um) | area um2 | wiring fF | pair offset uV (limit ±100) |
+|---|---|---|---|---|
+| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | |
+| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | |
+| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | |
+| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | |
+| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | |
+| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | |
+| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 |
+| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 |
+| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 |
+
+`make edges` builds cells at the edges of every parameter range
+(tests/edges/cells.tcl) and runs signoff's drc and lvs on them; at the same
+commit all ten pass.
 
 ## Layout
 
@@ -75,6 +81,8 @@ netlists/      generated LVS netlists (committed; `make netlists`)
 benches/       xschem benches and their netlister
 signoff/       primitives.toml, the locked *.limits.toml, pending
 tests/         tcltest suites; all.tcl runs them in Magic, verdict.tcl judges
-docs/          design-review.md: which test or run covers each review finding
+               the log against signoff/pending; edges/: parameter-edge cells
+docs/          design-review.md: which test or run covers each review finding;
+               primitives/: short reports on the primitives
 .ci/run        installs, builds, tests, signs off, prints signoff/pending
 ```
