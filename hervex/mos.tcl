@@ -74,61 +74,76 @@ proc hx::mos::row {kind w l n x0 y0} {
 }
 
 # One gate finger from its left edge gxl: the channel, the end cap below
-# (Gat.c) and the contact head above, its cut centred at gx. The head's cut keeps Cnt.e from the diffusion and Cnt.d of poly
-# around it; its Metal1 pad is where the gate's route starts.
+# (Gat.c) and the contact head above, its cut centred at gx. The head's cut
+# keeps Cnt.e from the diffusion and Cnt.d of poly around it; its Metal1 pad
+# is where the gate's route starts.
 proc hx::mos::finger {kind gxl gx l y0 y1} {
     set a [hx::rule Cnt.a]
     set gxr [hx::draw::snap [expr {$gxl + $l}]]
     hx::draw::rect [kind $kind gate] $gxl $y0 $gxr $y1
     hx::draw::rect poly $gxl [expr {$y0 - [hx::rule Gat.c]}] $gxr $y0
-    set cy [hx::draw::snap [expr {$y1 + [hx::rule Cnt.e] + $a / 2.0}]]
+    set cy [head_cy $y1]
     set ytop [hx::draw::snap [expr {$cy + $a / 2.0 + [hx::rule Cnt.d]}]]
     hx::draw::rect poly $gxl $y1 $gxr $ytop
     hx::draw::cut pc $gx $cy
 }
 
-# y of the gate contact's centre and the top of its Metal1 pad.
+# y of the gate contact's centre: Cnt.e above the diffusion's top edge.
 proc hx::mos::head_cy {y1} {
     return [hx::draw::snap [expr {$y1 + [hx::rule Cnt.e] + [hx::rule Cnt.a] / 2.0}]]
 }
 
-# Metal2 buses below the row for the source/drain columns and above it for
-# the gates. bottom and top are lists of {net height}, nearest to the row
-# first; colnets and gatenets give each column's and gate's net. A gate whose
-# net is in none of the top buses keeps its pad and is returned in `free`, a
-# column whose net has no bus is returned in `freecols` (dummies, which the
-# caller ties to its ring). Returns the bus boxes by net
-# and the bounding box of the routing.
-proc hx::mos::route {rowg colnets gatenets bottom top} {
+# Where the Metal2 buses lie: below the row (bottom, for the source/drain
+# columns) and above the gate heads (top, for the gates), each a list of
+# {net height}, nearest to the row first, M2.e apart. The first bus below
+# keeps 0.4 um more than the poly end cap (Gat.c) from the diffusion, the
+# first above 0.4 um from the gate pads. Returns the bus boxes by net.
+proc hx::mos::bus_boxes {rowg bottom top} {
     set sh [strip_half]
-    set v [expr {[hx::rule V1.a] + 0.01}]
-    set endcap [hx::rule V1.c1]
     set space [hx::rule M2.e]
     lassign [dict get $rowg diff] dx0 dy0 dx1 dy1
     set colx [dict get $rowg colx]
-    set gatex [dict get $rowg gatex]
     set bx0 [hx::draw::snap [expr {[lindex $colx 0] - $sh}]]
     set bx1 [hx::draw::snap [expr {[lindex $colx end] + $sh}]]
     set buses [dict create]
-    # Below: clear of the poly end caps by more than M1.b.
     set y [hx::draw::snap [expr {$dy0 - [hx::rule Gat.c] - 0.4}]]
     foreach b $bottom {
         lassign $b net h
         dict set buses $net [list $bx0 [hx::draw::snap [expr {$y - $h}]] $bx1 $y]
         set y [hx::draw::snap [expr {$y - $h - $space}]]
     }
-    set cy [head_cy $dy1]
-    set padh [expr {[hx::rule Cnt.a] / 2.0 + [hx::rule M1.c1]}]
-    set y [hx::draw::snap [expr {$cy + $padh + 0.4}]]
+    set y [hx::draw::snap [expr {[pad_top $dy1] + 0.4}]]
     foreach b $top {
         lassign $b net h
         dict set buses $net [list $bx0 $y $bx1 [hx::draw::snap [expr {$y + $h}]]]
         set y [hx::draw::snap [expr {$y + $h + $space}]]
     }
+    return $buses
+}
+
+# Half height of a gate's Metal1 pad: the cut and the M1.c1 endcap.
+proc hx::mos::pad_half {} {
+    return [expr {[hx::rule Cnt.a] / 2.0 + [hx::rule M1.c1]}]
+}
+
+proc hx::mos::pad_top {y1} {
+    return [hx::draw::snap [expr {[head_cy $y1] + [pad_half]}]]
+}
+
+# Draw the buses and connect them: each column's strap runs down to its bus
+# and lands on it through Via1 cuts; each gate's pad runs up to its bus.
+# colnets and gatenets give each column's and gate's net. A gate whose net
+# has no bus keeps its pad and is returned in `free`, a column whose net has
+# no bus in `freecols` (dummies, which the caller ties to its ring).
+proc hx::mos::route {rowg colnets gatenets bottom top} {
+    set sh [strip_half]
+    set v [expr {[hx::rule V1.a] + 0.01}]
+    set endcap [hx::rule V1.c1]
+    set buses [bus_boxes $rowg $bottom $top]
     dict for {net bx} $buses { hx::draw::rect metal2 {*}$bx }
     lassign [dict get $rowg cuty] cuty0 cuty1
     set freecols {}
-    foreach cx $colx net $colnets {
+    foreach cx [dict get $rowg colx] net $colnets {
         if {![dict exists $buses $net]} {
             lappend freecols $cx
             continue
@@ -138,10 +153,12 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
         hx::draw::rect metal1 [expr {$cx - $sh}] $yb [expr {$cx + $sh}] $cuty0
         foreach vy $vys { hx::draw::cut via1 $cx $vy }
     }
+    set dy1 [lindex [dict get $rowg diff] 3]
+    set cy [head_cy $dy1]
     set free {}
-    foreach gx $gatex net $gatenets {
-        set pady0 [hx::draw::snap [expr {$cy - $padh}]]
-        set pady1 [hx::draw::snap [expr {$cy + $padh}]]
+    foreach gx [dict get $rowg gatex] net $gatenets {
+        set pady0 [hx::draw::snap [expr {$cy - [pad_half]}]]
+        set pady1 [pad_top $dy1]
         if {[dict exists $buses $net]} {
             set bcy [bus_centre $buses $net]
             set pady1 [hx::draw::snap [expr {$bcy + $v / 2.0 + $endcap}]]
@@ -154,7 +171,7 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
     set bbox [dict get $rowg diff]
     dict for {net bx} $buses { set bbox [hx::draw::union $bbox $bx] }
     return [dict create buses $buses free $free freecols $freecols \
-                bbox $bbox cutbottom $cuty0 padtop [hx::draw::snap [expr {$cy + $padh}]]]
+                bbox $bbox cutbottom $cuty0 padtop [pad_top $dy1]]
 }
 
 proc hx::mos::bus_centre {buses net} {
