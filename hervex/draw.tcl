@@ -33,10 +33,16 @@ proc hx::draw::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# The square painted for one Via1 cut: V1.a and the 5 nm border that the
+# kit's Magic output style keeps around a Via1 cut.
+proc hx::draw::via1_size {} {
+    return [expr {[hx::rule V1.a] + 0.01}]
+}
+
 # One square cut of a contact type (Cnt.a for Cont, V1.a for Via1), centred at
 # (cx, cy). Magic writes a painted square of exactly the cut size as one cut.
 proc hx::draw::cut {type cx cy} {
-    set a [expr {$type eq "via1" ? [hx::rule V1.a] + 0.01 : [hx::rule Cnt.a]}]
+    set a [expr {$type eq "via1" ? [via1_size] : [hx::rule Cnt.a]}]
     set h [expr {$a / 2.0}]
     rect $type [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]] \
         [snap [expr {$cx - $h + $a}]] [snap [expr {$cy - $h + $a}]]

@@ -27,8 +27,9 @@ proc hx::mos::pitch {l} {
     return [hx::draw::snap [expr {[sd_width] + $l}]]
 }
 
-# Metal1 strip half-width over a contact column: Cnt.a plus the M1.c1 endcap
-# on both long sides, so the ends of the strip may sit flush with a cut.
+# Metal1 strip half-width over a contact column, and half size of a gate's
+# pad: Cnt.a plus the M1.c1 endcap on both sides, so the ends of a strip may
+# sit flush with a cut.
 proc hx::mos::strip_half {} {
     return [expr {[hx::rule Cnt.a] / 2.0 + [hx::rule M1.c1]}]
 }
@@ -121,13 +122,10 @@ proc hx::mos::bus_boxes {rowg bottom top} {
     return $buses
 }
 
-# Half height of a gate's Metal1 pad: the cut and the M1.c1 endcap.
-proc hx::mos::pad_half {} {
-    return [expr {[hx::rule Cnt.a] / 2.0 + [hx::rule M1.c1]}]
-}
-
+# Top of a gate's Metal1 pad, a square of the strip's width (strip_half)
+# around the head's cut.
 proc hx::mos::pad_top {y1} {
-    return [hx::draw::snap [expr {[head_cy $y1] + [pad_half]}]]
+    return [hx::draw::snap [expr {[head_cy $y1] + [strip_half]}]]
 }
 
 # Draw the buses and connect them: each column's strap runs down to its bus
@@ -137,7 +135,7 @@ proc hx::mos::pad_top {y1} {
 # no bus in `freecols` (dummies, which the caller ties to its ring).
 proc hx::mos::route {rowg colnets gatenets bottom top} {
     set sh [strip_half]
-    set v [expr {[hx::rule V1.a] + 0.01}]
+    set v [hx::draw::via1_size]
     set endcap [hx::rule V1.c1]
     set buses [bus_boxes $rowg $bottom $top]
     dict for {net bx} $buses { hx::draw::rect metal2 {*}$bx }
@@ -157,7 +155,7 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
     set cy [head_cy $dy1]
     set free {}
     foreach gx [dict get $rowg gatex] net $gatenets {
-        set pady0 [hx::draw::snap [expr {$cy - [pad_half]}]]
+        set pady0 [hx::draw::snap [expr {$cy - [strip_half]}]]
         set pady1 [pad_top $dy1]
         if {[dict exists $buses $net]} {
             set bcy [bus_centre $buses $net]
@@ -174,11 +172,15 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
                 bbox $bbox cutbottom $cuty0 padtop [pad_top $dy1]]
 }
 
-proc hx::mos::bus_centre {buses net} {
+proc hx::mos::bus_box {buses net} {
     if {![dict exists $buses $net]} {
         error "hx::mos::route: no bus for net '$net'"
     }
-    lassign [dict get $buses $net] x0 y0 x1 y1
+    return [dict get $buses $net]
+}
+
+proc hx::mos::bus_centre {buses net} {
+    lassign [bus_box $buses $net] x0 y0 x1 y1
     return [hx::draw::snap [expr {($y0 + $y1) / 2.0}]]
 }
 
@@ -186,11 +188,8 @@ proc hx::mos::bus_centre {buses net} {
 # bus height holds at V1.a + V1.b pitch, keeping the M2.c1 endcap, so a wide
 # source bus takes each finger's current through several cuts in parallel.
 proc hx::mos::bus_vias {buses net} {
-    if {![dict exists $buses $net]} {
-        error "hx::mos::route: no bus for net '$net'"
-    }
-    lassign [dict get $buses $net] x0 y0 x1 y1
-    set a [expr {[hx::rule V1.a] + 0.01}]
+    lassign [bus_box $buses $net] x0 y0 x1 y1
+    set a [hx::draw::via1_size]
     set e [hx::rule M2.c1]
     return [hx::draw::cut_centres [expr {$y0 + $e}] [expr {$y1 - $e}] $a \
                 [expr {$a + [hx::rule V1.b]}]]
