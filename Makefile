@@ -8,8 +8,8 @@ PDK_ROOT ?= /opt/pdk
 KIT      ?= ihp-sg13g2
 KITRC    := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(KITRC)
-CELLS    := $(shell tclsh hervex/list_cells.tcl)
-HERVEX   := $(wildcard hervex/*.tcl) cells/primitives.tcl
+CELLS    := $(shell tclsh flow/list_cells.tcl)
+HERVEX   := $(wildcard hervex/*.tcl) flow/make_cell.tcl cells/primitives.tcl
 export PDK_ROOT
 
 .PHONY: all kit primitives netlists benches signoff test edges clean
@@ -24,7 +24,7 @@ primitives: $(CELLS:%=build/gds/%.gds)
 # One Magic run a cell: the GDS, build/netlists/CELL.spice and
 # build/rings/CELL.rings are written together.
 build/gds/%.gds: $(HERVEX) | kit
-	HX_CELLS=$* $(MAGIC) hervex/make_cell.tcl </dev/null >build/$*.make.log 2>&1 || { cat build/$*.make.log; exit 1; }
+	HX_CELLS=$* $(MAGIC) flow/make_cell.tcl </dev/null >build/$*.make.log 2>&1 || { cat build/$*.make.log; exit 1; }
 
 $(CELLS:%=build/gds/%.gds): | build
 build:
@@ -49,12 +49,12 @@ test: kit primitives benches
 	tclsh tests/verdict.tcl build/tests/tcltest.log signoff/pending
 
 # Cells at the edges of every parameter range, judged by signoff's drc and
-# lvs (tests/edges/): every range a generator accepts must draw clean.
-EDGE_LIST  := tests/edges/cells.tcl
-EDGE_CELLS := $(shell HX_LIST=$(EDGE_LIST) tclsh hervex/list_cells.tcl)
+# lvs (tests/cases/edges/): every range a generator accepts must draw clean.
+EDGE_LIST  := tests/cases/edges/cells.tcl
+EDGE_CELLS := $(shell HX_LIST=$(EDGE_LIST) tclsh flow/list_cells.tcl)
 edges: kit | build
-	HX_LIST=$(EDGE_LIST) HX_BUILD=build/edges HX_CELLS="$(EDGE_CELLS)" $(MAGIC) hervex/make_cell.tcl </dev/null >build/edges.make.log 2>&1 || { cat build/edges.make.log; exit 1; }
-	signoff run tests/edges/edges.toml --only drc,lvs
+	HX_LIST=$(EDGE_LIST) HX_BUILD=build/edges HX_CELLS="$(EDGE_CELLS)" $(MAGIC) flow/make_cell.tcl </dev/null >build/edges.make.log 2>&1 || { cat build/edges.make.log; exit 1; }
+	signoff run tests/cases/edges/edges.toml --only drc,lvs
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ namespace eval kit_t {
     variable tmp [hxt::scratch kit]
     variable copy [file join $tmp repo]
     file mkdir $copy
-    foreach p {Makefile hervex cells} {
+    foreach p {Makefile hervex flow cells} {
         file copy [file join $hxt::root $p] [file join $copy $p]
     }
     variable other [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -88,7 +88,7 @@ test kit-make-sky130A "make primitives KIT=sky130A: the package refuses, writes 
 test kit-magic-sky130A-make_cell "make_cell.tcl under sky130A's magicrc refuses pair_s" -body {
     kit_t::clean
     lassign [kit_t::run {HX_CELLS pair_s} magic -dnull -noconsole -rcfile $kit_t::other \
-                 [file join $kit_t::copy hervex make_cell.tcl]] status out
+                 [file join $kit_t::copy flow make_cell.tcl]] status out
     list $status [regexp {make_cell: pair_s: [^\n]*ihp-sg13g2} $out] \
         [string match "*make_cell: pair_s built*" $out] [kit_t::outputs]
 } -result {1 1 0 {}}
