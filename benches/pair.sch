@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {pair: systematic input offset of pair_s, pair_m, pair_l (rows pair_vos_s/m/l, uV)} -600 -320 0 0 0.5 0.5 {}
-T {vos = V(G1) - V(G2) at which I(D1) = I(D2); the cells, models and temperature come from signoff} -600 -280 0 0 0.3 0.3 {}
+T {pair: systematic input offset (rows pair_vos_s/m/l) and drain capacitance of pair_s, pair_m, pair_l} -600 -320 0 0 0.5 0.5 {}
+T {vos = V(G1) - V(G2) at I(D1) = I(D2), in uV. cd1, cd2 in fF at the operating point. Cells, models and temperature come from signoff.} -600 -280 0 0 0.3 0.3 {}
 C {devices/vsource.sym} -500 -150 0 0 {name=VDD value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -500 -180 0 0 {name=p_vdd sig_type=std_logic lab=VDD}
 C {devices/gnd.sym} -500 -120 0 0 {name=l_vdd lab=GND}
@@ -74,30 +74,38 @@ C {devices/vsource.sym} 1440 -150 0 0 {name=VD2_l value=\{vfold\} savecurrent=fa
 C {devices/lab_pin.sym} 1360 -180 0 0 {name=p_vd1_l sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1440 -180 0 1 {name=p_vd2_l sig_type=std_logic lab=VDD}
 C {devices/code_shown.sym} -600 400 0 0 {name=MEASURE only_toplevel=true value="
-* Conditions, and why:
-* - vdd: the corner's supply, from signoff's .param vdd. No default here, so a run
+* Conditions
+* - vdd: the corner's supply, from signoff's .param vdd. There is no default, so a run
 *   without a corner stops on an undefined parameter instead of running at 3.3 V.
-* - itail = 20 uA a pair: the bandgap amplifier's tails come from 10 uA ZTAT copies;
-*   20 uA keeps all three sizes in moderate inversion (gm/Id 11 to 14 at tt), where
-*   a layout's source-side IR drop and gradients show fully as offset.
-* - Gates at vdd/2 (VCM): tail headroom at 3.0 V and drain headroom at 3.6 V.
-* - Both drains held at vdd - vfold by VD1/VD2, which are also the ammeters: the
-*   folding nodes of the folded cascode sit about 0.5 V under VDD. Equal drain
-*   voltages keep channel-length modulation out, so the figure is the pair's alone.
-* - VSUB on ground: the substrate ring of the cell is the pair's bulk.
-* Figure: vos = V(G1) - V(G2) at which I(D1) = I(D2), in uV. A positive vos means
-*   side A (D1, G1) is the weaker device and needs more gate drive.
-* Resolution: the crossing is interpolated linearly inside a 100 uV step; at 1 mV
-*   steps the figure moved by 4 nV, at 100 uV by under 0.1 nV (error ~ step^2).
-*   reltol=1e-5: at the default 1e-3, a 5 mV step left 1 uV of solver residue in
-*   the current difference at balance; at 1e-5 it is under 1 pV.
-* Range: the +-20 mV sweep is 200 times the row's limit; an offset beyond it leaves
-*   the measure empty, and the run fails instead of printing a number.
+* - itail = 20 uA a pair, as the amplifier's tails take from 10 uA ZTAT copies. All three
+*   sizes sit in moderate inversion (gm/Id 11 to 14 at tt), where source-side IR drop
+*   and gradients show fully as offset.
+* - Gates at vdd/2 (VCM) for tail headroom at 3.0 V and drain headroom at 3.6 V.
+* - Both drains held at vdd - vfold by VD1 and VD2, which are also the ammeters. The
+*   folding nodes of the folded cascode sit about 0.5 V under VDD, and equal drain
+*   voltages keep channel-length modulation out of the figure.
+* - VSUB on ground: the cell's substrate ring is the pair's bulk.
+* Offset
+* - vos = V(G1) - V(G2) at which I(D1) = I(D2), in uV. A positive vos means side A
+*   (D1, G1) is the weaker device and needs more gate drive.
+* - The crossing is interpolated inside a 100 uV step. At 1 mV steps the figure moved
+*   by 4 nV, at 100 uV by under 0.1 nV. reltol=1e-5 because at the default 1e-3 a 5 mV
+*   step left 1 uV of solver residue in the current difference at balance.
+* - The +-20 mV sweep is 200 times the row's limit. An offset beyond it leaves the
+*   measure empty, and the run fails instead of printing a number.
+* Drain capacitance
+* - cd1 and cd2, in fF: the small-signal capacitance of D1 and of D2 at the operating
+*   point (Vid = 0), from -Im I / (2 pi f) of the holding source with 1 V ac in it alone,
+*   at 1 MHz, far below every pole. Junctions, gate overlaps and wiring all count.
+* - cd_mismatch = 100 (cd1 - cd2) / mean, in %. The row ends on D1 columns and the
+*   dummies' drains sit on D1, so D1 carries more than D2. No row limits these.
 .options reltol=1e-5
 .param itail=20u vfold=0.5
 .control
 set num_threads=1
 save i(vd1_s) i(vd2_s) i(vd1_m) i(vd2_m) i(vd1_l) i(vd2_l)
+
+* offset
 dc vid -20m 20m 100u
 meas dc vid_s when i(vd1_s)=i(vd2_s)
 meas dc vid_m when i(vd1_m)=i(vd2_m)
@@ -108,5 +116,44 @@ let vos_l_uv = vid_l*1e6
 print vos_s_uv
 print vos_m_uv
 print vos_l_uv
+
+* D1 driven
+alter @vd1_s[acmag]=1
+alter @vd1_m[acmag]=1
+alter @vd1_l[acmag]=1
+ac lin 1 1meg 1meg
+set d1plot = $curplot
+let cd1_s_ff = -imag(i(vd1_s))/(2*pi*1e6)*1e15
+let cd1_m_ff = -imag(i(vd1_m))/(2*pi*1e6)*1e15
+let cd1_l_ff = -imag(i(vd1_l))/(2*pi*1e6)*1e15
+
+* D2 driven
+alter @vd1_s[acmag]=0
+alter @vd1_m[acmag]=0
+alter @vd1_l[acmag]=0
+alter @vd2_s[acmag]=1
+alter @vd2_m[acmag]=1
+alter @vd2_l[acmag]=1
+ac lin 1 1meg 1meg
+let cd2_s_ff = -imag(i(vd2_s))/(2*pi*1e6)*1e15
+let cd2_m_ff = -imag(i(vd2_m))/(2*pi*1e6)*1e15
+let cd2_l_ff = -imag(i(vd2_l))/(2*pi*1e6)*1e15
+
+* summary: each ac run made its own plot, so D1's figures are copied from the first
+let cd1_s_ff = \{$d1plot\}.cd1_s_ff
+let cd1_m_ff = \{$d1plot\}.cd1_m_ff
+let cd1_l_ff = \{$d1plot\}.cd1_l_ff
+let cd_mismatch_s_pct = 200*(cd1_s_ff - cd2_s_ff)/(cd1_s_ff + cd2_s_ff)
+let cd_mismatch_m_pct = 200*(cd1_m_ff - cd2_m_ff)/(cd1_m_ff + cd2_m_ff)
+let cd_mismatch_l_pct = 200*(cd1_l_ff - cd2_l_ff)/(cd1_l_ff + cd2_l_ff)
+print cd1_s_ff
+print cd2_s_ff
+print cd_mismatch_s_pct
+print cd1_m_ff
+print cd2_m_ff
+print cd_mismatch_m_pct
+print cd1_l_ff
+print cd2_l_ff
+print cd_mismatch_l_pct
 .endc
 "}
