@@ -1,10 +1,14 @@
-# Painting in um on the 5 nm grid of SG13G2. Every coordinate passes
-# through hx::draw::iu, so a value off the grid is an error here and never a
-# silent rounding in Magic.
+# ============================================================================
+# draw.tcl
+# Painting in um on the SG13G2 5 nm grid
+# ============================================================================
 
 namespace eval hx::draw {}
 
-# um -> Magic internal units (the kit's magicrc sets 1 unit = 5 nm).
+# ---- Grid ------------------------------------------------------------------
+
+# The kit's magicrc sets one internal unit to 5 nm. A value off the grid is an
+# error here, so Magic never rounds it silently.
 proc hx::draw::iu {um} {
     set g [hx::rule grid]
     set n [expr {round($um / $g)}]
@@ -14,8 +18,7 @@ proc hx::draw::iu {um} {
     return $n
 }
 
-# Round a computed um value to the grid (for centring and pitches that the
-# generator derives; parameters themselves are checked, never rounded).
+# Derived values to the grid (parameters are checked, never rounded)
 proc hx::draw::snap {um} {
     set g [hx::rule grid]
     return [expr {round($um / $g) * $g}]
@@ -33,14 +36,16 @@ proc hx::draw::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# The square painted for one Via1 cut: V1.a and the 5 nm border that the
-# kit's Magic output style keeps around a Via1 cut.
+# ---- Cuts ------------------------------------------------------------------
+
+# Paint Via1 as V1.a plus 5 nm on each side, the border that the kit's Magic
+# output style keeps around a Via1 cut.
 proc hx::draw::via1_size {} {
     return [expr {[hx::rule V1.a] + 0.01}]
 }
 
-# One square cut of a contact type (Cnt.a for Cont, V1.a for Via1), centred at
-# (cx, cy). Magic writes a painted square of exactly the cut size as one cut.
+# One square cut centred at (cx, cy). Magic writes a painted square of
+# exactly the cut size as one cut.
 proc hx::draw::cut {type cx cy} {
     set a [expr {$type eq "via1" ? [via1_size] : [hx::rule Cnt.a]}]
     set h [expr {$a / 2.0}]
@@ -48,8 +53,7 @@ proc hx::draw::cut {type cx cy} {
         [snap [expr {$cx - $h + $a}]] [snap [expr {$cy - $h + $a}]]
 }
 
-# Cut centres along a line from a to b (cut edges stay inside [a, b]), at
-# the given pitch, centred in the span; returns the list of centres.
+# Cut centres with the cut edges inside a to b, centred in the span
 proc hx::draw::cut_centres {a b size pitch} {
     set n [expr {int(floor(($b - $a - $size) / $pitch + 1e-9)) + 1}]
     if {$n < 1} { return {} }
@@ -62,7 +66,7 @@ proc hx::draw::cut_centres {a b size pitch} {
     return $out
 }
 
-# A column of contact cuts of `type` between y0 and y1 at x = cx.
+# Contact column at cx
 proc hx::draw::cut_column {type cx y0 y1} {
     set a [hx::rule Cnt.a]
     set ys [cut_centres $y0 $y1 $a [expr {$a + [hx::rule Cnt.b]}]]
@@ -70,7 +74,7 @@ proc hx::draw::cut_column {type cx y0 y1} {
     return $ys
 }
 
-# A row of contact cuts of `type` between x0 and x1 at y = cy.
+# Contact row at cy
 proc hx::draw::cut_row {type x0 x1 cy} {
     set a [hx::rule Cnt.a]
     set xs [cut_centres $x0 $x1 $a [expr {$a + [hx::rule Cnt.b]}]]
@@ -78,15 +82,16 @@ proc hx::draw::cut_row {type x0 x1 cy} {
     return $xs
 }
 
-# A label on a metal piece, made a port of the top cell. Every port is
-# labelled once, on metal, as signoff's lvs asks.
+# ---- Pins and boxes --------------------------------------------------------
+
+# Every port is labelled once, on metal, as signoff's lvs requires.
 proc hx::draw::pin {name layer x y} {
     box values [iu $x]i [iu $y]i [iu $x]i [iu $y]i
     label $name FreeSans 0.2 0 0 0 c $layer
     port make
 }
 
-# Bounding box arithmetic, boxes as {x0 y0 x1 y1} in um.
+# Boxes as x0 y0 x1 y1 in um
 proc hx::draw::grow {bx d} {
     lassign $bx x0 y0 x1 y1
     return [list [snap [expr {$x0 - $d}]] [snap [expr {$y0 - $d}]] \

@@ -1,11 +1,12 @@
-# Thick-oxide MOS finger rows, painted by Hervex (the kit's Magic device
-# generators are not called). A row is one diffusion strip with vertical
-# gate fingers; every source/drain column is contacted over its whole width
-# so each finger sees the same contact resistance, and every gate has its
-# own poly head above the diffusion.
+# ============================================================================
+# mos.tcl
+# Thick-oxide MOS finger rows and their Metal2 buses
+# ============================================================================
+
+# ---- Device kinds ----------------------------------------------------------
 
 namespace eval hx::mos {
-    # Magic types and rule names per device kind.
+    # Magic types and rule names per device kind
     variable kinds [dict create \
         nhv {gate hvnfet diff hvndiff dc hvndc model sg13_hv_nmos lmin Gat.a3} \
         phv {gate hvpfet diff hvpdiff dc hvpdc model sg13_hv_pmos lmin Gat.a4} ]
@@ -16,27 +17,26 @@ proc hx::mos::kind {kind key} {
     return [dict get $kinds $kind $key]
 }
 
-# Width of a source/drain column between two gates: one cut (Cnt.a) and its
-# space to the gate on each side (Cnt.f).
+# ---- Finger rows -----------------------------------------------------------
+
+# Source/drain column width
 proc hx::mos::sd_width {} {
     return [expr {[hx::rule Cnt.a] + 2 * [hx::rule Cnt.f]}]
 }
 
-# Centre-to-centre distance of neighbouring fingers.
+# Finger pitch
 proc hx::mos::pitch {l} {
     return [hx::draw::snap [expr {[sd_width] + $l}]]
 }
 
-# Metal1 strip half-width over a contact column, and half size of a gate's
-# pad: Cnt.a plus the M1.c1 endcap on both sides, so the ends of a strip may
-# sit flush with a cut.
+# Half width of a column strip and a gate pad. The M1.c1 endcap is taken on
+# every side, so a strip may end flush with its last cut.
 proc hx::mos::strip_half {} {
     return [expr {[hx::rule Cnt.a] / 2.0 + [hx::rule M1.c1]}]
 }
 
-# One diffusion strip with n gate fingers starting at (x0, y0); w is the
-# finger width (y), l the gate length (x). Returns the row's geometry:
-# column and gate centres, diffusion box, and the y range of the cuts.
+# One diffusion strip of n fingers at (x0, y0), w along y and l along x. It is
+# painted layer by layer, without the kit's Magic device generators.
 proc hx::mos::row {kind w l n x0 y0} {
     set cnt_a [hx::rule Cnt.a]
     set c0 [hx::draw::snap [expr {$x0 + [hx::rule Cnt.c] + $cnt_a / 2.0}]]
@@ -46,18 +46,23 @@ proc hx::mos::row {kind w l n x0 y0} {
     for {set i 0} {$i <= $n} {incr i} {
         lappend colx [hx::draw::snap [expr {$c0 + $i * $p}]]
     }
-    # Each gate's left edge sits exactly Cnt.f from its left column's cuts;
-    # its centre, which only places the head's cut and pad, is then snapped.
+
+    # Each gate's left edge is placed exactly Cnt.f from its left column's
+    # cuts. Its centre only places the head's cut and pad, so it is snapped.
     set gatel {}
     for {set i 0} {$i < $n} {incr i} {
         set gl [hx::draw::snap [expr {[lindex $colx $i] + $cnt_a / 2.0 + [hx::rule Cnt.f]}]]
         lappend gatel $gl
         lappend gatex [hx::draw::snap [expr {$gl + $l / 2.0}]]
     }
+
+    # Diffusion and fingers
     set x1 [hx::draw::snap [expr {[lindex $colx end] + $cnt_a / 2.0 + [hx::rule Cnt.c]}]]
     set y1 [hx::draw::snap [expr {$y0 + $w}]]
     hx::draw::rect [kind $kind diff] $x0 $y0 $x1 $y1
     foreach gl $gatel gx $gatex { finger $kind $gl $gx $l $y0 $y1 }
+
+    # Contact columns and their strips
     set cuts {}
     foreach cx $colx {
         set cuts [hx::draw::cut_column [kind $kind dc] $cx \
@@ -74,10 +79,7 @@ proc hx::mos::row {kind w l n x0 y0} {
                 diff [list $x0 $y0 $x1 $y1] cuty [list $cy0 $cy1]]
 }
 
-# One gate finger from its left edge gxl: the channel, the end cap below
-# (Gat.c) and the contact head above, its cut centred at gx. The head's cut
-# keeps Cnt.e from the diffusion and Cnt.d of poly around it; its Metal1 pad
-# is where the gate's route starts.
+# One gate finger, its end cap and its contact head
 proc hx::mos::finger {kind gxl gx l y0 y1} {
     set a [hx::rule Cnt.a]
     set gxr [hx::draw::snap [expr {$gxl + $l}]]
@@ -89,16 +91,16 @@ proc hx::mos::finger {kind gxl gx l y0 y1} {
     hx::draw::cut pc $gx $cy
 }
 
-# y of the gate contact's centre: Cnt.e above the diffusion's top edge.
+# Gate contact centre, Cnt.e above the diffusion
 proc hx::mos::head_cy {y1} {
     return [hx::draw::snap [expr {$y1 + [hx::rule Cnt.e] + [hx::rule Cnt.a] / 2.0}]]
 }
 
-# Where the Metal2 buses lie: below the row (bottom, for the source/drain
-# columns) and above the gate heads (top, for the gates), each a list of
-# {net height}, nearest to the row first, M2.e apart. The first bus below
-# keeps 0.4 um more than the poly end cap (Gat.c) from the diffusion, the
-# first above 0.4 um from the gate pads. Returns the bus boxes by net.
+# ---- Buses and straps ------------------------------------------------------
+
+# Metal2 bus boxes by net, nearest the row first, M2.e apart. The first bus
+# below is placed 0.4 um beyond the poly end cap, the first above 0.4 um
+# beyond the gate pads.
 proc hx::mos::bus_boxes {rowg bottom top} {
     set sh [strip_half]
     set space [hx::rule M2.e]
@@ -107,12 +109,16 @@ proc hx::mos::bus_boxes {rowg bottom top} {
     set bx0 [hx::draw::snap [expr {[lindex $colx 0] - $sh}]]
     set bx1 [hx::draw::snap [expr {[lindex $colx end] + $sh}]]
     set buses [dict create]
+
+    # Source and drain buses
     set y [hx::draw::snap [expr {$dy0 - [hx::rule Gat.c] - 0.4}]]
     foreach b $bottom {
         lassign $b net h
         dict set buses $net [list $bx0 [hx::draw::snap [expr {$y - $h}]] $bx1 $y]
         set y [hx::draw::snap [expr {$y - $h - $space}]]
     }
+
+    # Gate buses
     set y [hx::draw::snap [expr {[pad_top $dy1] + 0.4}]]
     foreach b $top {
         lassign $b net h
@@ -122,23 +128,21 @@ proc hx::mos::bus_boxes {rowg bottom top} {
     return $buses
 }
 
-# Top of a gate's Metal1 pad, a square of the strip's width (strip_half)
-# around the head's cut.
+# Top of a gate pad
 proc hx::mos::pad_top {y1} {
     return [hx::draw::snap [expr {[head_cy $y1] + [strip_half]}]]
 }
 
-# Draw the buses and connect them: each column's strap runs down to its bus
-# and lands on it through Via1 cuts; each gate's pad runs up to its bus.
-# colnets and gatenets give each column's and gate's net. A gate whose net
-# has no bus keeps its pad and is returned in `free`, a column whose net has
-# no bus in `freecols` (dummies, which the caller ties to its ring).
+# Buses, column straps and gate pads. A gate or column whose net has no bus
+# is left unrouted and returned in free or freecols, for the caller to tie.
 proc hx::mos::route {rowg colnets gatenets bottom top} {
     set sh [strip_half]
     set v [hx::draw::via1_size]
     set endcap [hx::rule V1.c1]
     set buses [bus_boxes $rowg $bottom $top]
     dict for {net bx} $buses { hx::draw::rect metal2 {*}$bx }
+
+    # Column straps down to their buses
     lassign [dict get $rowg cuty] cuty0 cuty1
     set freecols {}
     foreach cx [dict get $rowg colx] net $colnets {
@@ -151,6 +155,8 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
         hx::draw::rect metal1 [expr {$cx - $sh}] $yb [expr {$cx + $sh}] $cuty0
         foreach vy $vys { hx::draw::cut via1 $cx $vy }
     }
+
+    # Gate pads up to their buses
     set dy1 [lindex [dict get $rowg diff] 3]
     set cy [head_cy $dy1]
     set free {}
@@ -166,6 +172,7 @@ proc hx::mos::route {rowg colnets gatenets bottom top} {
         }
         hx::draw::rect metal1 [expr {$gx - $sh}] $pady0 [expr {$gx + $sh}] $pady1
     }
+
     set bbox [dict get $rowg diff]
     dict for {net bx} $buses { set bbox [hx::draw::union $bbox $bx] }
     return [dict create buses $buses free $free freecols $freecols \
@@ -184,9 +191,7 @@ proc hx::mos::bus_centre {buses net} {
     return [hx::draw::snap [expr {($y0 + $y1) / 2.0}]]
 }
 
-# Centres of the Via1 cuts where a column lands on its bus: as many as the
-# bus height holds at V1.a + V1.b pitch, keeping the M2.c1 endcap, so a wide
-# source bus takes each finger's current through several cuts in parallel.
+# Via1 centres where a column lands on its bus, as many as the bus holds
 proc hx::mos::bus_vias {buses net} {
     lassign [bus_box $buses $net] x0 y0 x1 y1
     set a [hx::draw::via1_size]

@@ -1,18 +1,11 @@
+# ============================================================================
+# pair.tcl
+# Symmetric hv NMOS differential pair in one row
+# ============================================================================
+
 namespace eval hx::pair {}
 
-# hx::nmos_pair: a symmetric sg13_hv_nmos differential pair in one row.
-# Each side has nf fingers (nf even) in units of four, A B B A, with
-#   D1 S D2 S D1   (fingers A B B A)
-# so both sides share one centroid and every source column is shared by one
-# finger of each side: the tail current divides equally over the source
-# straps, and their IR drop is common mode. (Source-ended units, S D1 S D2 S
-# D2 S D1 S, leave the end source columns carrying one finger where the
-# inner ones carry two; on the extracted pair_s that alone gave -9 uV.)
-# The row ends in D1 columns, whose strap resistance acts only through the
-# drain conductance. ndummy dummy fingers at each end keep the outer active
-# fingers' poly and diffusion surroundings like the inner ones'; gate and
-# outer diffusion on VSUB. Buses: S, D1, D2 below; G1, G2 above.
-
+# hx::nmos_pair parameters
 hx::params::declare hx::nmos_pair {
     w      {um 0.32 50}
     l      {um 0.45 20}
@@ -21,7 +14,7 @@ hx::params::declare hx::nmos_pair {
     tap_w  {um 0.32 5}
 }
 
-# Gate (side) of every active finger, left to right.
+# Side of each active finger
 proc hx::pair::sides {nf} {
     set out {}
     for {set u 0} {$u < $nf / 2} {incr u} {
@@ -30,8 +23,7 @@ proc hx::pair::sides {nf} {
     return $out
 }
 
-# Net of every diffusion column under the side pattern: the row starts on
-# D1, and a drain and a source column alternate.
+# Net of each diffusion column, from D1
 proc hx::pair::columns {sides} {
     set cols [list D1]
     foreach s $sides {
@@ -48,10 +40,14 @@ proc hx::nmos_pair {name params} {
     hx::params::check hx::nmos_pair $params
     dict with params {}
     hx::build::fresh $name
+
+    # Gate and column nets, dummies on VSUB
     set sides [hx::pair::sides $nf]
     set dummies [lrepeat $ndummy VSUB]
     set gates [concat $dummies [string map {A G1 B G2} $sides] $dummies]
     set cols [concat [lrepeat $ndummy VSUB] [hx::pair::columns $sides] [lrepeat $ndummy VSUB]]
+
+    # Row, buses and ring
     set n [llength $gates]
     set rowg [hx::mos::row nhv $w $l $n 0 0]
     set rt [hx::mos::route $rowg $cols $gates \
@@ -59,6 +55,8 @@ proc hx::nmos_pair {name params} {
     set ring [hx::build::ring_around sub VSUB [dict get $rt bbox] $tap_w]
     hx::build::tie_up [dict get $rt free] [dict get $rt padtop] $ring
     hx::build::tie_down [dict get $rt freecols] [dict get $rt cutbottom] $ring
+
+    # Ports and devices
     foreach net {D1 D2 G1 G2 S} {
         hx::build::bus_port $net [dict get $rt buses $net]
     }

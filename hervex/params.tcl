@@ -1,14 +1,15 @@
-# Parameter checking for the generators. Each generator declares its keys
-# with a kind and a range; hx::params::check refuses an unknown key, a
-# missing key, a garbled value, a length off the 5 nm grid and a value out of
-# range, with an error that names the key and what it allows. It runs before
-# anything is drawn or written, so a refused call leaves no file behind.
+# ============================================================================
+# params.tcl
+# Parameter checks, run before anything is drawn
+# ============================================================================
 
 namespace eval hx::params {
     variable specs [dict create]
 }
 
-# spec: a dict key -> {um MIN MAX} | {int MIN MAX ?MULTIPLE?} | {enum A B ...}
+# ---- Spec store ------------------------------------------------------------
+
+# Spec entries: key {um MIN MAX}, {int MIN MAX ?MULTIPLE?} or {enum A B ...}
 proc hx::params::declare {generator spec} {
     variable specs
     dict set specs $generator $spec
@@ -22,6 +23,7 @@ proc hx::params::spec {generator} {
     return [dict get $specs $generator]
 }
 
+# Allowed values as worded in errors
 proc hx::params::allowed {rule} {
     set kind [lindex $rule 0]
     switch -- $kind {
@@ -36,16 +38,22 @@ proc hx::params::allowed {rule} {
     error "hx::params: unknown kind '$kind'"
 }
 
+# ---- Checks ----------------------------------------------------------------
+
 proc hx::params::check {generator values} {
     set spec [spec $generator]
     if {[catch {dict size $values}]} {
         error "$generator: parameters must be a dict of key value pairs"
     }
+
+    # Unknown keys
     dict for {key value} $values {
         if {![dict exists $spec $key]} {
             error "$generator: unknown key '$key' (keys: [join [dict keys $spec] {, }])"
         }
     }
+
+    # Missing keys and values
     dict for {key rule} $spec {
         if {![dict exists $values $key]} {
             error "$generator: missing key '$key' ([allowed $rule])"
@@ -64,9 +72,11 @@ proc hx::params::check_one {generator key value rule} {
         }
         return
     }
+
+    # Number syntax
     if {$kind eq "int"} {
-        # Decimal only: Tcl would read 010 as octal 8 and 0x2 as 2, while the
-        # netlist copies the text and SPICE reads 010 as 10.
+        # Accept decimal only, because Tcl reads 010 as octal 8 and 0x2 as 2
+        # while the netlist copies the text and SPICE reads 010 as 10.
         if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $value]} {
             error "$what is not an integer ([allowed $rule])"
         }
@@ -74,6 +84,8 @@ proc hx::params::check_one {generator key value rule} {
         # NaN and Inf pass 'string is double' but are no dimension.
         error "$what is not a number ([allowed $rule])"
     }
+
+    # Range, grid and multiple
     lassign $rule kind min max mult
     if {$value < $min || $value > $max} {
         error "$what is out of range ([allowed $rule])"

@@ -1,23 +1,23 @@
-# Closed guard rings: a band of tap diffusion around an inner box, contacted
-# along every side at the contact pitch and covered by Metal1 all round, so
-# the ring is one low-resistance node that collects the carriers injected by
-# the logic beside the block. A substrate ring is p+ tap (pSD) tied to VSUB;
-# an n-well ring is n+ tap in an n-well that also covers the inner box.
+# ============================================================================
+# ring.tcl
+# Closed guard rings and the ring cell
+# ============================================================================
+
+# ---- Ring bands ------------------------------------------------------------
 
 namespace eval hx::ring {
-    # Magic tap and tap-contact types by ring kind and oxide.
+    # Tap and tap-contact types by ring kind and oxide
     variable types [dict create \
-        sub,1 {tap hvpsd cont hvpsc} sub,0 {tap psd cont psc} \
-        nwell,1 {tap hvnsd cont hvnsc} nwell,0 {tap nsd cont nsc} ]
+        sub,1   {tap hvpsd cont hvpsc}  sub,0   {tap psd cont psc} \
+        nwell,1 {tap hvnsd cont hvnsc}  nwell,0 {tap nsd cont nsc} ]
 }
 
-# Contact pitch along a ring side: one cut and the minimum space.
+# Contact pitch along a side
 proc hx::ring::pitch {} {
     return [expr {[hx::rule Cnt.a] + [hx::rule Cnt.b]}]
 }
 
-# Draw a ring of tap width tw around inner box `inner`; return its record
-# (kind, net, outer box, inner box, contact pitch) for the .rings file.
+# Ring of tap width tw around a box, and its record for the rings file
 proc hx::ring::band {kind net inner tw {hv 1}} {
     variable types
     set t [dict get $types $kind,$hv]
@@ -25,10 +25,12 @@ proc hx::ring::band {kind net inner tw {hv 1}} {
     lassign $outer ox0 oy0 ox1 oy1
     lassign $inner ix0 iy0 ix1 iy1
     if {$kind eq "nwell"} {
-        # The well covers the whole ring and the box it guards; NW.e1 is
-        # its enclosure of an n+ tie inside thick oxide.
+        # The well covers the ring and the box it guards. NW.e1 is its
+        # enclosure of an n+ tie inside thick oxide.
         hx::draw::rect nwell {*}[hx::draw::grow $outer [hx::rule NW.e1]]
     }
+
+    # Tap and Metal1 on every side
     set sides [list \
         bottom [list $ox0 $oy0 $ox1 $iy0] top [list $ox0 $iy1 $ox1 $oy1] \
         left [list $ox0 $iy0 $ix0 $iy1] right [list $ix1 $iy0 $ox1 $iy1] ]
@@ -41,8 +43,8 @@ proc hx::ring::band {kind net inner tw {hv 1}} {
                 pitch [pitch]]
 }
 
-# Cuts along the centre line of each side. The top and bottom rows run the
-# full length (corners included); the side columns stop Cnt.b short of them.
+# Cuts on the centre line of each side. The top and bottom rows take the
+# corners, and the side columns stop Cnt.b short of them.
 proc hx::ring::contacts {type outer inner tw} {
     lassign $outer ox0 oy0 ox1 oy1
     set c [hx::rule Cnt.c]
@@ -60,8 +62,7 @@ proc hx::ring::contacts {type outer inner tw} {
     hx::draw::cut_column $type $xr $y0 $y1
 }
 
-# The ring's net label, on the Metal1 of its left side, at the outer edge,
-# clear of the cuts on the side's centre line.
+# Net label on the left side, at its outer edge clear of the cuts
 proc hx::ring::pin {record} {
     lassign [dict get $record outer] ox0 oy0 ox1 oy1
     lassign [dict get $record inner] ix0 iy0 ix1 iy1
@@ -69,10 +70,11 @@ proc hx::ring::pin {record} {
         [hx::draw::snap [expr {($iy0 + $iy1) / 2.0}]]
 }
 
-# hx::ring: a ring cell, the guard ring around a box with a MOS finger row
-# inside it (signoff's lvs refuses a cell with no device): sg13_hv_nmos in a
-# substrate ring, sg13_hv_pmos in an n-well ring.
-# w and tap_w from 0.32 um: TGO.f - 2 TGO.a, as for hx::nmos_pair.
+# ---- Ring cell -------------------------------------------------------------
+
+# The ring cell guards a finger row because signoff's lvs refuses a cell with
+# no device. The smallest w and tap_w (0.32 um) are TGO.f - 2 TGO.a, as for
+# hx::nmos_pair.
 hx::params::declare hx::ring {
     kind    {enum sub nwell}
     inner_w {um 2 500}
@@ -87,15 +89,21 @@ proc hx::ring {name params} {
     hx::params::check hx::ring $params
     dict with params {}
     hx::build::fresh $name
+
+    # sg13_hv_nmos in a substrate ring, sg13_hv_pmos in an n-well ring
     if {$kind eq "sub"} {
         set dk nhv; set net VSUB
     } else {
         set dk phv; set net VNW
     }
+
+    # Row and buses
     set cols {}
     for {set i 0} {$i <= $nf} {incr i} { lappend cols [expr {$i % 2 ? "D" : "S"}] }
     set rowg [hx::mos::row $dk $w $l $nf 0 0]
     set rt [hx::mos::route $rowg $cols [lrepeat $nf G] {{S 0.5} {D 0.5}} {{G 0.3}}]
+
+    # Inner box fit
     set need [hx::draw::grow [dict get $rt bbox] [hx::build::gap]]
     lassign $need x0 y0 x1 y1
     foreach {key have want} [list inner_w $inner_w [expr {$x1 - $x0}] inner_h $inner_h [expr {$y1 - $y0}]] {
@@ -103,6 +111,8 @@ proc hx::ring {name params} {
             error "hx::ring: key '$key' = '$have' is too small for the guarded row ($w/$l um x $nf needs [format %.3f $want] um)"
         }
     }
+
+    # Ring centred on the row
     set cx [expr {($x0 + $x1) / 2.0}]
     set cy [expr {($y0 + $y1) / 2.0}]
     set inner [list [hx::draw::snap [expr {$cx - $inner_w / 2.0}]] \
@@ -110,6 +120,8 @@ proc hx::ring {name params} {
     lappend inner [hx::draw::snap [expr {[lindex $inner 0] + $inner_w}]] \
                   [hx::draw::snap [expr {[lindex $inner 1] + $inner_h}]]
     set ring [hx::ring::band $kind $net $inner $tap_w]
+
+    # Ports and devices
     foreach p {D G S} { hx::build::bus_port $p [dict get $rt buses $p] }
     hx::ring::pin $ring
     set model [hx::mos::kind $dk model]

@@ -1,14 +1,18 @@
-# Cells at the edges of each generator's parameter ranges (hervex/params
-# declarations): built by `make edges` into build/edges and judged by
-# signoff's drc and lvs (tests/edges/edges.toml). They are not signed-off
-# primitives; they show that every allowed corner of a range draws clean.
-hx::cell e_pair_min  hx::nmos_pair {w 0.32 l 0.45 nf 2 ndummy 1 tap_w 0.32}
-hx::cell e_pair_wide hx::nmos_pair {w 50 l 0.45 nf 4 ndummy 4 tap_w 5}
-hx::cell e_pair_long hx::nmos_pair {w 0.32 l 20 nf 4 ndummy 1 tap_w 0.32}
-hx::cell e_pair_many hx::nmos_pair {w 1 l 0.45 nf 64 ndummy 1 tap_w 0.6}
-hx::cell e_pair_odd  hx::nmos_pair {w 1.005 l 0.455 nf 8 ndummy 3 tap_w 0.455}
-hx::cell e_ring_sub_min hx::ring {kind sub inner_w 4.5 inner_h 4.5 w 0.32 l 0.45 nf 1 tap_w 0.32}
-hx::cell e_ring_nw_min  hx::ring {kind nwell inner_w 4.5 inner_h 4.5 w 0.32 l 0.45 nf 1 tap_w 0.32}
-hx::cell e_ring_nw_odd  hx::ring {kind nwell inner_w 12 inner_h 9 w 1.005 l 0.455 nf 3 tap_w 0.455}
-hx::cell e_ring_sub_big hx::ring {kind sub inner_w 200 inner_h 80 w 50 l 20 nf 5 tap_w 2}
-hx::cell e_ring_nw_many hx::ring {kind nwell inner_w 70 inner_h 8 w 1 l 0.45 nf 64 tap_w 5}
+# ============================================================================
+# cells.tcl
+# Cells at the edges of every parameter range
+# ============================================================================
+
+# Differential pairs (lengths in um)
+hx::cell e_pair_min     hx::nmos_pair {w 0.32  l 0.45  nf 2  ndummy 1 tap_w 0.32}
+hx::cell e_pair_wide    hx::nmos_pair {w 50    l 0.45  nf 4  ndummy 4 tap_w 5}
+hx::cell e_pair_long    hx::nmos_pair {w 0.32  l 20    nf 4  ndummy 1 tap_w 0.32}
+hx::cell e_pair_many    hx::nmos_pair {w 1     l 0.45  nf 64 ndummy 1 tap_w 0.6}
+hx::cell e_pair_odd     hx::nmos_pair {w 1.005 l 0.455 nf 8  ndummy 3 tap_w 0.455}
+
+# Rings (lengths in um)
+hx::cell e_ring_sub_min hx::ring {kind sub   inner_w 4.5 inner_h 4.5 w 0.32  l 0.45  nf 1  tap_w 0.32}
+hx::cell e_ring_nw_min  hx::ring {kind nwell inner_w 4.5 inner_h 4.5 w 0.32  l 0.45  nf 1  tap_w 0.32}
+hx::cell e_ring_nw_odd  hx::ring {kind nwell inner_w 12  inner_h 9   w 1.005 l 0.455 nf 3  tap_w 0.455}
+hx::cell e_ring_sub_big hx::ring {kind sub   inner_w 200 inner_h 80  w 50    l 20    nf 5  tap_w 2}
+hx::cell e_ring_nw_many hx::ring {kind nwell inner_w 70  inner_h 8   w 1     l 0.45  nf 64 tap_w 5}

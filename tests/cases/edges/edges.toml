@@ -1,15 +1,19 @@
-# Parameter-edge cells of tests/edges/cells.tcl, for `make edges`: signoff's
-# drc and lvs only (run with --only drc,lvs). Not a sign-off of the project.
+# ============================================================================
+# edges.toml
+# Signoff drc and lvs of the parameter-edge cells
+# ============================================================================
+
+# Run with --only drc,lvs. This is not a sign-off of the project.
 kind = "analog"
-kit = "ihp-sg13g2"
+kit  = "ihp-sg13g2"
 
 [[corner]]
-name = "tt"
+name    = "tt"
 process = "tt"
-vdd = 3.3
-temp = 27
+vdd     = 3.3
+temp    = 27
 
 [library]
-cells = ["e_pair_min", "e_pair_wide", "e_pair_long", "e_pair_many", "e_pair_odd", "e_ring_sub_min", "e_ring_nw_min", "e_ring_nw_odd", "e_ring_sub_big", "e_ring_nw_many"]
-layout = "build/edges/gds/{cell}.gds"
+cells     = ["e_pair_min", "e_pair_wide", "e_pair_long", "e_pair_many", "e_pair_odd", "e_ring_sub_min", "e_ring_nw_min", "e_ring_nw_odd", "e_ring_sub_big", "e_ring_nw_many"]
+layout    = "build/edges/gds/{cell}.gds"
 schematic = "build/edges/netlists/{cell}.spice"
