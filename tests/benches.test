@@ -1,14 +1,18 @@
-# The netlisted benches that signoff runs: a bench must not carry its own copy
-# of a cell it measures (signoff supplies the extracted cells; a copy left in
-# the deck could be the one simulated: design review DR2), and must print the
-# figures its rows read.
+# ============================================================================
+# benches.test
+# Netlisted testbenches that signoff runs
+# ============================================================================
+
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# The subcircuits a deck defines (uncommented .subckt lines) and the cells it
-# instantiates (x lines' last model word). A missing deck is an error.
+# A deck must define no copy of a cell it measures, because signoff supplies
+# the extracted cells and a copy left in the deck could be the one simulated
+# (design review DR2). It must also print the figures its rows read. The
+# summary holds the uncommented .subckt names, the cells of the x lines (last
+# word) and the printed figures. A missing deck is an error.
 proc deck_summary {path} {
     if {![file exists $path]} { error "no netlisted bench $path" }
     set f [open $path]
@@ -26,6 +30,8 @@ proc deck_summary {path} {
     return [dict create defs $defs cells [lsort $cells] prints [lsort $prints]]
 }
 
+# ---- Pair deck -------------------------------------------------------------
+
 test benches-pair-defines-no-cell {the pair deck defines no subcircuit} -body {
     dict get [deck_summary [file join $root build benches pair.spice]] defs
 } -result {}
@@ -34,9 +40,11 @@ test benches-pair-instantiates-three-sizes {the pair deck uses pair_s, _m, _l} -
     dict get [deck_summary [file join $root build benches pair.spice]] cells
 } -result {pair_l pair_m pair_s}
 
-test benches-pair-prints-row-figures {the pair deck prints the three row figures} -body {
+test benches-pair-prints-row-figures {the pair deck prints the offset and drain capacitance figures} -body {
     dict get [deck_summary [file join $root build benches pair.spice]] prints
-} -result {vos_l_uv vos_m_uv vos_s_uv}
+} -result {cd1_l_ff cd1_m_ff cd1_s_ff cd2_l_ff cd2_m_ff cd2_s_ff cd_mismatch_l_pct cd_mismatch_m_pct cd_mismatch_s_pct vos_l_uv vos_m_uv vos_s_uv}
+
+# ---- Reader ----------------------------------------------------------------
 
 test benches-reader-catches-copy {a deck with a copy of a cell is seen} -setup {
     set tmp [file join $root build tests benches_copy.spice]

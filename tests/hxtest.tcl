@@ -1,7 +1,10 @@
-# Helpers shared by the Hervex test files (sourced by them; not a test file,
-# so tests/all.tcl does not run it on its own). Every test file runs in the
-# one Magic interpreter of `make test`, so helpers live in namespace hxt and
-# each file keeps its own state in its own namespace.
+# ============================================================================
+# hxtest.tcl
+# Helpers shared by the test files
+# ============================================================================
+
+# All test files share the one Magic interpreter of `make test`. Helpers live
+# in namespace hxt, and each file keeps its state in a namespace of its own.
 package require tcltest 2.5
 namespace eval hxt {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,9 +12,10 @@ namespace eval hxt {
 lappend auto_path $hxt::root
 package require hervex
 
-# A fresh scratch directory under build/tests/. The name has no '.' in it:
-# Magic's `gds write` appends .gds only to a name without a dot anywhere in
-# its path, and hx::build::cell relies on that (see netlist.test).
+# ---- Files -----------------------------------------------------------------
+
+# The scratch directory name contains no '.' because Magic's `gds write`
+# appends .gds only to a name without a dot anywhere in its path.
 proc hxt::scratch {suite} {
     variable root
     set dir [file join $root build tests ${suite}_tmp_[pid]]
@@ -34,7 +38,7 @@ proc hxt::spit {path text} {
     close $f
 }
 
-# Every regular file below dir, relative to it, sorted.
+# Regular files below dir, relative and sorted
 proc hxt::files {dir} {
     set out {}
     foreach p [glob -nocomplain -directory $dir *] {
@@ -47,8 +51,9 @@ proc hxt::files {dir} {
     return [lsort $out]
 }
 
-# A cell list like cells/primitives.tcl: entries is a list of
-# {name generator params}.
+# ---- Cell lists ------------------------------------------------------------
+
+# Cell list of {name generator params} entries
 proc hxt::cell_list {path entries} {
     set text "# written by the tests\n"
     foreach e $entries {
@@ -58,13 +63,13 @@ proc hxt::cell_list {path entries} {
     return $path
 }
 
-# The cells of cells/primitives.tcl, name -> {generator params}.
+# Listed primitives, name -> {generator params}
 proc hxt::primitives {} {
     variable root
     return [hx::build::cells [file join $root cells primitives.tcl]]
 }
 
-# Short generator name for test names: hx::nmos_pair -> pair.
+# Short name for test names (hx::nmos_pair -> pair)
 proc hxt::short {generator} {
     return [string map {hx::nmos_pair pair hx:: {}} $generator]
 }

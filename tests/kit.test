@@ -1,30 +1,34 @@
-# kit.test -- Hervex draws for ihp-sg13g2 only. `make` with a kit that is
-# not installed stops before Magic starts; Magic started with another kit's
-# magicrc (sky130A, which this machine has and which its PDK variable names)
-# is refused by the package before anything is drawn or written. Runs on a
-# copy of the repository (Makefile, hervex/, cells/), because
-# hervex/make_cell.tcl writes into the build/ beside it.
+# ============================================================================
+# kit.test
+# Refusal of kits other than ihp-sg13g2
+# ============================================================================
+
 source [file join [file dirname [file normalize [info script]]] hxtest.tcl]
 namespace import -force ::tcltest::*
 
 namespace eval kit_t {
     variable tmp [hxt::scratch kit]
+    # The tests run on a copy of the repository because flow/make_cell.tcl
+    # writes into the build/ beside it.
     variable copy [file join $tmp repo]
     file mkdir $copy
     foreach p {Makefile hervex flow cells} {
         file copy [file join $hxt::root $p] [file join $copy $p]
     }
+    # sky130A is installed on this machine, and its PDK variable names it.
     variable other [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 }
 
-# Run a command with the environment changes given (name value, value ""
-# unsets) and the make variables of an enclosing `make test` removed; return
-# {exit-status output}.
+# ---- Runs ------------------------------------------------------------------
+
+# Runs a command with the environment changes given (name value, where ""
+# unsets) and returns {exit-status output}. The make variables of an
+# enclosing `make test` are removed so that they do not reach the inner make.
 proc kit_t::run {envs args} {
     set changes [dict create MAKEFLAGS "" MFLAGS "" MAKELEVEL "" MAKEOVERRIDES ""]
     foreach {k v} $envs { dict set changes $k $v }
-    # Only the entries touched are saved and put back: unsetting the whole
-    # env array would cut Tcl's link to the process environment.
+    # Only the entries touched are saved and put back, because unsetting the
+    # whole env array would cut Tcl's link to the process environment.
     set saved [dict create]
     dict for {k v} $changes {
         if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
@@ -46,7 +50,7 @@ proc kit_t::run {envs args} {
     return [list $status $out]
 }
 
-# Files the copy's build holds under gds/, netlists/, rings/.
+# Outputs of the copy under gds/, netlists/, rings/
 proc kit_t::outputs {} {
     variable copy
     set out {}
@@ -63,6 +67,8 @@ proc kit_t::clean {} {
     variable copy
     file delete -force [file join $copy build]
 }
+
+# ---- Refusals --------------------------------------------------------------
 
 test kit-make-nokit "make primitives KIT=nokit fails naming nokit, before Magic" -body {
     kit_t::clean

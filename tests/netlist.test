@@ -1,9 +1,8 @@
-# netlist.test -- the LVS netlist that hx::build::cell writes for each cell
-# of cells/primitives.tcl, parsed back and compared with the generator's
-# returned ports and devices; the device sizes against hand counts from the
-# listed parameters; the gate fingers that Magic holds against the netlist's
-# ng; and the pair's finger pattern (sides, columns, centroids) against
-# patterns written out by hand.
+# ============================================================================
+# netlist.test
+# LVS netlists and the pair finger pattern
+# ============================================================================
+
 source [file join [file dirname [file normalize [info script]]] hxtest.tcl]
 namespace import -force ::tcltest::*
 
@@ -11,15 +10,17 @@ namespace eval netlist_t {
     variable tmp [hxt::scratch netlist]
     variable cells [hxt::primitives]
     variable built [dict create]
-    # SPICE numbers as the writer prints them; an int with a leading zero
-    # would be octal to Tcl and decimal to SPICE, so it is garbled here.
+    # Numbers as the writer prints them. An integer with a leading zero is
+    # refused because Tcl reads it as octal and SPICE as decimal.
     variable num {[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
     variable int {[1-9][0-9]*}
 }
 
-# Parse one subcircuit as hx::netlist::text writes it. Any line that is not
-# a comment, the .subckt line, a device line with all of w l ng m, or .ends
-# is an error naming the line; nothing is read as zero.
+# ---- Reading the netlist ---------------------------------------------------
+
+# Reads one subcircuit as hx::netlist::text writes it. A line other than a
+# comment, the .subckt line, a device line with all of w, l, ng and m, or
+# .ends is an error naming the line, so no missing value is read as zero.
 proc netlist_t::parse {text} {
     variable num
     variable int
@@ -54,7 +55,7 @@ proc netlist_t::parse {text} {
     return [dict create name $name ports [string trim $ports] devices $devices]
 }
 
-# Build a listed cell once; keep its result, netlist and Magic's saved view.
+# Build once, keep netlist and saved view
 proc netlist_t::build {cell} {
     variable tmp
     variable built
@@ -76,7 +77,7 @@ proc netlist_t::same {a b} {
     return [expr {abs($a - $b) <= 1e-9 * max(1.0, abs($b))}]
 }
 
-# Differences between parsed device lines and the returned devices.
+# Parsed device lines against returned devices
 proc netlist_t::compare {parsed returned} {
     set out {}
     if {[llength $parsed] != [llength $returned]} {
@@ -98,10 +99,12 @@ proc netlist_t::compare {parsed returned} {
     return $out
 }
 
-# Hand counts from the listed parameters: ports, devices, the gate fingers
-# drawn and those the netlist holds. The pair's dummies: the one beside each
-# end drain column is a device D1 VSUB VSUB VSUB; the ndummy - 1 further out
-# have all four terminals on VSUB, are drawn, and are in no netlist.
+# ---- Hand counts -----------------------------------------------------------
+
+# Ports, devices, gate fingers drawn and gate fingers netlisted, from the
+# listed parameters. The pair dummy beside each end drain column is a device
+# D1 VSUB VSUB VSUB. The ndummy - 1 dummies further out have all four
+# terminals on VSUB and are drawn but appear in no netlist.
 proc netlist_t::hand {generator params} {
     dict with params {}
     switch -- $generator {
@@ -121,8 +124,8 @@ proc netlist_t::hand {generator params} {
     error "no hand count for $generator"
 }
 
-# Gate rectangles of the saved cell, each {width height} in um (the kit's
-# magicrc: magscale 1 2, one unit 5 nm).
+# Gate rectangles of the saved cell as {width height} in um. The kit's
+# magicrc sets magscale 1 2 (one unit is 5 nm).
 proc netlist_t::gates {mag} {
     set out {}
     set in 0
@@ -136,8 +139,9 @@ proc netlist_t::gates {mag} {
     return $out
 }
 
+# ---- Listed cells ----------------------------------------------------------
 
-# The written netlist against what the generator returned.
+# Netlist against the returned result
 proc netlist_t::check_subckt {cell} {
     set b [build $cell]
     set p [parse [dict get $b spice]]
@@ -154,7 +158,7 @@ proc netlist_t::check_devices {cell} {
     return [compare [dict get $p devices] [dict get $b result devices]]
 }
 
-# The written netlist against the hand counts.
+# Netlist against the hand counts
 proc netlist_t::check_hand {cell} {
     variable cells
     lassign [dict get $cells $cell] generator params
@@ -167,8 +171,7 @@ proc netlist_t::check_hand {cell} {
     return $out
 }
 
-# What Magic holds: one gate rectangle a finger, w by l, as many as the
-# netlist's ng add up to and as the hand count.
+# Drawn gates against netlist ng and the hand count
 proc netlist_t::check_drawn {cell} {
     variable cells
     lassign [dict get $cells $cell] generator params
@@ -204,8 +207,10 @@ dict for {cell entry} $netlist_t::cells {
         -body [list netlist_t::check_drawn $cell] -result {}
 }
 
-# The pair's unit of four fingers, A B B A over D1 S D2 S D1, units sharing
-# their end D1 columns; written out by hand.
+# ---- Pair finger pattern ---------------------------------------------------
+
+# Patterns written out by hand. A unit of four fingers is A B B A over
+# D1 S D2 S D1, and neighbouring units share their end D1 columns.
 test netlist-pair-sides-nf4 "sides for nf = 4" -body {
     hx::pair::sides 4
 } -result {A B B A A B B A}
@@ -222,7 +227,7 @@ test netlist-pair-columns-nf8 "columns for nf = 8" -body {
     hx::pair::columns [hx::pair::sides 8]
 } -result {D1 S D2 S D1 S D2 S D1 S D2 S D1 S D2 S D1}
 
-# Mean finger index of side A and of side B.
+# Mean finger index of side A and side B
 proc netlist_t::centroids {sides} {
     set sum [dict create A 0 B 0]
     set n [dict create A 0 B 0]
@@ -236,7 +241,7 @@ proc netlist_t::centroids {sides} {
                  [expr {[dict get $sum B] / double([dict get $n B])}]]
 }
 
-# Both centroids at the row's centre, (2 nf - 1) / 2 in finger indices.
+# Both centroids at (2 nf - 1) / 2
 test netlist-pair-centroid-nf4 "side A and B centroids for nf = 4" -body {
     netlist_t::centroids [hx::pair::sides 4]
 } -result {3.5 3.5}
@@ -245,9 +250,9 @@ test netlist-pair-centroid-nf8 "side A and B centroids for nf = 8" -body {
     netlist_t::centroids [hx::pair::sides 8]
 } -result {7.5 7.5}
 
-# Every nf the spec allows: nf fingers a side, equal centroids at the row's
-# centre, each drain between two fingers of its own side (or one, at a row
-# end), each source between one finger of each side, D1 at both ends.
+# Each side must have nf fingers and both centroids must lie at the row
+# centre. A drain sits between two fingers of its side (one at a row end), a
+# source between one finger of each side, and D1 is at both ends.
 proc netlist_t::pattern_faults {nf} {
     set sides [hx::pair::sides $nf]
     set cols [hx::pair::columns $sides]
@@ -285,7 +290,8 @@ test netlist-pair-pattern-every-nf "every allowed nf: centroids, drains and sour
     set out
 } -result {}
 
-# The parser itself: a good netlist reads back, a garbled one is refused.
+# ---- Parser ----------------------------------------------------------------
+
 set netlist_t::good {* a comment
 .subckt p D1 D2 VSUB
 XMA D1 G1 S VSUB sg13_hv_nmos w=8u l=1u ng=4 m=1
@@ -311,15 +317,17 @@ foreach {case from to} {
         -returnCodes error -match glob -result {netlist*}
 }
 
-# Widths past six significant digits: nf * w of a ring at w = 49.995 um,
-# nf = 63 (both inside the spec) is 3149.685 um.
+# ---- Writer ----------------------------------------------------------------
+
+# A ring at w = 49.995 um and nf = 63, both inside the spec, has a total
+# width of 3149.685 um, which is past six significant digits.
 test netlist-text-w-seven-digits "a total width of seven digits is written exactly" -body {
     set r [hx::build::finish x {D G S VSUB} \
         [list [hx::build::dev XM1 sg13_hv_nmos D G S VSUB [expr {49.995 * 63}] 0.5 63]] {}]
     dict get [lindex [dict get [netlist_t::parse [hx::netlist::text x $r]] devices] 0] w
 } -result 3149.685
 
-# A build directory with a '.' in its path (as `mktemp -d` makes them).
+# Build dir with a dot in its path (as from `mktemp -d`)
 test netlist-build-dir-with-dot "hx::build::cell writes all three files into a dotted dir" -body {
     set dir [file join $netlist_t::tmp with.dot]
     set list [file join $netlist_t::tmp cells.tcl]

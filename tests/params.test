@@ -1,10 +1,8 @@
-# params.test -- the parameter limits of every generator, read from
-# hx::params::spec so that a key added to a spec is tested without an edit
-# here. A value just past a limit must be refused with a message that names
-# the key (and the range it allows), through hx::build::cell, leaving no GDS,
-# netlist or rings file; a value at the limit and one step inside it must be
-# accepted. The ring's own fit check (inner box too small for its row) is
-# tested the same way.
+# ============================================================================
+# params.test
+# Parameter limits of every generator
+# ============================================================================
+
 source [file join [file dirname [file normalize [info script]]] hxtest.tcl]
 namespace import -force ::tcltest::*
 
@@ -12,7 +10,7 @@ namespace eval params_t {
     variable tmp [hxt::scratch params]
     variable list [file join $tmp cells.tcl]
     variable build [file join $tmp build]
-    # Base parameters: the first listed cell of each generator.
+    # First listed cell of each generator
     variable base [dict create]
     dict for {name entry} [hxt::primitives] {
         lassign $entry generator values
@@ -24,11 +22,10 @@ proc params_t::um {v} {
     return [format %.3f $v]
 }
 
-# Build cell `bad` from a list that holds only it. Returns the problems
-# (empty when refused as expected): accepted, a message missing one of the
-# checks, files left in the build dir. Checks: {key K} the key in quotes as
-# the generators write it, {range MIN MAX} "MIN to MAX" compared as numbers,
-# {text GLOB} a phrase.
+# ---- Checks ----------------------------------------------------------------
+
+# Builds cell `bad` alone and returns its problems, empty when it is refused
+# as expected. The checks are {key K}, {range MIN MAX} and {text GLOB}.
 proc params_t::refused {generator values checks} {
     variable list
     variable build
@@ -65,7 +62,9 @@ proc params_t::accepted {generator values} {
     return ok
 }
 
-# The cases of one key: {suffix value checks} refused, {suffix value} accepted.
+# ---- Cases of one key ------------------------------------------------------
+
+# Refused {suffix value checks} and accepted {suffix value} cases
 proc params_t::cases {key rule} {
     set refuse {}
     set accept {}
@@ -78,10 +77,11 @@ proc params_t::cases {key rule} {
                 [list below-min [um [expr {$min - 0.005}]] [list $k $r]] \
                 [list above-max [um [expr {$max + 0.005}]] [list $k $r]] \
                 [list off-grid  [um [expr {$min + 0.002}]] [list $k {text {*5*nm*grid*}}]] \
-                [list garbled   wide [list $k {text {*not a number*}}]] \
-                [list nan       NaN  [list $k]]
+                [list garbled   wide                       [list $k {text {*not a number*}}]] \
+                [list nan       NaN                        [list $k]]
             lappend accept \
-                [list at-min $min] [list at-max $max] \
+                [list at-min     $min] \
+                [list at-max     $max] \
                 [list inside-min [um [expr {$min + 0.005}]]] \
                 [list inside-max [um [expr {$max - 0.005}]]]
         }
@@ -90,18 +90,19 @@ proc params_t::cases {key rule} {
             set step [expr {$mult eq "" ? 1 : $mult}]
             set r [list range $min $max]
             lappend refuse \
-                [list below-min [expr {$min - 1}] [list $k $r]] \
-                [list above-max [expr {$max + 1}] [list $k $r]] \
-                [list not-integer "$min.5" [list $k {text *integer*}]] \
-                [list garbled many [list $k {text *integer*}]] \
-                [list octal 010 [list $k]] \
-                [list hex [format 0x%x $min] [list $k]]
+                [list below-min   [expr {$min - 1}]  [list $k $r]] \
+                [list above-max   [expr {$max + 1}]  [list $k $r]] \
+                [list not-integer "$min.5"           [list $k {text *integer*}]] \
+                [list garbled     many               [list $k {text *integer*}]] \
+                [list octal       010                [list $k]] \
+                [list hex         [format 0x%x $min] [list $k]]
             if {$mult ne "" && $min + 1 <= $max} {
                 lappend refuse [list not-multiple [expr {$min + 1}] \
                                     [list $k [list text "*multiple of $mult*"]]]
             }
             lappend accept \
-                [list at-min $min] [list at-max $max] \
+                [list at-min     $min] \
+                [list at-max     $max] \
                 [list inside-min [expr {$min + $step}]] \
                 [list inside-max [expr {$max - $step}]]
         }
@@ -116,6 +117,10 @@ proc params_t::cases {key rule} {
     return [list $refuse $accept]
 }
 
+# ---- Limits of every key ---------------------------------------------------
+
+# Keys are read from hx::params::spec, so a key added to a spec is tested
+# without an edit here.
 dict for {generator values} $params_t::base {
     set g [hxt::short $generator]
     dict for {key rule} [hx::params::spec $generator] {
@@ -152,9 +157,11 @@ dict for {generator values} $params_t::base {
         -result ok
 }
 
-# The ring's fit check: the inner box must hold the row, its buses and the
-# gap to the ring (hx::build::gap). The needed size is read from the refusal
-# of a box at the key's lower limit; that size must build, 5 nm less must not.
+# ---- Ring fit --------------------------------------------------------------
+
+# The inner box must hold the row, its buses and the gap to the ring
+# (hx::build::gap). The size the row needs is read from the refusal of a box
+# at the lower limit of the key. That size must build and 5 nm less must not.
 proc params_t::need {key} {
     variable base
     set values [dict replace [dict get $base hx::ring] $key 2]

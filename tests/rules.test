@@ -1,9 +1,8 @@
-# rules.test -- every rule of hervex/rules.tcl against the kit's own value:
-# the KLayout DRC deck's rule table (sg13g2_tech_default.json, key = name
-# with '.' -> '_', Metal2 rules under Mn_*), else the value printed in the
-# deck's output text (sg13g2_maximal.drc, `output("NAME", "... = VALUE")`).
-# A rule in neither source fails: a number the kit does not state is a number
-# nobody checked.
+# ============================================================================
+# rules.test
+# Design rules of Hervex against the PDK DRC deck
+# ============================================================================
+
 source [file join [file dirname [file normalize [info script]]] hxtest.tcl]
 namespace import -force ::tcltest::*
 package require json
@@ -14,7 +13,11 @@ namespace eval rules_t {
     variable drc {}
 }
 
-# The two sources, read once: JSON key -> value, deck rule name -> value.
+# ---- Kit values ------------------------------------------------------------
+
+# The rule table of sg13g2_tech_default.json comes first. A rule it lacks is
+# taken from the text of sg13g2_maximal.drc (`output("NAME", "... = VALUE")`).
+# Both are read once, as JSON key -> value and deck rule name -> value.
 proc rules_t::load {} {
     variable decks
     variable json
@@ -34,12 +37,15 @@ proc rules_t::load {} {
     }
 }
 
+# JSON keys replace '.' with '_' and hold the Metal2 rules under Mn_*.
 proc rules_t::json_key {name} {
     if {[string match M2.* $name]} { set name Mn.[string range $name 3 end] }
     return [string map {. _} $name]
 }
 
-# "" when Hervex's value is the kit's, else what differs or is missing.
+# Returns "" when the value is the kit's, else what differs or is missing. A
+# rule in neither source fails, because a number the kit does not state is a
+# number nobody checked.
 proc rules_t::against_kit {name value} {
     variable json
     variable drc
@@ -60,7 +66,9 @@ proc rules_t::against_kit {name value} {
     return ""
 }
 
-# The readers themselves: both sources hold the bulk of the kit's rules.
+# ---- Rules -----------------------------------------------------------------
+
+# Both sources must hold the bulk of the kit's rules
 test rules-kit-sources-read "the kit's JSON table and deck outputs are read" -body {
     rules_t::load
     list [expr {[dict size $rules_t::json] > 300}] [expr {[dict size $rules_t::drc] > 150}] \
@@ -72,7 +80,8 @@ dict for {name value} [hx::rules::all] {
         -body [list rules_t::against_kit $name $value] -result {}
 }
 
-# The comparison itself fails on a wrong value and on a name the kit lacks.
+# ---- Comparison ------------------------------------------------------------
+
 test rules-check-wrong-value "a value off the kit's fails the comparison" -body {
     rules_t::against_kit Cnt.a 0.17
 } -result {Cnt.a = 0.17, kit sg13g2_tech_default.json Cnt_a = 0.16}

@@ -1,26 +1,14 @@
-# verdict.tcl -- the CI's verdict on one run of the tests.
-#   tclsh tests/verdict.tcl LOG PENDING
-# LOG is the tcltest log of tests/all.tcl (build/tests/tcltest.log), PENDING
-# the open-items list (signoff/pending). A failed test is excused only by a
-# row `tests:SUITE:CASE  reason` of PENDING, where SUITE is the root name of
-# the test file (tcltest writes each file's name on a line of its own before
-# its tests; a test seen before any file line takes the part of its name
-# before the first '-') and CASE is the full test name, so the row of
-# params-pair-w-below-min in params.test is tests:params:params-pair-w-below-min.
-#
-# Prints one line a failed test, `listed miss: NAME` or `FAILED: NAME`; one
-# line a tests: row whose test passed or is not in the log, `row to remove:
-# KEY`; `error: ...` for a log or list it cannot read; and last
-# `N passed, N failed` (every failed test, listed or not).
-# Exit 1 on an unlisted failure, a stale row, a missing or empty log, a log
-# without tcltest's summary line or with more than one run in it, a line it
-# cannot parse, a summary that disagrees with the counted lines, or a test
-# file that stopped with an error (its remaining tests never ran); else 0.
+# ============================================================================
+# verdict.tcl
+# CI verdict on a tcltest log against signoff/pending
+# ============================================================================
+
+# Usage: tclsh tests/verdict.tcl LOG PENDING
 
 namespace eval verdict {
     variable errors {}
-    # Lines of tcltest's log that carry no test result (tcltest 2.5,
-    # runAllTests and cleanupTests with -verbose {pass error skip}).
+    # Log lines without a test result, as tcltest 2.5 writes them from
+    # runAllTests and cleanupTests with -verbose {pass error skip}.
     variable chatter {
         {^Tests running in interp:  }
         {^Tests located in:  }
@@ -45,6 +33,8 @@ namespace eval verdict {
     }
 }
 
+# ---- Errors and input ------------------------------------------------------
+
 proc verdict::problem {msg} {
     variable errors
     lappend errors $msg
@@ -64,7 +54,10 @@ proc verdict::slurp {path what} {
     return $text
 }
 
-# tests: rows of the pending list, in order: {key suite case}.
+# ---- Pending list ----------------------------------------------------------
+
+# A failure is excused only by a row `tests:SUITE:CASE  reason`. Rows come
+# back in file order as {key suite case}.
 proc verdict::rows {path} {
     set out {}
     set seen {}
@@ -89,13 +82,18 @@ proc verdict::rows {path} {
     return $out
 }
 
+# ---- Log -------------------------------------------------------------------
+
+# SUITE is the root name of the test file. A test seen before any file line
+# takes the part of its name before the first '-'.
 proc verdict::suite_of {file name} {
     if {$file ne ""} { return $file }
     return [lindex [split $name -] 0]
 }
 
-# The tests of the log in order, {suite name PASSED|SKIPPED|FAILED}, and the
-# counts {total passed skipped failed} of every summary line.
+# Returns the tests in log order as {suite name PASSED|SKIPPED|FAILED}, and
+# {total passed skipped failed} of every summary line. tcltest writes the
+# name of each test file on a line of its own before that file's tests.
 proc verdict::results {path} {
     set text [slurp $path log]
     if {[string trim $text] eq ""} { fatal "empty log $path" }
@@ -107,7 +105,7 @@ proc verdict::results {path} {
     foreach line [split [string trimright $text \n] \n] {
         incr n
         if {$open ne ""} {
-            # Inside a failure report any text may appear, up to its closing line.
+            # Any text up to the report's closing line
             if {$line eq "==== $open FAILED"} {
                 lappend tests [list [suite_of $file $open] $open FAILED]
                 set open ""
@@ -124,7 +122,7 @@ proc verdict::results {path} {
         } elseif {[regexp {^==== (\S+) .*FAILED$} $line -> name]} {
             set open $name
         } elseif {[regexp {^(\S+)\.test$} $line -> file]} {
-            # the tests that follow are this file's: SUITE is its root name
+            # Suite of the tests that follow
         } elseif {[regexp {^Test file error: (.*)$} $line -> msg]} {
             problem "$path line $n: test file [expr {$file eq "" ? "?" : "$file.test"}] stopped: $msg"
         } elseif {[regexp {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$} \
@@ -152,8 +150,8 @@ proc verdict::count {tests st} {
     return $n
 }
 
-# tcltest appends to its log, so two summary lines mean a log that was not
-# removed before the run: its counts are no longer one run's.
+# tcltest appends to its log. Two summary lines mean the log was not deleted
+# before the run, and its counts no longer belong to one run.
 proc verdict::check_summary {path tests summaries} {
     if {[llength $summaries] == 0} {
         problem "$path: no summary line (FILE:  Total N  Passed N  Skipped N  Failed N)"
@@ -172,6 +170,8 @@ proc verdict::check_summary {path tests summaries} {
     }
 }
 
+# ---- Verdict ---------------------------------------------------------------
+
 proc verdict::main {argv} {
     variable errors
     if {[llength $argv] != 2} { fatal "usage: tclsh tests/verdict.tcl LOG PENDING" }
@@ -187,7 +187,7 @@ proc verdict::main {argv} {
         lassign $t suite name st
         dict set status tests:$suite:$name $st
         if {$st eq "PASSED"} { continue }
-        # A skipped test did not run: it is no pass, so it counts as failed.
+        # A skipped test never ran and is counted as failed.
         set why [expr {$st eq "SKIPPED" ? " (skipped)" : ""}]
         if {[dict exists $listed tests:$suite:$name]} {
             puts "listed miss: $name$why"

@@ -1,7 +1,8 @@
-# verdict.test -- tests/verdict.tcl on made-up tcltest logs and pending
-# lists in the format tcltest 2.5 writes (one log here is written by a real
-# tcltest run in a child tclsh), each case checking the exit status and the
-# printed lines.
+# ============================================================================
+# verdict.test
+# tests/verdict.tcl on written logs and pending lists
+# ============================================================================
+
 source [file join [file dirname [file normalize [info script]]] hxtest.tcl]
 namespace import -force ::tcltest::*
 
@@ -21,9 +22,11 @@ Only running test files that match:  *.test
 Tests began at Fri Dec 25 04:01:32 UTC 2026}
 }
 
-# A log from items: {file NAME.test} {pass NAME} {fail NAME} {skip NAME}
-# {line TEXT}; the summary line is counted from them unless given as
-# {summary T P S F}, or left out with {nosummary}.
+# ---- Logs and lists --------------------------------------------------------
+
+# Items are {file NAME.test}, {pass NAME}, {fail NAME}, {skip NAME} and
+# {line TEXT}. The summary line is counted from them unless {summary T P S F}
+# gives it or {nosummary} leaves it out.
 proc verdict_t::log {items} {
     variable header
     variable log
@@ -68,7 +71,7 @@ proc verdict_t::pending {rows} {
     return $pending
 }
 
-# Run the verdict; return {exit-status {output lines}}.
+# Returns {exit-status {output lines}}
 proc verdict_t::run {log pending} {
     variable script
     set code [catch {exec tclsh $script $log $pending 2>@1} out opts]
@@ -76,7 +79,7 @@ proc verdict_t::run {log pending} {
     if {$code} {
         lassign [dict get $opts -errorcode] kind - status
         if {$kind ne "CHILDSTATUS"} { error $out }
-        # exec's own note on a non-zero exit, not the verdict's output
+        # Drop exec's note on a non-zero exit
         regsub {\n?child process exited abnormally$} $out {} out
     }
     return [list $status [split [string trimright $out \n] \n]]
@@ -85,6 +88,8 @@ proc verdict_t::run {log pending} {
 proc verdict_t::case {items rows} {
     return [run [log $items] [pending $rows]]
 }
+
+# ---- Outcomes --------------------------------------------------------------
 
 test verdict-all-pass "a log with every test passing" -body {
     verdict_t::case {{file params.test} {pass params-a} {pass params-b} {pass params-c}} {}
@@ -115,6 +120,8 @@ test verdict-skipped-unlisted "a skipped test that is not listed fails the verdi
     verdict_t::case {{file params.test} {pass params-a} {skip params-b}} {}
 } -result {1 {{FAILED: params-b (skipped)} {1 passed, 1 failed}}}
 
+# ---- Missing and empty inputs ----------------------------------------------
+
 test verdict-missing-log "no log: exit 1" -body {
     verdict_t::run [file join $verdict_t::tmp nolog] [verdict_t::pending {}]
 } -match glob -result {1 {{error: no log */nolog}}}
@@ -128,6 +135,8 @@ test verdict-missing-pending "no pending list: exit 1" -body {
     verdict_t::run [verdict_t::log {{file params.test} {pass params-a}}] \
         [file join $verdict_t::tmp nopending]
 } -match glob -result {1 {{error: no pending list */nopending}}}
+
+# ---- Garbled logs and lists ------------------------------------------------
 
 test verdict-no-summary "a log without tcltest's summary line: exit 1" -body {
     verdict_t::case {{file params.test} {pass params-a} {nosummary}} {}
@@ -163,8 +172,13 @@ test verdict-bad-pending-key "a tests: key not of the form tests:SUITE:CASE: exi
     verdict_t::case {{file params.test} {pass params-a}} {tests:params-a}
 } -match glob -result {1 {{error: *cannot parse the key tests:params-a*} {1 passed, 0 failed}}}
 
-# Two failures, one listed: the unlisted one is named, in either log order.
-foreach {case order} {listed-first {params-x params-y} listed-second {params-y params-x}} {
+# ---- Two failures ----------------------------------------------------------
+
+# Only params-x is listed, in either log order
+foreach {case order} {
+    listed-first  {params-x params-y}
+    listed-second {params-y params-x}
+} {
     test verdict-two-failures-$case "two failures, params-x listed, log order $order" \
         -body [list verdict_t::case [list {file params.test} {pass params-a} \
                    [list fail [lindex $order 0]] [list fail [lindex $order 1]]] {tests:params:params-x}] \
@@ -174,8 +188,8 @@ foreach {case order} {listed-first {params-x params-y} listed-second {params-y p
             {1 passed, 2 failed}]]
 }
 
-# SUITE is the file's root name, not the name's prefix, when the log names
-# the file; without a file line the prefix is taken.
+# ---- Suite of a test -------------------------------------------------------
+
 test verdict-suite-from-file "the suite of a test comes from its file line" -body {
     verdict_t::case {{file kit.test} {fail params-odd}} {tests:kit:params-odd}
 } -result {0 {{listed miss: params-odd} {0 passed, 1 failed}}}
@@ -188,9 +202,9 @@ test verdict-suite-from-prefix "without a file line the suite is the name's pref
     verdict_t::case {{fail rules-x} {pass rules-y}} {tests:rules:rules-x}
 } -result {0 {{listed miss: rules-x} {1 passed, 1 failed}}}
 
-# A log written by tcltest itself (child tclsh, the same options as
-# tests/all.tcl): one pass, one failure with an error, one skip, and a file
-# listed in pending.
+# ---- Log written by tcltest ------------------------------------------------
+
+# tcltest in a child tclsh, with the options of tests/all.tcl
 test verdict-real-tcltest-log "a log as tcltest 2.5 writes it" -body {
     set dir [file join $verdict_t::tmp real]
     file mkdir $dir
