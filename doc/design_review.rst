@@ -1,0 +1,364 @@
+====================
+Hervex design review
+====================
+
+This document holds the result of the design reviews held on the Hervex
+plan. In the first round, three readers read the plan side by side before any
+work was filed. One took ordinary operation, one took limits, errors and mode
+changes, and one took the budgets. Together they found DR1–DR13. A second
+review found five cases, S1–S5, by reading the plan and the specification
+without simulating anything. After the first landing, one reader who had no
+part in the changes read the changed plan and found DR14–DR18. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it, or says plainly that none does yet.
+
+A finding is rated high where its case breaks a binding row of the
+specification or a proof that the specification asks for. Such a proof is a
+sign-off, a planted fault caught, an independent check, the ring check's
+verdict or a CI run that ends within its 60 minutes. Every other finding,
+such as a budget that is overrun but still fits CI, is rated medium. A part that is
+not built yet stands in ``signoff/pending`` under the ``unbuilt:`` key given
+in its row until it is built.
+
+1. First review (DR1–DR13)
+==========================
+
+The first round's thirteen findings and the fix that each one put into the
+plan are listed in the table below.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - DR1
+     - R2/R1 was set from VBE(T) at a fixed current, although the core
+       current is PTAT and also follows rppd's +170 ppm/K through 1/R1. The
+       ratio comes out about 5 % high, and VBG drifts about 14 mV over −40
+       to 125 °C, which is ≈ 70–75 ppm/°C at tt and ≈ 105 ppm/°C at
+       sf_resbcs_hbtwcs.
+     - high (``vbg_tc_box``)
+     - The hand analysis ``sizing/bandgap.tcl`` reads VBE(T) along the
+       core's own current VT ln 8 / R1(T). The ratio is compared with a
+       simulated sweep and fails beyond 1 %, and N2/N1 must be within 0.5 %.
+       Not built yet (``unbuilt:sizing``).
+     - None yet. The ratio test of ``sizing/bandgap.tcl`` will carry it.
+   * - DR2
+     - xschem writes the schematic ``.subckt bandgap`` into the bench deck,
+       and ``$SIGNOFF_NETLIST`` defines the same name again. ngspice keeps
+       only one of the two, which may be the pre-layout copy.
+     - high (sign-off on the extracted netlist)
+     - ``benches/run.tcl`` deletes every subcircuit that
+       ``$SIGNOFF_NETLIST`` defines, and its runner test fails if a DUT
+       subcircuit survives. Not built yet (``unbuilt:bench_runner``).
+     - For the primitive bench deck only. In tests/benches.test,
+       ``benches-pair-defines-no-cell`` checks that
+       ``build/benches/pair.spice`` defines no subcircuit, and
+       ``benches-reader-catches-copy`` checks that the deck reader sees a
+       copied cell. None yet for the bandgap runner
+       (``unbuilt:bench_runner``).
+   * - DR3
+     - The npn13G2 PCell draws a substrate tie around every unit. Inside the
+       outer box of ``npn_cc`` the check finds 26 separate tap pieces
+       instead of one ring and calls a correct array open.
+     - high (ring check verdict)
+     - ``checks/ringcheck.tcl`` looks only at the band between the declared
+       outer and inner boxes, and ``npn_cc`` is one of its test cases. Not
+       built yet (``unbuilt:ringcheck``, ``unbuilt:npn_cc``).
+     - None yet. The ring check's test on ``npn_cc`` will carry it.
+   * - DR4
+     - The block diagram showed three npn, with a Q3 under R2, but
+       ``npn_cc`` holds 1 + 8 active units. LVS would compare 9 devices
+       with 10.
+     - high (LVS sign-off)
+     - The core is a two-transistor Kuijk-style cell made of the unit and
+       the 8-unit group of one ``hx::npn_cc`` array, and the ring around
+       them holds dummies only. Not built yet (``unbuilt:bandgap``).
+     - None yet. LVS of the bandgap in ``signoff/bandgap.toml`` will carry
+       it.
+   * - DR5
+     - CACE runs the netlisted bench and never the Tcl trim search. At res
+       bcs IPTAT is 11 % high at a fixed code, so the datasheet would show
+       a fail where sign-off passes.
+     - high (CACE datasheet)
+     - ``cace/bandgap.yaml`` takes ``trim`` as a condition and
+       characterises IPTAT against code. Figures after trim come only from
+       sign-off's search runs, and the datasheet holds both tables, each
+       naming its run. Not built yet (``unbuilt:cace``).
+     - None yet. The CACE datasheet will carry it.
+   * - DR6
+     - At release 1 nothing of the bandgap exists. With an empty locked
+       pending list every bandgap row fails and so does CI, and only
+       ``tool:`` rows could be added.
+     - high (CI verdict)
+     - The locked ``signoff/pending`` holds a pattern for each configuration
+       and check, and the project keys ``unbuilt:``, ``tests:``,
+       ``ringcheck:`` and ``kitlvs:``. This is in place.
+     - Run ``.ci/run``, whose step ``signoff run signoff/primitives.toml``
+       ends SIGNOFF OPEN with every open item on ``signoff/pending``.
+       tests/verdict.test checks the test verdict against the ``tests:``
+       rows (``verdict-listed-miss``, ``verdict-unlisted-failure``,
+       ``verdict-stale-row-passes``). The bandgap configuration does not
+       exist yet (``unbuilt:bandgap``).
+   * - DR7
+     - A generator refuses its smallest size and writes nothing. The ring
+       check looked only at GDS files that had a ``.rings`` file, found
+       nothing to check and exited 0.
+     - high (ring check verdict)
+     - ``checks/ringcheck.tcl`` is driven by the cell list, and every
+       listed cell must have its GDS and a non-empty ``.rings`` file. An
+       absent, empty or unparsed input is a failure, and the check's tests
+       delete and empty the file. Not built yet (``unbuilt:ringcheck``).
+     - For the refused call only. The refusal cases of tests/params.test
+       (for example ``params-pair-w-below-min`` and
+       ``params-ring-fit-inner_w-too-small``) check that a refused call
+       leaves no GDS, netlist or rings file. None yet for the ring check
+       itself (``unbuilt:ringcheck``).
+   * - DR8
+     - On a 1 ms ramp at ss_wcs_3v0_cold the injected start-up current
+       crosses the ≈ 7 µA threshold before the amplifier regulates. A BGOK
+       taken from that detector chatters, and a check at one instant or at
+       the first crossing passes it.
+     - high (``bgok_false``, ``startup_bgok``)
+     - BGOK is qualified by a hold time with the start-up released, and
+       ``t_bgok`` is its last rising edge. The rows ``bgok_false`` and
+       ``bgok_false_slow`` allow 0 µs of high while VBG is more than 5 %
+       off, ``startup_slow`` is judged over 100 µs after the ramp, and the
+       fault ``bgok_stuck_high`` is planted. Not built yet
+       (``unbuilt:startup``, ``unbuilt:bgok_stuck_high``).
+     - None yet. The ``startup`` and ``startup_slow`` benches will carry it
+       (``unbuilt:bandgap.startup_bgok``, ``unbuilt:bandgap.bgok_false``,
+       ``unbuilt:bandgap.startup_slow``,
+       ``unbuilt:bandgap.bgok_false_slow``).
+   * - DR9
+     - The paper's topology reports 41 dB at 1 kHz in its worst case,
+       against the 50 dB row. Because the RC filter's pole must sit near
+       50 kHz for settling, it adds less than 0.1 dB at 1 kHz.
+     - high (``psrr_1k``)
+     - The core mirror is cascoded, and core and buffer each get a 1 kHz
+       rejection budget at both supply ends (now ≥ 60 dB, see DR15), checked
+       with ``signoff sim --schematic`` before layout. Not built yet
+       (``unbuilt:bandgap``, ``unbuilt:vbg_buffer``).
+     - None yet. The ``psrr`` bench will carry it
+       (``unbuilt:bandgap.psrr_1k``).
+   * - DR10
+     - The sign-off time was counted in runs. The 50 MHz ripple over 5 τ is
+       ≈ 40 k points, or ≈ 7 min a corner, and 896 trim operating points
+       solved with ``reset`` come on top. That is ≈ 58 min on 2 cores
+       before any fault, so CI could not end within 60 min.
+     - high (CI verdict)
+     - Budgets are counted in timepoints. The trim search in
+       ``benches/trim.tcl`` switches codes with ``alter`` from a warm start,
+       ``benches/run.tcl`` saves only the measured nodes, and the stretch
+       ripple row runs at tt and both extremes with a bounded window. Not
+       built yet (``unbuilt:bench_runner``).
+     - None yet. The run time that each bench prints will carry it, once
+       ``benches/run.tcl`` is built.
+   * - DR11
+     - Five MOS corners, three temperatures, three supplies and eight
+       benches make 360 CACE runs. Of these, 45 are ripple transients worth
+       ≈ 5 CPU-hours, and CI would run them all and never end in time.
+     - high (CI verdict)
+     - ``cace/bandgap.yaml`` has one ``corner`` condition over the locked
+       corners. CI runs CACE at tt only, and ``make datasheet`` runs the
+       full datasheet outside CI. Not built yet (``unbuilt:cace``).
+     - None yet. The CACE step of ``.ci/run`` at tt will carry it
+       (``unbuilt:cace``).
+   * - DR12
+     - With the kit's 10 % area σ for every npn13G2 instance, 1 + 8 units
+       give σ(VBG) ≈ 26 mV, or ±78 mV at 3σ, against the ±8 mV of the
+       spread row. The PTAT trim does not move VBG, and units alone
+       would need ≈ 45 000 µm².
+     - medium (stretch row ``vbg_spread_trim``, see S1)
+     - A VBG trim on taps of R2, searched after the PTAT code, is now a
+       fixed part of the block (S1), and ``sizing/bandgap.tcl`` sizes it.
+       The PTAT trim covers ±25 % with an LSB under 1 %. Not built yet
+       (``unbuilt:vbg_trim``, ``unbuilt:sizing``).
+     - None yet. The ``trim`` bench will carry it
+       (``unbuilt:bandgap.vbg_spread_trim``).
+   * - DR13
+     - At ff_bcs_3v6_hot the listed branches already draw ≈ 184 µA of the
+       200 µA row. Tails fed from a constant-gm cell grow ×1.6 at ff and
+       hot (T^1.5/R²), and the core and PTAT currents grow ×1.33 with
+       temperature.
+     - medium (budget margin)
+     - Amplifier, buffer and comparator tails are fed from a ZTAT copy, and
+       the fast-charge path is switched off once BGOK is high. The branch
+       table in ``sizing/bandgap.tcl`` holds the block to ≤ 170 µA at
+       ff_bcs_3v6_hot by design. Not built yet (``unbuilt:sizing``,
+       ``unbuilt:bandgap``).
+     - None yet. The ``load`` bench will carry it
+       (``unbuilt:bandgap.idd_loaded``).
+
+2. Second review (S1–S5)
+========================
+
+The five cases of the second review were filed as an issue after the first
+landing. Every case concerns a part that is not built yet, and each was
+resolved as not built yet. Its rule was written into the plan, and the case
+stands in ``signoff/pending`` under a key of its own. The cases are listed
+in the table below.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - S1
+     - ``vbg_tc_box`` ran at corners only. The npn area mismatch gives
+       σ(VBG) ≈ 26 mV at 27 °C. This error is PTAT, ≈ 87 µV/K or
+       ≈ 80 ppm/°C a sigma on ≈ 1.08 V, so about half the parts would miss
+       50 ppm/°C while every binding row passes.
+     - high (``vbg_tc_box`` over mismatch)
+     - The 27 °C VBG trim is a fixed part of the block. ``vbg_tc_box`` is
+       judged as a project row over the 40 samples at their tabled codes,
+       and ``make mc`` does the same over 300. Not built yet
+       (``unbuilt:vbg_trim``, ``unbuilt:make_mc``).
+     - None yet. The ``tc`` bench over the mismatch samples will carry it
+       (``unbuilt:bandgap.vbg_tc_mc``).
+   * - S2
+     - The filter sat after the buffer, and with the ≈ 12 pF MIM of the
+       area budget a 50 kHz pole needs ≈ 265 kΩ in series with the pin. A
+       load of 1 µA then costs 265 mV and 4 nA already costs 0.1 %, yet no
+       bench loaded VBG and every VBG row passed with an open pin.
+     - high (every VBG row)
+     - The pin drives a stated load of up to 2 µA DC to VSUB and 5 pF, and
+       every VBG bench applies both. The filter sits inside the buffer's
+       loop or before the buffer, which keeps the DC output resistance under
+       500 Ω. Not built yet (``unbuilt:vbg_buffer``).
+     - None yet. The VBG benches with the stated load will carry it
+       (``unbuilt:bandgap.vbg_load``).
+   * - S3
+     - A substrate ring left without its strap to VSUB is still one closed,
+       contacted piece of tap. The ring check, LVS (the substrate joins
+       every tap) and simulation (no substrate resistance) all pass, while
+       on silicon the ring floats.
+     - high (ring check verdict)
+     - ``checks/ringcheck.tcl`` traces each ring to the port of its declared
+       net through metal and vias only, with the substrate not conducting,
+       and reports ``unstrapped`` otherwise. The planted fault
+       ``ring_unstrapped`` removes the strap. Not built yet
+       (``unbuilt:ringcheck.strap``).
+     - None yet. The fault ``ring_unstrapped`` of
+       ``signoff/primitives.toml`` will carry it
+       (``unbuilt:ring_unstrapped``).
+   * - S4
+     - Only the PTAT mirror was trimmed. IZTAT, a sum of PTAT and VBE/R
+       currents, follows rppd to ≈ 9 µA at wcs and ≈ 11 µA at bcs, and a
+       wrong mirror ratio giving 7 µA would still pass every row.
+     - medium (no locked row holds the IZTAT value)
+     - The ZTAT output mirror gets binary groups and a separate code,
+       searched last. The trim bench prints ``iztat_err_pct`` against
+       10 µA, held by a project row of ±2 % at every corner and sample. Not
+       built yet (``unbuilt:ztat_trim``).
+     - None yet. The ``trim`` bench will carry it
+       (``unbuilt:bandgap.iztat_trim``).
+   * - S5
+     - On a 1 ms ramp to 3.0 V, BGOK follows VDD up to ≈ 1.4 V before the
+       reset can pull it low. Against a fixed 1.5 V level
+       ``bgok_false_us`` reads 0, while logic on the same rail sees a valid
+       high for hundreds of microseconds.
+     - high (``bgok_false_slow``)
+     - BGOK counts as high where it exceeds half the instantaneous VDD,
+       from 1.0 V of VDD up. The BGOK reader has a test waveform in which
+       BGOK follows VDD early in the ramp, and it must report the false
+       high. Not built yet (``unbuilt:startup``,
+       ``unbuilt:bench_runner``).
+     - None yet. The reader's test and the ``startup_slow`` bench will carry
+       it (``unbuilt:bandgap.bgok_level``).
+
+3. Review of the changed plan (DR14–DR18)
+=========================================
+
+After the first landing the plan gained a VBG trim and a ZTAT trim, a stated
+load on the VBG pin, a BGOK level tied to the instantaneous VDD, five planted
+faults, a rule-measurement script in the project and the independent
+rebuilds. The reader worked from the requirements, the plan and the locked
+rows with hand calculation and three short ngspice runs. The five findings
+are listed in the table below.
+
+.. list-table:: Review of the changed plan
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - DR14
+     - The VBG trim corrects a constant error e at VBG through the PTAT
+       gain, which leaves a slope of e/300 K. On an idealised core with an
+       optimum of 8.3 ppm/°C, 7.3, 14.6 and 21.9 mV give 24.7, 48.8 and
+       73.3 ppm/°C. An amplifier σ(Vos) of ≈ 1.7 mV times a gain of ≈ 7
+       puts about 9 of 40 samples over 50 ppm/°C.
+     - high (``vbg_tc_box`` over mismatch)
+     - The input-referred σ(Vos) is held to ≤ 0.5 mV for the core
+       amplifier, folding devices included, and to ≤ 1 mV for the buffer,
+       by area (≈ 2 500 µm² laid out) or by chopping.
+       ``sizing/bandgap.tcl`` carries the offset budget. Not built yet
+       (``unbuilt:amplifier``, ``unbuilt:vbg_buffer``, ``unbuilt:sizing``).
+     - None yet. The 40-sample TC row will carry it
+       (``unbuilt:bandgap.vbg_tc_mc``).
+   * - DR15
+     - Two paths of 56 dB each, added in phase, give 50.0 dB before
+       parasitics, right at the 1 kHz row. With the filter before the
+       buffer, the 1 MHz row rests on the buffer's own rejection of
+       28–44 dB, which takes 80–105 µA of loop-gain current and breaks the
+       170 µA design line.
+     - high (``psrr_1k``, ``psrr_1m``)
+     - Core and buffer each get ≥ 60 dB at 1 kHz. ``sizing/bandgap.tcl``
+       splits the 1 MHz row between core, filter and buffer and sums them
+       in phase. The buffer's output stage rejects supply by construction,
+       or the filter capacitor sits at the output of a low-bandwidth
+       buffer, and each figure is checked with the VBG load at both supply
+       ends. Not built yet (``unbuilt:vbg_buffer``, ``unbuilt:sizing``).
+     - None yet. The ``psrr`` bench will carry it
+       (``unbuilt:bandgap.psrr_1k``, ``unbuilt:bandgap.psrr_1m``).
+   * - DR16
+     - The VBG trim moves R2/R1 itself. A search on the faulted copy trims
+       the extra R2 unit (≈ 14 mV of VBG) away and restores ≈ 8 ppm/°C.
+       Even at a held code, one R2 unit of ≈ 23 leaves only ≈ 46 ppm/°C at
+       tt, which passes the 50 ppm/°C row.
+     - high (planted fault caught)
+     - Trimming is done once at 27 °C into the committed table
+       ``blocks/bandgap/trim.csv``, which the project row
+       ``trim.table_diff_lsb`` holds current at 0. Faults replay at the
+       tabled codes. ``r2r1_shift`` moves R1 by one unit instead, where 4 to
+       5 units gives −64 mV (≈ 227 ppm/°C) and 4 to 3 gives +106 mV
+       (≈ 322 ppm/°C). Not built yet (``unbuilt:trim_table``,
+       ``unbuilt:r2r1_shift``).
+     - None yet. The replay of ``r2r1_shift`` on the ``tc`` bench will
+       carry it (``unbuilt:r2r1_shift``).
+   * - DR17
+     - The datasheet IPTAT is m(code)·I_core, and VT ln 8 = 53.8 mV differs
+       from the model's dVBE of 55.3 mV. A rebuild without the trim ratio
+       gives 9.73 µA at tt (−2.7 %), 8.85 µA at rppd wcs (−11.5 %) and
+       10.81 µA at bcs (+8.1 %) against a trimmed 10.0 µA, so the
+       independent check fails a correct design.
+     - high (independent check)
+     - IPTAT is rebuilt as m(code)·dVBE/R1 from the drawn mirror ratio at
+       the tabled code, the extracted R1 and the simulated dVBE, and must
+       agree within 2 %. Not built yet (``unbuilt:iptat_rebuild``).
+     - None yet. The IPTAT rebuild will carry it
+       (``unbuilt:iptat_rebuild``).
+   * - DR18
+     - At 10 ms a point the ripple bench's 40 k points take 6.7 min a
+       corner. Ripple (20 CPU-min), startup_slow (18), fault replays (up to
+       18) and the rest come to ≈ 75–85 CPU-min. That is 37–42 min on
+       2 cores against 38, and 50–57 min of CI against 60.
+     - medium (budget)
+     - Budgets are counted in timepoints. The ripple window is 3 τ after a
+       DC start (≈ 20 k points), each fault replays on its cheapest row,
+       the three-code search takes ≤ 30 points, and every bench prints its
+       run time. Not built yet (``unbuilt:bench_runner``).
+     - None yet. The run times printed through ``benches/run.tcl`` will
+       carry it (``unbuilt:bench_runner``).
