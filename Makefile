@@ -1,6 +1,9 @@
-# Hervex flow. `make` builds every primitive and its benches and signs them
-# off; `make test` runs the tests. Outputs go to build/ only; `make
-# netlists` refreshes the committed copies of the generated LVS netlists.
+# ============================================================================
+# Makefile
+# Hervex flow: primitives, benches, tests, sign-off
+# ============================================================================
+
+# ---- Kit and tools ---------------------------------------------------------
 
 # KIT, not PDK: the machine's environment sets PDK to another kit, and
 # Hervex is drawn for SG13G2 only (hervex/build.tcl refuses any other tech).
@@ -19,6 +22,8 @@ all: signoff
 kit:
 	@test -f "$(KITRC)" || { echo "no kit '$(KIT)' under $(PDK_ROOT): $(KITRC) is missing" >&2; exit 1; }
 
+# ---- Primitives ------------------------------------------------------------
+
 primitives: $(CELLS:%=build/gds/%.gds)
 
 # One Magic run a cell: the GDS, build/netlists/CELL.spice and
@@ -30,8 +35,11 @@ $(CELLS:%=build/gds/%.gds): | build
 build:
 	mkdir -p build
 
+# committed copies of the generated LVS netlists
 netlists: primitives
 	cp $(CELLS:%=build/netlists/%.spice) netlists/
+
+# ---- Benches and sign-off --------------------------------------------------
 
 benches: build/benches/pair.spice
 
@@ -41,15 +49,16 @@ build/benches/%.spice: benches/%.sch benches/netlist.sh
 signoff: primitives benches
 	signoff run signoff/primitives.toml
 
-# The tests run in Magic's Tcl (generator tests draw); tests/verdict.tcl
-# then judges the log against the tests: rows of signoff/pending and prints
-# "N passed, N failed".
+# ---- Tests -----------------------------------------------------------------
+
+# The tests run in Magic's Tcl because the generator tests draw.
+# tests/verdict.tcl then judges the log against the tests: rows of
+# signoff/pending and prints "N passed, N failed".
 test: kit primitives benches
 	$(MAGIC) tests/all.tcl </dev/null >build/tests.out 2>&1 || { cat build/tests.out; exit 1; }
 	tclsh tests/verdict.tcl build/tests/tcltest.log signoff/pending
 
-# Cells at the edges of every parameter range, judged by signoff's drc and
-# lvs (tests/cases/edges/): every range a generator accepts must draw clean.
+# cells at the edges of every parameter range, through signoff's drc and lvs
 EDGE_LIST  := tests/cases/edges/cells.tcl
 EDGE_CELLS := $(shell HX_LIST=$(EDGE_LIST) tclsh flow/list_cells.tcl)
 edges: kit | build

@@ -1,88 +1,130 @@
 # Hervex
 
 Hervex is a Tcl library of parameterised Magic 8.3 layout primitives for the
-IHP SG13G2 process, and the reference blocks built from them. It is for
-designers who place analog references beside dense logic: instead of
-redrawing a matched structure by hand, you call a generator and get its
-layout, the netlist it must match, where its guard rings are, and a
-sign-off report.
+IHP SG13G2 process, and the reference blocks built from them. It is meant
+for designers who place analog references beside dense logic. A generator
+is called instead of redrawing a matched structure by hand, and it returns
+the layout, the netlist the layout must match, where its guard rings lie,
+and a sign-off report.
 
-Built so far (release 1, first part): the Tcl package `hervex/`, closed
-guard rings (substrate and n-well) and the symmetric sg13_hv_nmos
-differential pair, each at three sizes. The PMOS mirror, the rppd array,
-the npn13G2 array, the ring check, the kit-LVS peer and the bandgap are not
-built yet; `signoff/pending` lists every such part.
+Release 1 is partly built. The Tcl package `hervex/` draws closed guard
+rings (substrate and n-well) and the symmetric sg13_hv_nmos differential
+pair, each at three sizes. The PMOS mirror, the rppd array, the npn13G2
+array, the ring check, the kit-LVS peer, the rule script and the bandgap
+are not built yet, and `signoff/pending` lists every such part.
 
-## Use
+## 1. Use
 
-    make          # generate every primitive, netlist the benches, sign off (the main job)
-    make test     # the tests (what .ci/run calls)
+The main job and the tests are run from the repository's root.
+
+    make          # generate every primitive, netlist the benches, sign off
+    make test     # the tests, as .ci/run calls them
 
 `make netlists` copies the generated LVS netlists from `build/netlists/` to
-`netlists/`, where they are committed; sign-off checks that the two agree.
-In a Magic session started with the kit's magicrc:
+`netlists/`, where they are committed, and sign-off checks that the two
+agree. `make edges` builds cells at the edges of every parameter range
+(`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs on them.
+
+In a Magic session started with the kit's magicrc a generator is called as
+follows.
 
     lappend auto_path /path/to/hervex
     package require hervex
     set r [hx::nmos_pair my_pair {w 2 l 1 nf 4 ndummy 1 tap_w 0.6}]
     hx::netlist::write my_pair $r my_pair.spice
 
-A generator checks its parameters first (unknown, missing, garbled, off the
-5 nm grid or out of range: an error naming the key and what it allows) and
-draws nothing when it refuses.
+A generator checks its parameters before it draws. An unknown, missing or
+garbled key, a length off the 5 nm grid or a value out of range is refused
+with an error that names the key and what it allows, and nothing is drawn
+or written.
 
-| generator | what it draws | parameters (um) |
+## 2. Generators
+
+The generators built so far are listed below, with lengths in um.
+
+| generator | what it draws | ports | parameters |
+|---|---|---|---|
+| `hx::ring` | a substrate ring (p+ tap, `VSUB`) around an sg13_hv_nmos row, or an n-well ring (n+ tap, `VNW`) around an sg13_hv_pmos row | `D G S VSUB` or `D G S VNW` | `kind` (sub, nwell), `inner_w`, `inner_h`, row `w l nf`, `tap_w` |
+| `hx::nmos_pair` | sg13_hv_nmos pair, nf fingers a side in A B B A units over `D1 S D2 S D1`, dummies at both ends on `VSUB`, substrate ring | `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (even), `ndummy`, `tap_w` |
+
+The pair's design and figures are in `doc/primitives/nmos_pair.md`.
+
+## 3. Cells and figures
+
+The cells below come from `signoff run signoff/primitives.toml` at commit
+8672504 (2026-12-25). Drc, lvs, pex and rebuilt pass on all nine, and the
+verdict is SIGNOFF OPEN with only the rows of primitives not built yet
+open. Offsets are the worst of the three corners, on the extracted netlist
+with `parasitics = "rc"`, and the drain capacitances are at tt.
+
+| cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) |
+|---|---|---|---|---|---|
+| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | | |
+| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | | |
+| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | | |
+| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | | |
+| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | | |
+| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | | |
+| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 | 9.61 / 7.31 |
+| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 |
+| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 |
+
+At the same commit all ten cells of `make edges` pass drc and lvs.
+
+## 4. Requirements
+
+Hervex needs the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, the
+Makefile's `KIT`). The machine's `PDK` variable is not read, because
+Hervex draws for SG13G2 only. The tools named by the specification are
+listed below with the versions found on this machine. Each named package is
+served here, so none had to be replaced.
+
+| tool | named by the specification | found here |
 |---|---|---|
-| `hx::ring` | a substrate ring (p+ tap, `VSUB`) around an sg13_hv_nmos row, or an n-well ring (n+ tap, `VNW`) around an sg13_hv_pmos row; ports `D G S VSUB` or `D G S VNW` | `kind` sub/nwell, `inner_w`, `inner_h`, row `w l nf`, `tap_w` |
-| `hx::nmos_pair` | sg13_hv_nmos pair, per side nf fingers in units `A B B A` (`D1 S D2 S D1`: one centroid, every source column shared by one finger of each side), dummies at both ends with gate and outer diffusion on `VSUB`, substrate ring; ports `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (even), `ndummy`, `tap_w` |
+| Magic | 8.3 | 8.3.629 |
+| netgen | netgen | 1.5.321 |
+| KLayout | the kit's KLayout DRC and LVS decks | 0.30.8 |
+| ngspice | 45 | ngspice-45 |
+| xschem | xschem | 3.4.7 |
+| CACE | 2.13 | 2.13.0 on PyPI, not installed yet (the datasheet is not built) |
+| Tcl and tcllib | Tcl | tclsh 8.6.16, tcllib 2.0 (installed by `.ci/run`) |
+| GNU make | make | 4.4.1 |
 
-## What it needs
+`signoff`, the sign-off command of this machine, is also needed. It judges
+DRC (the kit's KLayout deck), LVS (Magic and netgen, device sizes),
+extraction and the specification's rows. Only its last line `SIGNOFF PASS`
+means signed off. `SIGNOFF OPEN` means that everything failing is on the
+pending list.
 
-- The IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`; the Makefile's `KIT`).
-  The machine's `PDK` variable is not read: Hervex draws for SG13G2 only.
-- Magic 8.3, netgen, KLayout, ngspice, xschem, tclsh with tcllib, GNU make.
-- `signoff`, the sign-off command of this machine: it judges DRC (the kit's
-  KLayout deck), LVS (Magic and netgen, device sizes), extraction and the
-  specification's rows. Only its last line `SIGNOFF PASS` means signed
-  off; `SIGNOFF OPEN` means that everything failing is on the pending list.
+## 5. Tests
 
-## Cells and figures
+`make test` runs every `tests/*.test` in Magic's Tcl and then
+`tests/verdict.tcl`, which reads the tcltest log (`build/tests/tcltest.log`)
+together with `signoff/pending`. It prints `listed miss: NAME` or
+`FAILED: NAME` for every test that did not pass, and ends with
+`N passed, N failed`. A skipped test counts as failed. A failure is excused
+only by a row `tests:SUITE:CASE  reason`, where SUITE is the root name of
+the test file and CASE the full test name (for example
+`tests:params:params-pair-w-below-min`). A `tests:` row whose test passed
+or is absent from the log is printed as `row to remove: KEY` and fails the
+verdict. The verdict also fails on an unlisted failure, a missing or empty
+log, a log without tcltest's summary line or with more than one run in it,
+a line it cannot parse, or a test file that stopped with an error.
 
-From `signoff run signoff/primitives.toml` at commit 7161a00 (2026-12-25):
-drc, lvs, pex and rebuilt pass on all nine cells; verdict SIGNOFF OPEN,
-with only the rows of primitives not built yet open. Offsets are the pair
-bench (benches/pair.sch) on the extracted netlist (`parasitics = "rc"`),
-the worst of the three corners; docs/primitives/nmos_pair.md shows how the
-layout got there.
+## 6. Repository layout
 
-| cell | generator, parameters (um) | area um2 | wiring fF | pair offset uV (limit ±100) |
-|---|---|---|---|---|
-| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | |
-| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | |
-| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | |
-| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | |
-| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | |
-| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | |
-| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 |
-| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 |
-| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 |
+The folders of the repository hold the following.
 
-`make edges` builds cells at the edges of every parameter range
-(tests/edges/cells.tcl) and runs signoff's drc and lvs on them; at the same
-commit all ten pass.
-
-## Layout
-
-```
-hervex/        the package: rules.tcl (SG13G2 rules by deck name), draw.tcl,
-               params.tcl, netlist.tcl, mos.tcl, ring.tcl, pair.tcl, build.tcl
-cells/         primitives.tcl: the cells that are signed off
-netlists/      generated LVS netlists (committed; `make netlists`)
-benches/       xschem benches and their netlister
-signoff/       primitives.toml, the locked *.limits.toml, pending
-tests/         tcltest suites; all.tcl runs them in Magic, verdict.tcl judges
-               the log against signoff/pending; edges/: parameter-edge cells
-docs/          design-review.md: which test or run covers each review finding;
-               primitives/: short reports on the primitives
-.ci/run        installs, builds, tests, signs off, prints signoff/pending
-```
+| folder | contents |
+|---|---|
+| `hervex/` | the package: `rules.tcl` (SG13G2 rules by deck name), `draw.tcl`, `params.tcl`, `netlist.tcl`, `mos.tcl`, `ring.tcl`, `pair.tcl`, `build.tcl` |
+| `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
+| `cells/` | `primitives.tcl`, the cells that are signed off |
+| `netlists/` | generated LVS netlists, committed (`make netlists`) |
+| `benches/` | xschem benches and their netlister |
+| `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
+| `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
+| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells) |
+| `tests/fixtures/` | files taken from elsewhere for the tests (none yet) |
+| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives) |
+| `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |
