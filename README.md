@@ -51,11 +51,12 @@ The pair's design and figures are in `doc/primitives/nmos_pair.md`.
 
 ## 3. Cells and figures
 
-The cells below come from `signoff run signoff/primitives.toml` at commit
-8672504 (2026-12-25). Drc, lvs, pex and rebuilt pass on all nine, and the
-verdict is SIGNOFF OPEN with only the rows of primitives not built yet
-open. Offsets are the worst of the three corners, on the extracted netlist
-with `parasitics = "rc"`, and the drain capacitances are at tt.
+The cells below come from `signoff run signoff/primitives.toml` in the
+`.ci/run` of a fresh clone at commit d2190d3 (2026-12-25). Drc, lvs, pex
+and rebuilt pass on all nine, and the verdict is SIGNOFF OPEN with only the
+rows of primitives not built yet open. Offsets are the worst of the three
+corners, on the extracted netlist with `parasitics = "rc"`, and the drain
+capacitances are at tt.
 
 | cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) |
 |---|---|---|---|---|---|

@@ -52,8 +52,9 @@ source alone. Junctions, gate overlaps and wiring all count.
 
 ## 4. Systematic offset
 
-The offsets below come from `signoff run signoff/primitives.toml` at commit
-8672504 (2026-12-25), at the three corners of the primitives' specification.
+The offsets below come from `signoff run signoff/primitives.toml` in the
+`.ci/run` of a fresh clone at commit d2190d3 (2026-12-25), at the three
+corners of the primitives' specification.
 The limit of rows pair_vos_s, _m and _l is −100 to 100 uV.
 
 | cell | tt (uV) | ss_wcs_3v0_hot (uV) | ff_bcs_3v6_cold (uV) |
@@ -98,7 +99,8 @@ card's swjuncap = 3 split of the perimeter and the parameters of
 sg13g2_hv_nmos_psp in the kit's model card, at 2.8 V of reverse bias. The
 simulated junction part is the bench's figure with the three zero-bias
 junction capacitances doubled, less the figure at the corner's own values.
-At commit 8672504 the comparison gave 3.58 fF simulated against 3.56 fF by
+A run of that case at commit 8672504, with its tolerance set to zero so
+that it printed both figures, gave 3.58 fF simulated against 3.56 fF by
 hand on D1, and 2.39 fF against 2.38 fF on D2, so the junctions make up
 about a fifth of each drain's figure.
 
