@@ -17,6 +17,7 @@ if {![info exists ::env(PDK_ROOT)]} {error "PDK_ROOT is not set: the kit's model
 # beside each deck must be the one that ngspice reads.
 unset -nocomplain ::env(SPICE_USERINIT_DIR)
 set kit    ihp-sg13g2
+set vdd    3.3
 set models [file join $::env(PDK_ROOT) $kit libs.tech ngspice models]
 set tmp    [exec mktemp -d]
 
@@ -88,13 +89,13 @@ proc bench_deck {} {
 }
 
 # One run folder: the kit's .spiceinit beside a deck of models, cells, the tt
-# supply (signoff's .param vdd), extra parameter lines and the bench.
+# supply (as signoff's .param vdd), extra parameter lines and the bench.
 proc simulate {name cells body {pdk ihp-sg13g2} {params ""}} {
     set dir [file join $::tmp $name]
     file mkdir $dir
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
     if {$cells ne ""} {write $dir/cells.spice $cells}
-    write $dir/run.sp "* $name\n.lib cornerMOShv.lib mos_tt\n.include cells.spice\n.param vdd=3.3\n$params\n$body"
+    write $dir/run.sp "* $name\n.lib cornerMOShv.lib mos_tt\n.include cells.spice\n.param vdd=$::vdd\n$params\n$body"
     set code [catch {exec sh -c {cd "$1" && PDK="$2" ngspice -b run.sp >ngspice.log 2>&1} sh $dir $pdk}]
     set log [slurp $dir/ngspice.log]
     if {$code} {
@@ -131,6 +132,14 @@ proc figures {log names} {
 
 proc measure {name cells {pdk ihp-sg13g2} {params ""}} {
     figures [simulate $name $cells [bench_deck] $pdk $params] [concat $::offsets $::drains]
+}
+
+# The balanced fixture's figures, simulated once
+proc balanced_figures {} {
+    if {![info exists ::balanced_figures]} {
+        set ::balanced_figures [measure balanced $::balanced]
+    }
+    return $::balanced_figures
 }
 
 # The bench's own circuit at its operating point (Vid = 0): gm and Id of
@@ -256,27 +265,28 @@ proc kit_juncap {} {
 # bottom, STI edge and gate edge. The card's 21 degC reference moves the
 # figure at 27 degC by well under 1 %.
 proc junction_hand {geometry vr} {
+    set card [kit_juncap]
     set total 0.0
     foreach part {bot sti gat} size {area sti gate} {
-        lassign [dict get [kit_juncap] $part] c0 vbir p
+        lassign [dict get $card $part] c0 vbir p
         set total [expr {$total + [dict get $geometry $size] * $c0 * pow(1 + $vr / $vbir, -$p)}]
     }
     return [expr {$total * 1e15}]
 }
 
-# The bench's drain bias against VSUB at tt: vdd - vfold
+# The bench's drain bias against VSUB: vdd - vfold
 proc drain_bias {} {
     if {![regexp -line {^\.param .*\mvfold=([0-9.]+)} [bench_deck] -> vfold]} {
         error "the bench deck sets no vfold"
     }
-    return [expr {3.3 - $vfold}]
+    return [expr {$::vdd - $vfold}]
 }
 
 # ---- Offset ------------------------------------------------------------------
 
 # Equal devices: no offset, to well under the 100 uV row
 test pair-balanced {equal devices give |vos| < 1 uV at every size} -body {
-    set v [measure balanced $balanced]
+    set v [balanced_figures]
     set bad {}
     foreach name $offsets {
         set value [dict get $v $name]
@@ -314,7 +324,7 @@ test pair-unbalanced {vos of a 1 % wider side A matches -(Id/gm) dW/W} -body {
 
 # Equal devices load both drains alike
 test pair-cd-balanced {equal devices give cd1 = cd2 within 0.1 %} -body {
-    set v [measure balanced_cd $balanced]
+    set v [balanced_figures]
     set bad {}
     foreach s {s m l} {
         set c1 [dict get $v cd1_${s}_ff]
@@ -331,7 +341,7 @@ test pair-cd-balanced {equal devices give cd1 = cd2 within 0.1 %} -body {
 # of the loaded side. Catches a swapped drain, a factor of 2 and the sense.
 foreach {port own other sign} {D1 cd1 cd2 1 D2 cd2 cd1 -1} {
     test pair-cd-probe-$port "10 fF on $port of pair_m moves $own only" -body {
-        set base [measure probe_base $balanced]
+        set base [balanced_figures]
         set v [measure probe_$port [loaded $balanced pair_m $port 10f]]
         set grow [expr {[dict get $v ${own}_m_ff] - [dict get $base ${own}_m_ff]}]
         set stay [expr {[dict get $v ${other}_m_ff] - [dict get $base ${other}_m_ff]}]
