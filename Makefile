@@ -15,7 +15,7 @@ CELLS    := $(shell tclsh flow/list_cells.tcl)
 HERVEX   := $(wildcard hervex/*.tcl) flow/make_cell.tcl cells/primitives.tcl
 export PDK_ROOT
 
-.PHONY: all kit primitives netlists benches signoff test edges clean
+.PHONY: all kit primitives netlists ringcheck benches signoff test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -38,6 +38,18 @@ build:
 # committed copies of the generated LVS netlists
 netlists: primitives
 	cp $(CELLS:%=build/netlists/%.spice) netlists/
+
+# ---- Ring check ------------------------------------------------------------
+
+# Every listed cell's rings closed and contacted, read from the built GDS.
+# It builds nothing: a cell not built is a failure, never a skip. Magic's
+# own output goes to build/ringcheck.out; the check's lines are its report.
+RC_REPORT := build/ringcheck/report.txt
+ringcheck: kit | build
+	@rm -f $(RC_REPORT)
+	@$(MAGIC) checks/ringcheck.tcl </dev/null >build/ringcheck.out 2>&1; st=$$?; \
+	if [ -f $(RC_REPORT) ]; then cat $(RC_REPORT); else echo "ringcheck: no report (Magic's output: build/ringcheck.out)"; tail -n 20 build/ringcheck.out; st=1; fi; \
+	exit $$st
 
 # ---- Benches and sign-off --------------------------------------------------
 

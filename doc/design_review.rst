@@ -67,9 +67,16 @@ plan are listed in the table below.
        instead of one ring and calls a correct array open.
      - high (ring check verdict)
      - ``checks/ringcheck.tcl`` looks only at the band between the declared
-       outer and inner boxes, and ``npn_cc`` is one of its test cases. Not
-       built yet (``unbuilt:ringcheck``, ``unbuilt:npn_cc``).
-     - None yet. The ring check's test on ``npn_cc`` will carry it.
+       outer and inner boxes, so tap inside the inner box plays no part. A
+       test on ``npn_cc`` itself waits for that array
+       (``unbuilt:npn_cc``).
+     - tests/ringcheck.test: ``ringcheck-npn13g2-inside`` places the kit's
+       npn13G2 device (Magic's generator, two emitters) in a ring and
+       checks both that its own tie lies inside the inner box and that the
+       ring passes. ``ringcheck-inner-ties`` draws four closed tie rings
+       and a loose tap square inside a good ring's inner box, one of them
+       touching its edge, and the ring passes. None yet on ``npn_cc``
+       (``unbuilt:npn_cc``).
    * - DR4
      - The block diagram showed three npn, with a Q3 under R2, but
        ``npn_cc`` holds 1 + 8 active units. LVS would compare 9 devices
@@ -111,13 +118,16 @@ plan are listed in the table below.
      - high (ring check verdict)
      - ``checks/ringcheck.tcl`` is driven by the cell list, and every
        listed cell must have its GDS and a non-empty ``.rings`` file. An
-       absent, empty or unparsed input is a failure, and the check's tests
-       delete and empty the file. Not built yet (``unbuilt:ringcheck``).
-     - For the refused call only. The refusal cases of tests/params.test
-       (for example ``params-pair-w-below-min`` and
-       ``params-ring-fit-inner_w-too-small``) check that a refused call
-       leaves no GDS, netlist or rings file. None yet for the ring check
-       itself (``unbuilt:ringcheck``).
+       absent, empty or unparsed input is a failure with a line naming the
+       cell, and ``make ringcheck`` builds nothing, so it cannot hide a
+       refusal by rebuilding.
+     - tests/ringcheck.test: ``ringcheck-whole-unbuilt`` (a listed cell with
+       no GDS, exit 1), ``ringcheck-rings-missing``,
+       ``ringcheck-rings-empty``, ``ringcheck-rings-comment-only``,
+       ``ringcheck-rings-garbled``, ``ringcheck-gds-missing`` and the
+       whole-run cases for a missing or empty cell list. The refusal cases
+       of tests/params.test (for example ``params-pair-w-below-min``) check
+       that a refused call leaves no GDS, netlist or rings file.
    * - DR8
      - On a 1 ms ramp at ss_wcs_3v0_cold the injected start-up current
        crosses the ≈ 7 µA threshold before the amplifier regulates. A BGOK

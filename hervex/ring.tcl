@@ -17,6 +17,20 @@ proc hx::ring::pitch {} {
     return [expr {[hx::rule Cnt.a] + [hx::rule Cnt.b]}]
 }
 
+# Largest centre spacing of neighbouring cuts along the ring. The rows keep
+# the pitch; a column starts Cnt.b clear of the corner cut and is centred in
+# what is left, so each corner gap lies between one and one and a half pitches.
+proc hx::ring::spacing {xs ys yb yt} {
+    set most 0.0
+    foreach list [list $xs [concat $yb $ys $yt]] {
+        for {set i 1} {$i < [llength $list]} {incr i} {
+            set d [expr {[lindex $list $i] - [lindex $list $i-1]}]
+            if {$d > $most} { set most $d }
+        }
+    }
+    return [hx::draw::snap $most]
+}
+
 # Ring of tap width tw around a box, and its record for the rings file
 proc hx::ring::band {kind net inner tw {hv 1}} {
     variable types
@@ -38,13 +52,14 @@ proc hx::ring::band {kind net inner tw {hv 1}} {
         hx::draw::rect [dict get $t tap] {*}$bx
         hx::draw::rect metal1 {*}$bx
     }
-    contacts [dict get $t cont] $outer $inner $tw
+    set spacing [contacts [dict get $t cont] $outer $inner $tw]
     return [dict create kind $kind net $net outer $outer inner $inner \
-                pitch [pitch]]
+                pitch $spacing]
 }
 
 # Cuts on the centre line of each side. The top and bottom rows take the
-# corners, and the side columns stop Cnt.b short of them.
+# corners, and the side columns stop Cnt.b short of them. Returns the
+# largest spacing of neighbouring cuts.
 proc hx::ring::contacts {type outer inner tw} {
     lassign $outer ox0 oy0 ox1 oy1
     set c [hx::rule Cnt.c]
@@ -54,12 +69,13 @@ proc hx::ring::contacts {type outer inner tw} {
     set yt [hx::draw::snap [expr {$oy1 - $mid}]]
     set xl [hx::draw::snap [expr {$ox0 + $mid}]]
     set xr [hx::draw::snap [expr {$ox1 - $mid}]]
-    hx::draw::cut_row $type [expr {$ox0 + $c}] [expr {$ox1 - $c}] $yb
+    set xs [hx::draw::cut_row $type [expr {$ox0 + $c}] [expr {$ox1 - $c}] $yb]
     hx::draw::cut_row $type [expr {$ox0 + $c}] [expr {$ox1 - $c}] $yt
     set y0 [expr {$yb + $a / 2.0 + [hx::rule Cnt.b]}]
     set y1 [expr {$yt - $a / 2.0 - [hx::rule Cnt.b]}]
-    hx::draw::cut_column $type $xl $y0 $y1
+    set ys [hx::draw::cut_column $type $xl $y0 $y1]
     hx::draw::cut_column $type $xr $y0 $y1
+    return [spacing $xs $ys $yb $yt]
 }
 
 # Net label on the left side, at its outer edge clear of the cuts

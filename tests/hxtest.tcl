@@ -51,6 +51,37 @@ proc hxt::files {dir} {
     return [lsort $out]
 }
 
+# ---- Runs ------------------------------------------------------------------
+
+# Runs a command with the environment changes given (name value, where ""
+# unsets) and returns {exit-status output}. The make variables of an
+# enclosing `make test` are removed so that they do not reach the inner make.
+proc hxt::run {envs args} {
+    set changes [dict create MAKEFLAGS "" MFLAGS "" MAKELEVEL "" MAKEOVERRIDES ""]
+    foreach {k v} $envs { dict set changes $k $v }
+    # Only the entries touched are saved and put back, because unsetting the
+    # whole env array would cut Tcl's link to the process environment.
+    set saved [dict create]
+    dict for {k v} $changes {
+        if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+        if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
+    }
+    set code [catch {exec {*}$args </dev/null 2>@1} out opts]
+    dict for {k v} $changes {
+        if {[dict exists $saved $k]} {
+            set ::env($k) [dict get $saved $k]
+        } else {
+            unset -nocomplain ::env($k)
+        }
+    }
+    set status 0
+    if {$code} {
+        lassign [dict get $opts -errorcode] kind - status
+        if {$kind ne "CHILDSTATUS"} { error $out }
+    }
+    return [list $status $out]
+}
+
 # ---- Cell lists ------------------------------------------------------------
 
 # Cell list of {name generator params} entries

@@ -19,36 +19,7 @@ namespace eval kit_t {
     variable other [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 }
 
-# ---- Runs ------------------------------------------------------------------
-
-# Runs a command with the environment changes given (name value, where ""
-# unsets) and returns {exit-status output}. The make variables of an
-# enclosing `make test` are removed so that they do not reach the inner make.
-proc kit_t::run {envs args} {
-    set changes [dict create MAKEFLAGS "" MFLAGS "" MAKELEVEL "" MAKEOVERRIDES ""]
-    foreach {k v} $envs { dict set changes $k $v }
-    # Only the entries touched are saved and put back, because unsetting the
-    # whole env array would cut Tcl's link to the process environment.
-    set saved [dict create]
-    dict for {k v} $changes {
-        if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
-        if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
-    }
-    set code [catch {exec {*}$args </dev/null 2>@1} out opts]
-    dict for {k v} $changes {
-        if {[dict exists $saved $k]} {
-            set ::env($k) [dict get $saved $k]
-        } else {
-            unset -nocomplain ::env($k)
-        }
-    }
-    set status 0
-    if {$code} {
-        lassign [dict get $opts -errorcode] kind - status
-        if {$kind ne "CHILDSTATUS"} { error $out }
-    }
-    return [list $status $out]
-}
+# ---- Outputs ---------------------------------------------------------------
 
 # Outputs of the copy under gds/, netlists/, rings/
 proc kit_t::outputs {} {
@@ -72,28 +43,28 @@ proc kit_t::clean {} {
 
 test kit-make-nokit "make primitives KIT=nokit fails naming nokit, before Magic" -body {
     kit_t::clean
-    lassign [kit_t::run {} make -C $kit_t::copy primitives KIT=nokit] status out
+    lassign [hxt::run {} make -C $kit_t::copy primitives KIT=nokit] status out
     list [expr {$status != 0}] [string match "*no kit 'nokit'*" $out] \
         [file exists [file join $kit_t::copy build ring_sub_s.make.log]] [kit_t::outputs]
 } -result {1 1 0 {}}
 
 test kit-make-default-ignores-PDK "make's kit is ihp-sg13g2 even with PDK=sky130A set" -body {
     kit_t::clean
-    lassign [kit_t::run {PDK sky130A KIT ""} make -n -C $kit_t::copy primitives] status out
+    lassign [hxt::run {PDK sky130A KIT ""} make -n -C $kit_t::copy primitives] status out
     list $status [string match "*-rcfile */ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc*" $out] \
         [string match *sky130A* $out]
 } -result {0 1 0}
 
 test kit-make-sky130A "make primitives KIT=sky130A: the package refuses, writes nothing" -body {
     kit_t::clean
-    lassign [kit_t::run {} make -C $kit_t::copy primitives KIT=sky130A] status out
+    lassign [hxt::run {} make -C $kit_t::copy primitives KIT=sky130A] status out
     list [expr {$status != 0}] \
         [regexp {make_cell: \S+: [^\n]*'sky130A'[^\n]*ihp-sg13g2} $out] [kit_t::outputs]
 } -result {1 1 {}}
 
 test kit-magic-sky130A-make_cell "make_cell.tcl under sky130A's magicrc refuses pair_s" -body {
     kit_t::clean
-    lassign [kit_t::run {HX_CELLS pair_s} magic -dnull -noconsole -rcfile $kit_t::other \
+    lassign [hxt::run {HX_CELLS pair_s} magic -dnull -noconsole -rcfile $kit_t::other \
                  [file join $kit_t::copy flow make_cell.tcl]] status out
     list $status [regexp {make_cell: pair_s: [^\n]*ihp-sg13g2} $out] \
         [string match "*make_cell: pair_s built*" $out] [kit_t::outputs]

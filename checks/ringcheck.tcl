@@ -1,0 +1,63 @@
+# ============================================================================
+# ringcheck.tcl
+# Every listed cell's guard rings closed and contacted
+# ============================================================================
+# HX_LIST names the cell list (cells/primitives.tcl by default) and HX_BUILD
+# the build folder (build). The lines also go to BUILD/ringcheck/report.txt,
+# which `make ringcheck` prints, because Magic's own chatter shares stdout.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+namespace eval ringcheck {}
+
+proc ringcheck_main {root} {
+    set listpath [file join $root cells primitives.tcl]
+    if {[info exists ::env(HX_LIST)]} { set listpath $::env(HX_LIST) }
+    set builddir [file join $root build]
+    if {[info exists ::env(HX_BUILD)]} { set builddir $::env(HX_BUILD) }
+    drc off
+    file mkdir [file join $builddir ringcheck]
+    set report [open [file join $builddir ringcheck report.txt] w]
+    set status [ringcheck::run $listpath $builddir $report]
+    close $report
+    return $status
+}
+
+proc ringcheck::run {listpath builddir report} {
+    if {[catch {
+        package require hervex
+        set cells [dict keys [hx::build::cells $listpath]]
+    } msg]} {
+        say $report "ringcheck: cell list $listpath unreadable: $msg"
+        return 1
+    }
+    if {![llength $cells]} {
+        say $report "ringcheck: cell list $listpath names no cell"
+        return 1
+    }
+    set bad 0
+    set rings 0
+    foreach cell $cells {
+        lassign [cell $cell $builddir] ok lines
+        foreach line $lines { say $report $line }
+        incr rings [llength [lsearch -all $lines "$cell ring *"]]
+        if {!$ok} { incr bad }
+    }
+    say $report "ringcheck: [llength $cells] cells, $rings rings read, $bad cells failed ($listpath)"
+    return [expr {$bad > 0}]
+}
+
+proc ringcheck::say {report line} {
+    puts $line
+    puts $report $line
+}
+
+# A crash, a source error included, exits 1.
+if {[catch {
+    source [file join $root checks rings.tcl]
+    ringcheck_main $root
+} status]} {
+    puts "ringcheck: crashed: $status"
+    exit 1
+}
+exit $status

@@ -1,0 +1,598 @@
+# ============================================================================
+# rings.tcl
+# Guard-ring check: input files, layout reading and geometry
+# ============================================================================
+# Rectangles are {x0 y0 x1 y1} in Magic internal units (integers). Only the
+# procs under Layout need a running Magic.
+
+namespace eval ringcheck {
+    # Tap diffusion of each ring kind, as Magic layer masks. A contact of the
+    # kind is a type of its mask that also carries Metal1.
+    variable masks [dict create \
+        sub   {*psd,*hvpsd,*ptap,*hvptap} \
+        nwell {*nsd,*hvnsd,*ntap,*hvntap} ]
+    variable fields {kind net outer_x0 outer_y0 outer_x1 outer_y1 inner_x0 inner_y0 inner_x1 inner_y1 contact_pitch}
+}
+
+# ---- Input files -----------------------------------------------------------
+
+# Rings file to a list of dicts {kind net outer inner pitch}, lengths in
+# internal units (upm a um). Every fault is an error naming the file and line.
+proc ringcheck::read_rings {path upm} {
+    variable fields
+    if {![file isfile $path]} { error "no rings file $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set rings {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[catch {llength $line} len] || $len != [llength $fields]} {
+            error "$path line $n: [llength $fields] fields wanted ([join $fields { }]), got '$line'"
+        }
+        lassign $line kind net
+        if {$kind ni {sub nwell}} {
+            error "$path line $n: ring kind '$kind' is neither sub nor nwell"
+        }
+        set v {}
+        foreach name [lrange $fields 2 end] word [lrange $line 2 end] {
+            if {![string is double -strict $word]} {
+                error "$path line $n: '$word' where $name (a number in um) goes"
+            }
+            set u [expr {$word * $upm}]
+            if {abs($u - round($u)) > 1e-6} {
+                error "$path line $n: $name = $word um is off the layout grid"
+            }
+            lappend v [expr {int(round($u))}]
+        }
+        lassign $v ox0 oy0 ox1 oy1 ix0 iy0 ix1 iy1 pitch
+        if {!($ox0 < $ix0 && $oy0 < $iy0 && $ix1 < $ox1 && $iy1 < $oy1 && $ix0 < $ix1 && $iy0 < $iy1)} {
+            error "$path line $n: the outer box does not strictly contain the inner box"
+        }
+        if {$pitch <= 0} {
+            error "$path line $n: contact_pitch = [lindex $line end] um is not positive"
+        }
+        lappend rings [dict create kind $kind net $net line $n pitch $pitch \
+                           outer [list $ox0 $oy0 $ox1 $oy1] inner [list $ix0 $iy0 $ix1 $iy1]]
+    }
+    if {![llength $rings]} { error "rings file $path declares no ring" }
+    return $rings
+}
+
+# Structure names of a GDS stream. A stream that does not walk from HEADER to
+# ENDLIB in well-formed records is an error.
+proc ringcheck::gds_structures {path} {
+    if {![file isfile $path]} { error "no GDS $path" }
+    set f [open $path rb]
+    set data [read $f]
+    close $f
+    set size [string length $data]
+    set pos 0
+    set names {}
+    set first 1
+    while {1} {
+        if {$pos + 4 > $size} { error "GDS $path ends at byte $pos before ENDLIB" }
+        binary scan $data @${pos}Sucucu len type dtype
+        if {$first && $type != 0x00} { error "GDS $path does not start with a HEADER record" }
+        if {$len < 4 || $len % 2} {
+            error "GDS $path has a bad record length $len at byte $pos"
+        }
+        if {$pos + $len > $size} { error "GDS $path ends inside a record at byte $pos before ENDLIB" }
+        set first 0
+        if {$type == 0x06} {
+            set name [string range $data [expr {$pos + 4}] [expr {$pos + $len - 1}]]
+            lappend names [string trimright $name \0]
+        }
+        incr pos $len
+        if {$type == 0x04} { break }
+    }
+    return $names
+}
+
+# ---- Rectangles ------------------------------------------------------------
+
+proc ringcheck::clip {r b} {
+    lassign $r x0 y0 x1 y1
+    lassign $b bx0 by0 bx1 by1
+    set x0 [expr {max($x0, $bx0)}]; set y0 [expr {max($y0, $by0)}]
+    set x1 [expr {min($x1, $bx1)}]; set y1 [expr {min($y1, $by1)}]
+    if {$x0 >= $x1 || $y0 >= $y1} { return {} }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# r less the box b, as up to four rectangles
+proc ringcheck::minus {r b} {
+    set c [clip $r $b]
+    if {$c eq ""} { return [list $r] }
+    lassign $r x0 y0 x1 y1
+    lassign $c cx0 cy0 cx1 cy1
+    set out {}
+    if {$y0 < $cy0} { lappend out [list $x0 $y0 $x1 $cy0] }
+    if {$cy1 < $y1} { lappend out [list $x0 $cy1 $x1 $y1] }
+    if {$x0 < $cx0} { lappend out [list $x0 $cy0 $cx0 $cy1] }
+    if {$cx1 < $x1} { lappend out [list $cx1 $cy0 $x1 $cy1] }
+    return $out
+}
+
+# The parts of rects between the outer and the inner box
+proc ringcheck::in_band {rects outer inner} {
+    set out {}
+    foreach r $rects {
+        set c [clip $r $outer]
+        if {$c ne ""} { lappend out {*}[minus $c $inner] }
+    }
+    return $out
+}
+
+# The rects whose centres lie in the band, whole
+proc ringcheck::centred_in_band {rects outer inner} {
+    lassign $outer ox0 oy0 ox1 oy1
+    lassign $inner ix0 iy0 ix1 iy1
+    set out {}
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        set cx [expr {($x0 + $x1) / 2.0}]
+        set cy [expr {($y0 + $y1) / 2.0}]
+        if {$cx < $ox0 || $cx > $ox1 || $cy < $oy0 || $cy > $oy1} { continue }
+        if {$cx > $ix0 && $cx < $ix1 && $cy > $iy0 && $cy < $iy1} { continue }
+        lappend out $r
+    }
+    return $out
+}
+
+# Merged x intervals of {a b} pairs, as a flat sorted list a0 b0 a1 b1 ...
+proc ringcheck::union1 {pairs} {
+    set out {}
+    foreach p [lsort -integer -index 0 $pairs] {
+        lassign $p a b
+        if {[llength $out] && $a <= [lindex $out end]} {
+            if {$b > [lindex $out end]} { lset out end $b }
+        } else {
+            lappend out $a $b
+        }
+    }
+    return $out
+}
+
+# a less b, both flat interval lists
+proc ringcheck::diff1 {a b} {
+    set out {}
+    foreach {a0 a1} $a {
+        set pos $a0
+        foreach {b0 b1} $b {
+            if {$b1 <= $pos || $b0 >= $a1} { continue }
+            if {$b0 > $pos} { lappend out $pos $b0 }
+            set pos [expr {max($pos, $b1)}]
+            if {$pos >= $a1} { break }
+        }
+        if {$pos < $a1} { lappend out $pos $a1 }
+    }
+    return $out
+}
+
+# The union of rects as horizontal strips {y0 y1 intervals}, bottom up, each
+# strip as tall as its intervals stay the same
+proc ringcheck::strips {rects} {
+    set ys {}
+    foreach r $rects { lappend ys [lindex $r 1] [lindex $r 3] }
+    set ys [lsort -integer -unique $ys]
+    set rects [lsort -integer -index 1 $rects]
+    set next 0
+    set active {}
+    set out {}
+    for {set k 0} {$k < [llength $ys] - 1} {incr k} {
+        set ya [lindex $ys $k]
+        set yb [lindex $ys $k+1]
+        while {$next < [llength $rects] && [lindex $rects $next 1] <= $ya} {
+            lappend active [lindex $rects $next]
+            incr next
+        }
+        set keep {}
+        set pairs {}
+        foreach r $active {
+            if {[lindex $r 3] > $ya} {
+                lappend keep $r
+                lappend pairs [list [lindex $r 0] [lindex $r 2]]
+            }
+        }
+        set active $keep
+        set iv [union1 $pairs]
+        if {![llength $iv]} { continue }
+        lappend out [list $ya $yb $iv]
+    }
+    return [stack $out]
+}
+
+# Strips with equal intervals that touch become one
+proc ringcheck::stack {strips} {
+    set out {}
+    foreach s $strips {
+        lassign $s y0 y1 iv
+        if {[llength $out]} {
+            lassign [lindex $out end] p0 p1 piv
+            if {$p1 == $y0 && $piv eq $iv} {
+                lset out end [list $p0 $y1 $iv]
+                continue
+            }
+        }
+        lappend out $s
+    }
+    return $out
+}
+
+# The strips of a less those of b
+proc ringcheck::andnot {a b} {
+    set ys {}
+    foreach s [concat $a $b] { lappend ys [lindex $s 0] [lindex $s 1] }
+    set ys [lsort -integer -unique $ys]
+    set out {}
+    set ia 0
+    set ib 0
+    for {set k 0} {$k < [llength $ys] - 1} {incr k} {
+        set ya [lindex $ys $k]
+        while {$ia < [llength $a] && [lindex $a $ia 1] <= $ya} { incr ia }
+        while {$ib < [llength $b] && [lindex $b $ib 1] <= $ya} { incr ib }
+        set iva {}
+        set ivb {}
+        if {$ia < [llength $a] && [lindex $a $ia 0] <= $ya} { set iva [lindex $a $ia 2] }
+        if {$ib < [llength $b] && [lindex $b $ib 0] <= $ya} { set ivb [lindex $b $ib 2] }
+        set iv [diff1 $iva $ivb]
+        if {[llength $iv]} { lappend out [list $ya [lindex $ys $k+1] $iv] }
+    }
+    return [stack $out]
+}
+
+# ---- Closed ----------------------------------------------------------------
+
+# Whether the tap strips enclose the inner box. The tap is taken as
+# 4-connected (pieces that meet only at a corner are two pieces) and the
+# space around it as 8-connected, so a gap down to one corner point leaks.
+# Returns {} when closed, or the point {x y} of a gap: the middle band cell
+# of a shortest leak path from the inner box to outside the outer box.
+proc ringcheck::gap {strips outer inner} {
+    lassign $outer ox0 oy0 ox1 oy1
+    lassign $inner ix0 iy0 ix1 iy1
+    set xs [list [expr {$ox0 - 1}] $ox0 $ix0 $ix1 $ox1 [expr {$ox1 + 1}]]
+    set ys [list [expr {$oy0 - 1}] $oy0 $iy0 $iy1 $oy1 [expr {$oy1 + 1}]]
+    foreach s $strips {
+        lappend ys [lindex $s 0] [lindex $s 1]
+        lappend xs {*}[lindex $s 2]
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    for {set i 0} {$i <= $nx} {incr i} { set xi([lindex $xs $i]) $i }
+    for {set j 0} {$j <= $ny} {incr j} { set yj([lindex $ys $j]) $j }
+
+    # Tap cells
+    foreach s $strips {
+        lassign $s y0 y1 iv
+        for {set j $yj($y0)} {$j < $yj($y1)} {incr j} {
+            foreach {a b} $iv {
+                for {set i $xi($a)} {$i < $xi($b)} {incr i} { set tap($i,$j) 1 }
+            }
+        }
+    }
+
+    # Breadth-first from every inner cell through free cells, 8 neighbours
+    set queue {}
+    for {set i $xi($ix0)} {$i < $xi($ix1)} {incr i} {
+        for {set j $yj($iy0)} {$j < $yj($iy1)} {incr j} {
+            set from($i,$j) {}
+            lappend queue [list $i $j]
+        }
+    }
+    set head 0
+    set exit {}
+    while {$head < [llength $queue]} {
+        lassign [lindex $queue $head] i j
+        incr head
+        if {$i < $xi($ox0) || $i >= $xi($ox1) || $j < $yj($oy0) || $j >= $yj($oy1)} {
+            set exit [list $i $j]
+            break
+        }
+        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+            set p [expr {$i + $di}]
+            set q [expr {$j + $dj}]
+            if {$p < 0 || $q < 0 || $p >= $nx || $q >= $ny} { continue }
+            if {[info exists tap($p,$q)] || [info exists from($p,$q)]} { continue }
+            set from($p,$q) [list $i $j]
+            lappend queue [list $p $q]
+        }
+    }
+    if {$exit eq ""} { return {} }
+
+    # Band cells of the path
+    set path {}
+    set c $exit
+    while {$c ne ""} {
+        lassign $c i j
+        set inside [expr {$i >= $xi($ix0) && $i < $xi($ix1) && $j >= $yj($iy0) && $j < $yj($iy1)}]
+        set outside [expr {$i < $xi($ox0) || $i >= $xi($ox1) || $j < $yj($oy0) || $j >= $yj($oy1)}]
+        if {!$inside && !$outside} { lappend path $c }
+        set c $from($i,$j)
+    }
+    lassign [lindex $path [expr {[llength $path] / 2}]] i j
+    return [list [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}] \
+                 [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]]
+}
+
+# ---- Contacted -------------------------------------------------------------
+
+# Side strips of a ring: name, box, long axis (0 x, 1 y) and the span of the
+# ring's centre line along it, corner to corner
+proc ringcheck::sides {outer inner} {
+    lassign $outer ox0 oy0 ox1 oy1
+    lassign $inner ix0 iy0 ix1 iy1
+    set sx [list [expr {($ox0 + $ix0) / 2.0}] [expr {($ix1 + $ox1) / 2.0}]]
+    set sy [list [expr {($oy0 + $iy0) / 2.0}] [expr {($iy1 + $oy1) / 2.0}]]
+    return [list \
+        bottom [list $ox0 $oy0 $ox1 $iy0] 0 $sx [expr {($oy0 + $iy0) / 2.0}] \
+        top    [list $ox0 $iy1 $ox1 $oy1] 0 $sx [expr {($iy1 + $oy1) / 2.0}] \
+        left   [list $ox0 $oy0 $ix0 $oy1] 1 $sy [expr {($ox0 + $ix0) / 2.0}] \
+        right  [list $ix1 $oy0 $ox1 $oy1] 1 $sy [expr {($ix1 + $ox1) / 2.0}] ]
+}
+
+# Sides whose contacts leave a stretch of the centre line uncovered, as
+# {side x y} at the middle of the first such stretch. A cut belongs to each
+# side strip that holds its centre within half a pitch of the side's centre
+# line, so a corner cut counts for both of its sides and the next cut of a
+# row does not. A cut of width w (its smaller size) covers its own length
+# and (pitch - w) / 2 beyond each end, so square cuts at a centre spacing up
+# to the pitch cover the whole span.
+proc ringcheck::contact_gaps {cuts outer inner pitch} {
+    set out {}
+    foreach {side box axis span across} [sides $outer $inner] {
+        lassign $box bx0 by0 bx1 by1
+        set cover {}
+        foreach r $cuts {
+            lassign $r x0 y0 x1 y1
+            set cx [expr {($x0 + $x1) / 2.0}]
+            set cy [expr {($y0 + $y1) / 2.0}]
+            if {$cx < $bx0 || $cx > $bx1 || $cy < $by0 || $cy > $by1} { continue }
+            set off [expr {$axis == 0 ? $cy - $across : $cx - $across}]
+            if {abs($off) > $pitch / 2.0} { continue }
+            set w [expr {min($x1 - $x0, $y1 - $y0)}]
+            if {$axis == 0} { set a $x0; set b $x1 } else { set a $y0; set b $y1 }
+            set ext [expr {max(0.0, ($pitch - $w) / 2.0)}]
+            lappend cover [list [expr {$a - $ext}] [expr {$b + $ext}]]
+        }
+        lassign $span s0 s1
+        set pos $s0
+        set hole {}
+        foreach c [lsort -real -index 0 $cover] {
+            lassign $c a b
+            if {$a > $pos} { set hole [list $pos $a]; break }
+            set pos [expr {max($pos, $b)}]
+            if {$pos >= $s1} { break }
+        }
+        if {$hole eq "" && $pos < $s1} { set hole [list $pos $s1] }
+        if {$hole ne ""} {
+            set m [expr {([lindex $hole 0] + [lindex $hole 1]) / 2.0}]
+            if {$axis == 0} { lappend out [list $side $m $across] } else { lappend out [list $side $across $m] }
+        }
+    }
+    return $out
+}
+
+# Sides whose declared outer edge no tap reaches, as when the rings file
+# does not describe the ring drawn
+proc ringcheck::off_edges {strips outer} {
+    lassign $outer ox0 oy0 ox1 oy1
+    set met {}
+    foreach s $strips {
+        lassign $s y0 y1 iv
+        if {$y0 == $oy0} { lappend met bottom }
+        if {$y1 == $oy1} { lappend met top }
+        if {[lindex $iv 0] == $ox0} { lappend met left }
+        if {[lindex $iv end] == $ox1} { lappend met right }
+    }
+    set out {}
+    foreach side {bottom top left right} {
+        if {$side ni $met} { lappend out $side }
+    }
+    return $out
+}
+
+# The side of the band that holds the point x y
+proc ringcheck::side_of {x y inner} {
+    lassign $inner ix0 iy0 ix1 iy1
+    if {$y <= $iy0} { return bottom }
+    if {$y >= $iy1} { return top }
+    if {$x <= $ix0} { return left }
+    return right
+}
+
+# ---- Verdict ---------------------------------------------------------------
+
+# One ring against the layout classes (dict of tap_KIND, cont_KIND and
+# metal1 rectangles). Returns {ok line}.
+proc ringcheck::judge {cell n ring layout upm} {
+    dict with ring {}
+    set tap [strips [in_band [dict get $layout tap_$kind] $outer $inner]]
+    set metal [strips [in_band [dict get $layout metal1] $outer $inner]]
+    set cuts [centred_in_band [dict get $layout cont_$kind] $outer $inner]
+    set ok 1
+    set g [gap $tap $outer $inner]
+    if {$g eq ""} {
+        set words closed
+    } else {
+        set ok 0
+        set words "open near [point $g $upm]"
+    }
+    set bad {}
+    foreach s [contact_gaps $cuts $outer $inner $pitch] {
+        lassign $s side x y
+        lappend bad "uncontacted on side $side (no contact within the pitch [format %.3f [expr {double($pitch) / $upm}]] um near [point [list $x $y] $upm])"
+    }
+    set named {}
+    foreach s [andnot $tap $metal] {
+        lassign $s y0 y1 iv
+        foreach {a b} $iv {
+            set x [expr {($a + $b) / 2.0}]
+            set y [expr {($y0 + $y1) / 2.0}]
+            set side [side_of $x $y $inner]
+            if {$side in $named} { continue }
+            lappend named $side
+            lappend bad "uncontacted on side $side (tap without Metal1 near [point [list $x $y] $upm])"
+        }
+    }
+    foreach side [off_edges $tap $outer] {
+        lappend bad "declared outer edge not met by the tap on side $side"
+    }
+    if {[llength $bad]} {
+        set ok 0
+        append words ", " [join $bad ", "]
+    } else {
+        append words ", contacted"
+    }
+    return [list $ok "$cell ring $n $kind: $words"]
+}
+
+proc ringcheck::point {p upm} {
+    lassign $p x y
+    return [format "(%.3f, %.3f)" [expr {$x / $upm}] [expr {$y / $upm}]]
+}
+
+# ---- Layout (Magic) --------------------------------------------------------
+
+# Units of the given kind (internal or lambda) a um in the running Magic
+proc ringcheck::upm {{kind internal}} {
+    set was [units]
+    units $kind
+    box values 0um 0um 1um 1um
+    set upm [lindex [box values] 2]
+    units {*}$was
+    return $upm
+}
+
+# Long names of a Magic layer mask
+proc ringcheck::names {mask} {
+    return [tech layers $mask]
+}
+
+# The cell of a GDS, read and flattened by Magic, as the rectangles of the
+# classes tap_sub, tap_nwell, cont_sub, cont_nwell and metal1. The flat copy
+# is saved under workdir and parsed; any cell the GDS defines is deleted
+# from memory first, so a cell drawn earlier in the same Magic cannot stand
+# in for the file.
+proc ringcheck::layout {cell gds workdir} {
+    variable masks
+    set names [gds_structures $gds]
+    if {$cell ni $names} {
+        error "GDS $gds has no cell $cell (it has: [join $names {, }])"
+    }
+    set flat ringcheck_flat_$cell
+    forget [concat $flat [lreverse $names]]
+    gds read $gds
+    if {$cell ni [cellname list allcells]} { error "Magic did not read cell $cell from $gds" }
+    load $cell
+    flatten $flat
+    load $flat
+    file mkdir $workdir
+    set mag [file join $workdir $flat.mag]
+    file delete $mag
+    # A path given to save would rename the cell; the cell's folder is set.
+    cellname filepath $flat $workdir
+    save
+    forget [concat $flat [lreverse $names]]
+    if {![file isfile $mag]} { error "Magic wrote no flat copy $mag" }
+
+    # Classes by long type name
+    set metal [names *metal1]
+    set cls {}
+    foreach kind {sub nwell} {
+        foreach t [names [dict get $masks $kind]] {
+            dict lappend cls $t tap_$kind
+            if {$t in $metal} { dict lappend cls $t cont_$kind }
+        }
+    }
+    foreach t $metal { dict lappend cls $t metal1 }
+    set out [dict create tap_sub {} tap_nwell {} cont_sub {} cont_nwell {} metal1 {}]
+    set ipl [expr {[upm internal] / [upm lambda]}]
+    dict for {type rects} [read_mag $mag $ipl] {
+        if {[catch {names $type} long] || [llength $long] != 1} {
+            error "$mag: layer '$type' is not a type of the technology"
+        }
+        if {![dict exists $cls $long]} { continue }
+        foreach c [dict get $cls $long] { dict lappend out $c {*}$rects }
+    }
+    return $out
+}
+
+# Cells deleted from memory, parents first (a GDS lists children first).
+# A cell that stays would be used in place of the file's, so it is an error.
+proc ringcheck::forget {cells} {
+    load ringcheck_scratch -silent
+    foreach c $cells {
+        if {$c in [cellname list allcells]} { cellname delete $c -noprompt }
+    }
+    foreach c $cells {
+        if {$c in [cellname list allcells]} { error "cell $c cannot be cleared from Magic's memory" }
+    }
+}
+
+# A .mag file's paint as a dict type -> rectangles in internal units (ipl a
+# lambda). Its coordinates are in lambda times the ratio of its magscale
+# line (1 1 without one). Label, property and checkpaint sections are
+# passed over. A triangle (a non-Manhattan piece, as in the npn13G2 device)
+# is dropped, so it can only make a ring fail. Any other line in a paint
+# section that is not a rectangle is an error.
+proc ringcheck::read_mag {path ipl} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out {}
+    set section ""
+    set n 0
+    set num 1
+    set den 1
+    foreach line [split $text \n] {
+        incr n
+        if {$section eq "" && [regexp {^magscale (\d+) (\d+)$} $line -> num den]} { continue }
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            if {($ipl * $num) % $den} { error "$path: magscale $num $den is no whole number of internal units" }
+            set k [expr {$ipl * $num / $den}]
+            continue
+        }
+        if {$section eq "" || $section in {labels properties checkpaint end}} { continue }
+        if {[string trim $line] eq ""} { continue }
+        if {[regexp {^tri -?\d+ -?\d+ -?\d+ -?\d+ [ns][ew]$} $line]} { continue }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            error "$path line $n: '$line' in section $section is not a rectangle"
+        }
+        dict lappend out $section [list [expr {$x0 * $k}] [expr {$y0 * $k}] [expr {$x1 * $k}] [expr {$y1 * $k}]]
+    }
+    return $out
+}
+
+# ---- One cell --------------------------------------------------------------
+
+# Lines and verdict of one listed cell: {ok lines}
+proc ringcheck::cell {cell builddir} {
+    set gds [file join $builddir gds $cell.gds]
+    set rf [file join $builddir rings $cell.rings]
+    if {![file isfile $gds]} { return [list 0 [list "$cell: no GDS $gds (is the cell built?)"]] }
+    # The scale is read after the GDS, which may change Magic's grid.
+    if {[catch {
+        set layout [layout $cell $gds [file join $builddir ringcheck]]
+        set upm [upm]
+        set rings [read_rings $rf $upm]
+    } msg]} {
+        return [list 0 [list "$cell: $msg"]]
+    }
+    set ok 1
+    set lines {}
+    set n 0
+    foreach r $rings {
+        incr n
+        lassign [judge $cell $n $r $layout $upm] good line
+        if {!$good} { set ok 0 }
+        lappend lines $line
+    }
+    return [list $ok $lines]
+}

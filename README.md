@@ -9,20 +9,25 @@ and a sign-off report.
 
 Release 1 is partly built. The Tcl package `hervex/` draws closed guard
 rings (substrate and n-well) and the symmetric sg13_hv_nmos differential
-pair, each at three sizes. The PMOS mirror, the rppd array, the npn13G2
-array, the ring check, the kit-LVS peer, the rule script and the bandgap
-are not built yet, and `signoff/pending` lists every such part.
+pair, each at three sizes, and `make ringcheck` confirms in the built GDS
+that every ring is closed and contacted. The PMOS mirror, the rppd array,
+the npn13G2 array, the ring check's strap trace, the kit-LVS peer, the rule
+script and the bandgap are not built yet, and `signoff/pending` lists every
+such part.
 
 ## 1. Use
 
 The main job and the tests are run from the repository's root.
 
-    make          # generate every primitive, netlist the benches, sign off
-    make test     # the tests, as .ci/run calls them
+    make            # generate every primitive, netlist the benches, sign off
+    make ringcheck  # every listed cell's guard rings, read from its GDS
+    make test       # the tests, as .ci/run calls them
 
 `make netlists` copies the generated LVS netlists from `build/netlists/` to
 `netlists/`, where they are committed, and sign-off checks that the two
-agree. `make edges` builds cells at the edges of every parameter range
+agree. `make ringcheck` builds nothing, so a cell not built yet fails it,
+and its method and lines are described in `doc/checks/ringcheck.md`.
+`make edges` builds cells at the edges of every parameter range
 (`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs on them.
 
 In a Magic session started with the kit's magicrc a generator is called as
@@ -121,11 +126,13 @@ The folders of the repository hold the following.
 | `hervex/` | the package: `rules.tcl` (SG13G2 rules by deck name), `draw.tcl`, `params.tcl`, `netlist.tcl`, `mos.tcl`, `ring.tcl`, `pair.tcl`, `build.tcl` |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl` |
 | `netlists/` | generated LVS netlists, committed (`make netlists`) |
 | `benches/` | xschem benches and their netlister |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
 | `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells) |
+| `tests/faults/` | the planted faults' scripts, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests (none yet) |
-| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives) |
+| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives), `checks/` (the ring check) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |
