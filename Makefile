@@ -43,12 +43,14 @@ netlists: primitives
 
 # Every listed cell's rings closed and contacted, read from the built GDS.
 # It builds nothing: a cell not built is a failure, never a skip. Magic's
-# own output goes to build/ringcheck.out; the check's lines are its report.
-RC_REPORT := build/ringcheck/report.txt
+# own output goes to RC_BUILD/ringcheck.out, and the check's lines are its
+# report. HX_LIST and HX_BUILD (with RC_BUILD equal) pick another list.
+RC_BUILD  ?= build
+RC_REPORT := $(RC_BUILD)/ringcheck/report.txt
 ringcheck: kit | build
 	@rm -f $(RC_REPORT)
-	@$(MAGIC) checks/ringcheck.tcl </dev/null >build/ringcheck.out 2>&1; st=$$?; \
-	if [ -f $(RC_REPORT) ]; then cat $(RC_REPORT); else echo "ringcheck: no report (Magic's output: build/ringcheck.out)"; tail -n 20 build/ringcheck.out; st=1; fi; \
+	@$(MAGIC) checks/ringcheck.tcl </dev/null >$(RC_BUILD)/ringcheck.out 2>&1; st=$$?; \
+	if [ -f $(RC_REPORT) ]; then cat $(RC_REPORT); else echo "ringcheck: no report (Magic's output: $(RC_BUILD)/ringcheck.out)"; tail -n 20 $(RC_BUILD)/ringcheck.out; st=1; fi; \
 	exit $$st
 
 # ---- Benches and sign-off --------------------------------------------------
@@ -71,11 +73,13 @@ test: kit primitives benches
 	tclsh tests/verdict.tcl build/tests/tcltest.log signoff/pending
 
 # cells at the edges of every parameter range, through signoff's drc and lvs
+# and the ring check
 EDGE_LIST  := tests/cases/edges/cells.tcl
 EDGE_CELLS := $(shell HX_LIST=$(EDGE_LIST) tclsh flow/list_cells.tcl)
 edges: kit | build
 	HX_LIST=$(EDGE_LIST) HX_BUILD=build/edges HX_CELLS="$(EDGE_CELLS)" $(MAGIC) flow/make_cell.tcl </dev/null >build/edges.make.log 2>&1 || { cat build/edges.make.log; exit 1; }
 	signoff run tests/cases/edges/edges.toml --only drc,lvs
+	HX_LIST=$(EDGE_LIST) HX_BUILD=build/edges $(MAKE) --no-print-directory ringcheck RC_BUILD=build/edges
 
 clean:
 	rm -rf build

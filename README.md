@@ -28,7 +28,8 @@ The main job and the tests are run from the repository's root.
 agree. `make ringcheck` builds nothing, so a cell not built yet fails it,
 and its method and lines are described in `doc/checks/ringcheck.md`.
 `make edges` builds cells at the edges of every parameter range
-(`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs on them.
+(`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs and the ring
+check on them.
 
 In a Magic session started with the kit's magicrc a generator is called as
 follows.
