@@ -76,7 +76,10 @@ capacitances are at tt.
 | pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 |
 | pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 |
 
-At the same commit all ten cells of `make edges` pass drc and lvs.
+At the same commit all ten cells of `make edges` pass drc and lvs. In the
+fresh-clone `.ci/run` at commit 12f479f, `make ringcheck` found the ring of
+every cell above and of every edge cell closed and contacted, and sign-off
+reported the planted fault `ring_cut` caught (`doc/checks/ringcheck.md`).
 
 ## 4. Requirements
 

@@ -88,18 +88,23 @@ missing or unreadable ring. The forms of the lines are listed below.
 
 ## 4. Results
 
-`make ringcheck` on the nine cells of `cells/primitives.tcl`, run in this
-work tree on the commit that adds the check, printed the lines below. The
-planted fault `ring_cut` of `signoff/primitives.toml` cuts 2 um of the
-bottom side of `pair_m` in a copy, and the check then printed `pair_m ring
-1 sub: open near (12.050, -4.210)` (the centre of the cut) in the same run
-of `signoff run signoff/primitives.toml`, which reported the fault caught.
+The table below holds the lines of `make ringcheck` in the `.ci/run` of a
+fresh clone at commit 12f479f (2026-12-25), on the nine cells of
+`cells/primitives.tcl`. The ten parameter-edge cells of `make edges` passed
+in the same run, and `signoff run signoff/primitives.toml` reported the
+planted fault `ring_cut` caught.
 
 | cell | kind | line |
 |---|---|---|
 | ring_sub_s, ring_sub_m, ring_sub_l | sub | closed, contacted |
 | ring_nw_s, ring_nw_m, ring_nw_l | nwell | closed, contacted |
 | pair_s, pair_m, pair_l | sub | closed, contacted |
+
+The fault cuts 2 um of the bottom side of `pair_m` (x 11.05 to 13.05 um) in
+a copy of the build. Applied outside sign-off to a copy (`tclsh
+tests/faults/ring_cut.tcl`, then `make ringcheck`), it made the check print
+`pair_m ring 1 sub: open near (12.050, -4.210)`, the centre of the cut, and
+report the bottom side uncontacted there.
 
 ## 5. Limits
 
