@@ -127,16 +127,26 @@ proc ringcheck::in_band {rects outer inner} {
     return $out
 }
 
-# The rects whose centres lie in the band, whole
+proc ringcheck::centre {r} {
+    lassign $r x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# Whether the box holds the point, edges included
+proc ringcheck::holds {b p} {
+    lassign $b x0 y0 x1 y1
+    lassign $p x y
+    return [expr {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1}]
+}
+
+# The rects whose centres lie in the band, whole (a centre on the inner
+# box's edge is in the band)
 proc ringcheck::centred_in_band {rects outer inner} {
-    lassign $outer ox0 oy0 ox1 oy1
     lassign $inner ix0 iy0 ix1 iy1
     set out {}
     foreach r $rects {
-        lassign $r x0 y0 x1 y1
-        set cx [expr {($x0 + $x1) / 2.0}]
-        set cy [expr {($y0 + $y1) / 2.0}]
-        if {$cx < $ox0 || $cx > $ox1 || $cy < $oy0 || $cy > $oy1} { continue }
+        lassign [centre $r] cx cy
+        if {![holds $outer [list $cx $cy]]} { continue }
         if {$cx > $ix0 && $cx < $ix1 && $cy > $iy0 && $cy < $iy1} { continue }
         lappend out $r
     }
@@ -347,13 +357,11 @@ proc ringcheck::sides {outer inner} {
 proc ringcheck::contact_gaps {cuts outer inner pitch} {
     set out {}
     foreach {side box axis span across} [sides $outer $inner] {
-        lassign $box bx0 by0 bx1 by1
         set cover {}
         foreach r $cuts {
             lassign $r x0 y0 x1 y1
-            set cx [expr {($x0 + $x1) / 2.0}]
-            set cy [expr {($y0 + $y1) / 2.0}]
-            if {$cx < $bx0 || $cx > $bx1 || $cy < $by0 || $cy > $by1} { continue }
+            lassign [centre $r] cx cy
+            if {![holds $box [list $cx $cy]]} { continue }
             set off [expr {$axis == 0 ? $cy - $across : $cx - $across}]
             if {abs($off) > $pitch / 2.0} { continue }
             set w [expr {min($x1 - $x0, $y1 - $y0)}]
