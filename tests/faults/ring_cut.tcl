@@ -1,6 +1,6 @@
 # ============================================================================
 # ring_cut.tcl
-# Deliberate test bug: one guard-ring segment cut in a built GDS
+# Deliberate test bug: one guard-ring segment cut
 # ============================================================================
 # This is a deliberate test bug, planted by signoff in a copy of the project
 # (fault ring_cut of signoff/primitives.toml), never in the product. It cuts
