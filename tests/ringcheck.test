@@ -155,12 +155,7 @@ test ringcheck-subcell "a ring drawn in a subcell and placed at an offset passes
         box values [hx::draw::iu 20]i [hx::draw::iu 10]i [hx::draw::iu 20]i [hx::draw::iu 10]i
         getcell rc_child
         lassign [dict get $r outer] ox0 oy0
-        set dx [expr {20 - $ox0}]
-        set dy [expr {10 - $oy0}]
-        foreach key {outer inner} {
-            lassign [dict get $r $key] x0 y0 x1 y1
-            dict set r $key [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-        }
+        set r [rct::shift $r [expr {20 - $ox0}] [expr {10 - $oy0}]]
         list $r
     }
     list [rct::check rc_parent] [lmap v [dict get $r outer] {format %.3f $v}]
