@@ -15,7 +15,7 @@ CELLS    := $(shell tclsh flow/list_cells.tcl)
 HERVEX   := $(wildcard hervex/*.tcl) flow/make_cell.tcl cells/primitives.tcl
 export PDK_ROOT
 
-.PHONY: all kit primitives netlists ringcheck benches signoff test edges clean
+.PHONY: all kit primitives netlists ringcheck centroids reports benches signoff test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -53,12 +53,37 @@ ringcheck: kit | build
 	if [ -f $(RC_REPORT) ]; then cat $(RC_REPORT); else echo "ringcheck: no report (Magic's output: $(RC_BUILD)/ringcheck.out)"; tail -n 20 $(RC_BUILD)/ringcheck.out; st=1; fi; \
 	exit $$st
 
+# ---- Mirror centroids ------------------------------------------------------
+
+# Group centroids of every listed mirror, read from the built GDS. Like the
+# ring check it builds nothing, so a mirror not built fails. The report is
+# printed on success and the check's lines (build/centroids/check.txt) on
+# failure. Magic's own output goes to build/centroids.out.
+CN_REPORT := build/centroids/pmos_mirror_centroids.md
+CN_LINES  := build/centroids/check.txt
+centroids: kit | build
+	@rm -f $(CN_REPORT) $(CN_LINES)
+	@HX_BUILD=build $(MAGIC) checks/centroids.tcl </dev/null >build/centroids.out 2>&1; st=$$?; \
+	if [ $$st -eq 0 ] && [ -f $(CN_REPORT) ]; then cat $(CN_REPORT); \
+	elif [ -f $(CN_LINES) ]; then cat $(CN_LINES); st=1; \
+	else echo "centroids: no report (Magic's output: build/centroids.out)"; tail -n 20 build/centroids.out; st=1; fi; \
+	exit $$st
+
+# committed copy of the generated report
+reports: centroids
+	cp $(CN_REPORT) doc/primitives/pmos_mirror_centroids.md
+
 # ---- Benches and sign-off --------------------------------------------------
 
-benches: build/benches/pair.spice
+benches: build/benches/pair.spice build/benches/mirror.spice build/benches/mirror.sch
 
 build/benches/%.spice: benches/%.sch benches/netlist.sh
 	bash benches/netlist.sh $< $@
+
+# The mirror bench is typed out from the listed mirrors. The committed copy
+# in benches/ is netlisted; this one is compared with it in sign-off.
+build/benches/mirror.sch: benches/mirror_sch.tcl cells/primitives.tcl $(HERVEX) | build
+	tclsh benches/mirror_sch.tcl build/benches
 
 signoff: primitives benches
 	signoff run signoff/primitives.toml

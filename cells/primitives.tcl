@@ -15,3 +15,9 @@ hx::cell ring_nw_l  hx::ring {kind nwell inner_w 60 inner_h 40 w 20 l 2   nf 16 
 hx::cell pair_s     hx::nmos_pair {w 2  l 1 nf 4 ndummy 1 tap_w 0.6}
 hx::cell pair_m     hx::nmos_pair {w 5  l 2 nf 4 ndummy 1 tap_w 0.6}
 hx::cell pair_l     hx::nmos_pair {w 10 l 4 nf 8 ndummy 2 tap_w 1}
+
+# hv PMOS mirrors: units of two fingers, nref and nbase in units, binary
+# groups of 1, 2, 4 ... units (lengths in um)
+hx::cell mirror_s   hx::pmos_mirror {bits 4 nref 3 nbase 4 w 1 l 1 ndummy 1 tap_w 0.6 switches 0}
+hx::cell mirror_m   hx::pmos_mirror {bits 6 nref 8 nbase 8 w 2 l 2 ndummy 1 tap_w 0.6 switches 0}
+hx::cell mirror_l   hx::pmos_mirror {bits 6 nref 4 nbase 4 w 4 l 4 ndummy 2 tap_w 1 switches 0}

@@ -358,8 +358,12 @@ are listed in the table below.
      - IPTAT is rebuilt as m(code)·dVBE/R1 from the drawn mirror ratio at
        the tabled code, the extracted R1 and the simulated dVBE, and must
        agree within 2 %. Not built yet (``unbuilt:iptat_rebuild``).
-     - None yet. The IPTAT rebuild will carry it
-       (``unbuilt:iptat_rebuild``).
+     - None yet for the rebuild (``unbuilt:iptat_rebuild``). The drawn
+       ratio it needs is read from the layout already: ``make centroids``
+       gives each group's finger count from Magic's extraction of the built
+       mirror (``doc/primitives/pmos_mirror_centroids.md``), and
+       ``tests/centroids.test`` compares the counts and offsets of mirror_s
+       with a hand count of its unit order.
    * - DR18
      - At 10 ms a point the ripple bench's 40 k points take 6.7 min a
        corner. Ripple (20 CPU-min), startup_slow (18), fault replays (up to

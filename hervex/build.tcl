@@ -27,6 +27,25 @@ proc hx::build::fresh {name} {
     box values 0i 0i 0i 0i
 }
 
+# Latch-up reach: every point of the row's diffusion within LU.a (p+ in an
+# n-well, to the well's ring) or LU.b (n+ in the substrate, to the substrate
+# ring) of the ring's tap. The farthest point from a frame is the one nearest
+# its centre, taken separately along x and y.
+proc hx::build::reach {generator kind diff inner} {
+    set rule [expr {$kind eq "nwell" ? "LU.a" : "LU.b"}]
+    lassign $diff dx0 dy0 dx1 dy1
+    lassign $inner ix0 iy0 ix1 iy1
+    set far {}
+    foreach {a b lo hi} [list $dx0 $dx1 $ix0 $ix1 $dy0 $dy1 $iy0 $iy1] {
+        set c [expr {min(max(($lo + $hi) / 2.0, $a), $b)}]
+        lappend far [expr {min($c - $lo, $hi - $c)}]
+    }
+    set d [expr {min([lindex $far 0], [lindex $far 1])}]
+    if {$d > [hx::rule $rule] + 1e-9} {
+        error "$generator: the row's diffusion reaches [format %.3f $d] um from the ring's tap, more than $rule ([hx::rule $rule] um); make w or the box smaller"
+    }
+}
+
 proc hx::build::ring_around {kind net bbox tap_w} {
     return [hx::ring::band $kind $net [hx::draw::grow $bbox [gap]] $tap_w]
 }

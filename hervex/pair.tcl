@@ -53,6 +53,7 @@ proc hx::nmos_pair {name params} {
     set rt [hx::mos::route $rowg $cols $gates \
                 {{S 1.25} {D1 0.5} {D2 0.5}} {{G1 0.3} {G2 0.3}}]
     set ring [hx::build::ring_around sub VSUB [dict get $rt bbox] $tap_w]
+    hx::build::reach hx::nmos_pair sub [dict get $rowg diff] [dict get $ring inner]
     hx::build::tie_up [dict get $rt free] [dict get $rt padtop] $ring
     hx::build::tie_down [dict get $rt freecols] [dict get $rt cutbottom] $ring
 

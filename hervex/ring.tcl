@@ -136,6 +136,7 @@ proc hx::ring {name params} {
     lappend inner [hx::draw::snap [expr {[lindex $inner 0] + $inner_w}]] \
                   [hx::draw::snap [expr {[lindex $inner 1] + $inner_h}]]
     set ring [hx::ring::band $kind $net $inner $tap_w]
+    hx::build::reach hx::ring $kind [dict get $rowg diff] $inner
 
     # Ports and devices
     foreach p {D G S} { hx::build::bus_port $p [dict get $rt buses $p] }

@@ -31,11 +31,11 @@ tcltest::configure -testdir $here -singleproc 1 -verbose {pass error skip} \
 if {[info exists env(HX_TESTS)]} { tcltest::configure -file $env(HX_TESTS) }
 tcltest::runAllTests
 
-# Echo the log
-set f [open $log]
-set text [read $f]
+# Echo the log. Its path is asked of tcltest again because the test files
+# run at global level and may reuse any variable name of this file.
+set f [open [tcltest::configure -outfile]]
+puts [read $f]
 close $f
-puts $text
 
 # The runner always exits 0 and leaves the verdict to tests/verdict.tcl.
 exit 0

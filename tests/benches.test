@@ -24,7 +24,7 @@ proc deck_summary {path} {
     foreach line $lines {
         set t [string trim $line]
         if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> n]} { lappend defs $n }
-        if {[regexp -nocase {^x\S*\s.*\s(pair_[sml])\s*$} $t -> c]} { lappend cells $c }
+        if {[regexp -nocase {^x\S*\s.*\s((?:pair|mirror)_[sml])\s*$} $t -> c]} { lappend cells $c }
         if {[regexp {^print\s+(\S+)} $t -> p]} { lappend prints $p }
     }
     return [dict create defs $defs cells [lsort $cells] prints [lsort $prints]]
@@ -43,6 +43,42 @@ test benches-pair-instantiates-three-sizes {the pair deck uses pair_s, _m, _l} -
 test benches-pair-prints-row-figures {the pair deck prints the offset and drain capacitance figures} -body {
     dict get [deck_summary [file join $root build benches pair.spice]] prints
 } -result {cd1_l_ff cd1_m_ff cd1_s_ff cd2_l_ff cd2_m_ff cd2_s_ff cd_mismatch_l_pct cd_mismatch_m_pct cd_mismatch_s_pct vos_l_uv vos_m_uv vos_s_uv}
+
+# ---- Mirror deck -----------------------------------------------------------
+
+# Figures that the rows of signoff/primitives.toml and its limits read from
+# one bench
+proc row_figures {bench} {
+    set out {}
+    foreach name {primitives.toml primitives.limits.toml} {
+        set f [open [file join $::root signoff $name]]
+        set text [read $f]
+        close $f
+        foreach {- figure} [regexp -all -inline -line "^\\s*figure\\s*=\\s*\"$bench\\.(\\S+)\"" $text] {
+            lappend out $figure
+        }
+    }
+    return [lsort $out]
+}
+
+test benches-mirror-defines-no-cell {the mirror deck defines no subcircuit} -body {
+    dict get [deck_summary [file join $root build benches mirror.spice]] defs
+} -result {}
+
+test benches-mirror-instantiates-three-sizes {the mirror deck uses mirror_s, _m, _l} -body {
+    dict get [deck_summary [file join $root build benches mirror.spice]] cells
+} -result {mirror_l mirror_m mirror_s}
+
+# The rows' figures that the deck prints. A row whose figure is not printed
+# is missing from the list.
+test benches-mirror-prints-row-figures {the mirror deck prints every figure its rows read} -body {
+    set prints [dict get [deck_summary [file join $root build benches mirror.spice]] prints]
+    set printed {}
+    foreach figure [row_figures mirror] {
+        if {$figure in $prints} { lappend printed $figure }
+    }
+    set printed
+} -result {dnl_lsb ratio_err_l_pct ratio_err_m_pct ratio_err_s_pct}
 
 # ---- Reader ----------------------------------------------------------------
 

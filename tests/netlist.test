@@ -1,6 +1,6 @@
 # ============================================================================
 # netlist.test
-# LVS netlists and the pair finger pattern
+# LVS netlists and the pair and mirror finger patterns
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] hxtest.tcl]
@@ -104,7 +104,9 @@ proc netlist_t::compare {parsed returned} {
 # Ports, devices, gate fingers drawn and gate fingers netlisted, from the
 # listed parameters. The pair dummy beside each end drain column is a device
 # D1 VSUB VSUB VSUB. The ndummy - 1 dummies further out have all four
-# terminals on VSUB and are drawn but appear in no netlist.
+# terminals on VSUB and are drawn but appear in no netlist. The mirror's
+# inner dummies beside its end source columns are one device S VNW VNW VNW,
+# and its outer dummies sit wholly on VNW in the same way.
 proc netlist_t::hand {generator params} {
     dict with params {}
     switch -- $generator {
@@ -119,6 +121,34 @@ proc netlist_t::hand {generator params} {
                 [hx::build::dev XMA sg13_hv_nmos D1 G1 S VSUB [expr {$nf * $w}] $l $nf] \
                 [hx::build::dev XMB sg13_hv_nmos D2 G2 S VSUB [expr {$nf * $w}] $l $nf] \
                 [hx::build::dev XMD sg13_hv_nmos D1 VSUB VSUB VSUB [expr {2 * $w}] $l 2]]]
+        }
+        hx::pmos_mirror {
+            set units [expr {$nref + $nbase + (1 << $bits) - 1}]
+            set ports {DR DB}
+            set devices [list \
+                [hx::build::dev XMR sg13_hv_pmos DR G S VNW [expr {2 * $nref * $w}] $l [expr {2 * $nref}]] \
+                [hx::build::dev XMB sg13_hv_pmos DB G S VNW [expr {2 * $nbase * $w}] $l [expr {2 * $nbase}]]]
+            set switched [list \
+                [hx::build::dev XSR sg13_hv_pmos RO TON DR VNW [expr {2 * $nref * $w}] $l [expr {2 * $nref}]] \
+                [hx::build::dev XSB sg13_hv_pmos OUT TON DB VNW [expr {2 * $nbase * $w}] $l [expr {2 * $nbase}]]]
+            set gates {}
+            for {set k 0} {$k < $bits} {incr k} {
+                set nf [expr {2 << $k}]
+                lappend ports D$k
+                lappend gates T$k
+                lappend devices [hx::build::dev XM$k sg13_hv_pmos D$k G S VNW [expr {$nf * $w}] $l $nf]
+                lappend switched [hx::build::dev XS$k sg13_hv_pmos OUT T$k D$k VNW [expr {$nf * $w}] $l $nf]
+            }
+            lappend ports G S
+            if {$switches} {
+                lappend ports OUT RO TON {*}$gates
+                lappend devices {*}$switched
+            }
+            lappend ports VNW
+            lappend devices [hx::build::dev XMD sg13_hv_pmos S VNW VNW VNW [expr {2 * $w}] $l 2]
+            set fingers [expr {2 * $units * (1 + $switches)}]
+            return [dict create ports $ports devices $devices \
+                drawn [expr {$fingers + 2 * $ndummy}] netlisted [expr {$fingers + 2}]]
         }
     }
     error "no hand count for $generator"
@@ -286,6 +316,182 @@ test netlist-pair-pattern-every-nf "every allowed nf: centroids, drains and sour
     set out {}
     for {set nf $min} {$nf <= $max} {incr nf $mult} {
         lappend out {*}[netlist_t::pattern_faults $nf]
+    }
+    set out
+} -result {}
+
+# ---- Mirror finger pattern -------------------------------------------------
+
+# Groups as {name net units}, written out from the parameters
+proc netlist_t::mirror_groups {nref nbase bits} {
+    set out [list [list ref DR $nref] [list base DB $nbase]]
+    for {set k 0} {$k < $bits} {incr k} {
+        lappend out [list b$k D$k [expr {1 << $k}]]
+    }
+    return $out
+}
+
+# Unit of gate j (two fingers a unit), or dummy
+proc netlist_t::mirror_unit {gates ndummy j} {
+    if {[lindex $gates $j] ne "G"} { return dummy }
+    return [expr {($j - $ndummy) / 2}]
+}
+
+# One size of mirror row as {faults offcentre}. Column i lies i finger
+# pitches from the left end and a unit's centre is its drain column, so twice
+# a group's centroid offset, times its units, is the integer sum of
+# 2 i - (columns - 1) over its drains.
+proc netlist_t::mirror_row {bits nref nbase ndummy} {
+    set groups [mirror_groups $nref $nbase $bits]
+    set slots [hx::mirror::order $nref $nbase $bits]
+    lassign [hx::mirror::nets $groups $slots $ndummy] cols gates
+    set size "bits $bits nref $nref nbase $nbase ndummy $ndummy"
+    set faults {}
+
+    # Units of every group
+    set n 0
+    set owner [dict create]
+    set drains [dict create]
+    set sum [dict create]
+    foreach g $groups {
+        lassign $g group drain units
+        incr n $units
+        dict set owner $drain $group
+        dict set drains $group 0
+        dict set sum $group 0
+        set k [llength [lsearch -all -exact $slots $group]]
+        if {$k != $units} { lappend faults "$size: $group takes $k units, not $units" }
+    }
+    if {[llength $slots] != $n} { lappend faults "$size: [llength $slots] slots for $n units" }
+
+    # End dummies
+    set ncols [llength $cols]
+    if {$ncols != 2 * $n + 2 * $ndummy + 1 || [llength $gates] != $ncols - 1} {
+        lappend faults "$size: $ncols columns and [llength $gates] gates"
+        return [list $faults {}]
+    }
+    set ends [lrepeat $ndummy VNW]
+    foreach {what list} [list columns $cols gates $gates] {
+        if {[lrange $list 0 $ndummy-1] ne $ends || [lrange $list end-[expr {$ndummy - 1}] end] ne $ends} {
+            lappend faults "$size: $what do not end on $ndummy VNW dummies"
+        }
+    }
+    if {[lrange $gates $ndummy end-$ndummy] ne [lrepeat [expr {2 * $n}] G]} {
+        lappend faults "$size: gates between the dummies are not all G"
+    }
+
+    # Source and drain columns
+    for {set i 0} {$i < $ncols} {incr i} {
+        set c [lindex $cols $i]
+        set left [mirror_unit $gates $ndummy [expr {$i - 1}]]
+        set right [mirror_unit $gates $ndummy $i]
+        if {$c eq "VNW"} {
+            if {$i >= $ndummy && $i < $ncols - $ndummy} { lappend faults "$size: VNW column $i inside the row" }
+        } elseif {$i == 0 || $i == $ncols - 1} {
+            lappend faults "$size: $c column $i at a row end"
+        } elseif {$c eq "S"} {
+            if {$left eq $right} { lappend faults "$size: source column $i inside unit $left" }
+        } elseif {[dict exists $owner $c]} {
+            set group [dict get $owner $c]
+            if {$left eq "dummy" || $left ne $right || [lindex $slots $left] ne $group} {
+                lappend faults "$size: drain $c at column $i beside units $left and $right"
+            }
+            dict incr drains $group
+            dict incr sum $group [expr {2 * $i - ($ncols - 1)}]
+        } else {
+            lappend faults "$size: column $i is $c"
+        }
+    }
+
+    # Centroids
+    set offcentre {}
+    foreach g $groups {
+        lassign $g group drain units
+        if {[dict get $drains $group] != $units} {
+            lappend faults "$size: $group has [dict get $drains $group] drain columns, not $units"
+            continue
+        }
+        if {abs([dict get $sum $group]) > 2 * $units} { lappend offcentre $group }
+    }
+    return [list $faults $offcentre]
+}
+
+# Sizes of the sweep as {bits nref nbase} -> {faults offcentre refused
+# message}, every ndummy drawn for each, swept once for the tests below.
+# Every nref and nbase from 1 to 64 takes about 20 s even at one ndummy a
+# size, so the counts are 1 to 16 and the two largest.
+proc netlist_t::mirror_sweep {} {
+    variable mirror_sweep
+    if {[info exists mirror_sweep]} { return $mirror_sweep }
+    set spec [hx::params::spec hx::pmos_mirror]
+    lassign [dict get $spec bits] - bmin bmax
+    lassign [dict get $spec nref] - umin umax
+    lassign [dict get $spec ndummy] - dmin dmax
+    set counts {}
+    for {set u $umin} {$u <= 16} {incr u} { lappend counts $u }
+    lappend counts [expr {$umax - 1}] $umax
+    set mirror_sweep [dict create]
+    for {set bits $bmin} {$bits <= $bmax} {incr bits} {
+        foreach nref $counts {
+            foreach nbase $counts {
+                set faults {}
+                set offcentre {}
+                for {set ndummy $dmin} {$ndummy <= $dmax} {incr ndummy} {
+                    lassign [mirror_row $bits $nref $nbase $ndummy] f o
+                    lappend faults {*}$f
+                    set offcentre [lsort -unique [concat $offcentre $o]]
+                }
+                set refused [catch {hx::mirror::balanced \
+                    [dict create bits $bits nref $nref nbase $nbase l 1 switches 0]} message]
+                if {!$refused && $message ne [hx::mirror::order $nref $nbase $bits]} {
+                    lappend faults "bits $bits nref $nref nbase $nbase: balanced returns $message"
+                }
+                dict set mirror_sweep [list $bits $nref $nbase] \
+                    [list $faults $offcentre $refused $message]
+            }
+        }
+    }
+    return $mirror_sweep
+}
+
+# A group leaves the centre only by its single slot, and bit 0 always has one
+# unit. With nref and nbase both odd the three singles take the centre slot
+# and its two neighbours, where a one-unit group lies two pitches off, so the
+# sizes with nref and nbase odd and one of them 1 are refused (two singles lie
+# half a slot off, at most one pitch).
+test netlist-mirror-pattern-every-size "every bits, nref, nbase and ndummy: units, drain and source columns, end dummies" -body {
+    set out {}
+    dict for {size entry} [netlist_t::mirror_sweep] { lappend out {*}[lindex $entry 0] }
+    set out
+} -result {}
+
+test netlist-mirror-centroid-every-drawn "every size balanced accepts: each group within one finger pitch of the centre" -body {
+    set out {}
+    dict for {size entry} [netlist_t::mirror_sweep] {
+        lassign $entry faults offcentre refused
+        if {!$refused && [llength $offcentre]} { lappend out "$size: $offcentre off centre" }
+    }
+    set out
+} -result {}
+
+test netlist-mirror-balanced-refusals "balanced refuses only sizes with a group over one pitch off, and names one of them" -body {
+    set out {}
+    dict for {size entry} [netlist_t::mirror_sweep] {
+        lassign $entry faults offcentre refused message
+        if {!$refused} { continue }
+        if {![regexp {group '([^']+)' .*cannot be centred} $message -> named] || $named ni $offcentre} {
+            lappend out "$size: off centre {$offcentre}, refused with: $message"
+        }
+    }
+    set out
+} -result {}
+
+test netlist-mirror-refused-sizes "the refused sizes are nref and nbase both odd with one of them 1" -body {
+    set out {}
+    dict for {size entry} [netlist_t::mirror_sweep] {
+        lassign $size bits nref nbase
+        set hand [expr {$nref % 2 && $nbase % 2 && min($nref, $nbase) == 1}]
+        if {[lindex $entry 2] != $hand} { lappend out "$size: refused [lindex $entry 2], by hand $hand" }
     }
     set out
 } -result {}

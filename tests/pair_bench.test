@@ -412,7 +412,7 @@ test pair-parse-good {a clean log gives its twelve figures} -body {
     dict values [figures $good [concat $offsets $drains]]
 } -result {1.0e-06 -2.5e+00 3 9.6 7.3 27.2 19.1 14.2 28.9 64.8 53.4 19.3}
 
-foreach {case log} [list \
+foreach {case text} [list \
         nan        [string map {-2.5e+00 nan} $good] \
         empty      [string map {-2.5e+00 {}} $good] \
         cut        [string range $good 0 end-12] \
@@ -424,7 +424,7 @@ foreach {case log} [list \
         cd-missing [string map {{cd2_l_ff = 53.4} {}} $good] \
         cd-vector  "Warning from checkvalid: vector cd1_s_ff is not available or has zero length.\n$good"] {
     test pair-parse-$case "a garbled log ($case) is an error" -body {
-        figures $log [concat $offsets $drains]
+        figures $text [concat $offsets $drains]
     } -returnCodes error -result * -match glob
 }
 

@@ -55,6 +55,9 @@ proc params_t::refused {generator values checks} {
     return $problems
 }
 
+# The parameter check alone. A combination that it accepts can still be
+# refused by the generator's geometry (a mirror group that cannot be centred,
+# a row past LU.a or LU.b).
 proc params_t::accepted {generator values} {
     if {[catch {hx::params::check $generator $values} msg]} {
         return "refused: $msg"
@@ -135,7 +138,7 @@ dict for {generator values} $params_t::base {
         }
         foreach c $accept {
             lassign $c suffix value
-            test params-$g-$key-$suffix "$generator accepts $key = '$value'" \
+            test params-$g-$key-$suffix "the parameter check of $generator accepts $key = '$value'" \
                 -body [list params_t::accepted $generator \
                            [dict replace $values $key $value]] \
                 -result ok

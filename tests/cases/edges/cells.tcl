@@ -14,5 +14,19 @@ hx::cell e_pair_odd     hx::nmos_pair {w 1.005 l 0.455 nf 8  ndummy 3 tap_w 0.45
 hx::cell e_ring_sub_min hx::ring {kind sub   inner_w 4.5 inner_h 4.5 w 0.32  l 0.45  nf 1  tap_w 0.32}
 hx::cell e_ring_nw_min  hx::ring {kind nwell inner_w 4.5 inner_h 4.5 w 0.32  l 0.45  nf 1  tap_w 0.32}
 hx::cell e_ring_nw_odd  hx::ring {kind nwell inner_w 12  inner_h 9   w 1.005 l 0.455 nf 3  tap_w 0.455}
-hx::cell e_ring_sub_big hx::ring {kind sub   inner_w 200 inner_h 80  w 50    l 20    nf 5  tap_w 2}
+hx::cell e_ring_sub_big hx::ring {kind sub   inner_w 200 inner_h 40  w 30    l 20    nf 5  tap_w 2}
 hx::cell e_ring_nw_many hx::ring {kind nwell inner_w 70  inner_h 8   w 1     l 0.45  nf 64 tap_w 5}
+
+# hv PMOS mirrors, nref and nbase in units (lengths in um). Note that
+# e_mirror_bits1 puts ref and b0 exactly one pitch off centre, the most
+# allowed, and e_mirror_odd has three single slots.
+hx::cell e_mirror_bits1 hx::pmos_mirror {bits 1 nref 1  nbase 2  w 1     l 0.4   ndummy 4 tap_w 0.6   switches 0}
+hx::cell e_mirror_many  hx::pmos_mirror {bits 7 nref 64 nbase 64 w 1     l 0.4   ndummy 1 tap_w 0.6   switches 0}
+hx::cell e_mirror_min   hx::pmos_mirror {bits 2 nref 2  nbase 2  w 0.32  l 0.4   ndummy 1 tap_w 0.32  switches 0}
+hx::cell e_mirror_wide  hx::pmos_mirror {bits 1 nref 1  nbase 2  w 50    l 0.4   ndummy 2 tap_w 5     switches 0}
+hx::cell e_mirror_long  hx::pmos_mirror {bits 1 nref 2  nbase 2  w 0.32  l 20    ndummy 2 tap_w 0.32  switches 0}
+hx::cell e_mirror_odd   hx::pmos_mirror {bits 3 nref 3  nbase 5  w 1.005 l 0.455 ndummy 3 tap_w 0.455 switches 0}
+
+# Mirrors with series switches
+hx::cell e_mirror_sw    hx::pmos_mirror {bits 3 nref 2  nbase 2  w 1     l 0.5   ndummy 1 tap_w 0.6   switches 1}
+hx::cell e_mirror_swmax hx::pmos_mirror {bits 7 nref 64 nbase 64 w 0.32  l 0.4   ndummy 2 tap_w 0.32  switches 1}

@@ -8,12 +8,12 @@ the layout, the netlist the layout must match, where its guard rings lie,
 and a sign-off report.
 
 Release 1 is partly built. The Tcl package `hervex/` draws closed guard
-rings (substrate and n-well) and the symmetric sg13_hv_nmos differential
-pair, each at three sizes, and `make ringcheck` confirms in the built GDS
-that every ring is closed and contacted. The PMOS mirror, the rppd array,
-the npn13G2 array, the ring check's strap trace, the kit-LVS peer, the rule
-script and the bandgap are not built yet, and `signoff/pending` lists every
-such part.
+rings (substrate and n-well), the symmetric sg13_hv_nmos differential pair
+and the binary-grouped sg13_hv_pmos mirror, each at three sizes, and
+`make ringcheck` confirms in the built GDS that every ring is closed and
+contacted. The rppd array, the npn13G2 array, the ring check's strap trace,
+the kit-LVS peer, the rule script and the bandgap are not built yet, and
+`signoff/pending` lists every such part.
 
 ## 1. Use
 
@@ -21,12 +21,17 @@ The main job and the tests are run from the repository's root.
 
     make            # generate every primitive, netlist the benches, sign off
     make ringcheck  # every listed cell's guard rings, read from its GDS
+    make centroids  # every listed mirror's group centroids, read from its GDS
     make test       # the tests, as .ci/run calls them
 
 `make netlists` copies the generated LVS netlists from `build/netlists/` to
 `netlists/`, where they are committed, and sign-off checks that the two
 agree. `make ringcheck` builds nothing, so a cell not built yet fails it,
 and its method and lines are described in `doc/checks/ringcheck.md`.
+`make centroids` reads each mirror group's finger count and centroid from
+Magic's extraction of the built GDS into
+`build/centroids/pmos_mirror_centroids.md`, and `make reports` copies that
+report to `doc/primitives/`, where sign-off checks that it is current.
 `make edges` builds cells at the edges of every parameter range
 (`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs and the ring
 check on them.
@@ -52,8 +57,12 @@ The generators built so far are listed below, with lengths in um.
 |---|---|---|---|
 | `hx::ring` | a substrate ring (p+ tap, `VSUB`) around an sg13_hv_nmos row, or an n-well ring (n+ tap, `VNW`) around an sg13_hv_pmos row | `D G S VSUB` or `D G S VNW` | `kind` (sub, nwell), `inner_w`, `inner_h`, row `w l nf`, `tap_w` |
 | `hx::nmos_pair` | sg13_hv_nmos pair, nf fingers a side in A B B A units over `D1 S D2 S D1`, dummies at both ends on `VSUB`, substrate ring | `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (even), `ndummy`, `tap_w` |
+| `hx::pmos_mirror` | sg13_hv_pmos mirror in one row of two-finger units (`S D S`): reference, base and binary groups of 1, 2, 4 … units, interdigitated about the row centre, dummies on `VNW`, n-well ring; optional series switch fingers | `DR DB D0 … G S VNW`, with switches also `OUT RO TON T0 …` | `bits`, `nref`, `nbase` (units), `w`, `l`, `ndummy`, `tap_w`, `switches` |
 
-The pair's design and figures are in `doc/primitives/nmos_pair.md`.
+A generator also refuses a row whose diffusion would lie farther than LU.a
+(p+ in an n-well) or LU.b (n+ in the substrate), 20 um, from its ring's
+tap. The pair's design and figures are in `doc/primitives/nmos_pair.md`,
+and the mirror's in `doc/primitives/pmos_mirror.md`.
 
 ## 3. Cells and figures
 
@@ -127,16 +136,16 @@ The folders of the repository hold the following.
 
 | folder | contents |
 |---|---|
-| `hervex/` | the package: `rules.tcl` (SG13G2 rules by deck name), `draw.tcl`, `params.tcl`, `netlist.tcl`, `mos.tcl`, `ring.tcl`, `pair.tcl`, `build.tcl` |
+| `hervex/` | the package: `rules.tcl` (SG13G2 rules by deck name), `draw.tcl`, `params.tcl`, `netlist.tcl`, `mos.tcl`, `ring.tcl`, `pair.tcl`, `mirror.tcl`, `build.tcl` |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
-| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl` |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, and `centroids.tcl` (`make centroids`) |
 | `netlists/` | generated LVS netlists, committed (`make netlists`) |
-| `benches/` | xschem benches and their netlister |
+| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` types out `mirror.sch` and its cell symbols from the listed mirrors |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
 | `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells) |
 | `tests/faults/` | the planted faults' scripts, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests (none yet) |
-| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives), `checks/` (the ring check) |
+| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives and the generated mirror centroid report), `checks/` (the ring check) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |
