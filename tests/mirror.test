@@ -143,5 +143,55 @@ test mirror-switches-centred "switches: every group centred exactly" -body {
     lsort -unique [dict values [hx::mirror::offsets $slots 4]]
 } -result 0.0
 
+# ---- Switches at work ------------------------------------------------------
+
+# The switched cell's LVS netlist (which signoff's lvs holds to the layout)
+# at every code: the reference is a diode through its own always-on switch,
+# OUT is held at the diode's voltage, and T0 .. T2 low switch their groups
+# in. Each unit carries 0.5 uA, so OUT must give (2 + code) x 0.5 uA, and a
+# switched-off group nothing. A swapped switch gate, a switch on the wrong
+# group or the reference switch on a binary gate breaks the staircase.
+proc mirror_t::staircase {netlist} {
+    variable tmp
+    set dir [file join $tmp staircase]
+    file mkdir $dir
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set deck "* switched mirror at every code\n.lib cornerMOShv.lib mos_tt\n$netlist\n"
+    append deck "VDD VDD 0 3.3\nX1 DR DB D0 D1 D2 G S OUT RO TON T0 T1 T2 VDD sw_drawn\n"
+    append deck "VS S VDD 0\nVG G RO 0\nIR RO 0 1u\nE1 H 0 G 0 1\nVOUT OUT H 0\nVTON TON 0 0\n"
+    append deck "VT0 T0 0 3.3\nVT1 T1 0 3.3\nVT2 T2 0 3.3\n.control\nset num_threads=1\n"
+    for {set code 0} {$code < 8} {incr code} {
+        for {set k 0} {$k < 3} {incr k} {
+            append deck "alter vt$k [expr {($code >> $k) & 1 ? 0 : 3.3}]\n"
+        }
+        append deck "op\nlet out_$code = i(vout)*1e6\nprint out_$code\n"
+    }
+    append deck ".endc\n.end\n"
+    hxt::spit [file join $dir run.sp] $deck
+    exec sh -c {cd "$1" && PDK=ihp-sg13g2 ngspice -b run.sp >ngspice.log 2>&1} sh $dir
+    set log [hxt::slurp [file join $dir ngspice.log]]
+    set out {}
+    for {set code 0} {$code < 8} {incr code} {
+        if {![regexp -line "^out_$code = (\\S+)\$" $log -> value]} {
+            error "code $code: no output current in the log"
+        }
+        lappend out $value
+    }
+    return $out
+}
+
+test mirror-switches-staircase "switches: OUT gives (2 + code) x 0.5 uA at every code, within 1 %" -body {
+    lassign [mirror_t::build sw_drawn $mirror_t::switched] code result files
+    set netlist [hxt::slurp [file join $mirror_t::tmp sw_drawn netlists sw_drawn.spice]]
+    set bad {}
+    set code 0
+    foreach value [mirror_t::staircase $netlist] {
+        set want [expr {(2 + $code) * 0.5}]
+        if {abs($value / $want - 1) > 0.01} { lappend bad "code $code: $value uA, not $want" }
+        incr code
+    }
+    set bad
+} -result {}
+
 file delete -force $mirror_t::tmp
 cleanupTests

@@ -67,28 +67,33 @@ and the mirror's in `doc/primitives/pmos_mirror.md`.
 ## 3. Cells and figures
 
 The cells below come from `signoff run signoff/primitives.toml` in the
-`.ci/run` of a fresh clone at commit d2190d3 (2026-12-25). Drc, lvs, pex
-and rebuilt pass on all nine, and the verdict is SIGNOFF OPEN with only the
-rows of primitives not built yet open. Offsets are the worst of the three
-corners, on the extracted netlist with `parasitics = "rc"`, and the drain
-capacitances are at tt.
+`.ci/run` of a fresh clone at commit ff3e931 (2026-12-25). Drc, lvs, pex
+and rebuilt pass on all twelve, and the verdict is SIGNOFF OPEN with only the
+rows of the rppd array and the npn13G2 array, which are not built yet, open.
+Offsets and mirror ratio errors are the worst of the three corners, on the
+extracted netlist with `parasitics = "rc"`, and the drain capacitances are
+at tt. The mirror's figures are the worst binary group's ratio error and
+the largest |DNL| of each size (row mirror_dnl judges the 6-bit sizes).
 
-| cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) |
-|---|---|---|---|---|---|
-| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | | |
-| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | | |
-| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | | |
-| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | | |
-| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | | |
-| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | | |
-| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 | 9.61 / 7.31 |
-| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 |
-| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 |
+| cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) | ratio error (%, limit ±0.5) | DNL (LSB, limit 0.5) |
+|---|---|---|---|---|---|---|---|
+| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | | | | |
+| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | | | | |
+| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | | | | |
+| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | | | | |
+| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | | | | |
+| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | | | | |
+| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 | 9.61 / 7.31 | | |
+| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 | | |
+| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 | | |
+| mirror_s | hx::pmos_mirror 1/1, 4 bits, nref 3, nbase 4 | 856.9 | 133.4 | | | 0.0041 | 0.00006 |
+| mirror_m | hx::pmos_mirror 2/2, 6 bits, nref 8, nbase 8 | 5844.2 | 957.7 | | | 0.119 | 0.0015 |
+| mirror_l | hx::pmos_mirror 4/4, 6 bits, nref 4, nbase 4 | 11589.5 | 1655.0 | | | 0.177 | 0.0021 |
 
-At the same commit all ten cells of `make edges` pass drc and lvs. In the
-fresh-clone `.ci/run` at commit 12f479f, `make ringcheck` found the ring of
-every cell above and of every edge cell closed and contacted, and sign-off
-reported the planted fault `ring_cut` caught (`doc/checks/ringcheck.md`).
+At the same commit all eighteen cells of `make edges` pass drc and lvs,
+`make ringcheck` finds the ring of every cell above and of every edge cell
+closed and contacted, and sign-off reports the planted fault `ring_cut`
+caught (`doc/checks/ringcheck.md`).
 
 ## 4. Requirements
 
