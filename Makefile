@@ -85,7 +85,10 @@ build/benches/%.spice: benches/%.sch benches/netlist.sh
 build/benches/mirror.sch: benches/mirror_sch.tcl cells/primitives.tcl $(HERVEX) | build
 	tclsh benches/mirror_sch.tcl build/benches
 
+# The centroid report is built first, because sign-off compares it with the
+# committed one.
 signoff: primitives benches
+	$(MAKE) --no-print-directory centroids
 	signoff run signoff/primitives.toml
 
 # ---- Tests -----------------------------------------------------------------

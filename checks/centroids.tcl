@@ -278,20 +278,6 @@ proc centroids::say {log line} {
     puts $log $line
 }
 
-proc centroids::main {} {
-    variable root
-    set listpath [file join $root cells primitives.tcl]
-    if {[info exists ::env(HX_LIST)]} { set listpath $::env(HX_LIST) }
-    set builddir [file join $root build]
-    if {[info exists ::env(HX_BUILD)]} { set builddir $::env(HX_BUILD) }
-    drc off
-    file mkdir [file join $builddir centroids]
-    set log [open [file join $builddir centroids check.txt] w]
-    set status [run $listpath $builddir $log]
-    close $log
-    return $status
-}
-
 # ---- Entry -----------------------------------------------------------------
 
 # The tests source this file for its procs, so the check runs only when the
@@ -304,7 +290,7 @@ if {[file normalize [lindex $::argv end]] ne [file normalize [info script]]} {
 if {[catch {
     lappend auto_path $centroids::root
     source [file join $centroids::root checks rings.tcl]
-    centroids::main
+    ringcheck::main centroids check.txt centroids::run
 } status]} {
     puts "centroids: crashed: $status"
     exit 1

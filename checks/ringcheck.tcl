@@ -10,19 +10,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 namespace eval ringcheck {}
 
-proc ringcheck_main {root} {
-    set listpath [file join $root cells primitives.tcl]
-    if {[info exists ::env(HX_LIST)]} { set listpath $::env(HX_LIST) }
-    set builddir [file join $root build]
-    if {[info exists ::env(HX_BUILD)]} { set builddir $::env(HX_BUILD) }
-    drc off
-    file mkdir [file join $builddir ringcheck]
-    set report [open [file join $builddir ringcheck report.txt] w]
-    set status [ringcheck::run $listpath $builddir $report]
-    close $report
-    return $status
-}
-
 proc ringcheck::run {listpath builddir report} {
     if {[catch {
         package require hervex
@@ -55,7 +42,7 @@ proc ringcheck::say {report line} {
 # A crash, a source error included, exits 1.
 if {[catch {
     source [file join $root checks rings.tcl]
-    ringcheck_main $root
+    ringcheck::main ringcheck report.txt ringcheck::run
 } status]} {
     puts "ringcheck: crashed: $status"
     exit 1

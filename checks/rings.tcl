@@ -604,3 +604,19 @@ proc ringcheck::cell {cell builddir} {
     }
     return [list $ok $lines]
 }
+
+# ---- Entry -----------------------------------------------------------------
+
+# A check over the listed cells, run by proc run with the list, the build
+# folder and a channel to BUILD/FOLDER/FILE, where its lines also go
+proc ringcheck::main {folder file run} {
+    package require hervex
+    set listpath [hx::build::list_path]
+    set builddir [hx::build::build_path]
+    drc off
+    file mkdir [file join $builddir $folder]
+    set chan [open [file join $builddir $folder $file] w]
+    set status [$run $listpath $builddir $chan]
+    close $chan
+    return $status
+}

@@ -10,8 +10,7 @@ package require hervex
 
 # Cell list and build directory
 set list [hx::build::list_path]
-set build [file join $root build]
-if {[info exists env(HX_BUILD)]} { set build $env(HX_BUILD) }
+set build [hx::build::build_path]
 
 # Build each cell, exit 1 if any fails
 set status 0

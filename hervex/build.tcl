@@ -99,6 +99,12 @@ proc hx::build::list_path {} {
     return [file join [file dirname $::hx::dir] cells primitives.tcl]
 }
 
+# Build folder of the flow scripts and checks
+proc hx::build::build_path {} {
+    if {[info exists ::env(HX_BUILD)]} { return $::env(HX_BUILD) }
+    return [file join [file dirname $::hx::dir] build]
+}
+
 # Listed cells as name, generator and params
 proc hx::build::cells {path} {
     set i [interp create -safe]

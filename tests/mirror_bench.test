@@ -293,6 +293,21 @@ test mirror-swapped-size {b1 of mirror_s 1 % wider moves mirror_s only} -body {
     set bad
 } -result {}
 
+# The base group of mirror_m (DB, 16 fingers of 2 um) 1 % wider: base_err_m_pct
+# must be its current against nbase / nref of the reference's, computed here
+# from the printed currents (8 units each, so the plain current ratio), near
+# +0.94 %, while the binary groups stay balanced.
+test mirror-base-hand {DB of mirror_m 1 % wider: base_err_m_pct as computed from the printed currents} -body {
+    set v [measure base_wide [scale $balanced mirror_m DB 1.01]]
+    set hand [expr {100 * ([dict get $v i_m_base_ua] / [dict get $v i_m_ref_ua] - 1)}]
+    set figure [dict get $v base_err_m_pct]
+    set bad {}
+    if {abs($figure - $hand) > 1e-3} { lappend bad "base_err_m_pct $figure, by hand $hand" }
+    if {abs($hand - 1) > 0.2} { lappend bad "base error $hand %, not near 1 %" }
+    if {abs([dict get $v ratio_err_m_pct]) >= 0.01} { lappend bad "ratio_err_m_pct [dict get $v ratio_err_m_pct]" }
+    set bad
+} -result {}
+
 # ---- DNL by hand -----------------------------------------------------------
 
 # b5 of mirror_m 2 % wider carries about 1.9 % more current, so the DNL at

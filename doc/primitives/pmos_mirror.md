@@ -137,7 +137,9 @@ the whole row. With the extracted resistances of S alone set to 0.1 mOhm in
 signoff's tt deck of the same run (ngspice, in a scratch folder), every
 ratio error fell below 0.0001 % and dnl_lsb to 0.00001 LSB. The error grows
 with the row's length, which is why mirror_l, about 640 um long, is the
-worst.
+worst. The tt figures stayed the same to four digits with reltol taken
+from ngspice's default of 1e-3 down to 1e-7, in a scratch run of the tt
+deck of an earlier sign-off run on the same layout.
 
 The bench was also run once outside CI at the crossings that the ranges
 allow, by ngspice on signoff's tt deck of the same run with the corner
