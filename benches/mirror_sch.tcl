@@ -36,8 +36,8 @@ if {[lsort [dict keys $sizes]] ne {l m s}} {
 
 # Drains on the left, G S VNW on the right, in the cell's port order
 proc ports {bits} {
-    set out {DR DB}
-    for {set k 0} {$k < $bits} {incr k} { lappend out D$k }
+    set out {}
+    foreach g [hx::mirror::groups 0 0 $bits] { lappend out [lindex $g 1] }
     return [concat $out {G S VNW}]
 }
 
@@ -228,17 +228,9 @@ op
 
 # ---- Files -----------------------------------------------------------------
 
-proc write {path text} {
-    set tmp $path.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $path
-}
-
 set bitset {}
 dict for {s params} $sizes { lappend bitset [dict get $params bits] }
 foreach bits [lsort -unique -integer $bitset] {
-    write [file join $dir mirror${bits}_cell.sym] [symbol $bits]
+    hx::build::write_text [file join $dir mirror${bits}_cell.sym] [symbol $bits]
 }
-write [file join $dir mirror.sch] [schematic $sizes]
+hx::build::write_text [file join $dir mirror.sch] [schematic $sizes]

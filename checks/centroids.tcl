@@ -249,7 +249,7 @@ proc centroids::run {listpath builddir log} {
         package require hervex
         set cells [hx::build::cells $listpath]
     } msg]} {
-        say $log "centroids: cell list $listpath unreadable: $msg"
+        ringcheck::say $log "centroids: cell list $listpath unreadable: $msg"
         return 1
     }
     set mirrors {}
@@ -257,25 +257,20 @@ proc centroids::run {listpath builddir log} {
         if {[lindex $entry 0] eq $generator} { lappend mirrors $name }
     }
     if {![llength $mirrors]} {
-        say $log "centroids: cell list $listpath lists no $generator cell"
+        ringcheck::say $log "centroids: cell list $listpath lists no $generator cell"
         return 1
     }
     set bad 0
     set figures [dict create]
     foreach cell $mirrors {
         lassign [cell $cell [file join $builddir gds $cell.gds] [file join $dir ext]] ok lines fig
-        foreach line $lines { say $log $line }
+        foreach line $lines { ringcheck::say $log $line }
         if {$ok} { dict set figures $cell $fig } else { incr bad }
     }
-    say $log "centroids: [llength $mirrors] mirrors, $bad failed ($listpath)"
+    ringcheck::say $log "centroids: [llength $mirrors] mirrors, $bad failed ($listpath)"
     if {$bad} { return 1 }
     hx::build::write_text $path [report_text $figures]
     return 0
-}
-
-proc centroids::say {log line} {
-    puts $line
-    puts $log $line
 }
 
 # ---- Entry -----------------------------------------------------------------

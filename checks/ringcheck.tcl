@@ -34,11 +34,6 @@ proc ringcheck::run {listpath builddir report} {
     return [expr {$bad > 0}]
 }
 
-proc ringcheck::say {report line} {
-    puts $line
-    puts $report $line
-}
-
 # A crash, a source error included, exits 1.
 if {[catch {
     source [file join $root checks rings.tcl]

@@ -620,3 +620,9 @@ proc ringcheck::main {folder file run} {
     close $chan
     return $status
 }
+
+# One line of a check, to stdout and to its file
+proc ringcheck::say {chan line} {
+    puts $line
+    puts $chan $line
+}

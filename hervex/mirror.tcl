@@ -192,18 +192,15 @@ proc hx::pmos_mirror {name params} {
     hx::ring::pin $ring
     lappend ports VNW
     set devs {}
+    set switched {}
     foreach g $groups {
-        lassign $g group net units
+        lassign $g group net units output gate
         set nf [expr {2 * $units}]
-        lappend devs [hx::build::dev [hx::mirror::device XM $group] sg13_hv_pmos $net G S VNW [expr {$w * $nf}] $l $nf]
+        set wt [expr {$w * $nf}]
+        lappend devs [hx::build::dev [hx::mirror::device XM $group] sg13_hv_pmos $net G S VNW $wt $l $nf]
+        lappend switched [hx::build::dev [hx::mirror::device XS $group] sg13_hv_pmos $output $gate $net VNW $wt $l $nf]
     }
-    if {$switches} {
-        foreach g $groups {
-            lassign $g group net units output gate
-            set nf [expr {2 * $units}]
-            lappend devs [hx::build::dev [hx::mirror::device XS $group] sg13_hv_pmos $output $gate $net VNW [expr {$w * $nf}] $l $nf]
-        }
-    }
+    if {$switches} { lappend devs {*}$switched }
     lappend devs [hx::build::dev XMD sg13_hv_pmos S VNW VNW VNW [expr {$w * 2}] $l 2]
     set result [hx::build::finish $name $ports $devs [list $ring]]
     dict set result order $slots
