@@ -15,7 +15,7 @@ CELLS    := $(shell tclsh flow/list_cells.tcl)
 HERVEX   := $(wildcard hervex/*.tcl) flow/make_cell.tcl cells/primitives.tcl
 export PDK_ROOT
 
-.PHONY: all kit primitives netlists ringcheck centroids reports benches signoff test edges clean
+.PHONY: all kit primitives netlists ringcheck centroids ratios reports benches signoff test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -69,13 +69,30 @@ centroids: kit | build
 	else echo "centroids: no report (Magic's output: build/centroids.out)"; tail -n 20 build/centroids.out; st=1; fi; \
 	exit $$st
 
-# committed copy of the generated report
-reports: centroids
+# ---- rppd array ratios -----------------------------------------------------
+
+# The drawn ratio of every listed rppd array, read from signoff's extracted
+# netlists, against the bench rppd at tt and a hand calculation. It builds
+# no cell: signoff extract and sim fail on a cell or bench not built.
+RT_DIR    := build/ratios
+RT_REPORT := $(RT_DIR)/rppd_array_ratios.md
+RT_CELLS  := $(shell tclsh flow/list_cells.tcl hx::rppd_array)
+RT_LOG    := build/signoff/primitives.sim.rppd/spec/rppd/tt/run.log
+ratios: kit | build
+	@mkdir -p $(RT_DIR); rm -f $(RT_REPORT) $(RT_LOG)
+	@signoff extract signoff/primitives.toml $(RT_CELLS) >$(RT_DIR)/extract.out 2>&1 || { cat $(RT_DIR)/extract.out; exit 1; }
+	@signoff sim signoff/primitives.toml rppd --corner tt >$(RT_DIR)/sim.out 2>&1 || { cat $(RT_DIR)/sim.out; exit 1; }
+	@tclsh checks/ratios.tcl build/extracted $(RT_LOG) $(RT_DIR)
+
+# committed copies of the generated reports
+reports: centroids ratios
 	cp $(CN_REPORT) doc/primitives/pmos_mirror_centroids.md
+	cp $(RT_REPORT) doc/primitives/rppd_array_ratios.md
 
 # ---- Benches and sign-off --------------------------------------------------
 
-benches: build/benches/pair.spice build/benches/mirror.spice build/benches/mirror.sch
+benches: build/benches/pair.spice build/benches/mirror.spice build/benches/mirror.sch \
+         build/benches/rppd.spice build/benches/rppd.sch
 
 build/benches/%.spice: benches/%.sch benches/netlist.sh
 	bash benches/netlist.sh $< $@
@@ -85,10 +102,14 @@ build/benches/%.spice: benches/%.sch benches/netlist.sh
 build/benches/mirror.sch: benches/mirror_sch.tcl cells/primitives.tcl $(HERVEX) | build
 	tclsh benches/mirror_sch.tcl build/benches
 
-# The centroid report is built first, because sign-off compares it with the
-# committed one.
+# The rppd bench likewise, from the listed arrays' ratios
+build/benches/rppd.sch: benches/rppd_sch.tcl cells/primitives.tcl $(HERVEX) | build
+	tclsh benches/rppd_sch.tcl build/benches
+
+# The centroid and ratio reports are built first, because sign-off compares
+# them with the committed ones.
 signoff: primitives benches
-	$(MAKE) --no-print-directory centroids
+	$(MAKE) --no-print-directory centroids ratios
 	signoff run signoff/primitives.toml
 
 # ---- Tests -----------------------------------------------------------------

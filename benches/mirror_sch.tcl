@@ -21,16 +21,7 @@ set iunit     0.5u
 set generator "benches/mirror_sch.tcl"
 
 # Listed sizes
-set sizes {}
-dict for {name entry} [hx::build::cells [file join $root cells primitives.tcl]] {
-    lassign $entry gen params
-    if {$gen eq "hx::pmos_mirror" && [regexp {^mirror_([sml])$} $name -> s]} {
-        dict set sizes $s $params
-    }
-}
-if {[lsort [dict keys $sizes]] ne {l m s}} {
-    error "mirror_sch: cells/primitives.tcl must list mirror_s, mirror_m and mirror_l"
-}
+set sizes [hx::build::sizes [file join $root cells primitives.tcl] hx::pmos_mirror mirror]
 
 # ---- Symbols ---------------------------------------------------------------
 

@@ -21,3 +21,9 @@ hx::cell pair_l     hx::nmos_pair {w 10 l 4 nf 8 ndummy 2 tap_w 1}
 hx::cell mirror_s   hx::pmos_mirror {bits 4 nref 3 nbase 4 w 1 l 1 ndummy 1 tap_w 0.6 switches 0}
 hx::cell mirror_m   hx::pmos_mirror {bits 6 nref 8 nbase 8 w 2 l 2 ndummy 1 tap_w 0.6 switches 0}
 hx::cell mirror_l   hx::pmos_mirror {bits 6 nref 4 nbase 4 w 4 l 4 ndummy 2 tap_w 1 switches 0}
+
+# rppd ratio arrays: ratio R_B / R_A, A of na unit bars in series (lengths
+# in um)
+hx::cell rppd_s     hx::rppd_array {ratio 4     na 2 w 1 l 5  ndummy 1 tap_w 0.6}
+hx::cell rppd_m     hx::rppd_array {ratio 10.25 na 4 w 1 l 10 ndummy 1 tap_w 0.6}
+hx::cell rppd_l     hx::rppd_array {ratio 16    na 1 w 2 l 20 ndummy 2 tap_w 1}

@@ -347,7 +347,10 @@ are listed in the table below.
        (≈ 322 ppm/°C). Not built yet (``unbuilt:trim_table``,
        ``unbuilt:r2r1_shift``).
      - None yet. The replay of ``r2r1_shift`` on the ``tc`` bench will
-       carry it (``unbuilt:r2r1_shift``).
+       carry it (``unbuilt:r2r1_shift``). ``hx::rppd_array`` draws R1 (its
+       A) as ``na`` whole bars in series, so one unit is one bar, as
+       ``tests/rppd.test`` checks on the netlist of rppd_m
+       (``rppd-netlist-m``).
    * - DR17
      - The datasheet IPTAT is m(code)·I_core, and VT ln 8 = 53.8 mV differs
        from the model's dVBE of 55.3 mV. A rebuild without the trim ratio
@@ -363,7 +366,11 @@ are listed in the table below.
        gives each group's finger count from Magic's extraction of the built
        mirror (``doc/primitives/pmos_mirror_centroids.md``), and
        ``tests/centroids.test`` compares the counts and offsets of mirror_s
-       with a hand count of its unit order.
+       with a hand count of its unit order. For R1, ``make ratios``
+       (``checks/ratios.tcl``) reads the bars of each rppd array's A and B
+       from signoff's extracted netlist and checks the bench's R_A against
+       a hand calculation within 5 %
+       (``doc/primitives/rppd_array_ratios.md``, ``tests/ratios.test``).
    * - DR18
      - At 10 ms a point the ripple bench's 40 k points take 6.7 min a
        corner. Ripple (20 CPU-min), startup_slow (18), fault replays (up to

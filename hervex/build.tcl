@@ -84,6 +84,12 @@ proc hx::build::dev {name model d g s b w l ng {m 1}} {
                 w $w l $l ng $ng m $m]
 }
 
+# Netlist resistor: its two ends, then the body's bulk
+proc hx::build::res {name model a b bulk w l} {
+    return [dict create name $name model $model pins [list $a $b $bulk] \
+                w $w l $l]
+}
+
 # Generator result, ports in netlist order
 proc hx::build::finish {name ports devices rings} {
     set bbox ""
@@ -122,7 +128,39 @@ proc hx::build::cells {path} {
     return $cells
 }
 
+# Listed cells PREFIX_s, _m and _l of one generator, as size -> params
+proc hx::build::sizes {path generator prefix} {
+    set out {}
+    dict for {name entry} [cells $path] {
+        lassign $entry gen params
+        if {$gen eq $generator && [regexp "^${prefix}_(\[sml\])\$" $name -> s]} {
+            dict set out $s $params
+        }
+    }
+    if {[lsort [dict keys $out]] ne {l m s}} {
+        error "$path must list ${prefix}_s, ${prefix}_m and ${prefix}_l ($generator)"
+    }
+    return $out
+}
+
 # ---- Output files ----------------------------------------------------------
+
+# A report paragraph in lines of at most 76 characters
+proc hx::build::wrap {text} {
+    set out ""
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            append out $line \n
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " " $word
+        }
+    }
+    return "$out$line\n"
+}
 
 # Rings file, one line a ring
 proc hx::build::rings_text {result} {

@@ -23,9 +23,16 @@ proc hx::netlist::text {name result} {
     # Subcircuit
     append out ".subckt $name [join $ports { }]\n"
     foreach dev [dict get $result devices] {
-        dict with dev {
-            append out "$name $d $g $s $b $model w=[num $w]u l=[num $l]u ng=$ng m=$m\n"
+        # A resistor has its pins as a list, a MOS device d g s b
+        if {[dict exists $dev pins]} {
+            set ends [dict get $dev pins]
+            set tail ""
+        } else {
+            set ends [lmap k {d g s b} { dict get $dev $k }]
+            set tail " ng=[dict get $dev ng] m=[dict get $dev m]"
         }
+        set size "w=[num [dict get $dev w]]u l=[num [dict get $dev l]]u"
+        append out "[dict get $dev name] [join $ends { }] [dict get $dev model] $size$tail\n"
     }
     append out ".ends\n"
     return $out

@@ -9,7 +9,8 @@ namespace eval hx::params {
 
 # ---- Spec store ------------------------------------------------------------
 
-# Spec entries: key {um MIN MAX}, {int MIN MAX ?MULTIPLE?} or {enum A B ...}
+# Spec entries: key {um MIN MAX}, {real MIN MAX}, {int MIN MAX ?MULTIPLE?} or
+# {enum A B ...}
 proc hx::params::declare {generator spec} {
     variable specs
     dict set specs $generator $spec
@@ -28,6 +29,7 @@ proc hx::params::allowed {rule} {
     set kind [lindex $rule 0]
     switch -- $kind {
         um   { return "[lindex $rule 1] to [lindex $rule 2] um, on the 5 nm grid" }
+        real { return "a number from [lindex $rule 1] to [lindex $rule 2]" }
         int  {
             set s "an integer from [lindex $rule 1] to [lindex $rule 2]"
             if {[llength $rule] > 3} { append s ", a multiple of [lindex $rule 3]" }

@@ -15,6 +15,7 @@ namespace eval hx::rules {
         TGO.a   0.27   TGO.e   0.86   TGO.f   0.86 \
         NW.a    0.62   NW.c1   0.62   NW.e1   0.62   NW.f1   0.62 \
         pSD.j1  0.40 \
+        Rppd.c  0.20   Rppd.d  0.18 \
         M1.a    0.16   M1.b    0.18   M1.c1   0.05   M1.d    0.09   M1.e    0.22 \
         V1.a    0.19   V1.b    0.22   V1.c1   0.05 \
         M2.a    0.20   M2.b    0.21   M2.c1   0.05   M2.d    0.144  M2.e    0.24 \

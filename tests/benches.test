@@ -24,7 +24,7 @@ proc deck_summary {path} {
     foreach line $lines {
         set t [string trim $line]
         if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> n]} { lappend defs $n }
-        if {[regexp -nocase {^x\S*\s.*\s((?:pair|mirror)_[sml])\s*$} $t -> c]} { lappend cells $c }
+        if {[regexp -nocase {^x\S*\s.*\s((?:pair|mirror|rppd)_[sml])\s*$} $t -> c]} { lappend cells $c }
         if {[regexp {^print\s+(\S+)} $t -> p]} { lappend prints $p }
     }
     return [dict create defs $defs cells [lsort $cells] prints [lsort $prints]]
@@ -79,6 +79,25 @@ test benches-mirror-prints-row-figures {the mirror deck prints every figure its 
     }
     set printed
 } -result {dnl_lsb ratio_err_l_pct ratio_err_m_pct ratio_err_s_pct}
+
+# ---- rppd deck -------------------------------------------------------------
+
+test benches-rppd-defines-no-cell {the rppd deck defines no subcircuit} -body {
+    dict get [deck_summary [file join $root build benches rppd.spice]] defs
+} -result {}
+
+test benches-rppd-instantiates-three-sizes {the rppd deck uses rppd_s, _m, _l} -body {
+    dict get [deck_summary [file join $root build benches rppd.spice]] cells
+} -result {rppd_l rppd_m rppd_s}
+
+test benches-rppd-prints-row-figures {the rppd deck prints every figure its rows read} -body {
+    set prints [dict get [deck_summary [file join $root build benches rppd.spice]] prints]
+    set printed {}
+    foreach figure [row_figures rppd] {
+        if {$figure in $prints} { lappend printed $figure }
+    }
+    set printed
+} -result {ratio_err_l_pct ratio_err_m_pct ratio_err_s_pct}
 
 # ---- Reader ----------------------------------------------------------------
 

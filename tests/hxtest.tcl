@@ -104,3 +104,61 @@ proc hxt::primitives {} {
 proc hxt::short {generator} {
     return [string map {hx::nmos_pair pair hx:: {}} $generator]
 }
+
+# ---- Bench runs ------------------------------------------------------------
+
+# A bench netlisted from its schematic by the build's own script into dir,
+# once
+proc hxt::bench_deck {sch dir} {
+    variable root
+    set out [file join $dir [file rootname [file tail $sch]].spice]
+    if {![file exists $out]} {
+        exec sh -c {cd "$1" && sh benches/netlist.sh "$2" "$3"} sh $root $sch $out
+    }
+    return [slurp $out]
+}
+
+# One run folder dir/name: the kit's .spiceinit beside a deck of the corner
+# libraries, the cells, the supply (as signoff's .param vdd), extra lines and
+# the bench. Returns ngspice's log; a failed run is an error.
+proc hxt::simulate {dir name cells libs vdd body {pdk ihp-sg13g2} {params ""}} {
+    set run [file join $dir $name]
+    file mkdir $run
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run
+    if {$cells ne ""} { spit $run/cells.spice $cells }
+    set deck "* $name\n"
+    foreach lib $libs { append deck ".lib $lib\n" }
+    append deck ".include cells.spice\n.param vdd=$vdd\n$params\n$body"
+    spit $run/run.sp $deck
+    set code [catch {exec sh -c {cd "$1" && PDK="$2" ngspice -b run.sp >ngspice.log 2>&1} sh $run $pdk}]
+    set log [slurp $run/ngspice.log]
+    if {$code} {
+        set why "exit code not 0"
+        regexp -line {^\s*(Error|ERROR).*$} $log why
+        error "ngspice failed in $name: [string trim $why]"
+    }
+    return $log
+}
+
+# The lines 'name = number' of a log, one each. Any error, failed measure or
+# malformed value is an error, never a zero.
+proc hxt::figures {log names} {
+    if {[regexp -line {^\s*(Error|ERROR|Fatal|Warning from checkvalid).*$|^.*failed!.*$} $log bad]} {
+        error "ngspice: [string trim $bad]"
+    }
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set found {}
+    foreach name $names {
+        set lines [regexp -all -inline -line "^$name\\s*=.*\$" $log]
+        if {[llength $lines] != 1} { error "$name printed [llength $lines] times" }
+        set value [string trim [lindex [split [lindex $lines 0] =] 1]]
+        if {![regexp $number $value]} { error "$name = '$value' is no number" }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Cells text without the subcircuit of one cell
+proc hxt::without {cells name} {
+    regsub "(?w)^\\.subckt $name .*?^\\.ends\$" $cells {}
+}

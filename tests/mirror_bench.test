@@ -59,41 +59,15 @@ proc mbench::scale {cells cell drain k} {
     join $out \n
 }
 
-proc mbench::without {cells name} {
-    regsub "(?w)^\\.subckt $name .*?^\\.ends\$" $cells {}
-}
-
 # ---- Bench runs ------------------------------------------------------------
 
-# Bench deck, netlisted once
-proc mbench::bench_deck {} {
-    variable tmp
-    variable root
-    set out $tmp/mirror.spice
-    if {![file exists $out]} {
-        exec sh -c {cd "$1" && sh benches/netlist.sh benches/mirror.sch "$2"} sh $root $out
-    }
-    return [hxt::slurp $out]
-}
-
-# One run folder: the kit's .spiceinit beside a deck of models, cells, the tt
-# supply (as signoff's .param vdd) and the bench
+# One run folder at tt: the LVS or fixture cells and the bench as netlisted
+# once from its schematic
 proc mbench::simulate {name cells {pdk ihp-sg13g2}} {
     variable tmp
     variable vdd
-    set dir [file join $tmp $name]
-    file mkdir $dir
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    if {$cells ne ""} { hxt::spit $dir/cells.spice $cells }
-    hxt::spit $dir/run.sp "* $name\n.lib cornerMOShv.lib mos_tt\n.include cells.spice\n.param vdd=$vdd\n[bench_deck]"
-    set code [catch {exec sh -c {cd "$1" && PDK="$2" ngspice -b run.sp >ngspice.log 2>&1} sh $dir $pdk}]
-    set log [hxt::slurp $dir/ngspice.log]
-    if {$code} {
-        set why "exit code not 0"
-        regexp -line {^\s*(Error|ERROR).*$} $log why
-        error "ngspice failed in $name: [string trim $why]"
-    }
-    return $log
+    hxt::simulate $tmp $name $cells {{cornerMOShv.lib mos_tt}} $vdd \
+        [hxt::bench_deck benches/mirror.sch $tmp] $pdk
 }
 
 # Every printed figure
@@ -109,26 +83,8 @@ proc mbench::names {} {
     lappend out dnl_lsb
 }
 
-# The lines 'name = number' of a log, one each. Any error, failed measure or
-# malformed value is an error, never a zero.
-proc mbench::figures {log names} {
-    if {[regexp -line {^\s*(Error|ERROR|Fatal|Warning from checkvalid).*$|^.*failed!.*$} $log bad]} {
-        error "ngspice: [string trim $bad]"
-    }
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set found {}
-    foreach name $names {
-        set lines [regexp -all -inline -line "^$name\\s*=.*\$" $log]
-        if {[llength $lines] != 1} { error "$name printed [llength $lines] times" }
-        set value [string trim [lindex [split [lindex $lines 0] =] 1]]
-        if {![regexp $number $value]} { error "$name = '$value' is no number" }
-        dict set found $name $value
-    }
-    return $found
-}
-
 proc mbench::measure {name cells {pdk ihp-sg13g2}} {
-    figures [simulate $name $cells $pdk] [names]
+    hxt::figures [simulate $name $cells $pdk] [names]
 }
 
 # Balanced figures, simulated once
@@ -334,7 +290,7 @@ test mirror-no-netlist {no cells netlist: the measurement fails} -body {
 } -returnCodes error -match glob -result {ngspice failed in no_netlist: *include file cells.spice*}
 
 test mirror-one-cell-missing {a netlist without mirror_l: the measurement fails} -body {
-    measure no_mirror_l [without $balanced mirror_l]
+    measure no_mirror_l [hxt::without $balanced mirror_l]
 } -returnCodes error -match glob -result {ngspice failed in no_mirror_l: *unknown subckt*mirror_l}
 
 test mirror-nokit {a kit that is not there (PDK=nokit): the measurement fails} -body {
@@ -352,7 +308,7 @@ foreach name [names] {
     lappend values $value
 }
 test mirror-parse-good {a clean log gives every figure} -body {
-    dict values [figures $good [names]]
+    dict values [hxt::figures $good [names]]
 } -result $values
 
 foreach {case text message} [list \
@@ -367,7 +323,7 @@ foreach {case text message} [list \
         checkvalid "Warning from checkvalid: vector dnl_m_lsb is not available or has zero length.\n$good" \
                    {ngspice: Warning from checkvalid: *}] {
     test mirror-parse-$case "a garbled log ($case) is an error" -body {
-        figures $text [names]
+        hxt::figures $text [names]
     } -returnCodes error -match glob -result $message
 }
 }

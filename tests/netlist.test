@@ -19,12 +19,14 @@ namespace eval netlist_t {
 # ---- Reading the netlist ---------------------------------------------------
 
 # Reads one subcircuit as hx::netlist::text writes it. A line other than a
-# comment, the .subckt line, a device line with all of w, l, ng and m, or
-# .ends is an error naming the line, so no missing value is read as zero.
+# comment, the .subckt line, a MOS line with all of w, l, ng and m, an rppd
+# line with w and l, or .ends is an error naming the line, so no missing
+# value is read as zero.
 proc netlist_t::parse {text} {
     variable num
     variable int
     set dev "^(X\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) w=($num)u l=($num)u ng=($int) m=($int)\$"
+    set res "^(X\\S+) (\\S+) (\\S+) (\\S+) (rppd) w=($num)u l=($num)u\$"
     set state before
     set n 0
     set devices {}
@@ -44,6 +46,9 @@ proc netlist_t::parse {text} {
                 } elseif {[regexp $dev $line -> dn d g s b model w l ng m]} {
                     lappend devices [dict create name $dn model $model d $d g $g \
                                          s $s b $b w $w l $l ng $ng m $m]
+                } elseif {[regexp $res $line -> dn a b bulk model w l]} {
+                    lappend devices [dict create name $dn model $model \
+                                         pins [list $a $b $bulk] w $w l $l]
                 } else {
                     error "netlist line $n: not a device line with w, l, ng, m: $line"
                 }
@@ -85,12 +90,15 @@ proc netlist_t::compare {parsed returned} {
     }
     foreach p $parsed r $returned {
         if {$p eq "" || $r eq ""} { continue }
-        foreach k {name model d g s b} {
-            if {[dict get $p $k] ne [dict get $r $k]} {
-                lappend out "[dict get $r name] $k: netlist [dict get $p $k], returned [dict get $r $k]"
+        set words [expr {[dict exists $r pins] ? {name model pins} : {name model d g s b}}]
+        set sizes [expr {[dict exists $r pins] ? {w l} : {w l ng m}}]
+        foreach k $words {
+            if {![dict exists $p $k] || [dict get $p $k] ne [dict get $r $k]} {
+                lappend out "[dict get $r name] $k: netlist [expr {[dict exists $p $k] ? [dict get $p $k] : {none}}], returned [dict get $r $k]"
             }
         }
-        foreach k {w l ng m} {
+        if {[llength $out]} { continue }
+        foreach k $sizes {
             if {![same [dict get $p $k] [dict get $r $k]]} {
                 lappend out "[dict get $r name] $k: netlist [dict get $p $k], returned [dict get $r $k]"
             }
@@ -150,20 +158,42 @@ proc netlist_t::hand {generator params} {
             return [dict create ports $ports devices $devices \
                 drawn [expr {$fingers + 2 * $ndummy}] netlisted [expr {$fingers + 2}]]
         }
+        hx::rppd_array {
+            # Listed arrays have B in series only: ratio x na whole bars
+            set nb [expr {round($ratio * $na)}]
+            if {abs($nb - $ratio * $na) > 1e-9} { error "no hand count for a parallel B" }
+            set devices {}
+            foreach {r n} [list A $na B $nb] {
+                for {set k 0} {$k < $n} {incr k} {
+                    set from [expr {$k == 0 ? "${r}1" : "${r}_$k"}]
+                    set to [expr {$k == $n - 1 ? "${r}2" : "${r}_[expr {$k + 1}]"}]
+                    lappend devices [hx::build::res XR$r$k rppd $from $to VSUB $w $l]
+                }
+            }
+            for {set k 0} {$k < 2 * $ndummy} {incr k} {
+                lappend devices [hx::build::res XRD$k rppd VSUB VSUB VSUB $w $l]
+            }
+            set bars [expr {$na + $nb + 2 * $ndummy}]
+            return [dict create ports {A1 A2 B1 B2 VSUB} devices $devices \
+                drawn $bars netlisted $bars]
+        }
     }
     error "no hand count for $generator"
 }
 
-# Gate rectangles of the saved cell as {width height} in um. The kit's
-# magicrc sets magscale 1 2 (one unit is 5 nm).
-proc netlist_t::gates {mag} {
+# Gate rectangles (or other types) of the saved cell as {width height} in
+# um. A unit is 10 nm over the file's magscale, which Magic writes as 1 2
+# (5 nm) only where some edge needs the finer grid.
+proc netlist_t::gates {mag {types {hvnmos hvpmos hvnfet hvpfet}}} {
     set out {}
     set in 0
+    set unit 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $mag -> num den]} { set unit [expr {0.01 * $num / $den}] }
     foreach line [split $mag \n] {
         if {[regexp {^<< (\S+) >>$} $line -> type]} {
-            set in [expr {$type in {hvnmos hvpmos hvnfet hvpfet}}]
+            set in [expr {$type in $types}]
         } elseif {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            lappend out [list [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+            lappend out [list [expr {($x1 - $x0) * $unit}] [expr {($y1 - $y0) * $unit}]]
         }
     }
     return $out
@@ -201,14 +231,18 @@ proc netlist_t::check_hand {cell} {
     return $out
 }
 
-# Drawn gates against netlist ng and the hand count
+# Drawn gates (rppd bodies for an array) against netlist ng (bar lines) and
+# the hand count
 proc netlist_t::check_drawn {cell} {
     variable cells
     lassign [dict get $cells $cell] generator params
     set b [build $cell]
-    set g [gates [dict get $b mag]]
+    set bars [expr {$generator eq "hx::rppd_array"}]
+    set g [gates [dict get $b mag] [expr {$bars ? "ppolyres" : {hvnmos hvpmos hvnfet hvpfet}}]]
     set ng 0
-    foreach d [dict get [parse [dict get $b spice]] devices] { incr ng [dict get $d ng] }
+    foreach d [dict get [parse [dict get $b spice]] devices] {
+        incr ng [expr {$bars ? 1 : [dict get $d ng]}]
+    }
     set h [hand $generator $params]
     set out {}
     if {[llength $g] != [dict get $h drawn]} {
@@ -219,6 +253,7 @@ proc netlist_t::check_drawn {cell} {
     }
     foreach r $g {
         lassign $r gw gh
+        if {$bars} { lassign [list $gh $gw] gw gh }
         if {![same $gw [dict get $params l]] || ![same $gh [dict get $params w]]} {
             lappend out "gate $gw x $gh um, not l [dict get $params l] x w [dict get $params w]"
         }
@@ -233,7 +268,7 @@ dict for {cell entry} $netlist_t::cells {
         -body [list netlist_t::check_devices $cell] -result {}
     test netlist-$cell-hand "$cell: devices and ports as counted by hand" \
         -body [list netlist_t::check_hand $cell] -result {}
-    test netlist-$cell-drawn "$cell: gate fingers in Magic against ng and the hand count" \
+    test netlist-$cell-drawn "$cell: gate fingers or bars in Magic against the netlist and the hand count" \
         -body [list netlist_t::check_drawn $cell] -result {}
 }
 

@@ -12,6 +12,7 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "pair_bench.test"} {
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests hxtest.tcl]
 if {![info exists ::env(PDK_ROOT)]} {error "PDK_ROOT is not set: the kit's models are needed"}
 # signoff sets SPICE_USERINIT_DIR for its own runs. Here the kit's .spiceinit
 # beside each deck must be the one that ngspice reads.
@@ -54,56 +55,22 @@ proc widen {cells k {only pair_}} {
     join $out \n
 }
 
-proc without {cells name} {
-    regsub "(?w)^\\.subckt $name .*?^\\.ends\$" $cells {}
-}
-
 # A capacitor from one port of one pair to VSUB
 proc loaded {cells cell port farad} {
     regsub "(?w)(^\\.subckt $cell .*?)(^\\.ends\$)" $cells \
         "\\1Cprobe $port VSUB $farad\n\\2"
 }
 
-proc write {path text} {
-    set f [open $path w]
-    puts $f $text
-    close $f
-}
-
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # ---- Bench runs --------------------------------------------------------------
 
 # The bench as netlisted from its schematic by the build's own script, once
 proc bench_deck {} {
-    set out $::tmp/pair.spice
-    if {![file exists $out]} {
-        exec sh -c {cd "$1" && sh benches/netlist.sh benches/pair.sch "$2"} sh $::root $out
-    }
-    return [slurp $out]
+    hxt::bench_deck benches/pair.sch $::tmp
 }
 
-# One run folder: the kit's .spiceinit beside a deck of models, cells, the tt
-# supply (as signoff's .param vdd), extra parameter lines and the bench.
+# One run folder at tt with extra parameter lines and the bench body given
 proc simulate {name cells body {pdk ihp-sg13g2} {params ""}} {
-    set dir [file join $::tmp $name]
-    file mkdir $dir
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    if {$cells ne ""} {write $dir/cells.spice $cells}
-    write $dir/run.sp "* $name\n.lib cornerMOShv.lib mos_tt\n.include cells.spice\n.param vdd=$::vdd\n$params\n$body"
-    set code [catch {exec sh -c {cd "$1" && PDK="$2" ngspice -b run.sp >ngspice.log 2>&1} sh $dir $pdk}]
-    set log [slurp $dir/ngspice.log]
-    if {$code} {
-        set why "exit code not 0"
-        regexp -line {^\s*(Error|ERROR).*$} $log why
-        error "ngspice failed in $name: [string trim $why]"
-    }
-    return $log
+    hxt::simulate $::tmp $name $cells {{cornerMOShv.lib mos_tt}} $::vdd $body $pdk $params
 }
 
 set offsets {vos_s_uv vos_m_uv vos_l_uv}
@@ -112,26 +79,8 @@ foreach s {s m l} {
     lappend drains cd1_${s}_ff cd2_${s}_ff cd_mismatch_${s}_pct
 }
 
-# The lines 'name = number' of a log, one each. Any error, failed measure or
-# malformed value is an error, never a zero.
-proc figures {log names} {
-    if {[regexp -line {^\s*(Error|ERROR|Fatal|Warning from checkvalid).*$|^.*failed!.*$} $log bad]} {
-        error "ngspice: [string trim $bad]"
-    }
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set found {}
-    foreach name $names {
-        set lines [regexp -all -inline -line "^$name\\s*=.*\$" $log]
-        if {[llength $lines] != 1} {error "$name printed [llength $lines] times"}
-        set value [string trim [lindex [split [lindex $lines 0] =] 1]]
-        if {![regexp $number $value]} {error "$name = '$value' is no number"}
-        dict set found $name $value
-    }
-    return $found
-}
-
 proc measure {name cells {pdk ihp-sg13g2} {params ""}} {
-    figures [simulate $name $cells [bench_deck] $pdk $params] [concat $::offsets $::drains]
+    hxt::figures [simulate $name $cells [bench_deck] $pdk $params] [concat $::offsets $::drains]
 }
 
 # The balanced fixture's figures, simulated once
@@ -172,7 +121,7 @@ proc extracted {} {
         exec sh -c {cd "$1" && signoff extract signoff/primitives.toml pair_s pair_m pair_l} sh $::root
         set ::extracted ""
         foreach cell {pair_s pair_m pair_l} {
-            append ::extracted [slurp [file join $::root build extracted $cell.spice]] \n
+            append ::extracted [hxt::slurp [file join $::root build extracted $cell.spice]] \n
         }
     }
     return $::extracted
@@ -220,7 +169,7 @@ proc junction_geometry {netlist cell net} {
 
 # The typical corner's multiplier of one zero-bias junction capacitance
 proc multiplier {part} {
-    set corner [slurp [file join $::models cornerMOShv.lib]]
+    set corner [hxt::slurp [file join $::models cornerMOShv.lib]]
     if {![regexp {(?s)\.LIB mos_tt\n(.*?)\.ENDL mos_tt} $corner -> tt]} {
         error "no section mos_tt in cornerMOShv.lib"
     }
@@ -233,7 +182,7 @@ proc multiplier {part} {
 # The hv NMOS junction parameters of the kit's model card and the typical
 # corner's multipliers of the three zero-bias capacitances
 proc kit_juncap {} {
-    set card [slurp [file join $::models sg13g2_moshv_parm.lib]]
+    set card [hxt::slurp [file join $::models sg13g2_moshv_parm.lib]]
     if {![regexp {(?s)\.model sg13g2_hv_nmos_psp .*?(?=\n\.model|\Z)} $card block]} {
         error "no model sg13g2_hv_nmos_psp in sg13g2_moshv_parm.lib"
     }
@@ -383,7 +332,7 @@ test pair-no-netlist {no cells netlist: the measurement fails} -body {
 } -returnCodes error -match glob -result {ngspice failed in no_netlist: *include file cells.spice*}
 
 test pair-one-cell-missing {a netlist without pair_l: the measurement fails} -body {
-    measure no_pair_l [without $balanced pair_l]
+    measure no_pair_l [hxt::without $balanced pair_l]
 } -returnCodes error -match glob -result {ngspice failed in no_pair_l: *unknown subckt*pair_l*}
 
 test pair-beyond-sweep {an offset beyond the +-20 mV sweep: no number} -body {
@@ -409,7 +358,7 @@ foreach {s c1 c2 mm} {s 9.6 7.3 27.2 m 19.1 14.2 28.9 l 64.8 53.4 19.3} {
     append good "cd1_${s}_ff = $c1\ncd2_${s}_ff = $c2\ncd_mismatch_${s}_pct = $mm\n"
 }
 test pair-parse-good {a clean log gives its twelve figures} -body {
-    dict values [figures $good [concat $offsets $drains]]
+    dict values [hxt::figures $good [concat $offsets $drains]]
 } -result {1.0e-06 -2.5e+00 3 9.6 7.3 27.2 19.1 14.2 28.9 64.8 53.4 19.3}
 
 foreach {case text} [list \
@@ -424,7 +373,7 @@ foreach {case text} [list \
         cd-missing [string map {{cd2_l_ff = 53.4} {}} $good] \
         cd-vector  "Warning from checkvalid: vector cd1_s_ff is not available or has zero length.\n$good"] {
     test pair-parse-$case "a garbled log ($case) is an error" -body {
-        figures $text [concat $offsets $drains]
+        hxt::figures $text [concat $offsets $drains]
     } -returnCodes error -result * -match glob
 }
 

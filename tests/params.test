@@ -88,6 +88,20 @@ proc params_t::cases {key rule} {
                 [list inside-min [um [expr {$min + 0.005}]]] \
                 [list inside-max [um [expr {$max - 0.005}]]]
         }
+        real {
+            lassign $rule kind min max
+            set r [list range $min $max]
+            lappend refuse \
+                [list below-min [expr {$min - 0.001}] [list $k $r]] \
+                [list above-max [expr {$max + 0.001}] [list $k $r]] \
+                [list garbled   many                  [list $k {text {*not a number*}}]] \
+                [list nan       NaN                   [list $k]]
+            lappend accept \
+                [list at-min     $min] \
+                [list at-max     $max] \
+                [list inside-min [expr {$min + 0.001}]] \
+                [list inside-max [expr {$max - 0.001}]]
+        }
         int {
             lassign $rule kind min max mult
             set step [expr {$mult eq "" ? 1 : $mult}]

@@ -30,3 +30,12 @@ hx::cell e_mirror_odd   hx::pmos_mirror {bits 3 nref 3  nbase 5  w 1.005 l 0.455
 # Mirrors with series switches
 hx::cell e_mirror_sw    hx::pmos_mirror {bits 3 nref 2  nbase 2  w 1     l 0.5   ndummy 1 tap_w 0.6   switches 1}
 hx::cell e_mirror_swmax hx::pmos_mirror {bits 7 nref 64 nbase 64 w 0.32  l 0.4   ndummy 2 tap_w 0.32  switches 1}
+
+# rppd ratio arrays (lengths in um). e_rppd_max fills the 64 active bars,
+# e_rppd_big takes every other key at its maximum, and e_rppd_par and
+# e_rppd_odd give B in segments of 2 and of 4 parallel bars.
+hx::cell e_rppd_min     hx::rppd_array {ratio 1    na 1  w 0.5   l 0.5   ndummy 1 tap_w 0.32}
+hx::cell e_rppd_max     hx::rppd_array {ratio 63   na 1  w 0.5   l 0.5   ndummy 1 tap_w 0.32}
+hx::cell e_rppd_big     hx::rppd_array {ratio 1    na 32 w 10    l 50    ndummy 4 tap_w 5}
+hx::cell e_rppd_par     hx::rppd_array {ratio 6.5  na 1  w 1     l 2     ndummy 2 tap_w 0.6}
+hx::cell e_rppd_odd     hx::rppd_array {ratio 2.25 na 1  w 1.005 l 2.505 ndummy 3 tap_w 0.455}
