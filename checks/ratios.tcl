@@ -389,7 +389,7 @@ proc ratios::report_text {rows rsh rz} {
                         [expr {[dict get $r rb] / [dict get $r ra]}] [fixed %+.4f [dict get $r d_bench]]]
     }
     append out "\n## 3. Hand calculation of R_A\n\n"
-    append out [hx::build::wrap [format "Table 3 compares the bench's R_A at tt with a hand calculation: each bar is %s ohm a square times l / w, plus a head of %s ohm um / w at each end (rsh_rppd of the kit's res_typ corner and rzspec of its rppd model), so R_A is its squares times (rsh + 2 rz / l). The kit's model widens every bar by 12 nm, which puts the bench up to about 1 %% below the hand figure at w = 1 um before the wiring is added. They agree within %s %%; a factor of 2, or A and B swapped, would miss by far more." \
+    append out [hx::build::wrap [format "Table 3 compares the bench's R_A at tt with a hand calculation: each bar is %s ohm a square times l / w, plus a head of %s ohm um / w at each end (rsh_rppd of the kit's res_typ corner and rzspec of its rppd model), so R_A is its squares times (rsh + 2 rz / l). The kit's model widens every bar by 12 nm, and on an extracted bar (postsim=1) it takes 4.5 ohm um / w off each head, so the bars alone come out a little below the hand figure, the more so the narrower and shorter they are, and the wiring adds some of that back. They agree within %s %%; a factor of 2, or A and B swapped, would miss by far more." \
                               [hx::netlist::num $rsh] [hx::netlist::num $rz] $hand_pct]] \n
     append out "| cell | A squares | l (um) | R_A by hand (ohm) | R_A of the bench (ohm) | bench against hand (%) |\n"
     append out "|---|---:|---:|---:|---:|---:|\n"

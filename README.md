@@ -8,10 +8,10 @@ the layout, the netlist the layout must match, where its guard rings lie,
 and a sign-off report.
 
 Release 1 is partly built. The Tcl package `hervex/` draws closed guard
-rings (substrate and n-well), the symmetric sg13_hv_nmos differential pair
-and the binary-grouped sg13_hv_pmos mirror, each at three sizes, and
-`make ringcheck` confirms in the built GDS that every ring is closed and
-contacted. The rppd array, the npn13G2 array, the ring check's strap trace,
+rings (substrate and n-well), the symmetric sg13_hv_nmos differential pair,
+the binary-grouped sg13_hv_pmos mirror and the rppd ratio array, each at
+three sizes, and `make ringcheck` confirms in the built GDS that every ring
+is closed and contacted. The npn13G2 array, the ring check's strap trace,
 the kit-LVS peer, the rule script and the bandgap are not built yet, and
 `signoff/pending` lists every such part.
 
@@ -22,6 +22,7 @@ The main job and the tests are run from the repository's root.
     make            # generate every primitive, netlist the benches, sign off
     make ringcheck  # every listed cell's guard rings, read from its GDS
     make centroids  # every listed mirror's group centroids, read from its GDS
+    make ratios     # every listed rppd array's drawn ratio, read from its extraction
     make test       # the tests, as .ci/run calls them
 
 `make netlists` copies the generated LVS netlists from `build/netlists/` to
@@ -32,6 +33,11 @@ and its method and lines are described in `doc/checks/ringcheck.md`.
 Magic's extraction of the built GDS into
 `build/centroids/pmos_mirror_centroids.md`, and `make reports` copies that
 report to `doc/primitives/`, where sign-off checks that it is current.
+`make ratios` reads the bars of each rppd array from signoff's extracted
+netlist and compares their squares with the listed ratio, with the bench's
+R_B/R_A at tt and with a hand calculation of R_A, and writes
+`build/ratios/rppd_array_ratios.md`, which `make reports` copies in the
+same way.
 `make edges` builds cells at the edges of every parameter range
 (`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs and the ring
 check on them.
@@ -58,22 +64,25 @@ The generators built so far are listed below, with lengths in um.
 | `hx::ring` | a substrate ring (p+ tap, `VSUB`) around an sg13_hv_nmos row, or an n-well ring (n+ tap, `VNW`) around an sg13_hv_pmos row | `D G S VSUB` or `D G S VNW` | `kind` (sub, nwell), `inner_w`, `inner_h`, row `w l nf`, `tap_w` |
 | `hx::nmos_pair` | sg13_hv_nmos pair, nf fingers a side in A B B A units over `D1 S D2 S D1`, dummies at both ends on `VSUB`, substrate ring | `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (even), `ndummy`, `tap_w` |
 | `hx::pmos_mirror` | sg13_hv_pmos mirror in one row of two-finger units (`S D S`): reference, base and binary groups of 1, 2, 4 … units, interdigitated about the row centre, dummies on `VNW`, n-well ring; optional series switch fingers | `DR DB D0 … G S VNW`, with switches also `OUT RO TON T0 …` | `bits`, `nref`, `nbase` (units), `w`, `l`, `ndummy`, `tap_w`, `switches` |
+| `hx::rppd_array` | two rppd resistors of identical unit bars in one row, A of `na` bars in series and B of `ratio` × `na` units (series segments of parallel bars where that is not whole), interleaved about the row centre, dummy bars on `VSUB`, substrate ring | `A1 A2 B1 B2 VSUB` | `ratio` (R_B/R_A), `na`, `w`, `l` (bar), `ndummy`, `tap_w` |
 
 A generator also refuses a row whose diffusion would lie farther than LU.a
 (p+ in an n-well) or LU.b (n+ in the substrate), 20 um, from its ring's
 tap. The pair's design and figures are in `doc/primitives/nmos_pair.md`,
-and the mirror's in `doc/primitives/pmos_mirror.md`.
+the mirror's in `doc/primitives/pmos_mirror.md` and the rppd array's in
+`doc/primitives/rppd_array.md`.
 
 ## 3. Cells and figures
 
 The cells below come from `signoff run signoff/primitives.toml` in the
-`.ci/run` of a fresh clone at commit ff3e931 (2026-12-25). Drc, lvs, pex
-and rebuilt pass on all twelve, and the verdict is SIGNOFF OPEN with only the
-rows of the rppd array and the npn13G2 array, which are not built yet, open.
-Offsets and mirror ratio errors are the worst of the three corners, on the
-extracted netlist with `parasitics = "rc"`, and the drain capacitances are
-at tt. The mirror's figures are the worst binary group's ratio error and
-the largest |DNL| of each size (row mirror_dnl judges the 6-bit sizes).
+`.ci/run` of a fresh clone at commit cefb2d9 (2026-12-25). Drc, lvs, pex
+and rebuilt pass on all fifteen, and the verdict is SIGNOFF OPEN with only
+the rows of the npn13G2 array, which is not built yet, open. Offsets and
+ratio errors are the worst of the three corners, on the extracted netlist
+with `parasitics = "rc"`, and the drain capacitances are at tt. The
+mirror's figures are the worst binary group's ratio error and the largest
+|DNL| of each size (row mirror_dnl judges the 6-bit sizes), and the rppd
+array's is R_B/R_A against the listed ratio.
 
 | cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) | ratio error (%, limit ±0.5) | DNL (LSB, limit 0.5) |
 |---|---|---|---|---|---|---|---|
@@ -89,8 +98,11 @@ the largest |DNL| of each size (row mirror_dnl judges the 6-bit sizes).
 | mirror_s | hx::pmos_mirror 1/1, 4 bits, nref 3, nbase 4 | 856.9 | 133.4 | | | 0.0041 | 0.00006 |
 | mirror_m | hx::pmos_mirror 2/2, 6 bits, nref 8, nbase 8 | 5844.2 | 957.7 | | | 0.119 | 0.0015 |
 | mirror_l | hx::pmos_mirror 4/4, 6 bits, nref 4, nbase 4 | 11589.5 | 1655.0 | | | 0.177 | 0.0021 |
+| rppd_s | hx::rppd_array 1/5, ratio 4, na 2 | 238.7 | 19.8 | | | −0.031 | |
+| rppd_m | hx::rppd_array 1/10, ratio 10.25, na 4 | 1201.5 | 120.0 | | | −0.082 | |
+| rppd_l | hx::rppd_array 2/20, ratio 16, na 1 | 1526.2 | 127.2 | | | 0.012 | |
 
-At the same commit all eighteen cells of `make edges` pass drc and lvs,
+At the same commit all twenty-three cells of `make edges` pass drc and lvs,
 `make ringcheck` finds the ring of every cell above and of every edge cell
 closed and contacted, and sign-off reports the planted fault `ring_cut`
 caught (`doc/checks/ringcheck.md`).
@@ -141,16 +153,16 @@ The folders of the repository hold the following.
 
 | folder | contents |
 |---|---|
-| `hervex/` | the package: `rules.tcl` (SG13G2 rules by deck name), `draw.tcl`, `params.tcl`, `netlist.tcl`, `mos.tcl`, `ring.tcl`, `pair.tcl`, `mirror.tcl`, `build.tcl` |
+| `hervex/` | the package: `rules.tcl` (SG13G2 rules by deck name), `draw.tcl`, `params.tcl`, `netlist.tcl`, `mos.tcl`, `ring.tcl`, `pair.tcl`, `mirror.tcl`, `rppd.tcl`, `build.tcl` |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
-| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, and `centroids.tcl` (`make centroids`) |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`) and `ratios.tcl` (`make ratios`) |
 | `netlists/` | generated LVS netlists, committed (`make netlists`) |
-| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` types out `mirror.sch` and its cell symbols from the listed mirrors |
+| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
-| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells) |
+| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, and `ratios/`, extracted rppd netlists written by hand) |
 | `tests/faults/` | the planted faults' scripts, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests (none yet) |
-| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives and the generated mirror centroid report), `checks/` (the ring check) |
+| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid report and rppd ratio report), `checks/` (the ring check) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |

@@ -36,9 +36,11 @@ Table 3 compares the bench's R_A at tt with a hand calculation: each bar is
 260 ohm a square times l / w, plus a head of 35 ohm um / w at each end
 (rsh_rppd of the kit's res_typ corner and rzspec of its rppd model), so R_A
 is its squares times (rsh + 2 rz / l). The kit's model widens every bar by
-12 nm, which puts the bench up to about 1 % below the hand figure at w = 1
-um before the wiring is added. They agree within 5.0 %; a factor of 2, or A
-and B swapped, would miss by far more.
+12 nm, and on an extracted bar (postsim=1) it takes 4.5 ohm um / w off each
+head, so the bars alone come out a little below the hand figure, the more so
+the narrower and shorter they are, and the wiring adds some of that back.
+They agree within 5.0 %; a factor of 2, or A and B swapped, would miss by
+far more.
 
 | cell | A squares | l (um) | R_A by hand (ohm) | R_A of the bench (ohm) | bench against hand (%) |
 |---|---:|---:|---:|---:|---:|
