@@ -57,17 +57,25 @@ in section 5.
 
 ## 3. Drawn ratio
 
-LVS does not compare resistor bodies, and netgen merges series resistors,
-so a bar missing from a chain or drawn at the wrong length would pass it.
-`make ratios` therefore reads each array's bars from its netlist extracted
-by `signoff extract`, finds the bars between A1 and A2 and between B1 and
-B2, solves each as a network of l / w squares with the wiring as shorts,
-and compares the squares ratio with the listed ratio. It then compares the
+Signoff's lvs merges series resistors and matches each merged size within
+1 %, so a chain one bar short fails it, but a bar a little short in a long
+chain passes. `make ratios` therefore reads each array's bars from its
+netlist extracted by `signoff extract`, finds the bars between A1 and A2
+and between B1 and B2, solves each as a network of l / w squares with the
+wiring as shorts, and compares the squares ratio with the listed ratio. It then compares the
 same ratio with the bench's R_B/R_A at tt (limit 0.5 %) and the bench's R_A
 with a hand calculation (limit 5 %), and writes
 `doc/primitives/rppd_array_ratios.md`, which sign-off compares with the
 report it builds. The squares ratio of every listed size equals the listed
 ratio exactly.
+
+The planted fault `bar_short` (a patch to the copy,
+`tests/faults/bar_short.patch`) paints the top 1 um of one of B's bars in
+rppd_m as plain poly, so B is 409 squares against 40. In a working copy with the patch applied, lvs and the
+row rppd_ratio_m (−0.31 % at tt) passed it and the kit deck reported Rppd.c
+at the moved contacts, while `make ratios` printed the squares ratio
+−0.2439 % off NB/NA as FAILED. Sign-off runs the fault on every run with
+`command = "make ratios"`.
 
 `tests/rppd.test` reads the bars from Magic's extraction of each built GDS
 and finds A's and B's centroids on one another in all three sizes, and it
