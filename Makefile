@@ -99,11 +99,11 @@ build/benches/%.spice: benches/%.sch benches/netlist.sh
 
 # The mirror bench is typed out from the listed mirrors. The committed copy
 # in benches/ is netlisted; this one is compared with it in sign-off.
-build/benches/mirror.sch: benches/mirror_sch.tcl cells/primitives.tcl $(HERVEX) | build
+build/benches/mirror.sch: benches/mirror_sch.tcl benches/sch.tcl cells/primitives.tcl $(HERVEX) | build
 	tclsh benches/mirror_sch.tcl build/benches
 
 # The rppd bench likewise, from the listed arrays' ratios
-build/benches/rppd.sch: benches/rppd_sch.tcl cells/primitives.tcl $(HERVEX) | build
+build/benches/rppd.sch: benches/rppd_sch.tcl benches/sch.tcl cells/primitives.tcl $(HERVEX) | build
 	tclsh benches/rppd_sch.tcl build/benches
 
 # The centroid and ratio reports are built first, because sign-off compares

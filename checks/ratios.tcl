@@ -24,7 +24,7 @@ namespace eval ratios {
 
 # ---- Extracted netlist -----------------------------------------------------
 
-# A SPICE length in um: 5u, 5e-6 or 5
+# A SPICE length in um, from 5u or from 5e-6 (in m)
 proc ratios::um {text} {
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
     if {[regexp "${number}u\$" $text]} { return [expr {double([string range $text 0 end-1])}] }
@@ -70,7 +70,13 @@ proc ratios::parse {text cell} {
             set p [dict create]
             foreach kv [regexp -all -inline {\S+=\S+} $params] {
                 lassign [split $kv =] k v
-                dict set p [string tolower $k] $v
+                set k [string tolower $k]
+                if {[dict exists $p $k]} { error "line $n: rppd bar with $k twice: '$t'" }
+                dict set p $k $v
+            }
+            # One bar a line, as Magic extracts them
+            if {[dict exists $p m] && [dict get $p m] ne "1"} {
+                error "line $n: rppd bar with m=[dict get $p m]: '$t'"
             }
             foreach k {w l} {
                 if {![dict exists $p $k]} { error "line $n: rppd bar with no $k: '$t'" }
@@ -348,7 +354,7 @@ proc ratios::judge {cell params fig bench size rsh rz} {
     foreach {what d lim} $checks {
         set verdict [expr {abs($d) <= $lim ? "held" : "FAILED"}]
         if {$verdict ne "held"} { set ok 0 }
-        lappend lines [format "%s: %s %s %% (limit %s %%): %s" $cell $what [fixed %+.4f $d] $lim $verdict]
+        lappend lines [format "%s: %s %s %% (limit %s %%): %s" $cell $what [hx::build::fixed %+.6f $d] $lim $verdict]
     }
     set row [dict create ratio $ratio na $want_na sb $sb pb $pb fig $fig ra $ra rb $rb \
                  ha $ha d_drawn $d_drawn d_bench $d_bench d_hand $d_hand]
@@ -356,13 +362,6 @@ proc ratios::judge {cell params fig bench size rsh rz} {
 }
 
 # ---- Report ----------------------------------------------------------------
-
-# A number to the digits given, a rounded -0 written without its sign
-proc ratios::fixed {fmt v} {
-    set t [format $fmt $v]
-    if {[regexp {^[-+]0\.0*$} $t]} { set t [format $fmt 0.0] }
-    return $t
-}
 
 # B's form as words
 proc ratios::form_text {sb pb} {
@@ -385,7 +384,7 @@ proc ratios::report_text {rows rsh rz} {
         append out [format "| %s | %s | %d | %d (%s) | %d | %.4f | %.4f | %.6f | %s |\n" $cell \
                         [hx::netlist::num [dict get $r ratio]] [dict get $f na] [dict get $f nb] \
                         [form_text [dict get $r sb] [dict get $r pb]] [dict get $f dummies] \
-                        [dict get $f sq_a] [dict get $f sq_b] [dict get $f ratio] [fixed %+.6f [dict get $r d_drawn]]]
+                        [dict get $f sq_a] [dict get $f sq_b] [dict get $f ratio] [hx::build::fixed %+.6f [dict get $r d_drawn]]]
     }
     append out "\n## 2. Against the bench\n\n"
     append out [hx::build::wrap "Table 2 sets the squares ratio beside the bench's R_B/R_A at tt, on the same extracted netlists, wiring and heads included. They agree within $bench_pct %."] \n
@@ -393,42 +392,41 @@ proc ratios::report_text {rows rsh rz} {
     append out "|---|---:|---:|---:|---:|\n"
     dict for {cell r} $rows {
         append out [format "| %s | %.1f | %.1f | %.6f | %s |\n" $cell [dict get $r ra] [dict get $r rb] \
-                        [expr {[dict get $r rb] / [dict get $r ra]}] [fixed %+.4f [dict get $r d_bench]]]
+                        [expr {[dict get $r rb] / [dict get $r ra]}] [hx::build::fixed %+.4f [dict get $r d_bench]]]
     }
     append out "\n## 3. Hand calculation of R_A\n\n"
-    append out [hx::build::wrap [format "Table 3 compares the bench's R_A at tt with a hand calculation: each bar is %s ohm a square times l / w, plus a head of %s ohm um / w at each end (rsh_rppd of the kit's res_typ corner and rzspec of its rppd model), so R_A is its squares times (rsh + 2 rz / l). The kit's model widens every bar by 12 nm, and on an extracted bar (postsim=1) it takes 4.5 ohm um / w off each head, so the bars alone come out a little below the hand figure, the more so the narrower and shorter they are, and the wiring adds some of that back. They agree within %s %%; a factor of 2, or A and B swapped, would miss by far more." \
+    append out [hx::build::wrap [format "Table 3 compares the bench's R_A at tt with a hand calculation: each bar is %s ohm a square times l / w, plus a head of %s ohm um / w at each end (rsh_rppd of the kit's res_typ corner and rzspec of its rppd model), so R_A is its squares times (rsh + 2 rz / l). The kit's model widens every bar by 12 nm, and on an extracted bar (postsim=1) it takes 4.5 ohm um / w off each head, so the bars alone come out a little below the hand figure, the more so the narrower and shorter they are, and the wiring adds some of that back. They agree within %s %%, and a factor of 2, or A and B swapped, would miss by far more." \
                               [hx::netlist::num $rsh] [hx::netlist::num $rz] $hand_pct]] \n
     append out "| cell | A squares | l (um) | R_A by hand (ohm) | R_A of the bench (ohm) | bench against hand (%) |\n"
     append out "|---|---:|---:|---:|---:|---:|\n"
     dict for {cell r} $rows {
         set f [dict get $r fig]
         append out [format "| %s | %.4f | %s | %.1f | %.1f | %s |\n" $cell [dict get $f sq_a] \
-                        [hx::netlist::num [dict get $f l]] [dict get $r ha] [dict get $r ra] [fixed %+.3f [dict get $r d_hand]]]
+                        [hx::netlist::num [dict get $f l]] [dict get $r ha] [dict get $r ra] [hx::build::fixed %+.3f [dict get $r d_hand]]]
     }
     return $out
 }
 
 # ---- Whole check -----------------------------------------------------------
 
-# Lines go to stdout and the check file
-proc ratios::say {path line} {
-    puts $line
-    set f [open $path a]
-    puts $f $line
-    close $f
-}
-
+# Exit status of the whole check, its lines also in OUTDIR/check.txt
 proc ratios::run {listpath extracted benchlog outdir} {
-    variable generator
     variable report
     file mkdir $outdir
-    set log [file join $outdir check.txt]
     set path [file join $outdir $report]
-    file delete $log $path
+    file delete $path
+    set log [open [file join $outdir check.txt] w]
+    set code [catch {check $listpath $extracted $benchlog $path $log} result opts]
+    close $log
+    return -options $opts $result
+}
+
+proc ratios::check {listpath extracted benchlog path log} {
+    variable generator
     if {[catch {
         set cells [hx::build::cells $listpath]
     } msg]} {
-        say $log "ratios: cell list $listpath unreadable: $msg"
+        hx::build::say $log "ratios: cell list $listpath unreadable: $msg"
         return 1
     }
     set arrays {}
@@ -436,7 +434,7 @@ proc ratios::run {listpath extracted benchlog outdir} {
         if {[lindex $entry 0] eq $generator} { lappend arrays $name }
     }
     if {![llength $arrays]} {
-        say $log "ratios: cell list $listpath lists no $generator cell"
+        hx::build::say $log "ratios: cell list $listpath lists no $generator cell"
         return 1
     }
     if {[catch {
@@ -445,14 +443,14 @@ proc ratios::run {listpath extracted benchlog outdir} {
         close $f
         lassign [kit_rppd $::env(PDK_ROOT)] rsh rz
     } msg]} {
-        say $log "ratios: $msg"
+        hx::build::say $log "ratios: $msg"
         return 1
     }
     set bad 0
     set rows [dict create]
     foreach cell $arrays {
         if {![regexp {^rppd_([sml])$} $cell -> size]} {
-            say $log "$cell: no size of the bench rppd (it measures rppd_s, rppd_m and rppd_l)"
+            hx::build::say $log "$cell: no size of the bench rppd (it measures rppd_s, rppd_m and rppd_l)"
             incr bad
             continue
         }
@@ -463,22 +461,22 @@ proc ratios::run {listpath extracted benchlog outdir} {
             close $f
             set fig [measure $text $cell]
         } msg]} {
-            say $log "$cell: $sp: $msg"
+            hx::build::say $log "$cell: $sp: $msg"
             incr bad
             continue
         }
         if {[catch {
             judge $cell [lindex [dict get $cells $cell] 1] $fig $bench $size $rsh $rz
         } verdict]} {
-            say $log "$cell: $verdict"
+            hx::build::say $log "$cell: $verdict"
             incr bad
             continue
         }
         lassign $verdict ok lines row
-        foreach line $lines { say $log $line }
+        foreach line $lines { hx::build::say $log $line }
         if {$ok} { dict set rows $cell $row } else { incr bad }
     }
-    say $log "ratios: [llength $arrays] arrays, $bad failed ($listpath)"
+    hx::build::say $log "ratios: [llength $arrays] arrays, $bad failed ($listpath)"
     if {$bad} { return 1 }
     hx::build::write_text $path [report_text $rows $rsh $rz]
     return 0

@@ -15,22 +15,22 @@ proc ringcheck::run {listpath builddir report} {
         package require hervex
         set cells [dict keys [hx::build::cells $listpath]]
     } msg]} {
-        say $report "ringcheck: cell list $listpath unreadable: $msg"
+        hx::build::say $report "ringcheck: cell list $listpath unreadable: $msg"
         return 1
     }
     if {![llength $cells]} {
-        say $report "ringcheck: cell list $listpath names no cell"
+        hx::build::say $report "ringcheck: cell list $listpath names no cell"
         return 1
     }
     set bad 0
     set rings 0
     foreach cell $cells {
         lassign [cell $cell $builddir] ok lines
-        foreach line $lines { say $report $line }
+        foreach line $lines { hx::build::say $report $line }
         incr rings [llength [lsearch -all $lines "$cell ring *"]]
         if {!$ok} { incr bad }
     }
-    say $report "ringcheck: [llength $cells] cells, $rings rings read, $bad cells failed ($listpath)"
+    hx::build::say $report "ringcheck: [llength $cells] cells, $rings rings read, $bad cells failed ($listpath)"
     return [expr {$bad > 0}]
 }
 

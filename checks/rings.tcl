@@ -621,8 +621,3 @@ proc ringcheck::main {folder file run} {
     return $status
 }
 
-# One line of a check, to stdout and to its file
-proc ringcheck::say {chan line} {
-    puts $line
-    puts $chan $line
-}

@@ -145,6 +145,19 @@ proc hx::build::sizes {path generator prefix} {
 
 # ---- Output files ----------------------------------------------------------
 
+# One line of a check, to stdout and to its file
+proc hx::build::say {chan line} {
+    puts $line
+    puts $chan $line
+}
+
+# A number in the format given, a rounded -0 written without its sign
+proc hx::build::fixed {fmt v} {
+    set t [format $fmt $v]
+    if {[regexp {^-0\.?0*$} $t]} { set t [format $fmt 0.0] }
+    return $t
+}
+
 # A report paragraph in lines of at most 76 characters
 proc hx::build::wrap {text} {
     set out ""

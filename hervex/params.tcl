@@ -82,8 +82,9 @@ proc hx::params::check_one {generator key value rule} {
         if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $value]} {
             error "$what is not an integer ([allowed $rule])"
         }
-    } elseif {![string is double -strict $value] || [string is alpha -strict [string index $value end]]} {
-        # NaN and Inf pass 'string is double' but are no dimension.
+    } elseif {![regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $value]} {
+        # Decimal only, as for integers: Tcl reads 010 as 8 and 0x10 as 16.
+        # NaN and Inf, which pass 'string is double', are refused too.
         error "$what is not a number ([allowed $rule])"
     }
 

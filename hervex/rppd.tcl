@@ -8,11 +8,10 @@ namespace eval hx::rppd {
     variable maxbars 64
 }
 
-# hx::rppd_array parameters. ratio is R_B / R_A. A is na unit bars in
-# series; B is as many whole bars as ratio x na units take, in series
-# segments of equal parallel bars where ratio x na is not a whole number.
+# hx::rppd_array parameters. The ratio is R_B / R_A, and A is na bars in
+# series. The largest ratio that fits 64 bars is 63, with na 1.
 hx::params::declare hx::rppd_array {
-    ratio  {real 1 64}
+    ratio  {real 1 63}
     na     {int 1 32}
     w      {um 0.5 10}
     l      {um 0.5 50}
@@ -22,10 +21,10 @@ hx::params::declare hx::rppd_array {
 
 # ---- Resistor forms --------------------------------------------------------
 
-# B as {sb pb}: sb series segments of pb parallel bars, sb / pb = ratio x na,
-# with the fewest bars (bars grow as pb squared at a fixed value, so the
-# smallest pb is taken). A form beyond maxbars is refused, naming the
-# nearest ratio that whole bars give within maxbars.
+# B as {sb pb}, sb series segments of pb parallel bars with sb / pb equal to
+# ratio x na. The smallest pb gives the fewest bars, because the bar count
+# grows as pb squared. A form past maxbars is refused with the nearest ratio
+# that fits.
 proc hx::rppd::form {ratio na} {
     variable maxbars
     set room [expr {$maxbars - $na}]
@@ -37,7 +36,7 @@ proc hx::rppd::form {ratio na} {
         }
     }
 
-    # Nearest ratio within the room, the smaller pb and sb first on a tie
+    # Nearest ratio that fits, the smaller pb and sb first on a tie
     set best {}
     for {set pb 1} {$pb <= $room} {incr pb} {
         for {set sb 1} {$sb * $pb <= $room} {incr sb} {
@@ -49,29 +48,25 @@ proc hx::rppd::form {ratio na} {
         }
     }
     lassign $best d r sb pb
-    error "hx::rppd_array: ratio $ratio with na $na is not made of whole bars within $maxbars bars; the nearest is [hx::netlist::num $r] (B of $sb segments of $pb bars, [expr {$na + $sb * $pb}] bars in all)"
+    error "hx::rppd_array: ratio $ratio with na $na is not made of whole bars within $maxbars bars. The nearest is [hx::netlist::num $r] (B of $sb segments of $pb bars, [expr {$na + $sb * $pb}] bars in all)."
 }
 
 # ---- Bar order -------------------------------------------------------------
 
-# Resistor of each bar slot, left to right. The resistor with fewer bars
-# takes slots spread evenly and mirrored about the row centre, so both
-# centroids lie on it; where that count is odd and the row even, its middle
-# bar sits half a slot left of the centre. Equal counts give A the spread.
+# Resistor of each bar slot, left to right. A, never the larger (the ratio
+# is at least 1), takes slots spread evenly and mirrored about the row
+# centre. Where na is odd and the row even, its middle bar sits half a slot
+# left of the centre.
 proc hx::rppd::order {na nb} {
+    if {$na > $nb} { error "hx::rppd::order: A has more bars than B" }
     set n [expr {$na + $nb}]
-    if {$na <= $nb} {
-        lassign [list A B $na] few many m
-    } else {
-        lassign [list B A $nb] few many m
+    set slots [lrepeat $n B]
+    for {set i 0} {$i < $na / 2} {incr i} {
+        set p [expr {int(floor(($i + 0.5) * $n / double($na)))}]
+        lset slots $p A
+        lset slots [expr {$n - 1 - $p}] A
     }
-    set slots [lrepeat $n $many]
-    for {set i 0} {$i < $m / 2} {incr i} {
-        set p [expr {int(floor(($i + 0.5) * $n / double($m)))}]
-        lset slots $p $few
-        lset slots [expr {$n - 1 - $p}] $few
-    }
-    if {$m % 2} { lset slots [expr {($n - 1) / 2}] $few }
+    if {$na % 2} { lset slots [expr {($n - 1) / 2}] A }
     return $slots
 }
 
@@ -87,10 +82,9 @@ proc hx::rppd::offset {slots} {
     return [expr {$sum(A) / $cnt(A) - $sum(B) / $cnt(B)}]
 }
 
-# Nodes of one resistor from its slots in row order, p bars a segment.
-# Node j joins segments j - 1 and j; even nodes lie at the bottom heads and
-# odd ones at the top, so each segment's bars run from one node up or down
-# to the next. Returns {side slots} a node.
+# Nodes of one resistor as {side slots}, from its slots in row order and p
+# bars a segment. Node j joins segments j - 1 and j, and the even nodes lie
+# at the bottom heads.
 proc hx::rppd::nodes {slots p} {
     set s [expr {[llength $slots] / $p}]
     set out {}
@@ -105,7 +99,7 @@ proc hx::rppd::nodes {slots p} {
     return $out
 }
 
-# Net name of node j of s on resistor r: r1 and r2 at the ends
+# Net of node j of s on resistor r
 proc hx::rppd::net {r j s} {
     if {$j == 0} { return ${r}1 }
     if {$j == $s} { return ${r}2 }
@@ -119,8 +113,8 @@ proc hx::rppd::space {} {
     return 0.48
 }
 
-# Head length beyond the body: the cut Rppd.c from the salicide block (whose
-# edge Magic writes on the body's end), Cnt.a, and the poly's Cnt.d past it
+# Head length beyond the body. Magic puts the salicide block's edge on the
+# body's end, and the cut row sits exactly Rppd.c from it.
 proc hx::rppd::head {} {
     return [expr {[hx::rule Rppd.c] + [hx::rule Cnt.a] + [hx::rule Cnt.d]}]
 }
@@ -192,8 +186,8 @@ proc hx::rppd_array {name params} {
         hx::rppd::bar [expr {$i * $pitch}] $w $l
     }
 
-    # Tracks: A inner at the top and outer at the bottom, B the other way,
-    # so every bar has one lead of each length
+    # Tracks and leads. A's track is the inner one at the top and B's at the
+    # bottom, which gives every bar one short and one long lead.
     set which [dict create A,top inner A,bottom outer B,top outer B,bottom inner]
     set devs {}
     set ports {}
@@ -222,7 +216,7 @@ proc hx::rppd_array {name params} {
             incr j
         }
 
-        # One device a bar, pins from the lower node of its segment
+        # Devices
         set k 0
         foreach i $mine {
             set seg [expr {$k / $p}]
@@ -232,8 +226,7 @@ proc hx::rppd_array {name params} {
         }
     }
 
-    # Salicide-block and implant marks over the bars: EXTBlock is added as a
-    # mask hint, because Magic's GDS output of rppd has none
+    # EXTBlock as a mask hint, because Magic writes none for rppd
     set hh [hx::rppd::head]
     set e [hx::rule Rppd.d]
     set xb [list [expr {-$e}] [expr {-$hh - $e}] \
@@ -242,7 +235,7 @@ proc hx::rppd_array {name params} {
     foreach v $xb { lappend hint [hx::draw::iu [hx::draw::snap $v]]i }
     property MASKHINTS_EXTBLOCK [join $hint { }]
 
-    # Ring around the bars and tracks, dummies tied to it at both heads
+    # Ring and dummy straps
     set bot [lindex [hx::rppd::track_y $l bottom outer] 0]
     set top [lindex [hx::rppd::track_y $l top outer] 1]
     set bbox [list [lindex $xb 0] $bot [lindex $xb 2] $top]

@@ -92,12 +92,15 @@ proc netlist_t::compare {parsed returned} {
         if {$p eq "" || $r eq ""} { continue }
         set words [expr {[dict exists $r pins] ? {name model pins} : {name model d g s b}}]
         set sizes [expr {[dict exists $r pins] ? {w l} : {w l ng m}}]
+        set kind_ok 1
         foreach k $words {
             if {![dict exists $p $k] || [dict get $p $k] ne [dict get $r $k]} {
                 lappend out "[dict get $r name] $k: netlist [expr {[dict exists $p $k] ? [dict get $p $k] : {none}}], returned [dict get $r $k]"
+                if {![dict exists $p $k]} { set kind_ok 0 }
             }
         }
-        if {[llength $out]} { continue }
+        # A MOS line read against a resistor (or the other way) has no sizes to compare
+        if {!$kind_ok} { continue }
         foreach k $sizes {
             if {![same [dict get $p $k] [dict get $r $k]]} {
                 lappend out "[dict get $r name] $k: netlist [dict get $p $k], returned [dict get $r $k]"

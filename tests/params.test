@@ -81,7 +81,9 @@ proc params_t::cases {key rule} {
                 [list above-max [um [expr {$max + 0.005}]] [list $k $r]] \
                 [list off-grid  [um [expr {$min + 0.002}]] [list $k {text {*5*nm*grid*}}]] \
                 [list garbled   wide                       [list $k {text {*not a number*}}]] \
-                [list nan       NaN                        [list $k]]
+                [list nan       NaN                        [list $k]] \
+                [list octal     0[expr {int($max)}]        [list $k {text {*not a number*}}]] \
+                [list hex       0x1                        [list $k {text {*not a number*}}]]
             lappend accept \
                 [list at-min     $min] \
                 [list at-max     $max] \
@@ -95,7 +97,9 @@ proc params_t::cases {key rule} {
                 [list below-min [expr {$min - 0.001}] [list $k $r]] \
                 [list above-max [expr {$max + 0.001}] [list $k $r]] \
                 [list garbled   many                  [list $k {text {*not a number*}}]] \
-                [list nan       NaN                   [list $k]]
+                [list nan       NaN                   [list $k]] \
+                [list octal     010                   [list $k {text {*not a number*}}]] \
+                [list hex       0x10                  [list $k {text {*not a number*}}]]
             lappend accept \
                 [list at-min     $min] \
                 [list at-max     $max] \

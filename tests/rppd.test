@@ -45,26 +45,23 @@ proc rppd_t::bars {cell gds} {
     return $out
 }
 
-# Mean left edge of the bars joined to net a through bars, in 5 nm units
+# Mean left edge of the bars joined to net a through bars, in 5 nm units,
+# and their count. The .ext names one node a net, so every name is its own.
 proc rppd_t::centroid {bars a} {
-    set seen [dict create $a 1]
-    set grew 1
-    while {$grew} {
-        set grew 0
-        foreach b $bars {
-            lassign $b x t1 t2
-            if {[dict exists $seen $t1] != [dict exists $seen $t2]} {
-                dict set seen $t1 1
-                dict set seen $t2 1
-                set grew 1
-            }
-        }
+    set as {}
+    set net [dict create]
+    foreach b $bars {
+        lassign $b x t1 t2
+        lappend as [list $x $t1 $t2 1 1]
+        dict set net $t1 $t1
+        dict set net $t2 $t2
     }
+    set nets [ratios::reach $as $net $a]
     set sum 0.0
     set n 0
     foreach b $bars {
         lassign $b x t1 t2
-        if {[dict exists $seen $t1] && [dict exists $seen $t2]} {
+        if {$t1 in $nets && $t2 in $nets} {
             set sum [expr {$sum + $x}]
             incr n
         }
@@ -101,20 +98,20 @@ foreach {ratio na nearest} {
 } {
     test rppd-form-refused-$ratio-$na "ratio $ratio with na $na is refused, naming $nearest" -body {
         catch {hx::rppd::form $ratio $na} msg
-        expr {[string match "*not made of whole bars within 64*the nearest is $nearest *" $msg] ? "ok" : $msg}
+        expr {[string match "*not made of whole bars within 64 bars. The nearest is $nearest (*" $msg] ? "ok" : $msg}
     } -result ok
 }
 
 test rppd-form-refused-writes-nothing {a ratio no whole bars give is refused by the generator and nothing is written} -body {
     lassign [rppd_t::refusal [dict replace $rppd_t::base ratio 10.25 na 1]] msg left
-    list [string match "*the nearest is 10 *" $msg] $left
+    list [string match "*The nearest is 10 (*" $msg] $left
 } -result {1 {}}
 
 test rppd-bars-at-limit {64 active bars build, and 65 are refused with nothing written} -body {
     set at [hxt::cell_list $rppd_t::list [list [list at hx::rppd_array [dict replace $rppd_t::base ratio 63 na 1]]]]
     file delete -force $rppd_t::build
     set built [expr {[catch {hx::build::cell at $at $rppd_t::build}] ? "refused" : "built"}]
-    lassign [rppd_t::refusal [dict replace $rppd_t::base ratio 64 na 1]] msg left
+    lassign [rppd_t::refusal [dict replace $rppd_t::base ratio 31.5 na 2]] msg left
     list $built [string match "*within 64 bars*" $msg] $left
 } -result {built 1 {}}
 
@@ -130,9 +127,9 @@ test rppd-order-m {A's slots among 41 B bars, by hand} -body {
     lsearch -all [hx::rppd::order 4 41] A
 } -result {5 16 28 39}
 
-test rppd-order-more-a {with more A bars than B, B takes the spread} -body {
-    join [hx::rppd::order 8 2] {}
-} -result AABAAAABAA
+test rppd-order-more-a {more A bars than B is an error, because the ratio is at least 1} -body {
+    hx::rppd::order 8 2
+} -returnCodes error -result {hx::rppd::order: A has more bars than B}
 
 test rppd-order-equal {equal counts mirror about the centre} -body {
     join [hx::rppd::order 2 2] {}
@@ -144,10 +141,10 @@ test rppd-order-both-odd {1 A and 3 B: offset -2/3 slot, within one} -body {
     list [join [hx::rppd::order 1 3] {}] [format %.4f [hx::rppd::offset [hx::rppd::order 1 3]]]
 } -result {BABB -0.6667}
 
-test rppd-order-offsets {every count pair up to 64 bars keeps the centroids within one slot} -body {
+test rppd-order-offsets {every count pair up to 64 bars, B not the fewer, keeps the centroids within one slot} -body {
     set bad {}
     for {set na 1} {$na <= 32} {incr na} {
-        for {set nb 1} {$na + $nb <= 64} {incr nb} {
+        for {set nb $na} {$na + $nb <= 64} {incr nb} {
             set slots [hx::rppd::order $na $nb]
             set off [hx::rppd::offset $slots]
             set even [expr {($na + $nb) % 2 == 1 || ($na % 2 == 0 && $nb % 2 == 0)}]
@@ -219,6 +216,7 @@ test rppd-extracted-parallel {ratio 6.5 with na 1 (B of 13 segments of 2 bars) r
     set rel [string range $dir [string length $hxt::root/] end]
     set toml [file join $rppd_t::tmp par.toml]
     hxt::spit $toml "kind = \"analog\"\nkit = \"ihp-sg13g2\"\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 27\n\[library\]\ncells = \[\"rppd_par\"\]\nlayout = \"$rel/gds/{cell}.gds\"\nschematic = \"$rel/netlists/{cell}.spice\"\nparasitics = \"rc\"\n"
+    file delete [file join $hxt::root build extracted rppd_par.spice]
     lassign [hxt::run {} sh -c {cd "$1" && signoff extract "$2" rppd_par} sh $hxt::root $toml] st out
     if {$st} { error "signoff extract: $out" }
     set fig [ratios::measure [hxt::slurp [file join $hxt::root build extracted rppd_par.spice]] rppd_par]

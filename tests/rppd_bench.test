@@ -146,13 +146,17 @@ test rppd-bench-swapped {A and B exchanged in rppd_l: the error is -99.6 %} -bod
     format %.1f [dict get $v ratio_err_l_pct]
 } -result -99.6
 
+test rppd-bench-no-netlist {no cells netlist: the measurement fails} -body {
+    rbench::measure no_netlist ""
+} -returnCodes error -match glob -result {ngspice failed in no_netlist: *include file cells.spice*}
+
 test rppd-bench-one-cell-missing {a netlist without rppd_l: the measurement fails} -body {
     rbench::measure no_rppd_l [hxt::without $rbench::ideal rppd_l]
-} -returnCodes error -match glob -result {ngspice*}
+} -returnCodes error -match glob -result {ngspice failed in no_rppd_l: *unknown subckt*rppd_l}
 
 test rppd-bench-nokit {a kit that is not there (PDK=nokit): the measurement fails} -body {
     rbench::measure nokit $rbench::ideal nokit
-} -returnCodes error -match glob -result {ngspice*}
+} -returnCodes error -match glob -result {ngspice failed in nokit: *nokit*}
 
 test rppd-bench-missing-figure {a log without ratio_err_pct: the figures are an error} -body {
     hxt::figures "r_a_s_ohm = 1\n" [rbench::names]

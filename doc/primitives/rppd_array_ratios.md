@@ -39,8 +39,8 @@ is its squares times (rsh + 2 rz / l). The kit's model widens every bar by
 12 nm, and on an extracted bar (postsim=1) it takes 4.5 ohm um / w off each
 head, so the bars alone come out a little below the hand figure, the more so
 the narrower and shorter they are, and the wiring adds some of that back.
-They agree within 5.0 %; a factor of 2, or A and B swapped, would miss by
-far more.
+They agree within 5.0 %, and a factor of 2, or A and B swapped, would miss
+by far more.
 
 | cell | A squares | l (um) | R_A by hand (ohm) | R_A of the bench (ohm) | bench against hand (%) |
 |---|---:|---:|---:|---:|---:|
