@@ -75,7 +75,7 @@ the mirror's in `doc/primitives/pmos_mirror.md` and the rppd array's in
 ## 3. Cells and figures
 
 The cells below come from `signoff run signoff/primitives.toml` in the
-`.ci/run` of a fresh clone at commit cefb2d9 (2026-12-25). Drc, lvs, pex
+`.ci/run` of a fresh clone at commit f1248e4 (2026-12-25). Drc, lvs, pex
 and rebuilt pass on all fifteen, and the verdict is SIGNOFF OPEN with only
 the rows of the npn13G2 array, which is not built yet, open. Offsets and
 ratio errors are the worst of the three corners, on the extracted netlist
@@ -104,8 +104,9 @@ array's is R_B/R_A against the listed ratio.
 
 At the same commit all twenty-three cells of `make edges` pass drc and lvs,
 `make ringcheck` finds the ring of every cell above and of every edge cell
-closed and contacted, and sign-off reports the planted fault `ring_cut`
-caught (`doc/checks/ringcheck.md`).
+closed and contacted, and sign-off reports the planted faults `ring_cut`
+(`doc/checks/ringcheck.md`) and `bar_short` (`doc/primitives/rppd_array.md`)
+caught.
 
 ## 4. Requirements
 
@@ -158,11 +159,11 @@ The folders of the repository hold the following.
 | `cells/` | `primitives.tcl`, the cells that are signed off |
 | `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`) and `ratios.tcl` (`make ratios`) |
 | `netlists/` | generated LVS netlists, committed (`make netlists`) |
-| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells |
+| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl` |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
 | `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, and `ratios/`, extracted rppd netlists written by hand) |
-| `tests/faults/` | the planted faults' scripts, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`) |
+| `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `bar_short.patch`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests (none yet) |
 | `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid report and rppd ratio report), `checks/` (the ring check) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |

@@ -76,7 +76,8 @@ with its top head and lead moved down, so B is 409 squares against 40 while
 the netlist still lists the bar at 10 um. In a working copy with the patch
 applied, drc, lvs, the ring check and the row rppd_ratio_m (−0.31 % at tt)
 all passed it, and `make ratios` printed the squares ratio −0.243902 % off
-NB/NA as FAILED. Sign-off runs the fault with `command = "make ratios"`.
+NB/NA as FAILED. Sign-off runs the fault with `command = "make ratios"` and
+reported it caught in the run named in section 5.
 
 `tests/rppd.test` reads the bars from Magic's extraction of each built GDS
 and finds A's and B's centroids on one another in all three sizes, and it
@@ -107,7 +108,7 @@ square over a body 12 nm wider than drawn, plus 35 ohm um / w at each head.
 ## 5. Ratio
 
 The figures below come from `signoff run signoff/primitives.toml` in the
-`.ci/run` of a fresh clone at commit cefb2d9 (2026-12-25), at the three
+`.ci/run` of a fresh clone at commit f1248e4 (2026-12-25), at the three
 corners of the primitives' specification. The limit of rows rppd_ratio_s, _m
 and _l is −0.5 to 0.5 %.
 
