@@ -223,17 +223,9 @@ proc centroids::run {listpath builddir log} {
     file delete $path
     if {[catch {
         package require hervex
-        set cells [hx::build::cells $listpath]
+        set mirrors [dict keys [hx::build::cells_of $listpath $generator]]
     } msg]} {
-        hx::build::say $log "centroids: cell list $listpath unreadable: $msg"
-        return 1
-    }
-    set mirrors {}
-    dict for {name entry} $cells {
-        if {[lindex $entry 0] eq $generator} { lappend mirrors $name }
-    }
-    if {![llength $mirrors]} {
-        hx::build::say $log "centroids: cell list $listpath lists no $generator cell"
+        hx::build::say $log "centroids: $msg"
         return 1
     }
     set bad 0

@@ -423,20 +423,11 @@ proc ratios::run {listpath extracted benchlog outdir} {
 
 proc ratios::check {listpath extracted benchlog path log} {
     variable generator
-    if {[catch {
-        set cells [hx::build::cells $listpath]
-    } msg]} {
-        hx::build::say $log "ratios: cell list $listpath unreadable: $msg"
+    if {[catch {hx::build::cells_of $listpath $generator} cells]} {
+        hx::build::say $log "ratios: $cells"
         return 1
     }
-    set arrays {}
-    dict for {name entry} $cells {
-        if {[lindex $entry 0] eq $generator} { lappend arrays $name }
-    }
-    if {![llength $arrays]} {
-        hx::build::say $log "ratios: cell list $listpath lists no $generator cell"
-        return 1
-    }
+    set arrays [dict keys $cells]
     if {[catch {
         set f [open $benchlog]
         set bench [bench_figures [read $f]]
@@ -466,7 +457,7 @@ proc ratios::check {listpath extracted benchlog path log} {
             continue
         }
         if {[catch {
-            judge $cell [lindex [dict get $cells $cell] 1] $fig $bench $size $rsh $rz
+            judge $cell [dict get $cells $cell] $fig $bench $size $rsh $rz
         } verdict]} {
             hx::build::say $log "$cell: $verdict"
             incr bad

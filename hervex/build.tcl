@@ -128,6 +128,18 @@ proc hx::build::cells {path} {
     return $cells
 }
 
+# Listed cells of one generator as name -> params, in list order. A list
+# that cannot be read, or that lists no such cell, is an error.
+proc hx::build::cells_of {path generator} {
+    if {[catch {cells $path} cells]} { error "cell list $path unreadable: $cells" }
+    set out [dict create]
+    dict for {name entry} $cells {
+        if {[lindex $entry 0] eq $generator} { dict set out $name [lindex $entry 1] }
+    }
+    if {![dict size $out]} { error "cell list $path lists no $generator cell" }
+    return $out
+}
+
 # Listed cells PREFIX_s, _m and _l of one generator, as size -> params
 proc hx::build::sizes {path generator prefix} {
     set out {}
