@@ -143,11 +143,8 @@ proc hx::build::cells_of {path generator} {
 # Listed cells PREFIX_s, _m and _l of one generator, as size -> params
 proc hx::build::sizes {path generator prefix} {
     set out {}
-    dict for {name entry} [cells $path] {
-        lassign $entry gen params
-        if {$gen eq $generator && [regexp "^${prefix}_(\[sml\])\$" $name -> s]} {
-            dict set out $s $params
-        }
+    dict for {name params} [cells_of $path $generator] {
+        if {[regexp "^${prefix}_(\[sml\])\$" $name -> s]} { dict set out $s $params }
     }
     if {[lsort [dict keys $out]] ne {l m s}} {
         error "$path must list ${prefix}_s, ${prefix}_m and ${prefix}_l ($generator)"

@@ -240,7 +240,7 @@ proc hx::rppd_array {name params} {
     set top [lindex [hx::rppd::track_y $l top outer] 1]
     set bbox [list [lindex $xb 0] $bot [lindex $xb 2] $top]
     set ring [hx::build::ring_around sub VSUB $bbox $tap_w]
-    lassign [dict get $ring outer] ox0 oy0 ox1 oy1
+    lassign [dict get $ring outer] - oy0 - oy1
     set k 0
     for {set i 0} {$i < $n} {incr i} {
         if {[lindex $row $i] ne "D"} { continue }
