@@ -15,23 +15,42 @@ CELLS    := $(shell tclsh flow/list_cells.tcl)
 HERVEX   := $(wildcard hervex/*.tcl) flow/make_cell.tcl cells/primitives.tcl
 export PDK_ROOT
 
-.PHONY: all kit primitives netlists ringcheck centroids ratios reports benches signoff test edges clean
+# The kit's KLayout PCells: KLAYOUT_PATH makes the library SG13_dev known.
+KLAYOUT_KIT := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
+NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
+NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
+NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
+
+.PHONY: all kit npn primitives netlists ringcheck centroids emitters ratios reports benches signoff test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
 kit:
 	@test -f "$(KITRC)" || { echo "no kit '$(KIT)' under $(PDK_ROOT): $(KITRC) is missing" >&2; exit 1; }
 
+# ---- The kit's npn13G2 PCell -----------------------------------------------
+
+# One KLayout run for each Nx that a listed cell of hx::npn_cc uses (NPN_NX
+# names others): build/npn/npn13G2_NxN.gds and its .geom, read by the
+# generator.
+npn: $(NPN_GDS)
+
+build/npn/npn13G2_Nx%.gds: klayout/npn13g2.py | kit
+	@test -d "$(KLAYOUT_KIT)" || { echo "no kit KLayout folder $(KLAYOUT_KIT)" >&2; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd nx=$* -rd out=build/npn -r klayout/npn13g2.py
+
 # ---- Primitives ------------------------------------------------------------
 
 primitives: $(CELLS:%=build/gds/%.gds)
 
 # One Magic run a cell: the GDS, build/netlists/CELL.spice and
-# build/rings/CELL.rings are written together.
+# build/rings/CELL.rings are written together. An npn array also waits for
+# the npn13G2 PCells.
 build/gds/%.gds: $(HERVEX) | kit
 	HX_CELLS=$* $(MAGIC) flow/make_cell.tcl </dev/null >build/$*.make.log 2>&1 || { cat build/$*.make.log; exit 1; }
 
 $(CELLS:%=build/gds/%.gds): | build
+$(NPN_CELLS:%=build/gds/%.gds): $(NPN_GDS)
 build:
 	mkdir -p build
 
@@ -69,6 +88,22 @@ centroids: kit | build
 	else echo "centroids: no report (Magic's output: build/centroids.out)"; tail -n 20 build/centroids.out; st=1; fi; \
 	exit $$st
 
+# ---- npn emitter centroids -------------------------------------------------
+
+# Q1 and Q8 emitter centroids of every listed npn array, read from the
+# emitter windows of the built GDS and the nets of the metal over them. Like
+# the mirror check it builds nothing, and the report or the check's lines
+# (build/emitters/check.txt) are printed as there.
+EM_REPORT := build/emitters/npn_cc_centroids.md
+EM_LINES  := build/emitters/check.txt
+emitters: kit | build
+	@rm -f $(EM_REPORT) $(EM_LINES)
+	@HX_BUILD=build $(MAGIC) checks/emitters.tcl </dev/null >build/emitters.out 2>&1; st=$$?; \
+	if [ $$st -eq 0 ] && [ -f $(EM_REPORT) ]; then cat $(EM_REPORT); \
+	elif [ -f $(EM_LINES) ]; then cat $(EM_LINES); st=1; \
+	else echo "emitters: no report (Magic's output: build/emitters.out)"; tail -n 20 build/emitters.out; st=1; fi; \
+	exit $$st
+
 # ---- rppd array ratios -----------------------------------------------------
 
 # The drawn ratio of every listed rppd array, read from signoff's extracted
@@ -85,14 +120,15 @@ ratios: kit | build
 	@tclsh checks/ratios.tcl build/extracted $(RT_LOG) $(RT_DIR)
 
 # committed copies of the generated reports
-reports: centroids ratios
+reports: centroids emitters ratios
 	cp $(CN_REPORT) doc/primitives/pmos_mirror_centroids.md
+	cp $(EM_REPORT) doc/primitives/npn_cc_centroids.md
 	cp $(RT_REPORT) doc/primitives/rppd_array_ratios.md
 
 # ---- Benches and sign-off --------------------------------------------------
 
 benches: build/benches/pair.spice build/benches/mirror.spice build/benches/mirror.sch \
-         build/benches/rppd.spice build/benches/rppd.sch
+         build/benches/rppd.spice build/benches/rppd.sch build/benches/npn_cc.spice
 
 build/benches/%.spice: benches/%.sch benches/netlist.sh
 	bash benches/netlist.sh $< $@
@@ -109,7 +145,7 @@ build/benches/rppd.sch: benches/rppd_sch.tcl benches/sch.tcl cells/primitives.tc
 # The centroid and ratio reports are built first, because sign-off compares
 # them with the committed ones.
 signoff: primitives benches
-	$(MAKE) --no-print-directory centroids ratios
+	$(MAKE) --no-print-directory centroids emitters ratios
 	signoff run signoff/primitives.toml
 
 # ---- Tests -----------------------------------------------------------------
@@ -125,7 +161,9 @@ test: kit primitives benches
 # and the ring check
 EDGE_LIST  := tests/cases/edges/cells.tcl
 EDGE_CELLS := $(shell HX_LIST=$(EDGE_LIST) tclsh flow/list_cells.tcl)
+EDGE_NX    := $(sort $(shell HX_LIST=$(EDGE_LIST) tclsh flow/list_cells.tcl hx::npn_cc nx))
 edges: kit | build
+	$(MAKE) --no-print-directory npn NPN_NX="$(EDGE_NX)"
 	HX_LIST=$(EDGE_LIST) HX_BUILD=build/edges HX_CELLS="$(EDGE_CELLS)" $(MAGIC) flow/make_cell.tcl </dev/null >build/edges.make.log 2>&1 || { cat build/edges.make.log; exit 1; }
 	signoff run tests/cases/edges/edges.toml --only drc,lvs
 	HX_LIST=$(EDGE_LIST) HX_BUILD=build/edges $(MAKE) --no-print-directory ringcheck RC_BUILD=build/edges

@@ -27,3 +27,9 @@ hx::cell mirror_l   hx::pmos_mirror {bits 6 nref 4 nbase 4 w 4 l 4 ndummy 2 tap_
 hx::cell rppd_s     hx::rppd_array {ratio 4     na 2 w 1 l 5  ndummy 1 tap_w 0.6}
 hx::cell rppd_m     hx::rppd_array {ratio 10.25 na 4 w 1 l 10 ndummy 1 tap_w 0.6}
 hx::cell rppd_l     hx::rppd_array {ratio 16    na 1 w 2 l 20 ndummy 2 tap_w 1}
+
+# npn13G2 1:8 common-centroid arrays with a dummy ring: nx is the kit PCell's
+# emitter count of every unit (lengths in um)
+hx::cell npn_s      hx::npn_cc {nx 1 tap_w 0.6}
+hx::cell npn_m      hx::npn_cc {nx 2 tap_w 0.6}
+hx::cell npn_l      hx::npn_cc {nx 4 tap_w 1}

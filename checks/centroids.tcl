@@ -156,7 +156,7 @@ proc centroids::judge {cell extpath text} {
 # cell the GDS defines is deleted from memory before and after, so a cell
 # drawn earlier in the same Magic cannot stand in for the file.
 proc centroids::extracted {cell gds workdir} {
-    set names [ringcheck::gds_structures $gds]
+    set names [hx::build::gds_structures $gds]
     if {$cell ni $names} {
         error "GDS $gds has no cell $cell (it has: [join $names {, }])"
     }
@@ -228,13 +228,8 @@ proc centroids::run {listpath builddir log} {
         hx::build::say $log "centroids: $msg"
         return 1
     }
-    set bad 0
-    set figures [dict create]
-    foreach cell $mirrors {
-        lassign [cell $cell [file join $builddir gds $cell.gds] [file join $dir ext]] ok lines fig
-        foreach line $lines { hx::build::say $log $line }
-        if {$ok} { dict set figures $cell $fig } else { incr bad }
-    }
+    set one {{builddir dir cell} {centroids::cell $cell [file join $builddir gds $cell.gds] [file join $dir ext]}}
+    lassign [ringcheck::each $log $mirrors [list apply $one $builddir $dir]] bad figures
     hx::build::say $log "centroids: [llength $mirrors] mirrors, $bad failed ($listpath)"
     if {$bad} { return 1 }
     hx::build::write_text $path [report_text $figures]

@@ -62,36 +62,6 @@ proc ringcheck::read_rings {path upm} {
     return $rings
 }
 
-# Structure names of a GDS stream. A stream that does not walk from HEADER to
-# ENDLIB in well-formed records is an error.
-proc ringcheck::gds_structures {path} {
-    if {![file isfile $path]} { error "no GDS $path" }
-    set f [open $path rb]
-    set data [read $f]
-    close $f
-    set size [string length $data]
-    set pos 0
-    set names {}
-    set first 1
-    while {1} {
-        if {$pos + 4 > $size} { error "GDS $path ends at byte $pos before ENDLIB" }
-        binary scan $data @${pos}Sucucu len type dtype
-        if {$first && $type != 0x00} { error "GDS $path does not start with a HEADER record" }
-        if {$len < 4 || $len % 2} {
-            error "GDS $path has a bad record length $len at byte $pos"
-        }
-        if {$pos + $len > $size} { error "GDS $path ends inside a record at byte $pos before ENDLIB" }
-        set first 0
-        if {$type == 0x06} {
-            set name [string range $data [expr {$pos + 4}] [expr {$pos + $len - 1}]]
-            lappend names [string trimright $name \0]
-        }
-        incr pos $len
-        if {$type == 0x04} { break }
-    }
-    return $names
-}
-
 # ---- Rectangles ------------------------------------------------------------
 
 proc ringcheck::clip {r b} {
@@ -490,24 +460,29 @@ proc ringcheck::names {mask} {
 # in for the file.
 proc ringcheck::layout {cell gds workdir} {
     variable masks
-    set names [gds_structures $gds]
+    set names [hx::build::gds_structures $gds]
     if {$cell ni $names} {
         error "GDS $gds has no cell $cell (it has: [join $names {, }])"
     }
     set flat ringcheck_flat_$cell
-    forget [concat $flat [lreverse $names]]
-    gds read $gds
-    if {$cell ni [cellname list allcells]} { error "Magic did not read cell $cell from $gds" }
-    load $cell
-    flatten $flat
-    load $flat
-    file mkdir $workdir
     set mag [file join $workdir $flat.mag]
-    file delete $mag
-    # A path given to save would rename the cell; the cell's folder is set.
-    cellname filepath $flat $workdir
-    save
     forget [concat $flat [lreverse $names]]
+
+    # The cells read are cleared again whatever happens
+    set bad [catch {
+        gds read $gds
+        if {$cell ni [cellname list allcells]} { error "Magic did not read cell $cell from $gds" }
+        load $cell
+        flatten $flat
+        load $flat
+        file mkdir $workdir
+        file delete $mag
+        # A path given to save would rename the cell; the cell's folder is set.
+        cellname filepath $flat $workdir
+        save
+    } msg opts]
+    forget [concat $flat [lreverse $names]]
+    if {$bad} { return -options $opts $msg }
     if {![file isfile $mag]} { error "Magic wrote no flat copy $mag" }
 
     # Classes by long type name
@@ -537,28 +512,28 @@ proc ringcheck::layout {cell gds workdir} {
 proc ringcheck::forget {cells} {
     load ringcheck_scratch -silent
     foreach c $cells {
-        if {$c in [cellname list allcells]} { cellname delete $c -noprompt }
+        if {$c ni [cellname list allcells]} { continue }
+        # A cell that others in memory use is deleted after them, such as
+        # a kit PCell that a generator placed in this Magic before.
+        forget [cellname list parents $c]
+        cellname delete $c -noprompt
     }
     foreach c $cells {
         if {$c in [cellname list allcells]} { error "cell $c cannot be cleared from Magic's memory" }
     }
 }
 
-# A .mag file's paint as a dict type -> rectangles in internal units (ipl a
-# lambda). Its coordinates are in lambda times the ratio of its magscale
-# line (1 1 without one). Label, property and checkpaint sections are
-# passed over. A triangle (a non-Manhattan piece, as in the npn13G2 device)
-# is dropped, so it can only make a ring fail. Any other line in a paint
-# section that is not a rectangle is an error.
-proc ringcheck::read_mag {path ipl} {
-    set f [open $path]
-    set text [read $f]
-    close $f
+# The lines of a .mag file's text as {n section k line}: its line number,
+# its section and the internal units (ipl a lambda) of one of the file's
+# units, which are lambda times the ratio of its magscale line (1 1 without
+# one). Blank lines, the magscale line and section headers are left out.
+proc ringcheck::mag_lines {path text ipl} {
     set out {}
     set section ""
     set n 0
     set num 1
     set den 1
+    set k $ipl
     foreach line [split $text \n] {
         incr n
         if {$section eq "" && [regexp {^magscale (\d+) (\d+)$} $line -> num den]} { continue }
@@ -567,8 +542,25 @@ proc ringcheck::read_mag {path ipl} {
             set k [expr {$ipl * $num / $den}]
             continue
         }
-        if {$section eq "" || $section in {labels properties checkpaint end}} { continue }
         if {[string trim $line] eq ""} { continue }
+        lappend out [list $n $section $k $line]
+    }
+    return $out
+}
+
+# A .mag file's paint as a dict type -> rectangles in internal units (ipl a
+# lambda). Label, property and checkpaint sections are passed over. A
+# triangle (a non-Manhattan piece, as in the npn13G2 device) is dropped, so
+# it can only make a ring fail. Any other line in a paint section that is
+# not a rectangle is an error.
+proc ringcheck::read_mag {path ipl} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach item [mag_lines $path $text $ipl] {
+        lassign $item n section k line
+        if {$section eq "" || $section in {labels properties checkpaint end}} { continue }
         if {[regexp {^tri -?\d+ -?\d+ -?\d+ -?\d+ [ns][ew]$} $line]} { continue }
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
             error "$path line $n: '$line' in section $section is not a rectangle"
@@ -606,6 +598,20 @@ proc ringcheck::cell {cell builddir} {
 }
 
 # ---- Entry -----------------------------------------------------------------
+
+# Each cell through cmd, which is called with the cell's name and returns
+# {ok lines figures}; the lines go to log. Returns the count of cells that
+# failed and the figures of those read, by cell.
+proc ringcheck::each {log cells cmd} {
+    set bad 0
+    set figures [dict create]
+    foreach cell $cells {
+        lassign [{*}$cmd $cell] ok lines fig
+        foreach line $lines { hx::build::say $log $line }
+        if {$ok} { dict set figures $cell $fig } else { incr bad }
+    }
+    return [list $bad $figures]
+}
 
 # A check over the listed cells, run by proc run with the list, the build
 # folder and a channel to BUILD/FOLDER/FILE, where its lines also go

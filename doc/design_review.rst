@@ -67,16 +67,18 @@ plan are listed in the table below.
        instead of one ring and calls a correct array open.
      - high (ring check verdict)
      - ``checks/ringcheck.tcl`` looks only at the band between the declared
-       outer and inner boxes, so tap inside the inner box plays no part. A
-       test on ``npn_cc`` itself waits for that array
-       (``unbuilt:npn_cc``).
-     - tests/ringcheck.test: ``ringcheck-npn13g2-inside`` places the kit's
-       npn13G2 device (Magic's generator, two emitters) in a ring and
-       checks both that its own tie lies inside the inner box and that the
-       ring passes. ``ringcheck-inner-ties`` draws four closed tie rings
-       and a loose tap square inside a good ring's inner box, one of them
-       touching its edge, and the ring passes. None yet on ``npn_cc``
-       (``unbuilt:npn_cc``).
+       outer and inner boxes, so tap inside the inner box plays no part.
+       ``hx::npn_cc`` declares an inner box that holds all 25 PCells and
+       the trunks beside them.
+     - tests/ringcheck.test: ``ringcheck-npn-cc`` reads ``npn_s`` as built
+       and finds each of its 25 units' own tie inside the declared inner
+       box, and the ring passes. ``ringcheck-npn13g2-inside`` places the
+       kit's npn13G2 device (Magic's generator, two emitters) in a ring,
+       and ``ringcheck-inner-ties`` draws four closed tie rings and a loose
+       tap square inside a good ring's inner box, one of them touching its
+       edge. ``make ringcheck`` in ``.ci/run`` runs the check on
+       ``npn_s``, ``npn_m`` and ``npn_l``, and ``make edges`` on
+       ``e_npn_min`` and ``e_npn_max``.
    * - DR4
      - The block diagram showed three npn, with a Q3 under R2, but
        ``npn_cc`` holds 1 + 8 active units. LVS would compare 9 devices
@@ -85,8 +87,14 @@ plan are listed in the table below.
      - The core is a two-transistor Kuijk-style cell made of the unit and
        the 8-unit group of one ``hx::npn_cc`` array, and the ring around
        them holds dummies only. Not built yet (``unbuilt:bandgap``).
-     - None yet. LVS of the bandgap in ``signoff/bandgap.toml`` will carry
-       it.
+     - For the array only: signoff's lvs of ``npn_s``, ``npn_m`` and
+       ``npn_l`` in ``signoff/primitives.toml`` matches Q1 and Q8 (its
+       eight units merged, 8 nx emitters) against the generated netlists.
+       A netlist with one Q8 unit less was reported as a mismatch (7
+       emitters against 8). Dummies with every terminal on ``VSUB`` are
+       dropped by that lvs, so a netlist with one dummy less still passed.
+       None yet for the core, where LVS of the bandgap in
+       ``signoff/bandgap.toml`` will carry it.
    * - DR5
      - CACE runs the netlisted bench and never the Tcl trim search. At res
        bcs IPTAT is 11 % high at a fixed code, so the datasheet would show

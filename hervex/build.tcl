@@ -90,6 +90,11 @@ proc hx::build::res {name model a b bulk w l} {
                 w $w l $l]
 }
 
+# Netlist npn13G2: collector, base, emitter and substrate, and its Nx
+proc hx::build::npn {name pins nx} {
+    return [dict create name $name model npn13G2 pins $pins params "Nx=$nx"]
+}
+
 # Generator result, ports in netlist order
 proc hx::build::finish {name ports devices rings} {
     set bbox ""
@@ -153,6 +158,36 @@ proc hx::build::sizes {path generator prefix} {
 }
 
 # ---- Output files ----------------------------------------------------------
+
+# Names of the structures in a GDS stream, in file order. A file that is no
+# well-formed stream up to its ENDLIB is an error.
+proc hx::build::gds_structures {path} {
+    if {![file isfile $path]} { error "no GDS $path" }
+    set f [open $path rb]
+    set data [read $f]
+    close $f
+    set size [string length $data]
+    set pos 0
+    set names {}
+    set first 1
+    while {1} {
+        if {$pos + 4 > $size} { error "GDS $path ends at byte $pos before ENDLIB" }
+        binary scan $data @${pos}Sucucu len type dtype
+        if {$first && $type != 0x00} { error "GDS $path does not start with a HEADER record" }
+        if {$len < 4 || $len % 2} {
+            error "GDS $path has a bad record length $len at byte $pos"
+        }
+        if {$pos + $len > $size} { error "GDS $path ends inside a record at byte $pos before ENDLIB" }
+        set first 0
+        if {$type == 0x06} {
+            set name [string range $data [expr {$pos + 4}] [expr {$pos + $len - 1}]]
+            lappend names [string trimright $name \0]
+        }
+        incr pos $len
+        if {$type == 0x04} { break }
+    }
+    return $names
+}
 
 # One line of a check, to stdout and to its file
 proc hx::build::say {chan line} {

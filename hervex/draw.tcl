@@ -44,10 +44,20 @@ proc hx::draw::via1_size {} {
     return [expr {[hx::rule V1.a] + 0.01}]
 }
 
+# Painted size of a cut type: Via2 and Via3 have the same border as Via1
+proc hx::draw::cut_size {type} {
+    switch -- $type {
+        via1    { return [via1_size] }
+        via2    { return [expr {[hx::rule V2.a] + 0.01}] }
+        via3    { return [expr {[hx::rule V3.a] + 0.01}] }
+        default { return [hx::rule Cnt.a] }
+    }
+}
+
 # One square cut centred at (cx, cy). Magic writes a painted square of
 # exactly the cut size as one cut.
 proc hx::draw::cut {type cx cy} {
-    set a [expr {$type eq "via1" ? [via1_size] : [hx::rule Cnt.a]}]
+    set a [cut_size $type]
     set h [expr {$a / 2.0}]
     rect $type [snap [expr {$cx - $h}]] [snap [expr {$cy - $h}]] \
         [snap [expr {$cx - $h + $a}]] [snap [expr {$cy - $h + $a}]]

@@ -8,7 +8,7 @@ namespace eval hx {
 }
 
 # Sources in load order
-foreach f {rules draw params netlist mos ring pair mirror rppd build} {
+foreach f {rules draw params netlist mos ring pair mirror rppd npn build} {
     source [file join $hx::dir $f.tcl]
 }
 package provide hervex 0.1

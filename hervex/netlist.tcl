@@ -23,7 +23,8 @@ proc hx::netlist::text {name result} {
     # Subcircuit
     append out ".subckt $name [join $ports { }]\n"
     foreach dev [dict get $result devices] {
-        # A resistor has its pins as a list, a MOS device d g s b
+        # A resistor or npn13G2 has its pins as a list, a MOS device d g s
+        # b. An npn13G2 is sized by its params (Nx), the others by w and l.
         if {[dict exists $dev pins]} {
             set ends [dict get $dev pins]
             set tail ""
@@ -31,7 +32,11 @@ proc hx::netlist::text {name result} {
             set ends [lmap k {d g s b} { dict get $dev $k }]
             set tail " ng=[dict get $dev ng] m=[dict get $dev m]"
         }
-        set size "w=[num [dict get $dev w]]u l=[num [dict get $dev l]]u"
+        if {[dict exists $dev params]} {
+            set size [dict get $dev params]
+        } else {
+            set size "w=[num [dict get $dev w]]u l=[num [dict get $dev l]]u"
+        }
         append out "[dict get $dev name] [join $ends { }] [dict get $dev model] $size$tail\n"
     }
     append out ".ends\n"

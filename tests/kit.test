@@ -12,7 +12,7 @@ namespace eval kit_t {
     # writes into the build/ beside it.
     variable copy [file join $tmp repo]
     file mkdir $copy
-    foreach p {Makefile hervex flow cells} {
+    foreach p {Makefile hervex flow cells klayout} {
         file copy [file join $hxt::root $p] [file join $copy $p]
     }
     # sky130A is installed on this machine, and its PDK variable names it.

@@ -20,13 +20,14 @@ namespace eval netlist_t {
 
 # Reads one subcircuit as hx::netlist::text writes it. A line other than a
 # comment, the .subckt line, a MOS line with all of w, l, ng and m, an rppd
-# line with w and l, or .ends is an error naming the line, so no missing
-# value is read as zero.
+# line with w and l, an npn13G2 line with Nx, or .ends is an error naming the
+# line, so no missing value is read as zero.
 proc netlist_t::parse {text} {
     variable num
     variable int
     set dev "^(X\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) w=($num)u l=($num)u ng=($int) m=($int)\$"
     set res "^(X\\S+) (\\S+) (\\S+) (\\S+) (rppd) w=($num)u l=($num)u\$"
+    set npn "^(X\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (npn13G2) (Nx=$int)\$"
     set state before
     set n 0
     set devices {}
@@ -49,6 +50,9 @@ proc netlist_t::parse {text} {
                 } elseif {[regexp $res $line -> dn a b bulk model w l]} {
                     lappend devices [dict create name $dn model $model \
                                          pins [list $a $b $bulk] w $w l $l]
+                } elseif {[regexp $npn $line -> dn c b e bulk model params]} {
+                    lappend devices [dict create name $dn model $model \
+                                         pins [list $c $b $e $bulk] params $params]
                 } else {
                     error "netlist line $n: not a device line with w, l, ng, m: $line"
                 }
@@ -92,6 +96,10 @@ proc netlist_t::compare {parsed returned} {
         if {$p eq "" || $r eq ""} { continue }
         set words [expr {[dict exists $r pins] ? {name model pins} : {name model d g s b}}]
         set sizes [expr {[dict exists $r pins] ? {w l} : {w l ng m}}]
+        if {[dict exists $r params]} {
+            lappend words params
+            set sizes {}
+        }
         set kind_ok 1
         foreach k $words {
             if {![dict exists $p $k] || [dict get $p $k] ne [dict get $r $k]} {
@@ -180,6 +188,26 @@ proc netlist_t::hand {generator params} {
             return [dict create ports {A1 A2 B1 B2 VSUB} devices $devices \
                 drawn $bars netlisted $bars]
         }
+        hx::npn_cc {
+            # Rows bottom up, columns left to right: Q1 at the centre of
+            # the 5 x 5, Q8 in the 3 x 3 around it, dummies on VSUB outside
+            set devices {}
+            set q8 0
+            set d 0
+            for {set j 0} {$j < 5} {incr j} {
+                for {set i 0} {$i < 5} {incr i} {
+                    if {$i == 2 && $j == 2} {
+                        lappend devices [hx::build::npn XQ1 {C1 B1 E1 VSUB} $nx]
+                    } elseif {abs($i - 2) <= 1 && abs($j - 2) <= 1} {
+                        lappend devices [hx::build::npn XQ8_[incr q8] {C8 B8 E8 VSUB} $nx]
+                    } else {
+                        lappend devices [hx::build::npn XD[incr d] {VSUB VSUB VSUB VSUB} $nx]
+                    }
+                }
+            }
+            return [dict create ports {C1 B1 E1 C8 B8 E8 VSUB} devices $devices \
+                drawn 25 netlisted 25]
+        }
     }
     error "no hand count for $generator"
 }
@@ -234,12 +262,26 @@ proc netlist_t::check_hand {cell} {
     return $out
 }
 
-# Drawn gates (rppd bodies for an array) against netlist ng (bar lines) and
-# the hand count
+# Placed npn13G2 PCells of a saved cell, as its use lines of the PCell cell
+proc netlist_t::units {mag nx} {
+    return [llength [regexp -all -line -inline "^use npn13G2_Nx$nx " $mag]]
+}
+
+# Drawn gates (rppd bodies for an array, placed PCells for an npn array)
+# against netlist ng (bar or device lines) and the hand count
 proc netlist_t::check_drawn {cell} {
     variable cells
     lassign [dict get $cells $cell] generator params
     set b [build $cell]
+    if {$generator eq "hx::npn_cc"} {
+        set h [hand $generator $params]
+        set placed [units [dict get $b mag] [dict get $params nx]]
+        set lines [llength [dict get [parse [dict get $b spice]] devices]]
+        set out {}
+        if {$placed != [dict get $h drawn]} { lappend out "$placed units placed, [dict get $h drawn] by hand" }
+        if {$lines != [dict get $h netlisted]} { lappend out "$lines device lines, [dict get $h netlisted] by hand" }
+        return $out
+    }
     set bars [expr {$generator eq "hx::rppd_array"}]
     set g [gates [dict get $b mag] [expr {$bars ? "ppolyres" : {hvnmos hvpmos hvnfet hvpfet}}]]
     set ng 0

@@ -144,6 +144,38 @@ test ringcheck-npn13g2-inside "a good ring around the kit's npn13G2 device passe
     list [expr {$ties > 0}] [rct::check rc_npn]
 } -result {1 {1 {{rc_npn ring 1 sub: closed, contacted}}}}
 
+# DR3 on the array itself: npn_s as built, 25 PCells each with its own
+# substrate tie, all inside the declared inner box. Each unit's tie is found
+# as tap inside that unit's PCell box, placed at (i px, j py).
+test ringcheck-npn-cc "npn_s: every unit's own tie lies inside the inner box, and the ring passes (DR3)" -body {
+    foreach d {gds rings} {
+        file copy -force [file join $hxt::root build $d npn_s.$d] [file join $rct::build $d npn_s.$d]
+    }
+    set g [hx::npn::geometry npn13G2_Nx1.geom [hxt::slurp [file join $hxt::root build npn npn13G2_Nx1.geom]]]
+    lassign [dict get $g activ] ax0 ay0 ax1 ay1
+    set px [expr {$ax1 - $ax0}]
+    set py [expr {$ay1 - $ay0}]
+    set layout [ringcheck::layout npn_s [file join $rct::build gds npn_s.gds] [file join $rct::tmp npn_cc]]
+    set upm [ringcheck::upm]
+    set inner [dict get [lindex [ringcheck::read_rings [file join $rct::build rings npn_s.rings] $upm] 0] inner]
+    set units 0
+    for {set j 0} {$j < 5} {incr j} {
+        for {set i 0} {$i < 5} {incr i} {
+            lassign [dict get $g bbox] x0 y0 x1 y1
+            set box [lmap {v o} [list $x0 [expr {$i * $px}] $y0 [expr {$j * $py}] $x1 [expr {$i * $px}] $y1 [expr {$j * $py}]] {
+                expr {int(round(($v + $o) * $upm))}
+            }]
+            set own 0
+            foreach r [dict get $layout tap_sub] {
+                set c [ringcheck::clip $r $box]
+                if {$c ne "" && [ringcheck::clip $c $inner] eq $c} { set own 1; break }
+            }
+            incr units $own
+        }
+    }
+    list $units [rct::check npn_s]
+} -result {25 {1 {{npn_s ring 1 sub: closed, contacted}}}}
+
 # The check reads the flattened layout: a ring in a subcell placed with an
 # offset is found where its top-level boxes say. getcell puts the child's
 # bounding box, here its ring's outer box, at the box's lower left corner.

@@ -37,9 +37,11 @@ proc rules_t::load {} {
     }
 }
 
-# JSON keys replace '.' with '_' and hold the Metal2 rules under Mn_*.
+# JSON keys replace '.' with '_' and hold the Metal2 to Metal5 rules under
+# Mn_*, the Via2 to Via4 rules under Vn_*.
 proc rules_t::json_key {name} {
-    if {[string match M2.* $name]} { set name Mn.[string range $name 3 end] }
+    if {[regexp {^M[2-5]\.} $name]} { set name Mn.[string range $name 3 end] }
+    if {[regexp {^V[2-4]\.} $name]} { set name Vn.[string range $name 3 end] }
     return [string map {. _} $name]
 }
 

@@ -39,3 +39,8 @@ hx::cell e_rppd_max     hx::rppd_array {ratio 63   na 1  w 0.5   l 0.5   ndummy 
 hx::cell e_rppd_big     hx::rppd_array {ratio 1    na 32 w 10    l 50    ndummy 4 tap_w 5}
 hx::cell e_rppd_par     hx::rppd_array {ratio 6.5  na 1  w 1     l 2     ndummy 2 tap_w 0.6}
 hx::cell e_rppd_odd     hx::rppd_array {ratio 2.25 na 1  w 1.005 l 2.505 ndummy 3 tap_w 0.455}
+
+# npn13G2 arrays at the PCell's least and greatest Nx, with the narrowest
+# and the widest ring (lengths in um)
+hx::cell e_npn_min      hx::npn_cc {nx 1  tap_w 0.32}
+hx::cell e_npn_max      hx::npn_cc {nx 10 tap_w 5}

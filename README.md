@@ -9,20 +9,24 @@ and a sign-off report.
 
 Release 1 is partly built. The Tcl package `hervex/` draws closed guard
 rings (substrate and n-well), the symmetric sg13_hv_nmos differential pair,
-the binary-grouped sg13_hv_pmos mirror and the rppd ratio array, each at
-three sizes, and `make ringcheck` confirms in the built GDS that every ring
-is closed and contacted. The npn13G2 array, the ring check's strap trace,
-the kit-LVS peer, the rule script and the bandgap are not built yet, and
-`signoff/pending` lists every such part.
+the binary-grouped sg13_hv_pmos mirror, the rppd ratio array and the
+npn13G2 1:8 common-centroid array, each at three sizes, and
+`make ringcheck` confirms in the built GDS that every ring is closed and
+contacted. The PMOS pair, the ring check's strap trace, the kit-LVS peer,
+the rule script and the bandgap are not built yet, and `signoff/pending`
+lists every such part, together with the npn array's dVBE rows, which the
+kit's device model puts out of reach.
 
 ## 1. Use
 
 The main job and the tests are run from the repository's root.
 
     make            # generate every primitive, netlist the benches, sign off
+    make npn        # the kit's npn13G2 PCell for every Nx in use, through KLayout
     make ringcheck  # every listed cell's guard rings, read from its GDS
     make centroids  # every listed mirror's group centroids, read from its GDS
     make ratios     # every listed rppd array's drawn ratio, read from its extraction
+    make emitters   # every listed npn array's emitter centroids, read from its GDS
     make test       # the tests, as .ci/run calls them
 
 `make netlists` copies the generated LVS netlists from `build/netlists/` to
@@ -38,6 +42,12 @@ netlist and compares their squares with the listed ratio, with the bench's
 R_B/R_A at tt and with a hand calculation of R_A, and writes
 `build/ratios/rppd_array_ratios.md`, which `make reports` copies in the
 same way.
+`make emitters` reads each npn array's emitter windows and their nets from
+the built GDS and writes the centroids of Q1 and Q8 to
+`build/emitters/npn_cc_centroids.md`, which `make reports` copies in the
+same way. `make npn` runs `klayout/npn13g2.py` with `KLAYOUT_PATH` set to
+the kit's KLayout folder, once for each Nx that a listed or edge cell uses,
+and `make primitives` calls it first.
 `make edges` builds cells at the edges of every parameter range
 (`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs and the ring
 check on them.
@@ -64,13 +74,15 @@ The generators built so far are listed below, with lengths in um.
 | `hx::ring` | a substrate ring (p+ tap, `VSUB`) around an sg13_hv_nmos row, or an n-well ring (n+ tap, `VNW`) around an sg13_hv_pmos row | `D G S VSUB` or `D G S VNW` | `kind` (sub, nwell), `inner_w`, `inner_h`, row `w l nf`, `tap_w` |
 | `hx::nmos_pair` | sg13_hv_nmos pair, nf fingers a side in A B B A units over `D1 S D2 S D1`, dummies at both ends on `VSUB`, substrate ring | `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (even), `ndummy`, `tap_w` |
 | `hx::pmos_mirror` | sg13_hv_pmos mirror in one row of two-finger units (`S D S`): reference, base and binary groups of 1, 2, 4 … units, interdigitated about the row centre, dummies on `VNW`, n-well ring; optional series switch fingers | `DR DB D0 … G S VNW`, with switches also `OUT RO TON T0 …` | `bits`, `nref`, `nbase` (units), `w`, `l`, `ndummy`, `tap_w`, `switches` |
+| `hx::npn_cc` | 5 × 5 of the kit's npn13G2 PCell: Q1 the unit at the centre, Q8 the eight units around it, sixteen dummies on `VSUB` in the outer ring, emitters on wide Metal3 and Metal4 with via arrays, substrate ring around the whole array | `C1 B1 E1 C8 B8 E8 VSUB` | `nx` (emitters a unit, 1 to 10), `tap_w` |
 | `hx::rppd_array` | two rppd resistors of identical unit bars in one row, A of `na` bars in series and B of `ratio` × `na` units (series segments of parallel bars where that is not whole), interleaved about the row centre, dummy bars on `VSUB`, substrate ring | `A1 A2 B1 B2 VSUB` | `ratio` (R_B/R_A), `na`, `w`, `l` (bar), `ndummy`, `tap_w` |
 
 A generator also refuses a row whose diffusion would lie farther than LU.a
 (p+ in an n-well) or LU.b (n+ in the substrate), 20 um, from its ring's
 tap. The pair's design and figures are in `doc/primitives/nmos_pair.md`,
-the mirror's in `doc/primitives/pmos_mirror.md` and the rppd array's in
-`doc/primitives/rppd_array.md`.
+the mirror's in `doc/primitives/pmos_mirror.md`, the rppd array's in
+`doc/primitives/rppd_array.md` and the npn array's in
+`doc/primitives/npn_cc.md`.
 
 ## 3. Cells and figures
 
@@ -154,10 +166,11 @@ The folders of the repository hold the following.
 
 | folder | contents |
 |---|---|
-| `hervex/` | the package: `rules.tcl` (SG13G2 rules by deck name), `draw.tcl`, `params.tcl`, `netlist.tcl`, `mos.tcl`, `ring.tcl`, `pair.tcl`, `mirror.tcl`, `rppd.tcl`, `build.tcl` |
+| `hervex/` | the package: `rules.tcl` (SG13G2 rules by deck name), `draw.tcl`, `params.tcl`, `netlist.tcl`, `mos.tcl`, `ring.tcl`, `pair.tcl`, `mirror.tcl`, `rppd.tcl`, `npn.tcl`, `build.tcl` |
+| `klayout/` | `npn13g2.py`, the kit's npn13G2 PCell written to GDS for `hx::npn_cc` (`make npn`) |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
-| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`) and `ratios.tcl` (`make ratios`) |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`) and `emitters.tcl` (`make emitters`) |
 | `netlists/` | generated LVS netlists, committed (`make netlists`) |
 | `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl` |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |

@@ -1,0 +1,153 @@
+# npn13G2 common-centroid array (hx::npn_cc)
+
+## 1. Design
+
+`hx::npn_cc` places 25 units of the kit's npn13G2 in a 5 × 5 array inside a
+substrate guard ring. Q1 is the unit at the centre, Q8 the eight units
+around it, and the sixteen units of the outer ring are dummies with
+collector, base and emitter on `VSUB`. Every unit is the same PCell cell,
+placed by translation only, so the centroids of Q1 and Q8 coincide and every
+active unit has the same neighbours on all four sides. The units abut on
+their own Activ rings, and the pitch is the PCell's Activ width and height
+(6.3 × 6.71 um at Nx = 1, 1.85 um wider for each further emitter).
+
+The device is drawn by the kit's SG13_dev PCell and never by Hervex.
+`klayout/npn13g2.py` (`make npn`) writes it for the given Nx to
+`build/npn/npn13G2_NxN.gds`, with a small `.geom` file that lists the
+PCell's box, its Activ, its pins C, B (Metal1) and E (Metal2) and each
+emitter window as KLayout read them from the cell. The generator reads the
+GDS into Magic after `gds readonly true`, so the device's layers reach the
+output exactly as the PCell drew them, and places its wiring on the pins of
+the `.geom` file. A missing or unreadable GDS or `.geom` stops the generator
+with an error that names the file and `make npn`.
+
+Each unit is wired in the same way. The collector goes up and the base down
+on a Metal1 stub to a Metal2 track in the channel between two unit rows, one
+track for each net of that row. The emitter leaves the PCell's Metal2 plate
+through four Via2, rises on a 0.9 um Metal3 stub and lands through four Via3
+on a 0.9 um Metal4 track. The tracks end on Metal3 trunks left and right of
+the array, one trunk for each port, and the `VSUB` tracks run on to the
+ring's Metal1 on both sides. Every via on the emitter path is doubled or
+quadrupled because one SG13G2 via is about 9 ohm, while the base and
+collector carry only their own device's current to a diode node.
+
+The PCell draws its own substrate tie around every unit. The ring's inner
+box is drawn around all 25 PCells and the trunks, so those ties lie inside
+it and the ring check, which reads only the band between the outer and the
+inner box, sees one closed ring (DR3).
+
+The ports are listed in the table below. They are labelled on the left
+trunks (Metal3) and on the ring's left side (Metal1).
+
+| port | net |
+|---|---|
+| C1, B1, E1 | collector, base and emitter of Q1, the single unit |
+| C8, B8, E8 | collector, base and emitter of Q8, eight units in parallel |
+| VSUB | substrate ring, the PCells' own ties and every dummy terminal |
+
+## 2. Cells
+
+The three signed-off sizes of `cells/primitives.tcl` are given below. Area
+and wiring capacitance come from signoff's drc, lvs and pex of the three
+cells at the run named in section 3.
+
+| cell | Nx | tap_w (um) | emitters Q1 / Q8 | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| npn_s | 1 | 0.6 | 1 / 8 | 1782.6 | 130.3 |
+| npn_m | 2 | 0.6 | 2 / 16 | 2119.4 | 162.7 |
+| npn_l | 4 | 1 | 4 / 32 | 2884.1 | 227.4 |
+
+The netlist written from the parameters holds one `XQ1`, eight `XQ8_k` and
+sixteen `XD` lines of `npn13G2 Nx=N`. Signoff's lvs merges the eight Q8
+units into one device of 8 Nx emitters and drops the dummies, whose
+terminals are all on `VSUB`. A netlist with one Q8 unit left out was
+reported as a mismatch (7 emitters against 8), and one with a dummy left
+out still matched, so the dummy count is held by `tests/npn.test` and not by
+lvs.
+
+## 3. dVBE
+
+The bench `npn` (`benches/npn_cc.sch`, written by hand, netlisted by
+`make benches`) feeds 10 uA from VDD into each side of each size, Q1 and Q8
+diode-connected (collector and base on one node) with the emitters and
+`VSUB` on ground. 10 uA is the bandgap core's branch current at 27 degC.
+VT is k T / q at the run's temperature, from a B source on `temper`. The
+figures are listed below.
+
+| figure | meaning |
+|---|---|
+| vtln8_mv | VT ln 8 at the run's temperature |
+| dvbe_X_mv | V(Q1) − V(Q8) of size X |
+| dvbe_err_X_pct | 100 (dvbe / (VT ln 8) − 1), rows npn_dvbe_s, _m, _l |
+
+The figures below come from `signoff sim signoff/primitives.toml npn` on
+the extracted cells at the corners of the primitives' specification. The
+limit of the three rows is −1 to 1 %.
+
+| cell | tt (%) | ss_wcs_3v0_hot (%) | ff_bcs_3v6_cold (%) | dVBE at tt (mV) |
+|---|---|---|---|---|
+| npn_s | 2.809 | 4.495 | 1.612 | 55.296 |
+| npn_m | 2.562 | 4.256 | 1.385 | 55.163 |
+| npn_l | 2.442 | 4.140 | 1.276 | 55.098 |
+
+The rows are out of reach with the kit's model, and stand in
+`signoff/pending` with their best figures. The npn13G2 card has nf = 1.018
+and tnf = 1.5e-4 /K, and its collector current goes as exp(VBE / (nf VT)),
+so any 1:8 pair at equal currents reads nf VT ln 8. That alone is 1.8 % high
+at 27 degC, 3.3 % at 125 degC and 0.8 % at −40 degC. Three attempts were
+run on the extracted cells by changing the bench's current with
+`signoff sim signoff/primitives.toml npn --at ibias=I`. The table below
+gives the worst corner of each size.
+
+| ibias | npn_s (%) | npn_m (%) | npn_l (%) | where the worst lies |
+|---|---|---|---|---|
+| 10 uA | 4.495 | 4.256 | 4.140 | ss_wcs_3v0_hot |
+| 1 uA | 4.095 | 4.090 | 4.111 | ss_wcs_3v0_hot |
+| 100 nA | 4.330 | 4.524 | 4.847 | ss_wcs_3v0_hot |
+
+At 1 uA and 100 nA the tt figures are 2.34 to 2.38 %, so lowering the
+current removes the series-resistance part but not the floor. Two further
+runs were made on a plain 1:8 pair of npn13G2 (Nx = 1) without layout, in a
+scratch folder outside the repository. With the collector current forced
+equal (the base fed by a voltage follower) instead of the diode connection,
+the error at 27 degC moved by 0.02 % or less. With a copy of the model card
+edited to nf = 1.0 and tnf = 0, it fell to +0.50 % at 100 nA and +0.97 % at
+10 uA. The floor therefore lies in the device model, and no placement,
+wiring or bias of the array meets ±1 % at 27 degC or 125 degC.
+
+The crossings were run once outside CI with `--at temp=-40` and
+`--at temp=125` over all three process corners. ss_wcs at −40 degC gives
+1.98 % (npn_s) and ff_bcs at 125 degC 4.31 %, both inside the span of the
+table above. The bench's supply only feeds its two current sources.
+
+## 4. Emitter wiring
+
+Signoff's extraction gives the npn13G2 nets no wire resistance, so the
+figures of section 3 carry none. By hand, with the kit's 88 mohm per square
+for Metal2 to Metal4 and 9 ohm a via, Q1's emitter path in npn_s is four
+Via2 (2.25 ohm), the Metal3 stub (0.15 ohm), four Via3 (2.25 ohm), 19.2 um
+of 0.9 um Metal4 to the left E1 trunk (1.88 ohm) and four Via3 onto the
+trunk (2.25 ohm), about 8.8 ohm in all, or 88 uV at 10 uA. Each Q8 unit
+carries 1.25 uA, and its own vias and its share of the E8 tracks and trunk
+add about 20 uV. On silicon the array therefore adds about +70 uV to dVBE at
+10 uA, +0.13 % at 27 degC, on top of the model's figure.
+
+## 5. Centroids
+
+`make emitters` (`checks/emitters.tcl`) reads every emitter window of each
+built GDS, finds its net by the metal connected to it, and writes the
+centroids of Q1's and Q8's emitters and their offset to
+`doc/primitives/npn_cc_centroids.md`, which sign-off compares with the one it
+builds. For npn_s the two centroids lie at (2 px, 2 py) = (12.6, 13.42) um,
+the centre of the array, which `tests/emitters.test` compares with the
+reader's figures as a hand calculation from the placement.
+
+## 6. Checks
+
+Drc (the kit's KLayout deck), lvs and pex pass on the three cells in
+`signoff run signoff/primitives.toml`, and `make ringcheck` finds each
+ring closed and contacted. `tests/ringcheck.test` (`ringcheck-npn-cc`)
+reads npn_s as built, finds each unit's own tie inside the declared inner
+box and the ring passing. The parameter-edge cells `e_npn_min` (Nx = 1,
+tap_w 0.32) and `e_npn_max` (Nx = 10, tap_w 5) go through drc, lvs and the
+ring check in `make edges`.
