@@ -87,34 +87,40 @@ the mirror's in `doc/primitives/pmos_mirror.md`, the rppd array's in
 ## 3. Cells and figures
 
 The cells below come from `signoff run signoff/primitives.toml` in the
-`.ci/run` of a fresh clone at commit f1248e4 (2026-12-25). Drc, lvs, pex
-and rebuilt pass on all fifteen, and the verdict is SIGNOFF OPEN with only
-the rows of the npn13G2 array, which is not built yet, open. Offsets and
-ratio errors are the worst of the three corners, on the extracted netlist
-with `parasitics = "rc"`, and the drain capacitances are at tt. The
-mirror's figures are the worst binary group's ratio error and the largest
-|DNL| of each size (row mirror_dnl judges the 6-bit sizes), and the rppd
-array's is R_B/R_A against the listed ratio.
+`.ci/run` of a fresh clone at commit ab624a0 (2026-12-25). Drc, lvs, pex
+and rebuilt pass on all eighteen, and the verdict is SIGNOFF OPEN with only
+the three dVBE rows of the npn13G2 array open. The kit's npn13G2 model
+(nf = 1.018) puts those rows out of reach, as `doc/primitives/npn_cc.md`
+shows with three recorded attempts. Offsets, ratio errors and dVBE errors
+are the worst of the three corners, on the extracted netlist with
+`parasitics = "rc"`, and the drain capacitances are at tt. The mirror's
+figures are the worst binary group's ratio error and the largest |DNL| of
+each size (row mirror_dnl judges the 6-bit sizes), the rppd array's is
+R_B/R_A against the listed ratio, and the npn array's is VBE(Q1) − VBE(Q8)
+at 10 uA a side against VT ln 8.
 
-| cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) | ratio error (%, limit ±0.5) | DNL (LSB, limit 0.5) |
-|---|---|---|---|---|---|---|---|
-| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | | | | |
-| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | | | | |
-| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | | | | |
-| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | | | | |
-| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | | | | |
-| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | | | | |
-| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 | 9.61 / 7.31 | | |
-| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 | | |
-| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 | | |
-| mirror_s | hx::pmos_mirror 1/1, 4 bits, nref 3, nbase 4 | 856.9 | 133.4 | | | 0.0041 | 0.00006 |
-| mirror_m | hx::pmos_mirror 2/2, 6 bits, nref 8, nbase 8 | 5844.2 | 957.7 | | | 0.119 | 0.0015 |
-| mirror_l | hx::pmos_mirror 4/4, 6 bits, nref 4, nbase 4 | 11589.5 | 1655.0 | | | 0.177 | 0.0021 |
-| rppd_s | hx::rppd_array 1/5, ratio 4, na 2 | 238.7 | 19.8 | | | −0.031 | |
-| rppd_m | hx::rppd_array 1/10, ratio 10.25, na 4 | 1201.5 | 120.0 | | | −0.082 | |
-| rppd_l | hx::rppd_array 2/20, ratio 16, na 1 | 1526.2 | 127.2 | | | 0.012 | |
+| cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) | ratio error (%, limit ±0.5) | DNL (LSB, limit 0.5) | dVBE error (%, limit ±1) |
+|---|---|---|---|---|---|---|---|---|
+| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | | | | | |
+| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | | | | | |
+| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | | | | | |
+| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | | | | | |
+| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | | | | | |
+| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | | | | | |
+| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 | 9.61 / 7.31 | | | |
+| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 | | | |
+| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 | | | |
+| mirror_s | hx::pmos_mirror 1/1, 4 bits, nref 3, nbase 4 | 856.9 | 133.4 | | | 0.0041 | 0.00006 | |
+| mirror_m | hx::pmos_mirror 2/2, 6 bits, nref 8, nbase 8 | 5844.2 | 957.7 | | | 0.119 | 0.0015 | |
+| mirror_l | hx::pmos_mirror 4/4, 6 bits, nref 4, nbase 4 | 11589.5 | 1655.0 | | | 0.177 | 0.0021 | |
+| rppd_s | hx::rppd_array 1/5, ratio 4, na 2 | 238.7 | 19.8 | | | −0.031 | | |
+| rppd_m | hx::rppd_array 1/10, ratio 10.25, na 4 | 1201.5 | 120.0 | | | −0.082 | | |
+| rppd_l | hx::rppd_array 2/20, ratio 16, na 1 | 1526.2 | 127.2 | | | 0.012 | | |
+| npn_s | hx::npn_cc nx 1 | 1782.6 | 131.6 | | | | | 4.49 |
+| npn_m | hx::npn_cc nx 2 | 2119.4 | 164.0 | | | | | 4.26 |
+| npn_l | hx::npn_cc nx 4 | 2884.1 | 228.7 | | | | | 4.14 |
 
-At the same commit all twenty-three cells of `make edges` pass drc and lvs,
+At the same commit all twenty-five cells of `make edges` pass drc and lvs,
 `make ringcheck` finds the ring of every cell above and of every edge cell
 closed and contacted, and sign-off reports the planted faults `ring_cut`
 (`doc/checks/ringcheck.md`) and `bar_short` (`doc/primitives/rppd_array.md`)
@@ -172,11 +178,11 @@ The folders of the repository hold the following.
 | `cells/` | `primitives.tcl`, the cells that are signed off |
 | `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`) and `emitters.tcl` (`make emitters`) |
 | `netlists/` | generated LVS netlists, committed (`make netlists`) |
-| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl` |
+| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written by hand |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
-| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, and `ratios/`, extracted rppd netlists written by hand) |
+| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written by hand, and `emitters/`, a script that writes npn arrays with units moved or dropped) |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `bar_short.patch`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests (none yet) |
-| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid report and rppd ratio report), `checks/` (the ring check) |
+| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio and npn emitter centroid reports), `checks/` (the ring check) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |

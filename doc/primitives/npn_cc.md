@@ -48,14 +48,13 @@ trunks (Metal3) and on the ring's left side (Metal1).
 ## 2. Cells
 
 The three signed-off sizes of `cells/primitives.tcl` are given below. Area
-and wiring capacitance come from signoff's drc, lvs and pex of the three
-cells at the run named in section 3.
+and wiring capacitance come from the sign-off run named in section 3.
 
 | cell | Nx | tap_w (um) | emitters Q1 / Q8 | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|
-| npn_s | 1 | 0.6 | 1 / 8 | 1782.6 | 130.3 |
-| npn_m | 2 | 0.6 | 2 / 16 | 2119.4 | 162.7 |
-| npn_l | 4 | 1 | 4 / 32 | 2884.1 | 227.4 |
+| npn_s | 1 | 0.6 | 1 / 8 | 1782.6 | 131.6 |
+| npn_m | 2 | 0.6 | 2 / 16 | 2119.4 | 164.0 |
+| npn_l | 4 | 1 | 4 / 32 | 2884.1 | 228.7 |
 
 The netlist written from the parameters holds one `XQ1`, eight `XQ8_k` and
 sixteen `XD` lines of `npn13G2 Nx=N`. Signoff's lvs merges the eight Q8
@@ -80,9 +79,11 @@ figures are listed below.
 | dvbe_X_mv | V(Q1) − V(Q8) of size X |
 | dvbe_err_X_pct | 100 (dvbe / (VT ln 8) − 1), rows npn_dvbe_s, _m, _l |
 
-The figures below come from `signoff sim signoff/primitives.toml npn` on
-the extracted cells at the corners of the primitives' specification. The
-limit of the three rows is −1 to 1 %.
+The figures below come from `signoff run signoff/primitives.toml` in the
+`.ci/run` of a fresh clone at commit ab624a0 (2026-12-25), on the extracted
+cells at the corners of the primitives' specification, and dVBE at tt from
+`signoff sim signoff/primitives.toml npn` on the same clone. The limit of
+the three rows is −1 to 1 %.
 
 | cell | tt (%) | ss_wcs_3v0_hot (%) | ff_bcs_3v6_cold (%) | dVBE at tt (mV) |
 |---|---|---|---|---|
@@ -95,9 +96,10 @@ The rows are out of reach with the kit's model, and stand in
 and tnf = 1.5e-4 /K, and its collector current goes as exp(VBE / (nf VT)),
 so any 1:8 pair at equal currents reads nf VT ln 8. That alone is 1.8 % high
 at 27 degC, 3.3 % at 125 degC and 0.8 % at −40 degC. Three attempts were
-run on the extracted cells by changing the bench's current with
-`signoff sim signoff/primitives.toml npn --at ibias=I`. The table below
-gives the worst corner of each size.
+run on the extracted cells of the same fresh clone by changing the bench's
+current with `signoff sim signoff/primitives.toml npn --at ibias=I` (the
+first is the run above). The table below gives the worst corner of each
+size.
 
 | ibias | npn_s (%) | npn_m (%) | npn_l (%) | where the worst lies |
 |---|---|---|---|---|
@@ -115,8 +117,8 @@ edited to nf = 1.0 and tnf = 0, it fell to +0.50 % at 100 nA and +0.97 % at
 10 uA. The floor therefore lies in the device model, and no placement,
 wiring or bias of the array meets ±1 % at 27 degC or 125 degC.
 
-The crossings were run once outside CI with `--at temp=-40` and
-`--at temp=125` over all three process corners. ss_wcs at −40 degC gives
+The crossings were run once outside CI on the same clone, with
+`--at temp=-40` and `--at temp=125` over all three process corners. ss_wcs at −40 degC gives
 1.98 % (npn_s) and ff_bcs at 125 degC 4.31 %, both inside the span of the
 table above. The bench's supply only feeds its two current sources.
 
@@ -150,4 +152,11 @@ ring closed and contacted. `tests/ringcheck.test` (`ringcheck-npn-cc`)
 reads npn_s as built, finds each unit's own tie inside the declared inner
 box and the ring passing. The parameter-edge cells `e_npn_min` (Nx = 1,
 tap_w 0.32) and `e_npn_max` (Nx = 10, tap_w 5) go through drc, lvs and the
-ring check in `make edges`.
+ring check in `make edges`, and passed all three in the run of section 3.
+
+When Magic writes an array it reports 24 problems as feedback entries, each
+on an edge where neighbouring PCells abut (in npn_s the first lies at x 3.12
+to 3.18 um, y 23.74 to 30.42 um). A probe read them as pSD entries "parent
+and child disagree on CIF". The PCells are written as the kit drew them,
+and the kit's KLayout deck finds no error in the GDS, so the entries are
+left as they are.
