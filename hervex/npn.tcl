@@ -4,9 +4,10 @@
 # ============================================================================
 
 namespace eval hx::npn {
-    # Metal tracks and trunks in um. The emitter path is wide and doubled
-    # in every via because each of its vias is 9 ohm; the base and
-    # collector carry only their own device's current to a diode node.
+    # Metal tracks and trunks in um. The emitter path is wide and takes
+    # four vias at every step, because one via is 9 ohm and the emitter's
+    # drop adds to dVBE. Base and collector carry little or no drop into
+    # VBE, as the bench and the core tie them at the ports.
     variable track_w     0.3
     variable track_pitch 0.6
     variable stub_w      0.3
@@ -313,13 +314,13 @@ proc hx::npn::down_to_ring {layer x y w done} {
 
 # Height of a trunk's label: the middle of the stretch, at least 0.3 um
 # long, that no track crosses (0.1 um clear of each) and that lies nearest
-# the trunk's span lo to hi, searched within reach of it. A point on a via
-# would take the label to the metal above, and one under a crossing track
-# would name both metals. The tracks that cross trunk n are VSUB's and
-# those whose trunk lies further out.
-proc hx::npn::label_y {tracks trunks n lo hi reach} {
+# the trunk's span lo to hi, searched from bottom to top of the array. A
+# point on a via would take the label to the metal above, and one under a
+# crossing track would name both metals. The tracks that cross trunk n are
+# VSUB's and those whose trunk lies further out.
+proc hx::npn::label_y {tracks trunks n lo hi bottom top} {
     set t [lsearch -exact $trunks $n]
-    set free [list [list [expr {$lo - $reach}] [expr {$hi + $reach}]]]
+    set free [list [list $bottom $top]]
     foreach tr $tracks {
         lassign $tr gr layer m y w
         if {$m ne "VSUB" && [lsearch -exact $trunks $m] < $t} { continue }
@@ -353,7 +354,7 @@ proc hx::npn::label_y {tracks trunks n lo hi reach} {
 proc hx::npn_cc {name params} {
     hx::params::check hx::npn_cc $params
     dict with params {}
-    foreach v {track_w trunk_w trunk_pitch trunk_gap trunks} { upvar #0 ::hx::npn::$v $v }
+    foreach v {trunk_w trunk_pitch trunk_gap trunks} { upvar #0 ::hx::npn::$v $v }
 
     # The PCell is read before the cell is opened, because gds read loads it
     set g [hx::npn::load $nx]
@@ -459,7 +460,7 @@ proc hx::npn_cc {name params} {
     # crosses, and drawn on to that point
     foreach n $trunks {
         lassign [dict get $span $n] lo hi
-        set y [hx::npn::label_y $tracks $trunks $n $lo $hi [expr {$py + 0.0}]]
+        set y [hx::npn::label_y $tracks $trunks $n $lo $hi $ylo $yhi]
         set lo [expr {min($lo, $y - 0.3)}]
         set hi [expr {max($hi, $y + 0.3)}]
         foreach x [dict get $trunk_x $n] {
