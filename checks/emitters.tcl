@@ -195,7 +195,7 @@ proc emitters::faults {windows nets upm nx} {
     if {[llength $odd]} {
         lassign [lindex $odd 0] x0 y0 x1 y1
         lappend out [format "%s not %s x %s um, the first at %s um being %.3f x %.3f um" \
-                         [counted [llength $odd]] $wu $hu [ringcheck::point [centre [lindex $odd 0]] $upm] \
+                         [counted [llength $odd]] $wu $hu [ringcheck::point [ringcheck::centre [lindex $odd 0]] $upm] \
                          [expr {($x1 - $x0) / double($upm)}] [expr {($y1 - $y0) / double($upm)}]]
     }
 
@@ -210,7 +210,7 @@ proc emitters::faults {windows nets upm nx} {
         }
     }
     dict for {found members} $stray {
-        set where [ringcheck::point [centre [lindex $members 0]] $upm]
+        set where [ringcheck::point [ringcheck::centre [lindex $members 0]] $upm]
         if {![llength $found]} {
             set on "on no labelled net"
         } else {
@@ -238,11 +238,6 @@ proc emitters::faults {windows nets upm nx} {
 
 proc emitters::counted {n} {
     return [expr {$n == 1 ? "1 emitter window" : "$n emitter windows"}]
-}
-
-proc emitters::centre {r} {
-    lassign $r x0 y0 x1 y1
-    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }
 
 # Figures of windows already judged fault free: nx, and per net its window
