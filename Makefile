@@ -35,9 +35,14 @@ kit:
 # generator.
 npn: $(NPN_GDS)
 
+# Each run has a temporary folder of its own, because the kit's PCell
+# library writes and deletes fixed file names there (via_stack_code_pre.py)
+# when it loads, and runs side by side under make -j collided in /tmp.
 build/npn/npn13G2_Nx%.gds: klayout/npn13g2.py | kit
 	@test -d "$(KLAYOUT_KIT)" || { echo "no kit KLayout folder $(KLAYOUT_KIT)" >&2; exit 1; }
-	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd nx=$* -rd out=build/npn -r klayout/npn13g2.py
+	@rm -rf build/npn/tmp_Nx$* && mkdir -p build/npn/tmp_Nx$*
+	TMPDIR=$(CURDIR)/build/npn/tmp_Nx$* KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd nx=$* -rd out=build/npn -r klayout/npn13g2.py
+	@rm -rf build/npn/tmp_Nx$*
 
 # ---- Primitives ------------------------------------------------------------
 
