@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives netlists ringcheck centroids emitters ratios reports benches signoff test edges clean
+.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids emitters ratios reports benches signoff test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -59,9 +59,9 @@ $(NPN_CELLS:%=build/gds/%.gds): $(NPN_GDS)
 build:
 	mkdir -p build
 
-# committed copies of the generated LVS netlists
+# committed copies of the generated netlists, both forms
 netlists: primitives
-	cp $(CELLS:%=build/netlists/%.spice) netlists/
+	cp $(CELLS:%=build/netlists/%.spice) $(CELLS:%=build/netlists/%.cdl) netlists/
 
 # ---- Ring check ------------------------------------------------------------
 
@@ -76,6 +76,34 @@ ringcheck: kit | build
 	@$(MAGIC) checks/ringcheck.tcl </dev/null >$(RC_BUILD)/ringcheck.out 2>&1; st=$$?; \
 	if [ -f $(RC_REPORT) ]; then cat $(RC_REPORT); else echo "ringcheck: no report (Magic's output: $(RC_BUILD)/ringcheck.out)"; tail -n 20 $(RC_BUILD)/ringcheck.out; st=1; fi; \
 	exit $$st
+
+# ---- The kit's KLayout LVS deck --------------------------------------------
+
+# The kit's run_lvs.py (deep mode) on every listed cell's GDS against its
+# committed netlist in the deck's form, netlists/CELL.cdl, as peer of
+# signoff's lvs. One run folder a cell, build/kitlvs/CELL, and KL_JOBS runs
+# side by side. Like the ring check it builds nothing, so a cell not built
+# fails. A run still going after KL_HANG seconds is stopped and fails: a
+# guard against a hung run, about a hundred times a cell's run time here,
+# not a budget. checks/kitlvs.tcl reads each run's comparison database and
+# the kitlvs: rows of signoff/pending.
+KL_DECK    := $(PDK_ROOT)/$(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
+PYTHON_EXE ?= /opt/eda/bin/python3
+KL_JOBS    ?= $(shell nproc)
+KL_HANG    ?= 600
+kitlvs: kit | build
+	@test -f "$(KL_DECK)" || { echo "kitlvs: no kit LVS deck $(KL_DECK)" >&2; exit 1; }
+	@command -v "$(PYTHON_EXE)" >/dev/null || { echo "kitlvs: no Python $(PYTHON_EXE) (PYTHON_EXE)" >&2; exit 1; }
+	@rm -rf build/kitlvs
+	@$(MAKE) --no-print-directory -j$(KL_JOBS) $(CELLS:%=build/kitlvs/%/run.rc)
+	@tclsh checks/kitlvs.tcl build/kitlvs netlists signoff/pending $(CELLS)
+
+# The exit status goes to run.rc whatever it is; the reader judges it.
+build/kitlvs/%/run.rc:
+	@mkdir -p $(@D)
+	@st=0; timeout $(KL_HANG) $(PYTHON_EXE) $(KL_DECK) --layout=build/gds/$*.gds \
+	    --netlist=netlists/$*.cdl --topcell=$* --run_dir=$(@D) --run_mode=deep \
+	    >$(@D)/run.out 2>&1 || st=$$?; echo $$st >$@
 
 # ---- Mirror centroids ------------------------------------------------------
 
@@ -148,9 +176,9 @@ build/benches/rppd.sch: benches/rppd_sch.tcl benches/sch.tcl cells/primitives.tc
 	tclsh benches/rppd_sch.tcl build/benches
 
 # The centroid and ratio reports are built first, because sign-off compares
-# them with the committed ones.
+# them with the committed ones, and the kit's LVS deck runs as its peer.
 signoff: primitives benches
-	$(MAKE) --no-print-directory centroids emitters ratios
+	$(MAKE) --no-print-directory centroids emitters ratios kitlvs
 	signoff run signoff/primitives.toml
 
 # ---- Tests -----------------------------------------------------------------

@@ -117,7 +117,9 @@ plan are listed in the table below.
        ends SIGNOFF OPEN with every open item on ``signoff/pending``.
        tests/verdict.test checks the test verdict against the ``tests:``
        rows (``verdict-listed-miss``, ``verdict-unlisted-failure``,
-       ``verdict-stale-row-passes``). The bandgap configuration does not
+       ``verdict-stale-row-passes``), and tests/kitlvs.test the
+       ``kitlvs:`` rows (``kitlvs-listed-miss``, ``kitlvs-listed-match``,
+       ``kitlvs-listed-other``). The bandgap configuration does not
        exist yet (``unbuilt:bandgap``).
    * - DR7
      - A generator refuses its smallest size and writes nothing. The ring

@@ -90,9 +90,12 @@ proc hx::build::res {name model a b bulk w l} {
                 w $w l $l]
 }
 
-# Netlist npn13G2: collector, base, emitter and substrate, and its Nx
-proc hx::build::npn {name pins nx} {
-    return [dict create name $name model npn13G2 pins $pins params "Nx=$nx"]
+# Netlist npn13G2: collector, base, emitter and substrate, its Nx, and the
+# width and length of one emitter window in um (we le), which the kit's LVS
+# form carries and the simulation form does not
+proc hx::build::npn {name pins nx emitter} {
+    return [dict create name $name model npn13G2 pins $pins params "Nx=$nx" \
+                emitter $emitter]
 }
 
 # Generator result, ports in netlist order
@@ -240,7 +243,7 @@ proc hx::build::write_text {path text} {
     file rename -force $tmp $path
 }
 
-# One listed cell to GDS, netlist and rings file
+# One listed cell to GDS, both netlist forms and rings file
 proc hx::build::cell {name listpath builddir} {
     set cells [cells $listpath]
     if {![dict exists $cells $name]} {
@@ -255,6 +258,7 @@ proc hx::build::cell {name listpath builddir} {
     gds write $tmp
     file rename -force $tmp [file join $builddir gds $name.gds]
     hx::netlist::write $name $result [file join $builddir netlists $name.spice]
+    hx::netlist::write_kit $name $result [file join $builddir netlists $name.cdl]
     write_text [file join $builddir rings $name.rings] [rings_text $result]
     return $result
 }

@@ -12,7 +12,7 @@ namespace eval kit_t {
     # writes into the build/ beside it.
     variable copy [file join $tmp repo]
     file mkdir $copy
-    foreach p {Makefile hervex flow cells klayout} {
+    foreach p {Makefile hervex flow cells klayout checks netlists signoff} {
         file copy [file join $hxt::root $p] [file join $copy $p]
     }
     # sky130A is installed on this machine, and its PDK variable names it.
@@ -69,6 +69,32 @@ test kit-magic-sky130A-make_cell "make_cell.tcl under sky130A's magicrc refuses 
     list $status [regexp {make_cell: pair_s: [^\n]*ihp-sg13g2} $out] \
         [string match "*make_cell: pair_s built*" $out] [kit_t::outputs]
 } -result {1 1 0 {}}
+
+# ---- Kit LVS runs ----------------------------------------------------------
+
+test kit-kitlvs-nokit "make kitlvs KIT=nokit fails naming nokit, before any run" -body {
+    kit_t::clean
+    lassign [hxt::run {} make -C $kit_t::copy kitlvs KIT=nokit] status out
+    list [expr {$status != 0}] [string match "*no kit 'nokit'*" $out] \
+        [file exists [file join $kit_t::copy build kitlvs]]
+} -result {1 1 0}
+
+test kit-kitlvs-no-python "make kitlvs with a Python that does not exist fails naming it" -body {
+    kit_t::clean
+    lassign [hxt::run {} make -C $kit_t::copy kitlvs PYTHON_EXE=/nonexistent/python3] status out
+    list [expr {$status != 0}] [string match "*no Python /nonexistent/python3*" $out] \
+        [file exists [file join $kit_t::copy build kitlvs]]
+} -result {1 1 0}
+
+# Every listed cell runs and fails on its missing GDS, none is skipped
+test kit-kitlvs-unbuilt "make kitlvs on cells not built fails for every cell" -body {
+    kit_t::clean
+    lassign [hxt::run {} make -C $kit_t::copy kitlvs KL_JOBS=2] status out
+    set cells [split [string trim [exec tclsh [file join $kit_t::copy flow list_cells.tcl]]] \n]
+    set lines [regexp -all -inline -line {^\S+ kit-lvs: no verdict .* crashed \(exit 1\): The input GDS file path \S*build/gds/\S+\.gds doesn't exist.*$} $out]
+    list [expr {$status != 0}] [expr {[llength $lines] == [llength $cells]}] \
+        [string match "*kit-lvs: [llength $cells] cells, 0 match, 0 listed misses, [llength $cells] failed*" $out]
+} -result {1 1 1}
 
 file delete -force $kit_t::tmp
 cleanupTests

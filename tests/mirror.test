@@ -82,7 +82,7 @@ set mirror_t::odd {bits 1 nref 3 nbase 3 w 1 l 1 ndummy 1 tap_w 0.6 switches 0}
 test mirror-odd-drawn "bits 1, nref 3, nbase 3: drawn, all three files written" -body {
     lassign [mirror_t::build odd_drawn $mirror_t::odd] code result files
     list $code $files
-} -result {0 {gds/odd_drawn.gds netlists/odd_drawn.spice rings/odd_drawn.rings}}
+} -result {0 {gds/odd_drawn.gds netlists/odd_drawn.cdl netlists/odd_drawn.spice rings/odd_drawn.rings}}
 
 test mirror-odd-order "bits 1, nref 3, nbase 3: the result's order as worked by hand" -body {
     dict get [lindex [mirror_t::build odd_drawn $mirror_t::odd] 1] order
@@ -115,7 +115,7 @@ set mirror_t::switched {bits 3 nref 2 nbase 2 w 1 l 0.5 ndummy 1 tap_w 0.6 switc
 test mirror-switches-drawn "switches: drawn, ports of the switches in the netlist" -body {
     lassign [mirror_t::build sw_drawn $mirror_t::switched] code result files
     list $code [dict get $result ports] $files
-} -result {0 {DR DB D0 D1 D2 G S OUT RO TON T0 T1 T2 VNW} {gds/sw_drawn.gds netlists/sw_drawn.spice rings/sw_drawn.rings}}
+} -result {0 {DR DB D0 D1 D2 G S OUT RO TON T0 T1 T2 VNW} {gds/sw_drawn.gds netlists/sw_drawn.cdl netlists/sw_drawn.spice rings/sw_drawn.rings}}
 
 # Each unit's columns and gates, written out: S D OUT D with gates G T T G,
 # the reference's output RO and the reference and base switches on TON

@@ -64,6 +64,102 @@ proc netlist_t::parse {text} {
     return [dict create name $name ports [string trim $ports] devices $devices]
 }
 
+# Reads one subcircuit as hx::netlist::kit_text writes it, in the same
+# dicts as parse, each with its element letter as `kind` and an npn13G2
+# with its emitter window as `emitter` {we le}. Any other line is an error
+# naming it.
+proc netlist_t::parse_kit {text} {
+    variable num
+    variable int
+    set dev "^(M\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (sg13_hv_nmos|sg13_hv_pmos) w=($num)u l=($num)u ng=($int) m=($int)\$"
+    set res "^(R\\S+) (\\S+) (\\S+) (\\S+) (rppd) w=($num)u l=($num)u\$"
+    set npn "^(Q\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (npn13G2) le=($num)u we=($num)u (Nx=$int)\$"
+    set state before
+    set n 0
+    set devices {}
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} { continue }
+        switch -- $state {
+            before {
+                if {![regexp {^\.subckt (\S+)((?: \S+)*)$} $line -> name ports]} {
+                    error "kit netlist line $n: expected .subckt: $line"
+                }
+                set state body
+            }
+            body {
+                if {$line eq ".ends"} {
+                    set state after
+                } elseif {[regexp $dev $line -> dn d g s b model w l ng m]} {
+                    lappend devices [dict create kind M name $dn model $model d $d g $g \
+                                         s $s b $b w $w l $l ng $ng m $m]
+                } elseif {[regexp $res $line -> dn a b bulk model w l]} {
+                    lappend devices [dict create kind R name $dn model $model \
+                                         pins [list $a $b $bulk] w $w l $l]
+                } elseif {[regexp $npn $line -> dn c b e bulk model le we params]} {
+                    lappend devices [dict create kind Q name $dn model $model \
+                                         pins [list $c $b $e $bulk] params $params emitter [list $we $le]]
+                } else {
+                    error "kit netlist line $n: not a device line of the kit's form: $line"
+                }
+            }
+            after { error "kit netlist line $n: text after .ends: $line" }
+        }
+    }
+    if {$state ne "after"} { error "kit netlist: no .subckt ... .ends" }
+    return [dict create name $name ports [string trim $ports] devices $devices]
+}
+
+# The npn13G2 PCell's emitter window {we le} in um, as the kit's PCell code
+# declares its defaults
+proc netlist_t::kit_emitter {} {
+    set code [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python \
+                  sg13g2_pycell_lib ihp npn13G2_code.py]
+    set text [hxt::slurp $code]
+    foreach k {we le} {
+        if {![regexp "specs\\('$k', '(\[0-9.\]+)u'" $text -> v($k)]} {
+            error "no default $k in $code"
+        }
+    }
+    return [list $v(we) $v(le)]
+}
+
+# The kit form against the simulation form: the same name and ports, and
+# device by device the element letter before the simulation name without
+# its X, the same pins, model and sizes; every npn13G2 with the PCell's
+# emitter window
+proc netlist_t::check_kit {cell} {
+    set b [build $cell]
+    set k [parse_kit [dict get $b cdl]]
+    set p [parse [dict get $b spice]]
+    set out {}
+    foreach key {name ports} {
+        if {[dict get $k $key] ne [dict get $p $key]} {
+            lappend out "$key [dict get $k $key], simulation form [dict get $p $key]"
+        }
+    }
+    set kd [dict get $k devices]
+    set pd [dict get $p devices]
+    if {[llength $kd] != [llength $pd]} { lappend out "[llength $kd] kit lines, [llength $pd] simulation lines" }
+    set emitter [kit_emitter]
+    foreach kl $kd pl $pd {
+        if {$kl eq "" || $pl eq ""} { continue }
+        set want [dict get $kl kind][string range [dict get $pl name] 1 end]
+        if {[dict get $kl name] ne $want} { lappend out "[dict get $kl name]: not $want" }
+        foreach key {model d g s b pins params w l ng m} {
+            set a [expr {[dict exists $kl $key] ? [dict get $kl $key] : "none"}]
+            set c [expr {[dict exists $pl $key] ? [dict get $pl $key] : "none"}]
+            if {$a ne $c} { lappend out "[dict get $kl name] $key: kit $a, simulation $c" }
+        }
+        if {[dict exists $kl emitter]} {
+            foreach v [dict get $kl emitter] e $emitter {
+                if {![same $v $e]} { lappend out "[dict get $kl name] emitter [dict get $kl emitter], the PCell's $emitter" }
+            }
+        }
+    }
+    return $out
+}
+
 # Build once, keep netlist and saved view
 proc netlist_t::build {cell} {
     variable tmp
@@ -77,6 +173,7 @@ proc netlist_t::build {cell} {
         save [file join $tmp mag $cell]
         dict set built $cell [dict create result $result \
             spice [hxt::slurp [file join $dir netlists $cell.spice]] \
+            cdl [hxt::slurp [file join $dir netlists $cell.cdl]] \
             mag [hxt::slurp [file join $tmp mag $cell.mag]]]
     }
     return [dict get $built $cell]
@@ -192,16 +289,17 @@ proc netlist_t::hand {generator params} {
             # Rows bottom up, columns left to right: Q1 at the centre of
             # the 5 x 5, Q8 in the 3 x 3 around it, dummies on VSUB outside
             set devices {}
+            set emitter [kit_emitter]
             set q8 0
             set d 0
             for {set j 0} {$j < 5} {incr j} {
                 for {set i 0} {$i < 5} {incr i} {
                     if {$i == 2 && $j == 2} {
-                        lappend devices [hx::build::npn XQ1 {C1 B1 E1 VSUB} $nx]
+                        lappend devices [hx::build::npn XQ1 {C1 B1 E1 VSUB} $nx $emitter]
                     } elseif {abs($i - 2) <= 1 && abs($j - 2) <= 1} {
-                        lappend devices [hx::build::npn XQ8_[incr q8] {C8 B8 E8 VSUB} $nx]
+                        lappend devices [hx::build::npn XQ8_[incr q8] {C8 B8 E8 VSUB} $nx $emitter]
                     } else {
-                        lappend devices [hx::build::npn XD[incr d] {VSUB VSUB VSUB VSUB} $nx]
+                        lappend devices [hx::build::npn XD[incr d] {VSUB VSUB VSUB VSUB} $nx $emitter]
                     }
                 }
             }
@@ -315,6 +413,8 @@ dict for {cell entry} $netlist_t::cells {
         -body [list netlist_t::check_hand $cell] -result {}
     test netlist-$cell-drawn "$cell: gate fingers or bars in Magic against the netlist and the hand count" \
         -body [list netlist_t::check_drawn $cell] -result {}
+    test netlist-$cell-kit "$cell: the kit LVS form holds the simulation form's devices" \
+        -body [list netlist_t::check_kit $cell] -result {}
 }
 
 # ---- Pair finger pattern ---------------------------------------------------
@@ -614,13 +714,43 @@ test netlist-text-w-seven-digits "a total width of seven digits is written exact
 } -result 3149.685
 
 # Build dir with a dot in its path (as from `mktemp -d`)
-test netlist-build-dir-with-dot "hx::build::cell writes all three files into a dotted dir" -body {
+test netlist-build-dir-with-dot "hx::build::cell writes all four files into a dotted dir" -body {
     set dir [file join $netlist_t::tmp with.dot]
     set list [file join $netlist_t::tmp cells.tcl]
     hxt::cell_list $list [list [list pair_s {*}[dict get $netlist_t::cells pair_s]]]
     catch {hx::build::cell pair_s $list $dir} msg
     list [hxt::files $dir]
-} -result {{gds/pair_s.gds netlists/pair_s.spice rings/pair_s.rings}}
+} -result {{gds/pair_s.gds netlists/pair_s.cdl netlists/pair_s.spice rings/pair_s.rings}}
+
+# ---- Kit form --------------------------------------------------------------
+
+test netlist-kit-letters "each kind gets its element letter, and the deck's reader forms" -body {
+    set r [hx::build::finish x {A B VSUB} [list \
+        [hx::build::dev XMA sg13_hv_nmos A B A VSUB 2 0.5 2] \
+        [hx::build::res XRA0 rppd A B VSUB 1 5] \
+        [hx::build::npn XD1 {VSUB VSUB VSUB VSUB} 3 {0.07 0.9}]] {}]
+    lrange [split [hx::netlist::kit_text x $r] \n] 5 end
+} -result {{.subckt x A B VSUB} {MMA A B A VSUB sg13_hv_nmos w=2u l=0.5u ng=2 m=1} {RRA0 A B VSUB rppd w=1u l=5u} {QD1 VSUB VSUB VSUB VSUB npn13G2 le=0.9u we=0.07u Nx=3} .ends {}}
+
+test netlist-kit-no-x "a device name without the X of a call is refused" -body {
+    set r [hx::build::finish x {A B VSUB} [list [hx::build::res RA0 rppd A B VSUB 1 5]] {}]
+    hx::netlist::kit_text x $r
+} -returnCodes error -result {hx::netlist: device name RA0 does not start with X}
+
+foreach {case from to} {
+    x-line     {MMA }        {XMA }
+    letter     {RRA0 }       {MRA0 }
+    no-le      { le=0.9u}    {}
+    no-ends    {.ends}       {}
+} {
+    test netlist-parse-kit-$case "a garbled kit netlist ($case) is an error naming the line" -body {
+        set r [hx::build::finish x {A B VSUB} [list \
+            [hx::build::dev XMA sg13_hv_nmos A B A VSUB 2 0.5 2] \
+            [hx::build::res XRA0 rppd A B VSUB 1 5] \
+            [hx::build::npn XD1 {VSUB VSUB VSUB VSUB} 3 {0.07 0.9}]] {}]
+        netlist_t::parse_kit [string map [list $from $to] [hx::netlist::kit_text x $r]]
+    } -returnCodes error -match glob -result {kit netlist*}
+}
 
 file delete -force $netlist_t::tmp
 cleanupTests

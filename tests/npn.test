@@ -148,13 +148,13 @@ foreach {case values message} {
 }
 
 foreach {cell values} $npn_t::built {
-    test npn-build-$cell "hx::npn_cc builds $values into a GDS, a netlist and a rings file" -body {
+    test npn-build-$cell "hx::npn_cc builds $values into a GDS, both netlist forms and a rings file" -body {
         set dir [file join $npn_t::tmp $cell]
         file delete -force $dir
         set cl [hxt::cell_list [file join $npn_t::tmp $cell.tcl] [list [list npnt_$cell hx::npn_cc $values]]]
         npn_t::with_pcells $npn_t::pcells { hx::build::cell npnt_$cell $cl $dir }
         hxt::files $dir
-    } -result [list gds/npnt_$cell.gds netlists/npnt_$cell.spice rings/npnt_$cell.rings]
+    } -result [list gds/npnt_$cell.gds netlists/npnt_$cell.cdl netlists/npnt_$cell.spice rings/npnt_$cell.rings]
 }
 
 # ---- PCell files -----------------------------------------------------------

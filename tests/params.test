@@ -217,7 +217,7 @@ foreach key {inner_w inner_h} {
                 [dict replace [dict get $params_t::base hx::ring] KEY $need]]]
             hx::build::cell fit $params_t::list $dir
             hxt::files $dir
-        }] -result {gds/fit.gds netlists/fit.spice rings/fit.rings}
+        }] -result {gds/fit.gds netlists/fit.cdl netlists/fit.spice rings/fit.rings}
 }
 
 file delete -force $params_t::tmp

@@ -12,10 +12,12 @@ rings (substrate and n-well), the symmetric sg13_hv_nmos differential pair,
 the binary-grouped sg13_hv_pmos mirror, the rppd ratio array and the
 npn13G2 1:8 common-centroid array, each at three sizes, and
 `make ringcheck` confirms in the built GDS that every ring is closed and
-contacted. The PMOS pair, the ring check's strap trace, the kit-LVS peer,
+contacted. `make kitlvs` runs the kit's own KLayout LVS deck on every cell
+as a peer of sign-off's LVS. The PMOS pair, the ring check's strap trace,
 the rule script and the bandgap are not built yet, and `signoff/pending`
 lists every such part, together with the npn array's dVBE rows, which the
-kit's device model puts out of reach.
+kit's device model puts out of reach, and the rppd arrays under the kit's
+LVS deck, which drops their dummy bars from the layout side only.
 
 ## 1. Use
 
@@ -24,6 +26,7 @@ The main job and the tests are run from the repository's root.
     make            # generate every primitive, netlist the benches, sign off
     make npn        # the kit's npn13G2 PCell for every Nx in use, through KLayout
     make ringcheck  # every listed cell's guard rings, read from its GDS
+    make kitlvs     # the kit's KLayout LVS deck on every listed cell
     make centroids  # every listed mirror's group centroids, read from its GDS
     make ratios     # every listed rppd array's drawn ratio, read from its extraction
     make emitters   # every listed npn array's emitter centroids, read from its GDS
@@ -31,8 +34,15 @@ The main job and the tests are run from the repository's root.
 
 `make netlists` copies the generated LVS netlists from `build/netlists/` to
 `netlists/`, where they are committed, and sign-off checks that the two
-agree. `make ringcheck` builds nothing, so a cell not built yet fails it,
+agree. Each cell has two: `CELL.spice`, which sign-off and the benches
+read, and `CELL.cdl`, the same devices in the form the kit's LVS deck
+reads. `make ringcheck` builds nothing, so a cell not built yet fails it,
 and its method and lines are described in `doc/checks/ringcheck.md`.
+`make kitlvs` likewise builds nothing. It runs the kit's `run_lvs.py` on
+each cell's GDS against `netlists/CELL.cdl` in `build/kitlvs/CELL/`, and
+`checks/kitlvs.tcl` prints one verdict a cell, as described in
+`doc/checks/kitlvs.md`. A mismatch fails it unless `signoff/pending` lists
+the cell as `kitlvs:CELL`.
 `make centroids` reads each mirror group's finger count and centroid from
 Magic's extraction of the built GDS into
 `build/centroids/pmos_mirror_centroids.md`, and `make reports` copies that
@@ -176,13 +186,14 @@ The folders of the repository hold the following.
 | `klayout/` | `npn13g2.py`, the kit's npn13G2 PCell written to GDS for `hx::npn_cc` (`make npn`) |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
-| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`) and `emitters.tcl` (`make emitters`) |
-| `netlists/` | generated LVS netlists, committed (`make netlists`) |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), and `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`) |
+| `netlists/` | generated LVS netlists in both forms, `.spice` and `.cdl`, committed (`make netlists`) |
 | `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written by hand |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
-| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written by hand, and `emitters/`, a script that writes npn arrays with units moved or dropped) |
+| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written by hand, `emitters/`, a script that writes npn arrays with units moved or dropped, and `kitlvs/`, netlists changed by hand for the kit LVS fixtures) |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `bar_short.patch`) |
-| `tests/fixtures/` | files taken from elsewhere for the tests (none yet) |
+| `tests/fixtures/` | files taken from elsewhere for the tests: `kitlvs/`, outputs of the kit's LVS deck and the script that remakes them |
+| `tests/probes/` | scripts run by hand outside CI, whose lines the docs quote (`kitlvs.sh`) |
 | `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio and npn emitter centroid reports), `checks/` (the ring check) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |
