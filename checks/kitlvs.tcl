@@ -120,7 +120,7 @@ proc kitlvs::circuits {items} {
             set sizes {}
             foreach e [groups $d E] {
                 lassign [words $e] k v
-                if {$k in {W L w l Nx} || ($k eq "m" && $v != 1)} { lappend sizes "$k $v" }
+                if {$k in {W L w l Nx} || ($k eq "m" && $v ne "1")} { lappend sizes "$k $v" }
             }
             set desc [join [concat [list $class] $sizes] { }]
             dict set devs $id [list [expr {$dn eq "" ? "\$$id" : $dn}] $desc]

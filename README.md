@@ -136,6 +136,24 @@ closed and contacted, and sign-off reports the planted faults `ring_cut`
 (`doc/checks/ringcheck.md`) and `bar_short` (`doc/primitives/rppd_array.md`)
 caught.
 
+The verdicts of each cell are given in the table below, all from the
+`.ci/run` of a fresh clone at commit 314a7ba (2026-12-25), which ended
+`957 passed, 0 failed`. Drc and lvs are those of
+`signoff run signoff/primitives.toml`, kit LVS is the line of
+`make kitlvs` (`doc/checks/kitlvs.md`), and the ring check is that of
+`make ringcheck`. The rppd arrays' kit LVS mismatch is their dummy bars
+alone, which the kit's deck drops from the layout side, and it stands in
+`signoff/pending` as `kitlvs:rppd_s`, `kitlvs:rppd_m` and `kitlvs:rppd_l`.
+
+| cell | signoff drc | signoff lvs | kit LVS | ring check |
+|---|---|---|---|---|
+| ring_sub_s, ring_sub_m, ring_sub_l | pass | pass | match | closed, contacted |
+| ring_nw_s, ring_nw_m, ring_nw_l | pass | pass | match | closed, contacted |
+| pair_s, pair_m, pair_l | pass | pass | match | closed, contacted |
+| mirror_s, mirror_m, mirror_l | pass | pass | match | closed, contacted |
+| rppd_s, rppd_m, rppd_l | pass | pass | mismatch, listed (dummy bars only) | closed, contacted |
+| npn_s, npn_m, npn_l | pass | pass | match | closed, contacted |
+
 ## 4. Requirements
 
 Hervex needs the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, the

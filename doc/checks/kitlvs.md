@@ -108,9 +108,9 @@ more than a hundred times a cell's run time here, not a budget.
 
 ## 3. Results
 
-`make kitlvs` was run on the eighteen cells of `cells/primitives.tcl` in
-the working tree of this issue on 2026-12-25. The lines are summarised in
-the table below.
+`make kitlvs` ran on the eighteen cells of `cells/primitives.tcl` in the
+`.ci/run` of a fresh clone at commit 314a7ba (2026-12-25). Its lines are
+summarised in the table below.
 
 | cells | kit LVS |
 |---|---|
@@ -135,15 +135,17 @@ there was not traced. No truthful netlist of the drawn dummy bars matches
 under this deck, so the rows stay and the dummy lines stay in the netlist.
 signoff's lvs compares the same cells and passes.
 
-On two cores (`taskset -c 0,1 make kitlvs KL_JOBS=2`) the eighteen runs took
-37 s of wall time (62 s of CPU), against the budget of 10 min.
+On two cores (`taskset -c 0,1 make kitlvs KL_JOBS=2`, run by hand on the
+same cells on 2026-12-25) the eighteen runs took 37 s of wall time (62 s of
+CPU), against the budget of 10 min.
 
 ## 4. What the deck compares
 
 `tests/probes/kitlvs.sh` runs the deck on built cells against copies of
 the netlists changed by one edit. It is a probe, outside CI. Its lines from
-the run on 2026-12-25 are given in the table below, where "expected" is
-what a comparison of those netlists should give.
+a run by hand on 2026-12-25, on the cells and netlists of commit 314a7ba,
+are given in the table below, where "expected" is what a comparison of
+those netlists should give.
 
 | case | change | expected | deck |
 |---|---|---|---|
