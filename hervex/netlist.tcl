@@ -49,15 +49,11 @@ proc hx::netlist::text {name result} {
     return $out
 }
 
-# The kit LVS deck's form of the same devices. The deck's netlist reader
-# (libs.tech/klayout/tech/lvs/rule_decks/custom_reader.lvs) turns only M, C,
-# R, Q, L and D lines into devices, and an X line stays a call of an unknown
-# subcircuit. So the element letter goes before the simulation name, without
-# its X: XMA becomes MMA, XRA0 RRA0, XQ1 QQ1 and XD1 QD1, and the deck names
-# them MA, RA0, Q1 and D1. MOS lines are the kit symbols' LVS form; an rppd
-# bar is the reader's three-terminal form (ends, body, model, sizes), whose
-# value the deck does not compare; an npn13G2 carries its emitter window's
-# we and le, as the deck's extractor reports them.
+# The kit LVS deck's form of the same devices. Its netlist reader makes
+# devices of M, C, R, Q, L and D lines only and leaves an X line a call of an
+# unknown subcircuit, so the element letter replaces the X (XMA becomes MMA,
+# XD1 becomes QD1). An npn13G2 carries its emitter window's we and le,
+# because the deck's extractor reports and compares them.
 proc hx::netlist::kit_text {name result} {
     set ports [dict get $result ports]
     set out [banner $name.cdl "LVS netlist of cell $name in the kit LVS deck's form"]

@@ -369,6 +369,7 @@ proc hx::npn_cc {name params} {
     set c0 [hx::draw::snap [expr {$ey1 + 0.5}]]
     set b0 [hx::draw::snap [expr {$ey0 - 0.5}]]
     set tracks [hx::npn::tracks $py $c0 $b0]
+
     # One emitter window's width and length (we le), for the kit's LVS form
     lassign [lindex [dict get $g emitters] 0] wx0 wy0 wx1 wy1
     set sides [lsort -real [list [expr {$wx1 - $wx0}] [expr {$wy1 - $wy0}]]]

@@ -69,6 +69,7 @@ follows.
     package require hervex
     set r [hx::nmos_pair my_pair {w 2 l 1 nf 4 ndummy 1 tap_w 0.6}]
     hx::netlist::write my_pair $r my_pair.spice
+    hx::netlist::write_kit my_pair $r my_pair.cdl
 
 A generator checks its parameters before it draws. An unknown, missing or
 garbled key, a length off the 5 nm grid or a value out of range is refused
