@@ -20,62 +20,62 @@ proc hx::netlist::banner {file title} {
     return $out
 }
 
-# Simulation form, read by signoff's lvs and the benches: every device a
-# call X... of the kit's model subcircuit
-proc hx::netlist::text {name result} {
-    set ports [dict get $result ports]
-    set out [banner $name.spice "LVS netlist of cell $name"]
+# One device's line. A resistor or npn13G2 has its pins as a list, a MOS
+# device d g s b. An npn13G2 is sized by its params (Nx), the others by w
+# and l. In the kit LVS deck's form (kit 1) the element letter replaces the
+# X, because the deck's netlist reader makes devices of M, C, R, Q, L and D
+# lines only and leaves an X line a call of an unknown subcircuit (XMA
+# becomes MMA, XD1 becomes QD1). There an npn13G2 carries its emitter
+# window's we and le, because the deck's extractor reports and compares them.
+proc hx::netlist::line {dev kit} {
+    set name [dict get $dev name]
+    if {[dict exists $dev pins]} {
+        set ends [dict get $dev pins]
+        set tail ""
+    } else {
+        set ends [lmap k {d g s b} { dict get $dev $k }]
+        set tail " ng=[dict get $dev ng] m=[dict get $dev m]"
+    }
+    if {[dict exists $dev params]} {
+        set size [dict get $dev params]
+    } else {
+        set size "w=[num [dict get $dev w]]u l=[num [dict get $dev l]]u"
+    }
+    if {$kit} {
+        if {![string match X* $name]} { error "hx::netlist: device name $name does not start with X" }
+        if {[dict exists $dev emitter]} {
+            lassign [dict get $dev emitter] we le
+            set size "le=[num $le]u we=[num $we]u $size"
+            set letter Q
+        } elseif {[dict exists $dev pins]} {
+            set letter R
+        } else {
+            set letter M
+        }
+        set name $letter[string range $name 1 end]
+    }
+    return "$name [join $ends { }] [dict get $dev model] $size$tail"
+}
 
-    # Subcircuit
-    append out ".subckt $name [join $ports { }]\n"
+# The subcircuit of either form
+proc hx::netlist::subckt {name result kit} {
+    set out ".subckt $name [join [dict get $result ports] { }]\n"
     foreach dev [dict get $result devices] {
-        # A resistor or npn13G2 has its pins as a list, a MOS device d g s
-        # b. An npn13G2 is sized by its params (Nx), the others by w and l.
-        if {[dict exists $dev pins]} {
-            set ends [dict get $dev pins]
-            set tail ""
-        } else {
-            set ends [lmap k {d g s b} { dict get $dev $k }]
-            set tail " ng=[dict get $dev ng] m=[dict get $dev m]"
-        }
-        if {[dict exists $dev params]} {
-            set size [dict get $dev params]
-        } else {
-            set size "w=[num [dict get $dev w]]u l=[num [dict get $dev l]]u"
-        }
-        append out "[dict get $dev name] [join $ends { }] [dict get $dev model] $size$tail\n"
+        append out [line $dev $kit] \n
     }
     append out ".ends\n"
     return $out
 }
 
-# The kit LVS deck's form of the same devices. Its netlist reader makes
-# devices of M, C, R, Q, L and D lines only and leaves an X line a call of an
-# unknown subcircuit, so the element letter replaces the X (XMA becomes MMA,
-# XD1 becomes QD1). An npn13G2 carries its emitter window's we and le,
-# because the deck's extractor reports and compares them.
+# Simulation form, read by signoff's lvs and the benches: every device a
+# call X... of the kit's model subcircuit
+proc hx::netlist::text {name result} {
+    return "[banner $name.spice "LVS netlist of cell $name"][subckt $name $result 0]"
+}
+
+# The kit LVS deck's form of the same devices
 proc hx::netlist::kit_text {name result} {
-    set ports [dict get $result ports]
-    set out [banner $name.cdl "LVS netlist of cell $name in the kit LVS deck's form"]
-    append out ".subckt $name [join $ports { }]\n"
-    foreach dev [dict get $result devices] {
-        set sim [dict get $dev name]
-        if {![string match X* $sim]} { error "hx::netlist: device name $sim does not start with X" }
-        set base [string range $sim 1 end]
-        set model [dict get $dev model]
-        if {[dict exists $dev emitter]} {
-            lassign [dict get $dev emitter] we le
-            set line "Q$base [join [dict get $dev pins] { }] $model le=[num $le]u we=[num $we]u [dict get $dev params]"
-        } elseif {[dict exists $dev pins]} {
-            set line "R$base [join [dict get $dev pins] { }] $model w=[num [dict get $dev w]]u l=[num [dict get $dev l]]u"
-        } else {
-            set ends [lmap k {d g s b} { dict get $dev $k }]
-            set line "M$base [join $ends { }] $model w=[num [dict get $dev w]]u l=[num [dict get $dev l]]u ng=[dict get $dev ng] m=[dict get $dev m]"
-        }
-        append out $line\n
-    }
-    append out ".ends\n"
-    return $out
+    return "[banner $name.cdl "LVS netlist of cell $name in the kit LVS deck's form"][subckt $name $result 1]"
 }
 
 # Write through a temporary file and a rename, so a failed run never leaves
