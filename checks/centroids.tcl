@@ -218,22 +218,11 @@ proc centroids::report_text {figures} {
 proc centroids::run {listpath builddir log} {
     variable generator
     variable report
-    set dir [file join $builddir centroids]
-    set path [file join $dir $report]
-    file delete $path
-    if {[catch {
-        package require hervex
-        set mirrors [dict keys [hx::build::cells_of $listpath $generator]]
-    } msg]} {
-        hx::build::say $log "centroids: $msg"
-        return 1
-    }
-    set one {{builddir dir cell} {centroids::cell $cell [file join $builddir gds $cell.gds] [file join $dir ext]}}
-    lassign [ringcheck::each $log $mirrors [list apply $one $builddir $dir]] bad figures
-    hx::build::say $log "centroids: [llength $mirrors] mirrors, $bad failed ($listpath)"
-    if {$bad} { return 1 }
-    hx::build::write_text $path [report_text $figures]
-    return 0
+    set one {{builddir cell params} {
+        centroids::cell $cell [file join $builddir gds $cell.gds] [file join $builddir centroids ext]
+    }}
+    return [ringcheck::listed centroids mirrors $generator $report $listpath $builddir $log \
+                [list apply $one $builddir] centroids::report_text]
 }
 
 # ---- Entry -----------------------------------------------------------------

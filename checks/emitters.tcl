@@ -392,26 +392,12 @@ proc emitters::report_text {figures} {
 proc emitters::run {listpath builddir log} {
     variable generator
     variable report
-    set dir [file join $builddir emitters]
-    set path [file join $dir $report]
-    file delete $path
-    if {[catch {
-        package require hervex
-        set arrays [hx::build::cells_of $listpath $generator]
-    } msg]} {
-        hx::build::say $log "emitters: $msg"
-        return 1
-    }
-    set one {{arrays builddir dir cell} {
-        set params [dict get $arrays $cell]
+    set one {{builddir cell params} {
         if {![dict exists $params nx]} { return [list 0 [list "$cell: listed without nx"] {}] }
-        emitters::cell $cell [file join $builddir gds $cell.gds] [file join $dir flat] [dict get $params nx]
+        emitters::cell $cell [file join $builddir gds $cell.gds] [file join $builddir emitters flat] [dict get $params nx]
     }}
-    lassign [ringcheck::each $log [dict keys $arrays] [list apply $one $arrays $builddir $dir]] bad figures
-    hx::build::say $log "emitters: [dict size $arrays] arrays, $bad failed ($listpath)"
-    if {$bad} { return 1 }
-    hx::build::write_text $path [report_text $figures]
-    return 0
+    return [ringcheck::listed emitters arrays $generator $report $listpath $builddir $log \
+                [list apply $one $builddir] emitters::report_text]
 }
 
 # ---- Entry -----------------------------------------------------------------

@@ -599,18 +599,32 @@ proc ringcheck::cell {cell builddir} {
 
 # ---- Entry -----------------------------------------------------------------
 
-# Each cell through cmd, which is called with the cell's name and returns
-# {ok lines figures}; the lines go to log. Returns the count of cells that
-# failed and the figures of those read, by cell.
-proc ringcheck::each {log cells cmd} {
+# The listed cells of one generator, each through cmd, which is called with
+# the cell's name and params and returns {ok lines figures}; the lines go to
+# log, then a summary that names the cells by noun. Only when every cell
+# passed, text makes the report of the figures (by cell), written to
+# BUILD/FOLDER/REPORT. Returns the exit status.
+proc ringcheck::listed {folder noun generator report listpath builddir log cmd text} {
+    set path [file join $builddir $folder $report]
+    file delete $path
+    if {[catch {
+        package require hervex
+        set cells [hx::build::cells_of $listpath $generator]
+    } msg]} {
+        hx::build::say $log "$folder: $msg"
+        return 1
+    }
     set bad 0
     set figures [dict create]
-    foreach cell $cells {
-        lassign [{*}$cmd $cell] ok lines fig
+    dict for {cell params} $cells {
+        lassign [{*}$cmd $cell $params] ok lines fig
         foreach line $lines { hx::build::say $log $line }
         if {$ok} { dict set figures $cell $fig } else { incr bad }
     }
-    return [list $bad $figures]
+    hx::build::say $log "$folder: [dict size $cells] $noun, $bad failed ($listpath)"
+    if {$bad} { return 1 }
+    hx::build::write_text $path [{*}$text $figures]
+    return 0
 }
 
 # A check over the listed cells, run by proc run with the list, the build
