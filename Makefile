@@ -105,37 +105,31 @@ build/kitlvs/%/run.rc:
 	    --netlist=netlists/$*.cdl --topcell=$* --run_dir=$(@D) --run_mode=deep \
 	    >$(@D)/run.out 2>&1 || st=$$?; echo $$st >$@
 
-# ---- Mirror centroids ------------------------------------------------------
+# ---- Centroid checks in Magic ----------------------------------------------
 
-# Group centroids of every listed mirror, read from the built GDS. Like the
-# ring check it builds nothing, so a mirror not built fails. The report is
-# printed on success and the check's lines (build/centroids/check.txt) on
-# failure. Magic's own output goes to build/centroids.out.
+# $(call magic_check,NAME,REPORT) runs checks/NAME.tcl in Magic, which builds
+# nothing, so a cell not built fails. It prints REPORT on success, else the
+# check's lines (build/NAME/check.txt), else the tail of Magic's own output
+# (build/NAME.out).
+define magic_check
+@rm -f $(2) build/$(1)/check.txt
+@HX_BUILD=build $(MAGIC) checks/$(1).tcl </dev/null >build/$(1).out 2>&1; st=$$?; \
+if [ $$st -eq 0 ] && [ -f $(2) ]; then cat $(2); \
+elif [ -f build/$(1)/check.txt ]; then cat build/$(1)/check.txt; st=1; \
+else echo "$(1): no report (Magic's output: build/$(1).out)"; tail -n 20 build/$(1).out; st=1; fi; \
+exit $$st
+endef
+
+# Group centroids of every listed mirror, read from the built GDS
 CN_REPORT := build/centroids/pmos_mirror_centroids.md
-CN_LINES  := build/centroids/check.txt
 centroids: kit | build
-	@rm -f $(CN_REPORT) $(CN_LINES)
-	@HX_BUILD=build $(MAGIC) checks/centroids.tcl </dev/null >build/centroids.out 2>&1; st=$$?; \
-	if [ $$st -eq 0 ] && [ -f $(CN_REPORT) ]; then cat $(CN_REPORT); \
-	elif [ -f $(CN_LINES) ]; then cat $(CN_LINES); st=1; \
-	else echo "centroids: no report (Magic's output: build/centroids.out)"; tail -n 20 build/centroids.out; st=1; fi; \
-	exit $$st
-
-# ---- npn emitter centroids -------------------------------------------------
+	$(call magic_check,centroids,$(CN_REPORT))
 
 # Q1 and Q8 emitter centroids of every listed npn array, read from the
-# emitter windows of the built GDS and the nets of the metal over them. Like
-# the mirror check it builds nothing, and the report or the check's lines
-# (build/emitters/check.txt) are printed as there.
+# emitter windows of the built GDS and the nets of the metal over them
 EM_REPORT := build/emitters/npn_cc_centroids.md
-EM_LINES  := build/emitters/check.txt
 emitters: kit | build
-	@rm -f $(EM_REPORT) $(EM_LINES)
-	@HX_BUILD=build $(MAGIC) checks/emitters.tcl </dev/null >build/emitters.out 2>&1; st=$$?; \
-	if [ $$st -eq 0 ] && [ -f $(EM_REPORT) ]; then cat $(EM_REPORT); \
-	elif [ -f $(EM_LINES) ]; then cat $(EM_LINES); st=1; \
-	else echo "emitters: no report (Magic's output: build/emitters.out)"; tail -n 20 build/emitters.out; st=1; fi; \
-	exit $$st
+	$(call magic_check,emitters,$(EM_REPORT))
 
 # ---- rppd array ratios -----------------------------------------------------
 
