@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids emitters ratios reports benches signoff test edges clean
+.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids emitters ratios reports benches signoff pexrc test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -174,6 +174,14 @@ build/benches/rppd.sch: benches/rppd_sch.tcl benches/sch.tcl cells/primitives.tc
 signoff: primitives benches
 	$(MAKE) --no-print-directory centroids emitters ratios kitlvs
 	signoff run signoff/primitives.toml
+	$(MAKE) --no-print-directory pexrc
+
+# Wire resistors of every listed cell, read from the pex items of the last
+# signoff run's report, against the pexrc: rows of signoff/pending. It runs
+# no extraction, so a report without pex fails.
+PX_REPORT := build/signoff/primitives/report.json
+pexrc:
+	@tclsh checks/pexrc.tcl $(PX_REPORT) signoff/pending $(CELLS)
 
 # ---- Tests -----------------------------------------------------------------
 

@@ -8,7 +8,8 @@ work was filed. One took ordinary operation, one took limits, errors and mode
 changes, and one took the budgets. Together they found DR1–DR13. A second
 review found five cases, S1–S5, by reading the plan and the specification
 without simulating anything. After the first landing, one reader who had no
-part in the changes read the changed plan and found DR14–DR18. Each row gives
+part in the changes read the changed plan and found DR14–DR18. A review of
+primitives parts 4 to 6 on main found three records to mend, P1–P3. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it, or says plainly that none does yet.
 
@@ -393,3 +394,65 @@ are listed in the table below.
        run time. Not built yet (``unbuilt:bench_runner``).
      - None yet. The run times printed through ``benches/run.tcl`` will
        carry it (``unbuilt:bench_runner``).
+
+4. Review of primitives parts 4 to 6 (P1–P3)
+============================================
+
+Primitives parts 4 to 6 (the rppd array, the npn array and the kit LVS
+peer) were reviewed on main at 5f25c87. A fresh clone ran ``.ci/run``
+green, ``make kitlvs`` reported a 1 % width change and a gate swap on
+pair_m as mismatches, the rppd hand calculation was repeated and the npn
+dVBE was simulated again on a plain pair. Three records were not plain.
+They are listed in the table below.
+
+.. list-table:: Review of primitives parts 4 to 6
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - P1
+     - The kit's LVS deck purges every device whose terminals share one net
+       from the layout side only, a defect of the deck recorded in the
+       kit's tracker ("LVS update removed shorted dummies only in
+       KLayout"). The rows ``kitlvs:rppd_*`` did not say that it is the
+       tool's fault, and why the npn dummies survive had not been traced.
+       The trace shows that the peer cannot see the rppd dummy bars at
+       all: rppd_s drawn with two dummy bars a side passes under its row.
+     - medium (peer LVS, no binding row)
+     - The three rows start with ``tool:`` and cite the report. The npn
+       dummies survive because each lies in a PCell instance, where its
+       terminals are separate pins when the purge runs
+       (``doc/checks/kitlvs.md`` section 3). The drawn dummy bars are
+       counted in the GDS by ``tests/rppd.test``. The deck is not changed.
+     - tests/kitlvs.test: ``kitlvs-tool-row-quoted``,
+       ``kitlvs-tool-row-changed``, ``kitlvs-tool-row-match`` and
+       ``kitlvs-npn-dummy-count``. ``kitlvs-rppd-dummy-count`` fails and is
+       listed in ``signoff/pending``. tests/rppd.test:
+       ``rppd-drawn-dummies-rppd_s``, ``_m``, ``_l`` and
+       ``rppd-drawn-dummies-more``. ``tests/probes/kitlvs.sh`` case
+       ``npn_s_flat``, run by hand.
+   * - P2
+     - Signoff's pex prints "0 resistors of wiring" for npn_s, npn_m and
+       npn_l under ``parasitics = "rc"``, so the dVBE rows run on netlists
+       with capacitance only, and no pending row said so.
+     - medium (the dVBE rows are out of reach already)
+     - Rows ``pexrc:npn_s``, ``_m`` and ``_l`` with ``tool:`` reasons. The
+       hand estimate of the emitter path in ``doc/primitives/npn_cc.md``
+       section 4 stands in (8.8, 9.2 and 10.2 ohm). ``make pexrc`` reads the
+       pex items of the sign-off report and fails a row whose cell gains
+       wire resistors, and a cell without any that has no row.
+     - ``make pexrc`` in ``.ci/run``, and tests/pexrc.test.
+   * - P3
+     - The two analysis runs that put the npn dVBE floor in the device
+       model (equal collector currents, and a card edited to nf = 1.0 and
+       tnf = 0) were made in a scratch folder and not committed.
+     - medium (record of an out-of-reach row)
+     - ``tests/probes/npn_ideality.sh`` makes the edited card from the
+       kit's file at run time and prints both cases at three currents. The
+       datasheet and the three ``npn_dvbe`` rows quote its run.
+     - ``tests/probes/npn_ideality.sh``, run by hand outside CI
+       (``doc/primitives/npn_cc.md`` section 3).

@@ -26,7 +26,9 @@ namespace eval kitlvs_t {
         rppd_s.bar        tests/cases/kitlvs/rppd_s_bar.cdl \
         pair_s.swap       tests/cases/kitlvs/pair_s_swap.cdl \
         mirror_s.rename   tests/cases/kitlvs/mirror_s_rename.cdl \
-        pair_s.extra      tests/cases/kitlvs/pair_s_extra.cdl]
+        pair_s.extra      tests/cases/kitlvs/pair_s_extra.cdl \
+        npn_s.dummy15     tests/cases/kitlvs/npn_s_dummy15.cdl \
+        rppd_s.dummy2     netlists/rppd_s.cdl]
     # a pending list with no kitlvs: row
     variable none "# no rows\nunbuilt:x  something not built\n"
     # what the deck's mismatch on ring_sub_s.w differs in, as the reader
@@ -359,6 +361,48 @@ test kitlvs-listed-more "a listed rppd cell with a bar 1 um short beside its dum
     lassign [kitlvs_t::check {rppd_s rppd_s.bar} $kitlvs_t::dummies] status lines
     list $status [string match "*RB6 (RPPD w 1 l 39) without a layout partner*quotes other differences)" [lindex $lines 0]] [lindex $lines end]
 } -result {1 1 {kit-lvs: 1 cells, 0 match, 0 listed misses, 1 failed: rppd_s}}
+
+# ---- Tool rows of signoff/pending ------------------------------------------
+
+# A cell's kitlvs: row as committed, with its newline
+proc kitlvs_t::committed_row {cell} {
+    set text [hxt::slurp [file join $hxt::root signoff pending]]
+    if {![regexp -line "^kitlvs:$cell\\s.*\$" $text row]} { error "no kitlvs:$cell row in signoff/pending" }
+    return "$row\n"
+}
+
+test kitlvs-tool-row-quoted "the committed tool: row of rppd_s excuses the dummy miss it quotes" -body {
+    set row [kitlvs_t::committed_row rppd_s]
+    lassign [kitlvs_t::check {rppd_s rppd_s.dummies} $row] status lines
+    list [regexp {^kitlvs:rppd_s\s+tool: } $row] $status [lindex $lines end]
+} -result {1 0 {kit-lvs: 1 cells, 0 match, 1 listed misses, 0 failed}}
+
+test kitlvs-tool-row-changed "the same tool: row over differences that changed fails" -body {
+    lassign [kitlvs_t::check {rppd_s rppd_s.bar} [kitlvs_t::committed_row rppd_s]] status lines
+    list $status [string match "*(kitlvs:rppd_s in signoff/pending quotes other differences)" [lindex $lines 0]]
+} -result {1 1}
+
+test kitlvs-tool-row-match "a tool: row over a matching cell fails and asks for its removal" -body {
+    kitlvs_t::check {ring_sub_s ring_sub_s.match} "kitlvs:ring_sub_s   tool: the deck purges; it reports $kitlvs_t::w_differs\n"
+} -result {1 {{ring_sub_s kit-lvs: match, but signoff/pending lists kitlvs:ring_sub_s: remove the row} {kit-lvs: 1 cells, 0 match, 0 listed misses, 1 failed: ring_sub_s}}}
+
+# ---- Dummies the deck keeps and drops --------------------------------------
+
+# The npn dummies sit in PCell instances, so the purge leaves them and the
+# deck compares their count: fifteen in the netlist against sixteen drawn.
+test kitlvs-npn-dummy-count "an npn_s netlist one dummy short of the layout fails" -body {
+    lassign [kitlvs_t::one npn_s npn_s.dummy15] status line
+    list $status [string match "*(npn13G2 Nx 1 m 16) / D1 (NPN13G2 Nx 1 m 15)*" $line]
+} -result {1 1}
+
+# rppd_s drawn with two dummy bars a side against the netlist's one. The
+# deck purges every drawn dummy bar before it compares, so this prints the
+# listed differences word for word and passes under the committed row: a
+# miss of the peer, listed in signoff/pending.
+test kitlvs-rppd-dummy-count "an rppd_s layout with more dummy bars than its netlist fails under the committed row" -body {
+    lassign [kitlvs_t::check {rppd_s rppd_s.dummy2} [kitlvs_t::committed_row rppd_s]] status lines
+    list $status [lindex $lines end]
+} -result {1 {kit-lvs: 1 cells, 0 match, 0 listed misses, 1 failed: rppd_s}}
 
 # ---- Netlist ports ---------------------------------------------------------
 

@@ -29,17 +29,17 @@ proc rppd_t::refusal {values} {
     return [list $msg $left]
 }
 
-# Bars of a built GDS from Magic's extraction: {x t1 t2} each, x the body's
-# left edge in 5 nm units
+# Bars of a built GDS from Magic's extraction: {x t1 t2 w l} each, x the
+# body's left edge, w and l in 5 nm units
 proc rppd_t::bars {cell gds} {
     variable tmp
     set ext [centroids::extracted $cell $gds [file join $tmp ext]]
     set text [hxt::slurp $ext]
     set out {}
     foreach line [split $text \n] {
-        if {![regexp {^device rsubckt rppd (-?\d+) } $line -> x]} { continue }
+        if {![regexp {^device rsubckt rppd (-?\d+) .* w=(\d+) l=(\d+) } $line -> x w l]} { continue }
         set names [regexp -all -inline {"[^"]*"} $line]
-        lappend out [list $x [string trim [lindex $names end-1] \"] [string trim [lindex $names end] \"]]
+        lappend out [list $x [string trim [lindex $names end-1] \"] [string trim [lindex $names end] \"] $w $l]
     }
     if {![llength $out]} { error "no rppd device in $ext" }
     return $out
@@ -202,6 +202,48 @@ foreach cell {rppd_s rppd_m rppd_l} {
             [format %.3f [expr {($xa - $xb) / $pitch}]]
     } -result {1 1 0.000}
 }
+
+# Dummy bars (both ends on VSUB) as {count places size}: places are their
+# indices in the row from the left, size 1 when each has the unit's w and l
+proc rppd_t::dummies {bars p} {
+    set row [lsort -integer -index 0 $bars]
+    set places {}
+    set size 1
+    foreach b $row {
+        lassign $b x t1 t2 w l
+        if {$t1 ne "VSUB" || $t2 ne "VSUB"} { continue }
+        lappend places [lsearch -exact $row $b]
+        if {$w * 0.005 != [dict get $p w] || $l * 0.005 != [dict get $p l]} { set size 0 }
+    }
+    return [list [llength $places] $places $size]
+}
+
+# The kit's LVS deck purges these bars from the layout side, so this count
+# in the built GDS is what holds them.
+foreach cell {rppd_s rppd_m rppd_l} {
+    test rppd-drawn-dummies-$cell "$cell: ndummy bars of the unit's size at each end of the row, both ends on VSUB" -body {
+        set p [lindex [dict get $rppd_t::cells $cell] 1]
+        set bars [rppd_t::bars $cell [file join $hxt::root build gds $cell.gds]]
+        set nd [dict get $p ndummy]
+        set last [expr {[llength $bars] - 1}]
+        set ends {}
+        for {set i 0} {$i < $nd} {incr i} { lappend ends $i }
+        for {set i [expr {$last - $nd + 1}]} {$i <= $last} {incr i} { lappend ends $i }
+        expr {[rppd_t::dummies $bars $p] eq [list [expr {2 * $nd}] $ends 1]}
+    } -result 1
+}
+
+# The same count on rppd_s drawn with two dummy bars a side
+# (tests/cases/kitlvs/cells.tcl), the layout the kit deck passes under the
+# rppd_s row
+test rppd-drawn-dummies-more {rppd_s drawn with ndummy 2 reads four dummy bars, two at each end} -body {
+    set dir [file join $rppd_t::tmp dummy2]
+    file delete -force $dir
+    hx::build::cell rppd_s [file join $hxt::root tests cases kitlvs cells.tcl] $dir
+    set p [dict replace [lindex [dict get $rppd_t::cells rppd_s] 1] ndummy 2]
+    set bars [rppd_t::bars rppd_s [file join $dir gds rppd_s.gds]]
+    lreplace [rppd_t::dummies $bars $p] 1 1 [lmap i [lindex [rppd_t::dummies $bars $p] 1] { expr {$i < 2 ? $i : $i - [llength $bars]} }]
+} -result {4 {0 1 -2 -1} 1}
 
 # ---- Extracted ratio of a parallel form ------------------------------------
 

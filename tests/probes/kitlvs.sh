@@ -15,15 +15,19 @@ tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
 
 # case, cell, expected outcome (PASS or FAIL), sed expression, and "svs" to
-# compare the changed netlist with itself instead of with the layout
+# compare the changed netlist with itself instead of with the layout, or
+# "flat" to compare it with a copy of the layout flattened by KLayout
 probe() {
     local dir="$tmp/$1"
     sed -e "$4" "netlists/$2.cdl" >"$tmp/$1.cdl"
-    if [ "${5:-}" = svs ]; then
-        src=(--layout_netlist="$tmp/$1.cdl")
-    else
-        src=(--layout="build/gds/$2.gds")
-    fi
+    case "${5:-}" in
+        svs)  src=(--layout_netlist="$tmp/$1.cdl") ;;
+        flat) "$python" -c 'import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1]); ly.top_cell().flatten(-1, True); ly.write(sys.argv[2])' \
+                  "build/gds/$2.gds" "$tmp/$1.gds"
+              src=(--layout="$tmp/$1.gds") ;;
+        *)    src=(--layout="build/gds/$2.gds") ;;
+    esac
     "$python" "$deck" "${src[@]}" --netlist="$tmp/$1.cdl" --topcell="$2" \
         --run_dir="$dir" --run_mode=deep >"$tmp/$1.out" 2>&1
     got=$(grep -ho 'Comparison mode: [A-Z]*' "$dir"/lvs_run_*.log 2>/dev/null | awk '{print $3}')
@@ -42,3 +46,4 @@ probe mirror_s_w_6_05    mirror_s FAIL 's/^\(MMR .*\) w=6u/\1 w=6.05u/'
 probe npn_s_nx_2         npn_s    FAIL 's/^\(QQ1 .*\) Nx=1$/\1 Nx=2/'
 probe npn_s_le_1         npn_s    FAIL 's/^\(QQ1 .*\) le=0.9u/\1 le=1u/'
 probe npn_s_q1_c_b       npn_s    FAIL 's/^QQ1 C1 B1 /QQ1 B1 C1 /'
+probe npn_s_flat         npn_s    PASS '' flat

@@ -16,8 +16,10 @@ contacted. `make kitlvs` runs the kit's own KLayout LVS deck on every cell
 as a peer of sign-off's LVS. The PMOS pair, the ring check's strap trace,
 the rule script and the bandgap are not built yet, and `signoff/pending`
 lists every such part, together with the npn array's dVBE rows, which the
-kit's device model puts out of reach, and the rppd arrays under the kit's
-LVS deck, which drops their dummy bars from the layout side only.
+kit's device model puts out of reach. It also lists two faults of the
+tools, each with a reason that starts with `tool:`: the kit's LVS deck
+drops the rppd arrays' dummy bars from the layout side only, and signoff's
+extraction gives the npn arrays no wire resistance.
 
 ## 1. Use
 
@@ -27,6 +29,7 @@ The main job and the tests are run from the repository's root.
     make npn        # the kit's npn13G2 PCell for every Nx in use, through KLayout
     make ringcheck  # every listed cell's guard rings, read from its GDS
     make kitlvs     # the kit's KLayout LVS deck on every listed cell
+    make pexrc      # wire resistors of the last sign-off's pex against pexrc: rows
     make centroids  # every listed mirror's group centroids, read from its GDS
     make ratios     # every listed rppd array's drawn ratio, read from its extraction
     make emitters   # every listed npn array's emitter centroids, read from its GDS
@@ -43,6 +46,10 @@ each cell's GDS against `netlists/CELL.cdl` in `build/kitlvs/CELL/`, and
 `checks/kitlvs.tcl` prints one verdict a cell, as described in
 `doc/checks/kitlvs.md`. A mismatch fails it unless `signoff/pending` lists
 the cell as `kitlvs:CELL`.
+`make pexrc` runs after sign-off and reads the wire resistor count of each
+cell from the pex items of `build/signoff/primitives/report.json`. A cell
+with none must stand in `signoff/pending` as `pexrc:CELL` with a `tool:`
+reason, and a row whose cell has wire resistors fails.
 `make centroids` reads each mirror group's finger count and centroid from
 Magic's extraction of the built GDS into
 `build/centroids/pmos_mirror_centroids.md`, and `make reports` copies that
@@ -194,14 +201,14 @@ The folders of the repository hold the following.
 | `klayout/` | `npn13g2.py`, the kit's npn13G2 PCell written to GDS for `hx::npn_cc` (`make npn`) |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
-| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), and `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`) |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), and `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), and `pexrc.tcl`, the wire resistor rows (`make pexrc`) |
 | `netlists/` | generated LVS netlists in both forms, `.spice` and `.cdl`, committed (`make netlists`) |
 | `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written by hand |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
-| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written by hand, `emitters/`, a script that writes npn arrays with units moved or dropped, and `kitlvs/`, netlists changed by hand for the kit LVS fixtures) |
+| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written by hand, `emitters/`, a script that writes npn arrays with units moved or dropped, and `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars) |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `bar_short.patch`) |
-| `tests/fixtures/` | files taken from elsewhere for the tests: `kitlvs/`, outputs of the kit's LVS deck and the script that remakes them |
-| `tests/probes/` | scripts run by hand outside CI, whose lines the docs quote (`kitlvs.sh`) |
-| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio and npn emitter centroid reports), `checks/` (the ring check) |
+| `tests/fixtures/` | files taken from elsewhere for the tests: `kitlvs/`, outputs of the kit's LVS deck and the script that remakes them, and `pexrc/`, a sign-off report of pex |
+| `tests/probes/` | scripts run by hand outside CI, whose lines the docs quote (`kitlvs.sh`, `npn_ideality.sh`) |
+| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio and npn emitter centroid reports), `checks/` (the ring check and the kit LVS peer) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |

@@ -121,19 +121,49 @@ summarised in the table below.
 | rppd_s/m/l | mismatch, listed (`kitlvs:rppd_s`, `_m`, `_l`) |
 
 The rppd arrays differ only in their dummy bars, which are missing from the
-layout side of every run. The deck's RF MOS mapping step
-(`rule_decks/rfmos_model_mapping.lvs`) calls `purge_devices` on the
-layout's netlist and not on the schematic's, and KLayout's `purge_devices`
-removes every device whose terminals all sit on one net, as a short run of
-the klayout module on a three-device netlist showed. The dummy bars have
-both ends and their body on VSUB. The schematic keeps them, merged in
-parallel as RD0 (m = 2, or 4 in rppd_l). The same netlists without the
-dummy lines match, and a netlist compared with itself fails in the same way
-(section 4). The npn dummies, also wholly on VSUB in the netlist, stay on
-the layout side of an extracted run and match; why they escape the purge
-there was not traced. No truthful netlist of the drawn dummy bars matches
-under this deck, so the rows stay and the dummy lines stay in the netlist.
-signoff's lvs compares the same cells and passes.
+layout side of every run. That is a fault of the deck as installed, and the
+three rows `kitlvs:rppd_s`, `_m` and `_l` say so with reasons that start
+with `tool:`. The deck's RF MOS mapping step
+(`rule_decks/rfmos_model_mapping.lvs`) ends with `purge_devices` and
+`purge` on the layout netlist alone, whatever the `--purge` option says.
+KLayout's `purge_devices` removes every device whose terminals all sit on
+one net, so a dummy drawn that way is dropped from the layout and kept in
+the schematic. The kit's own tracker records this as a defect, "LVS update
+removed shorted dummies only in KLayout" (IHP-Open-PDK issue 1131), whose
+fix makes the purge follow `--purge`. The rppd dummy bars have both ends
+and their body on VSUB, and the schematic keeps them merged in parallel as
+RD0 (m = 2, or 4 in rppd_l). The same netlists without the dummy lines
+match (section 4), but they would not describe the drawn layout, so the
+dummy lines stay in `netlists/*.cdl` and the rows stay.
+
+The npn dummies are also wholly on VSUB and yet reach the comparison. The
+purge runs before `align`, on the layout netlist as extracted, which keeps
+the GDS hierarchy. Every npn13G2 unit of `hx::npn_cc` is an instance of the
+PCell's own cell (`npn13G2_Nx1` in npn_s), and inside that circuit the
+device's C, B, E and S are four separate nets that leave it as pins. They
+join VSUB only in the array's cell, through the instance's pins, so
+`purge_devices` finds no shorted device in either circuit. The hierarchy is
+flattened later, when the deck aligns the layout with the schematic, and
+the sixteen dummies then compare as one device of m = 16. The rppd bars,
+the pair's and the mirror's devices are drawn in the cell itself, and a
+MOS dummy survives only because one of its terminals is on D1 or S. A copy
+of npn_s flattened by KLayout loses all sixteen dummies in the same way as
+the rppd bars (`npn_s_flat`, section 4).
+
+The trace shows one blind spot of the peer. The purge removes every dummy
+bar drawn in an rppd array before the comparison, so the deck cannot see
+how many there are. rppd_s drawn with two dummy bars a side prints the
+listed differences word for word and passes under its row
+(`kitlvs-rppd-dummy-count`, a failing case listed in `signoff/pending`).
+Signoff's lvs drops shorted dummies as well. The drawn dummy bars are
+therefore held by `tests/rppd.test`, which reads each built rppd array from
+Magic's extraction and requires `ndummy` bars of the unit's w and l at each
+end of the row with both ends on VSUB (`rppd-drawn-dummies-rppd_s`, `_m`,
+`_l`). Its case `rppd-drawn-dummies-more` reads the four dummy bars of the
+layout that the deck passes. `rppd-netlist-m` counts the dummy lines of the
+committed netlist. The npn dummies are the other way round. signoff's lvs
+drops them, and the peer compares their count, so an npn_s netlist one
+dummy short of the layout fails (`kitlvs-npn-dummy-count`).
 
 On two cores (`taskset -c 0,1 make kitlvs KL_JOBS=2`, run by hand on the
 same cells on 2026-12-25) the eighteen runs took 37 s of wall time (62 s of
@@ -142,10 +172,11 @@ CPU), against the budget of 10 min.
 ## 4. What the deck compares
 
 `tests/probes/kitlvs.sh` runs the deck on built cells against copies of
-the netlists changed by one edit. It is a probe, outside CI. Its lines from
-a run by hand on 2026-12-25, on the cells and netlists of commit 314a7ba,
-are given in the table below, where "expected" is what a comparison of
-those netlists should give.
+the netlists changed by one edit, and once on a flattened copy of a
+layout. It is a probe, outside CI. Its lines from a run by hand on
+2026-12-25, on the cells and netlists of commit 5f25c87, are given in the
+table below, where "expected" is what a comparison of those netlists
+should give.
 
 | case | change | expected | deck |
 |---|---|---|---|
@@ -159,17 +190,29 @@ those netlists should give.
 | npn_s_nx_2 | Q1's Nx 1 to 2 | FAIL | FAIL |
 | npn_s_le_1 | Q1's le 0.9 um to 1 um | FAIL | FAIL |
 | npn_s_q1_c_b | Q1's collector and base swapped | FAIL | FAIL |
+| npn_s_flat | the layout flattened, netlist unchanged | PASS | FAIL |
 
 So the deck compares a MOS device's total width and length but not its
 finger count, and a wrong ng at the same total width passes this peer. The
 two cases of a netlist compared with itself fail because the dummies
 (the rppd bars, and the npn units of npn_s) are purged from the side read
-as layout.
+as layout, where a netlist has no hierarchy to hide them. The flattened
+npn_s fails with `schematic D1 (NPN13G2 Nx 1 m 16) without a layout
+partner`, as section 3 traces.
+
+Two further runs of the deck are kept as fixtures of `tests/kitlvs.test`
+(`tests/fixtures/kitlvs/make.sh`). They are listed in the table below.
+
+| fixture | layout, netlist | reader's line | test |
+|---|---|---|---|
+| `npn_s.dummy15` | npn_s as built, netlist without QD16 | mismatch, m 16 drawn against m 15 | `kitlvs-npn-dummy-count` passes |
+| `rppd_s.dummy2` | rppd_s with two dummy bars a side, committed netlist | the listed differences, a listed miss | `kitlvs-rppd-dummy-count` fails, listed |
 
 ## 5. Limits
 
 The peer runs on `cells/primitives.tcl` only, not on the edge cells of
-`make edges`. The npn13G2 emitter window in the `.cdl` is read from the
+`make edges`. It cannot see a device drawn in the cell itself with all its
+terminals on one net (section 3), such as the rppd dummy bars. The npn13G2 emitter window in the `.cdl` is read from the
 same PCell geometry that the layout holds, so the deck cannot find it
 wrong, and the netlist tests compare it with the kit's PCell defaults
 instead. The reader reads the deck's short database format (the one

@@ -61,8 +61,11 @@ sixteen `XD` lines of `npn13G2 Nx=N`. Signoff's lvs merges the eight Q8
 units into one device of 8 Nx emitters and drops the dummies, whose
 terminals are all on `VSUB`. A netlist with one Q8 unit left out was
 reported as a mismatch (7 emitters against 8), and one with a dummy left
-out still matched, so the dummy count is held by `tests/npn.test` and not by
-lvs.
+out still matched, so signoff's lvs does not hold the dummy count.
+`tests/npn.test` does, and so does the kit's LVS deck, which keeps the
+dummies because each sits in a PCell instance (`make kitlvs`,
+`doc/checks/kitlvs.md` section 3). An npn_s netlist one dummy short fails
+there (`kitlvs-npn-dummy-count` in `tests/kitlvs.test`).
 
 ## 3. dVBE
 
@@ -108,14 +111,32 @@ size.
 | 100 nA | 4.330 | 4.524 | 4.847 | ss_wcs_3v0_hot |
 
 At 1 uA and 100 nA the tt figures are 2.34 to 2.38 %, so lowering the
-current removes the series-resistance part but not the floor. Two further
-runs were made on a plain 1:8 pair of npn13G2 (Nx = 1) without layout, in a
-scratch folder outside the repository. With the collector current forced
-equal (the base fed by a voltage follower) instead of the diode connection,
-the error at 27 degC moved by 0.02 % or less. With a copy of the model card
-edited to nf = 1.0 and tnf = 0, it fell to +0.50 % at 100 nA and +0.97 % at
-10 uA. The floor therefore lies in the device model, and no placement,
-wiring or bias of the array meets ±1 % at 27 degC or 125 degC.
+current removes the series-resistance part but not the floor. The probe
+`tests/probes/npn_ideality.sh` runs a plain 1:8 pair of npn13G2 (Nx = 1,
+Q8 as eight instances) without layout at 27 degC and hbt_typ, outside CI.
+It compares the diode connection with equal collector currents, where a
+unity follower copies each collector onto its base and supplies the base
+current. It then repeats both with a copy of the kit's model card that the
+script edits to nf = 1.0 and tnf = 0 in a temporary folder. Its lines from
+a run by hand on 2026-12-25 (ngspice-45, commit 5f25c87 with the probe
+added) are summarised in the table below, as the error against VT ln 8.
+
+| card | connection | 100 nA (%) | 1 uA (%) | 10 uA (%) |
+|---|---|---|---|---|
+| kit (nf 1.018, tnf 1.5e-4) | diode | 2.341 | 2.376 | 2.809 |
+| kit | follower | 2.320 | 2.366 | 2.803 |
+| edited (nf 1.0, tnf 0) | diode | 0.520 | 0.554 | 0.967 |
+| edited | follower | 0.501 | 0.545 | 0.961 |
+
+The follower moves the error by 0.021 % at most, so the base current is not
+the cause. The edited card removes about 1.8 % at every current, which is
+the nf term. The floor therefore lies in the device model, and no
+placement, wiring or bias of the array meets ±1 % at 27 degC or 125 degC.
+The probe's diode case at 10 uA gives the same 2.809 % as the bench on the
+extracted npn_s, whose wiring carries no resistance (section 4). The card
+has self-heating (selft = 1), which is why the follower keeps VCB at 0 as
+the diode does, because a fixed collector voltage would heat Q1 eight times
+as much as a Q8 unit and change dVBE at 10 uA.
 
 The crossings were run once outside CI on the same clone, with
 `--at temp=-40` and `--at temp=125` over all three process corners. ss_wcs at −40 degC gives
@@ -125,7 +146,15 @@ table above. The bench's supply only feeds its two current sources.
 ## 4. Emitter wiring
 
 Signoff's extraction gives the npn13G2 nets no wire resistance, so the
-figures of section 3 carry none. By hand, with the kit's 88 mohm per square
+figures of section 3 carry none. Its pex prints "0 resistors of wiring" for
+the three arrays under `parasitics = "rc"`, because Magic's resistance
+extraction does not serve a cell with no MOS. That is a limit of the tool,
+and each cell stands in `signoff/pending` as `pexrc:npn_s`, `pexrc:npn_m`
+and `pexrc:npn_l`, with a reason that starts with `tool:`. `make pexrc`
+(`checks/pexrc.tcl`, in `.ci/run` after sign-off) reads the pex items of
+the sign-off report and fails a row whose cell gains wire resistors, and a
+listed cell without any that has no row. The hand estimate below stands in
+for the extraction. By hand, with the kit's 88 mohm per square
 for Metal2 to Metal4 and 9 ohm a via, Q1's emitter path in npn_s is four
 Via2 (2.25 ohm), the Metal3 stub (0.15 ohm), four Via3 (2.25 ohm), 19.2 um
 of 0.9 um Metal4 to the left E1 trunk (1.88 ohm) and four Via3 onto the
@@ -133,6 +162,12 @@ trunk (2.25 ohm), about 8.8 ohm in all, or 88 uV at 10 uA. Each Q8 unit
 carries 1.25 uA, and its own vias and its share of the E8 tracks and trunk
 add about 20 uV. On silicon the array therefore adds about +70 uV to dVBE at
 10 uA, +0.13 % at 27 degC, on top of the model's figure.
+
+The emitter track of Q1 is longer in the wider units of npn_m and npn_l.
+Measured in the built GDS between the Via3 arrays on Q1 and on the left
+E1 trunk, it is 19.2, 23.8 and 33.1 um in npn_s, npn_m and npn_l. With
+the same vias that gives about 8.8, 9.2 and 10.2 ohm on Q1's emitter
+path, the figures that the three `pexrc:` rows quote.
 
 ## 5. Centroids
 
