@@ -9,6 +9,8 @@
 # The verdict comes from the database's cross-reference, and the summary's
 # outcome line must agree with it, so a misread database never passes.
 
+source [file join [file dirname [file normalize [info script]]] pending.tcl]
+
 namespace eval kitlvs {
     variable timed_out 124   ;# exit status of `timeout` when it stopped the run
     variable shown     4     ;# names of a kind shown before "and N more"
@@ -391,27 +393,6 @@ proc kitlvs::outcome {dir} {
 
 # ---- Pending list ----------------------------------------------------------
 
-# kitlvs: rows as a dict cell to reason. A key with no cell, a row with no
-# reason and a cell listed twice are errors.
-proc kitlvs::listed {path} {
-    set out [dict create]
-    set n 0
-    foreach line [split [slurp $path] \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        regexp {^(\S+)\s*(.*)$} $line -> key reason
-        if {![string match kitlvs:* $key]} { continue }
-        if {![regexp {^kitlvs:([A-Za-z0-9_]+)$} $key -> cell]} {
-            error "$path line $n: cannot parse the key $key (kitlvs:CELL)"
-        }
-        if {$reason eq ""} { error "$path line $n: $key has no reason" }
-        if {[dict exists $out $cell]} { error "$path line $n: $key listed twice" }
-        dict set out $cell $reason
-    }
-    return $out
-}
-
 # ---- Whole check -----------------------------------------------------------
 
 # The lines of every cell and the summary, and the exit status. A row
@@ -420,7 +401,7 @@ proc kitlvs::listed {path} {
 proc kitlvs::check {runs netlists pending cells} {
     variable dash
     if {![llength $cells]} { return [list [list "kit-lvs: no cells to judge"] 1] }
-    if {[catch {listed $pending} rows]} { return [list [list "kit-lvs: $rows"] 1] }
+    if {[catch {pending::rows $pending kitlvs} rows]} { return [list [list "kit-lvs: $rows"] 1] }
     set lines {}
     set failed {}
     set counts [dict create match 0 listed 0]
@@ -455,11 +436,9 @@ proc kitlvs::check {runs netlists pending cells} {
             }
         }
     }
-    foreach cell [dict keys $rows] {
-        if {$cell ni $cells} {
-            lappend lines "kitlvs:$cell in signoff/pending names no cell of this run: remove the row"
-            lappend failed kitlvs:$cell
-        }
+    foreach {line key} [pending::strays $rows kitlvs $cells] {
+        lappend lines $line
+        lappend failed $key
     }
     set sum "kit-lvs: [llength $cells] cells, [dict get $counts match] match, [dict get $counts listed] listed misses, [llength $failed] failed"
     if {[llength $failed]} { append sum ": [join $failed {, }]" }

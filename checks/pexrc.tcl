@@ -7,22 +7,16 @@
 
 package require json
 
-namespace eval pexrc {}
+source [file join [file dirname [file normalize [info script]]] pending.tcl]
 
-proc pexrc::slurp {path} {
-    set f [open $path]
-    fconfigure $f -encoding utf-8
-    set text [read $f]
-    close $f
-    return $text
-}
+namespace eval pexrc {}
 
 # ---- Signoff report --------------------------------------------------------
 
 # Cell to wire resistor count, from the pex items. An item that did not
 # pass, or whose text has no single count, is an error.
 proc pexrc::counts {path} {
-    set report [json::json2dict [slurp $path]]
+    set report [json::json2dict [pending::slurp $path]]
     if {![dict exists $report checks pex items]} { error "$path has no pex check" }
     set out [dict create]
     foreach item [dict get $report checks pex items] {
@@ -44,39 +38,15 @@ proc pexrc::counts {path} {
     return $out
 }
 
-# ---- Pending list ----------------------------------------------------------
-
-# pexrc: rows as a dict cell to reason. Every reason must start with
-# "tool:", because the row stands for a fault of the extraction.
-proc pexrc::listed {path} {
-    set out [dict create]
-    set n 0
-    foreach line [split [slurp $path] \n] {
-        incr n
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} { continue }
-        regexp {^(\S+)\s*(.*)$} $line -> key reason
-        if {![string match pexrc:* $key]} { continue }
-        if {![regexp {^pexrc:([A-Za-z0-9_]+)$} $key -> cell]} {
-            error "$path line $n: cannot parse the key $key (pexrc:CELL)"
-        }
-        if {$reason eq ""} { error "$path line $n: $key has no reason" }
-        if {![string match tool:* $reason]} { error "$path line $n: the reason of $key does not start with tool:" }
-        if {[dict exists $out $cell]} { error "$path line $n: $key listed twice" }
-        dict set out $cell $reason
-    }
-    return $out
-}
-
 # ---- Whole check -----------------------------------------------------------
 
 # The lines of every cell and the summary, and the exit status. A cell
-# whose extraction holds no wire resistor needs its row, and a row over a
-# cell that has them must go.
+# whose extraction holds no wire resistor needs its row, whose reason
+# starts with "tool:", and a row over a cell that has them must go.
 proc pexrc::check {report pending cells} {
     if {![llength $cells]} { return [list [list "pex-rc: no cells to judge"] 1] }
     if {[catch {counts $report} counts]} { return [list [list "pex-rc: $counts"] 1] }
-    if {[catch {listed $pending} rows]} { return [list [list "pex-rc: $rows"] 1] }
+    if {[catch {pending::rows $pending pexrc tool:} rows]} { return [list [list "pex-rc: $rows"] 1] }
     set lines {}
     set failed {}
     set wired 0
@@ -103,11 +73,9 @@ proc pexrc::check {report pending cells} {
             lappend failed $cell
         }
     }
-    foreach cell [dict keys $rows] {
-        if {$cell ni $cells} {
-            lappend lines "pexrc:$cell in signoff/pending names no cell of this run: remove the row"
-            lappend failed pexrc:$cell
-        }
+    foreach {line key} [pending::strays $rows pexrc $cells] {
+        lappend lines $line
+        lappend failed $key
     }
     set sum "pex-rc: [llength $cells] cells, $wired with wire resistors, $listed listed misses, [llength $failed] failed"
     if {[llength $failed]} { append sum ": [join $failed {, }]" }
