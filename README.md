@@ -201,7 +201,7 @@ The folders of the repository hold the following.
 | `klayout/` | `npn13g2.py`, the kit's npn13G2 PCell written to GDS for `hx::npn_cc` (`make npn`) |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
-| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), and `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), and `pexrc.tcl`, the wire resistor rows (`make pexrc`) |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), `pexrc.tcl`, the wire resistor rows (`make pexrc`), and `pending.tcl`, which reads the rows of both from `signoff/pending` |
 | `netlists/` | generated LVS netlists in both forms, `.spice` and `.cdl`, committed (`make netlists`) |
 | `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written by hand |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
