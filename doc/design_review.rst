@@ -398,8 +398,8 @@ are listed in the table below.
 4. Review of primitives parts 4 to 6 (P1–P3)
 ============================================
 
-Primitives parts 4 to 6 (the rppd array, the npn array and the kit LVS
-peer) were reviewed on main at 5f25c87. A fresh clone ran ``.ci/run``
+The review of primitives parts 4 to 6 (the rppd array, the npn array and
+the kit LVS peer) was held on main at 5f25c87. A fresh clone ran ``.ci/run``
 green, ``make kitlvs`` reported a 1 % width change and a gate swap on
 pair_m as mismatches, the rppd hand calculation was repeated and the npn
 dVBE was simulated again on a plain pair. Three records were not plain.
