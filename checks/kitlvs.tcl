@@ -391,8 +391,6 @@ proc kitlvs::outcome {dir} {
     error "$log gives the outcome '$said'"
 }
 
-# ---- Pending list ----------------------------------------------------------
-
 # ---- Whole check -----------------------------------------------------------
 
 # The lines of every cell and the summary, and the exit status. A row

@@ -203,16 +203,18 @@ foreach cell {rppd_s rppd_m rppd_l} {
     } -result {1 1 0.000}
 }
 
-# Dummy bars (both ends on VSUB) as {count places size}: places are their
-# indices in the row from the left, size 1 when each has the unit's w and l
+# Dummy bars (both ends on VSUB) as {count places size}: a place is the
+# bar's index from the row's left end, or from its right end (-1, -2 ...)
+# in the right half, and size is 1 when each has the unit's w and l
 proc rppd_t::dummies {bars p} {
     set row [lsort -integer -index 0 $bars]
+    set n [llength $row]
     set places {}
     set size 1
-    foreach b $row {
-        lassign $b x t1 t2 w l
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $row $i] x t1 t2 w l
         if {$t1 ne "VSUB" || $t2 ne "VSUB"} { continue }
-        lappend places [lsearch -exact $row $b]
+        lappend places [expr {2 * $i < $n ? $i : $i - $n}]
         if {$w * 0.005 != [dict get $p w] || $l * 0.005 != [dict get $p l]} { set size 0 }
     }
     return [list [llength $places] $places $size]
@@ -225,10 +227,9 @@ foreach cell {rppd_s rppd_m rppd_l} {
         set p [lindex [dict get $rppd_t::cells $cell] 1]
         set bars [rppd_t::bars $cell [file join $hxt::root build gds $cell.gds]]
         set nd [dict get $p ndummy]
-        set last [expr {[llength $bars] - 1}]
         set ends {}
         for {set i 0} {$i < $nd} {incr i} { lappend ends $i }
-        for {set i [expr {$last - $nd + 1}]} {$i <= $last} {incr i} { lappend ends $i }
+        for {set i $nd} {$i > 0} {incr i -1} { lappend ends -$i }
         expr {[rppd_t::dummies $bars $p] eq [list [expr {2 * $nd}] $ends 1]}
     } -result 1
 }
@@ -241,8 +242,7 @@ test rppd-drawn-dummies-more {rppd_s drawn with ndummy 2 reads four dummy bars, 
     file delete -force $dir
     hx::build::cell rppd_s [file join $hxt::root tests cases kitlvs cells.tcl] $dir
     set p [dict replace [lindex [dict get $rppd_t::cells rppd_s] 1] ndummy 2]
-    set bars [rppd_t::bars rppd_s [file join $dir gds rppd_s.gds]]
-    lreplace [rppd_t::dummies $bars $p] 1 1 [lmap i [lindex [rppd_t::dummies $bars $p] 1] { expr {$i < 2 ? $i : $i - [llength $bars]} }]
+    rppd_t::dummies [rppd_t::bars rppd_s [file join $dir gds rppd_s.gds]] $p
 } -result {4 {0 1 -2 -1} 1}
 
 # ---- Extracted ratio of a parallel form ------------------------------------
