@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids emitters ratios reports benches signoff pexrc test edges clean
+.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids emitters ratios rules rules-cases rules-kit reports benches signoff pexrc test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -146,11 +146,45 @@ ratios: kit | build
 	@signoff sim signoff/primitives.toml rppd --corner tt >$(RT_DIR)/sim.out 2>&1 || { cat $(RT_DIR)/sim.out; exit 1; }
 	@tclsh checks/ratios.tcl build/extracted $(RT_LOG) $(RT_DIR)
 
+# ---- LU.b and wide-line spacing ----------------------------------------------
+
+# checks/rules.py measures every listed cell's built GDS, one run a cell,
+# RL_JOBS side by side. Each run's lines go to build/rules/CELL.rules and
+# its exit status to CELL.rc, whatever it is, and checks/rules.tcl judges
+# them all and writes the margin table. It builds nothing, so a cell not
+# built fails.
+RL_DIR    := build/rules
+RL_REPORT := $(RL_DIR)/rules.md
+RL_JOBS   ?= $(shell nproc)
+RL_RUN     = $(shell git describe --always --dirty 2>/dev/null || echo unknown) $(shell date -u +%Y-%m-%d)
+rules: kit | build
+	@command -v "$(PYTHON_EXE)" >/dev/null || { echo "rules: no Python $(PYTHON_EXE) (PYTHON_EXE)" >&2; exit 1; }
+	@rm -f $(RL_DIR)/*.rules $(RL_DIR)/*.rc $(RL_REPORT)
+	@mkdir -p $(RL_DIR)
+	@$(MAKE) --no-print-directory -j$(RL_JOBS) $(CELLS:%=$(RL_DIR)/%.rc)
+	@tclsh checks/rules.tcl $(RL_DIR) "$(RL_RUN)" $(CELLS)
+
+$(RL_DIR)/%.rc:
+	@st=0; $(PYTHON_EXE) checks/rules.py --kit $(KIT) --top $* build/gds/$*.gds \
+	    >$(RL_DIR)/$*.rules 2>&1 || st=$$?; echo $$st >$@
+
+# The test cases of checks/rules.py, drawn by their generator, and the kit
+# deck's verdict on them. Signoff fails on the cases drawn past a limit, so
+# its exit status is not taken; tests/rulekit.test reads its report.
+RL_CASES := $(RL_DIR)/cases
+rules-cases: | build
+	$(PYTHON_EXE) tests/cases/rules/make_cases.py $(RL_CASES)
+
+rules-kit: rules-cases
+	@signoff run tests/cases/rules/cases.toml --only drc >$(RL_DIR)/kit.out 2>&1; tail -n 1 $(RL_DIR)/kit.out
+	@test -f build/signoff/rule_cases/report.json || { cat $(RL_DIR)/kit.out; echo "rules-kit: signoff wrote no report" >&2; exit 1; }
+
 # committed copies of the generated reports
-reports: centroids emitters ratios
+reports: centroids emitters ratios rules
 	cp $(CN_REPORT) doc/primitives/pmos_mirror_centroids.md
 	cp $(EM_REPORT) doc/primitives/npn_cc_centroids.md
 	cp $(RT_REPORT) doc/primitives/rppd_array_ratios.md
+	cp $(RL_REPORT) doc/primitives/rules.md
 
 # ---- Benches and sign-off --------------------------------------------------
 

@@ -395,6 +395,15 @@ are listed in the table below.
      - None yet. The run times printed through ``benches/run.tcl`` will
        carry it (``unbuilt:bench_runner``).
 
+The same reading noted two lesser points. A fault replay in which BGOK
+never stays high must print its run length and ``started = 0`` instead of
+ending in a bench error, and the bench runner that will do so is not built
+yet (``unbuilt:bench_runner``). The rule script was kept in KLayout Python,
+because Tcl has no geometry engine over GDS. ``checks/rules.py`` measures
+LU.b and the wide-line spacing rules, and ``tests/rulecheck.test``,
+``tests/rulereport.test`` and ``tests/rulekit.test`` cover it
+(``doc/checks/rules.md``).
+
 4. Review of primitives parts 4 to 6 (P1–P3)
 ============================================
 

@@ -13,13 +13,16 @@ the binary-grouped sg13_hv_pmos mirror, the rppd ratio array and the
 npn13G2 1:8 common-centroid array, each at three sizes, and
 `make ringcheck` confirms in the built GDS that every ring is closed and
 contacted. `make kitlvs` runs the kit's own KLayout LVS deck on every cell
-as a peer of sign-off's LVS. The PMOS pair, the ring check's strap trace,
-the rule script and the bandgap are not built yet, and `signoff/pending`
+as a peer of sign-off's LVS, and `make rules` measures the margin of every
+cell to LU.b and to the wide-line spacing rules. The PMOS pair, the ring
+check's strap trace and the bandgap are not built yet, and `signoff/pending`
 lists every such part, together with the npn array's dVBE rows, which the
 kit's device model puts out of reach. It also lists two faults of the
 tools, each with a reason that starts with `tool:`: the kit's LVS deck
 drops the rppd arrays' dummy bars from the layout side only, and signoff's
-extraction gives the npn arrays no wire resistance.
+extraction gives the npn arrays no wire resistance. Two cases of the rule
+script stand there too, where the kit's DRC deck reads LU.b from an N+
+area's nearest point and the script from its farthest.
 
 ## 1. Use
 
@@ -33,6 +36,8 @@ The main job and the tests are run from the repository's root.
     make centroids  # every listed mirror's group centroids, read from its GDS
     make ratios     # every listed rppd array's drawn ratio, read from its extraction
     make emitters   # every listed npn array's emitter centroids, read from its GDS
+    make rules      # LU.b and wide-line spacing margins of every listed cell
+    make rules-kit  # the kit's DRC deck on the rule script's test cells
     make test       # the tests, as .ci/run calls them
 
 `make netlists` copies the generated LVS netlists from `build/netlists/` to
@@ -65,6 +70,13 @@ the built GDS and writes the centroids of Q1 and Q8 to
 same way. `make npn` runs `klayout/npn13g2.py` with `KLAYOUT_PATH` set to
 the kit's KLayout folder, once for each Nx that a listed or edge cell uses,
 and `make primitives` calls it first.
+`make rules` runs `checks/rules.py` (KLayout Python) on each cell's built
+GDS and `checks/rules.tcl` on its lines, and writes
+`build/rules/rules.md`, which `make reports` copies to
+`doc/primitives/rules.md`. The method and the lines are described in
+`doc/checks/rules.md`. `make rules-kit` draws the script's test cells with
+`tests/cases/rules/make_cases.py` and runs signoff's drc on them, for
+`tests/rulekit.test`.
 `make edges` builds cells at the edges of every parameter range
 (`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs and the ring
 check on them.
@@ -201,14 +213,14 @@ The folders of the repository hold the following.
 | `klayout/` | `npn13g2.py`, the kit's npn13G2 PCell written to GDS for `hx::npn_cc` (`make npn`) |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
-| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), `pexrc.tcl`, the wire resistor rows (`make pexrc`), and `pending.tcl`, which reads the rows of both from `signoff/pending` |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), `pexrc.tcl`, the wire resistor rows (`make pexrc`), `pending.tcl`, which reads the rows of both from `signoff/pending`, and `rules.py` with its reader `rules.tcl` (`make rules`) |
 | `netlists/` | generated LVS netlists in both forms, `.spice` and `.cdl`, committed (`make netlists`) |
 | `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written by hand |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
-| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written by hand, `emitters/`, a script that writes npn arrays with units moved or dropped, and `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars) |
+| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written by hand, `emitters/`, a script that writes npn arrays with units moved or dropped, `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars, and `rules/`, the generator of the rule script's test cells, their signoff configuration, and lines of the script for the reader's tests) |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `bar_short.patch`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests: `kitlvs/`, outputs of the kit's LVS deck and the script that remakes them, and `pexrc/`, a sign-off report of pex |
 | `tests/probes/` | scripts run by hand outside CI, whose lines the docs quote (`kitlvs.sh`, `npn_ideality.sh`) |
-| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio and npn emitter centroid reports), `checks/` (the ring check and the kit LVS peer) |
+| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio, npn emitter centroid and rule margin reports), `checks/` (the ring check, the kit LVS peer and the rule script) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |
