@@ -110,3 +110,18 @@ judges LU.b from an N+ area's nearest point.
 |---|---|---|---|
 | lu_20_1 | N+ area 0.3 um wide, its far edge 20.1 um from the tie | LU.b fails, 20.100 um | nothing flagged (near edge at 19.8 um) |
 | lu_oct_21 | N+ square of 0.4 um, its near corner 21.005 um off the tie's corner at 22.5 degrees | LU.b fails, 21.528 um | nothing flagged (inside the grown octagon) |
+
+## 5. Listed cells
+
+The margins of every listed cell are tabled in `doc/primitives/rules.md`,
+from `make rules` at commit f10f9de. Every cell passes. Two figures stand
+out, as listed below.
+
+| cell | rule | figure | note |
+|---|---|---|---|
+| ring_sub_l | LU.b | 20.000 um, margin 0.000 | The N+ row lies across the middle of a ring whose tie sides are 40 um apart (inner_h 40), so its centre line is exactly at the limit. `tests/rulecheck.test` checks this figure against that hand count. The kit deck passes the cell because the row's nearest point lies 10 um from the tie. |
+| npn_s, npn_m, npn_l | M2.e | 0.350 um, margin 0.110 | the least wide-line margin of any cell |
+
+No cell holds Metal5 or TopMetal2, and the rppd arrays, the large mirror,
+the large pair and the large rings have nothing within 5 um of a wide
+line.
