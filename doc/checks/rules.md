@@ -119,7 +119,7 @@ out, as listed below.
 
 | cell | rule | figure | note |
 |---|---|---|---|
-| ring_sub_l | LU.b | 20.000 um, margin 0.000 | The N+ row lies across the middle of a ring whose tie sides are 40 um apart (inner_h 40), so its centre line is exactly at the limit. `tests/rulecheck.test` checks this figure against that hand count. The kit deck passes the cell because the row's nearest point lies 10 um from the tie. |
+| ring_sub_l | LU.b | 20.000 um, margin 0.000 | The N+ row lies across the middle of a ring whose tie sides are 40 um apart (inner_h 40), so its centre line is exactly at the limit. `tests/rulecheck.test` checks this figure against that hand count. The kit deck passes the cell, whose row comes within about 10.4 um of the tie at its nearest point. |
 | npn_s, npn_m, npn_l | M2.e | 0.350 um, margin 0.110 | the least wide-line margin of any cell |
 
 No cell holds Metal5 or TopMetal2, and the rppd arrays, the large mirror,
