@@ -55,8 +55,6 @@ WIDE_RULES = [
     ("TM2.bR", "topmetal2", "TopMetal2", "TM2_bR", "TM2_bR_w", "TM2_bR_cr"),
 ]
 
-RULES = ["LU.b"] + [r[0] for r in WIDE_RULES]
-
 # Shapes farther than this beyond a rule's limit are not looked for.
 SEARCH_UM = 5.0
 
@@ -137,12 +135,13 @@ def read_cell(gds, top):
     return layout, cell
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    shapes = db.Region(cell.begin_shapes_rec(index))
-    shapes.merge()
+# Every layer of LAYERS, merged, read once
+def read_layers(layout, cell, layers):
+    shapes = {}
+    for key, layer in layers.items():
+        index = layout.find_layer(*layer)
+        shapes[key] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+        shapes[key].merge()
     return shapes
 
 
@@ -167,15 +166,14 @@ def line(cell, rule, figure, limit, margin, verdict, detail):
 # The deck's own derivations: pwell is the cell's extent less PWell.block,
 # NWell and the edge of DigiSub; an N+ area is Activ under neither pSD nor
 # nSD.block, a tie is Activ under pSD, each inside pwell.
-def latchup_regions(layout, cell, layers):
+def latchup_regions(cell, shapes):
     extent = db.Region(cell.bbox())
-    digisub = region(layout, cell, layers["digisub"])
+    digisub = shapes["digisub"]
     digisub_gap = digisub - digisub.sized(-1)
-    pwell = extent - region(layout, cell, layers["pwell_block"]) \
-        - region(layout, cell, layers["nwell"]) - digisub_gap
-    activ = region(layout, cell, layers["activ"])
-    psd = region(layout, cell, layers["psd"])
-    nplus = (activ - (psd + region(layout, cell, layers["nsd_block"]))) & pwell
+    pwell = extent - shapes["pwell_block"] - shapes["nwell"] - digisub_gap
+    activ = shapes["activ"]
+    psd = shapes["psd"]
+    nplus = (activ - (psd + shapes["nsd_block"])) & pwell
     ptap = (activ & psd) & pwell
     return nplus, ptap
 
@@ -263,9 +261,9 @@ def farthest(nplus, ptap):
     return high / FINE_GRID, db.DPoint(worst.x / FINE_GRID, worst.y / FINE_GRID)
 
 
-def check_latchup(layout, cell, layers, values):
+def check_latchup(layout, cell, shapes, values):
     limit = values["LU_b"]
-    nplus, ptap = latchup_regions(layout, cell, layers)
+    nplus, ptap = latchup_regions(cell, shapes)
     if nplus.is_empty():
         return line(cell.name, "LU.b", "-", limit, "-", "n/a",
                     "no N+ Activ outside an n-well")
@@ -291,15 +289,15 @@ def point_text(layout, point):
 # regrowing by half the width (strictly wider lines), and a space counts
 # where the edges' parallel run is over the rule's run. The smallest such
 # space is looked for up to SEARCH_UM past the limit.
-def check_wide(layout, cell, layers, values, spec):
+def check_wide(layout, cell, shapes, values, spec):
     rule, key, name, limit_key, width_key, run_key = spec
     limit = values[limit_key]
     width = values[width_key]
     run = values[run_key]
-    metal = region(layout, cell, layers[key])
+    metal = shapes[key]
     lines = metal
     if key == "topmetal2":
-        lines = metal - region(layout, cell, layers["ind"])
+        lines = metal - shapes["ind"]
     half = dbu(layout, width / 2)
     wide = lines.sized(-half).sized(half)
     if wide.is_empty():
@@ -346,8 +344,9 @@ def main(argv):
         layers = kit_layers(lyp)
         values = kit_rules(rule_file)
         layout, cell = read_cell(args.gds, args.top)
-        out = [check_latchup(layout, cell, layers, values)]
-        out += [check_wide(layout, cell, layers, values, spec) for spec in WIDE_RULES]
+        shapes = read_layers(layout, cell, layers)
+        out = [check_latchup(layout, cell, shapes, values)]
+        out += [check_wide(layout, cell, shapes, values, spec) for spec in WIDE_RULES]
     except CheckError as e:
         print("rules.py: %s: error: %s" % (args.top, e))
         return 2
