@@ -188,7 +188,7 @@ reports: centroids emitters ratios rules
 
 # ---- Benches and sign-off --------------------------------------------------
 
-benches: build/benches/pair.spice build/benches/mirror.spice build/benches/mirror.sch \
+benches: build/benches/pair.spice build/benches/ppair.spice build/benches/mirror.spice build/benches/mirror.sch \
          build/benches/rppd.spice build/benches/rppd.sch build/benches/npn_cc.spice
 
 build/benches/%.spice: benches/%.sch benches/netlist.sh

@@ -12,9 +12,19 @@ hx::cell ring_nw_m  hx::ring {kind nwell inner_w 20 inner_h 10 w 4  l 1   nf 8  
 hx::cell ring_nw_l  hx::ring {kind nwell inner_w 60 inner_h 40 w 20 l 2   nf 16 tap_w 1}
 
 # hv NMOS differential pairs, w l nf per side (lengths in um)
-hx::cell pair_s     hx::nmos_pair {w 2  l 1 nf 4 ndummy 1 tap_w 0.6}
-hx::cell pair_m     hx::nmos_pair {w 5  l 2 nf 4 ndummy 1 tap_w 0.6}
-hx::cell pair_l     hx::nmos_pair {w 10 l 4 nf 8 ndummy 2 tap_w 1}
+hx::cell pair_s     hx::nmos_pair {w 2  l 1 nf 4 ndummy 1 tap_w 0.6 rows 1}
+hx::cell pair_m     hx::nmos_pair {w 5  l 2 nf 4 ndummy 1 tap_w 0.6 rows 1}
+hx::cell pair_l     hx::nmos_pair {w 10 l 4 nf 8 ndummy 2 tap_w 1   rows 1}
+
+# The pair_m device in two cross-coupled rows, A B B A over B A A B
+hx::cell pairx_m    hx::nmos_pair {w 5  l 2 nf 4 ndummy 1 tap_w 0.6 rows 2}
+
+# hv PMOS differential pairs in an n-well ring (lengths in um). ppair_l is
+# the amplifier's input device of the plan, about 330 um2 a side (W·L =
+# 8.25 x 5 x 8 = 330 um2), until blocks/bandgap/sizes.tcl sets it.
+hx::cell ppair_s    hx::pmos_pair {w 2    l 1 nf 4 ndummy 1 tap_w 0.6 rows 1}
+hx::cell ppair_m    hx::pmos_pair {w 5    l 2 nf 4 ndummy 1 tap_w 0.6 rows 1}
+hx::cell ppair_l    hx::pmos_pair {w 8.25 l 5 nf 8 ndummy 2 tap_w 1   rows 2}
 
 # hv PMOS mirrors: units of two fingers, nref and nbase in units, binary
 # groups of 1, 2, 4 ... units (lengths in um)

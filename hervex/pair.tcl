@@ -1,34 +1,57 @@
 # ============================================================================
 # pair.tcl
-# Symmetric hv NMOS differential pair in one row
+# Symmetric hv NMOS and PMOS differential pairs
 # ============================================================================
 
-namespace eval hx::pair {}
+namespace eval hx::pair {
+    # Device kind, ring kind and bulk net by pair kind
+    variable kinds [dict create \
+        nmos {dk nhv ring sub   bulk VSUB generator hx::nmos_pair} \
+        pmos {dk phv ring nwell bulk VNW  generator hx::pmos_pair} ]
+}
 
-# hx::nmos_pair parameters
+# Parameters of both kinds. With rows 2, each row holds nf/2 fingers a side
+# in units of four, so nf is then a multiple of 4 (checked in the body).
 hx::params::declare hx::nmos_pair {
     w      {um 0.32 50}
     l      {um 0.45 20}
     nf     {int 2 64 2}
     ndummy {int 1 4}
     tap_w  {um 0.32 5}
+    rows   {int 1 2}
+}
+hx::params::declare hx::pmos_pair {
+    w      {um 0.32 50}
+    l      {um 0.40 20}
+    nf     {int 2 64 2}
+    ndummy {int 1 4}
+    tap_w  {um 0.32 5}
+    rows   {int 1 2}
 }
 
-# Side of each active finger
-proc hx::pair::sides {nf} {
+# ---- Finger order ----------------------------------------------------------
+
+# Side of each active finger: units A B B A, or B A A B with swap
+proc hx::pair::sides {nf {swap 0}} {
+    set unit [expr {$swap ? {B A A B} : {A B B A}}]
     set out {}
     for {set u 0} {$u < $nf / 2} {incr u} {
-        lappend out A B B A
+        lappend out {*}$unit
     }
     return $out
 }
 
-# Net of each diffusion column, from D1
+# Drain net of a side
+proc hx::pair::drain {side} {
+    return [expr {$side eq "A" ? "D1" : "D2"}]
+}
+
+# Net of each diffusion column, from the first side's drain
 proc hx::pair::columns {sides} {
-    set cols [list D1]
+    set cols [list [drain [lindex $sides 0]]]
     foreach s $sides {
         if {[lindex $cols end] eq "S"} {
-            lappend cols [expr {$s eq "A" ? "D1" : "D2"}]
+            lappend cols [drain $s]
         } else {
             lappend cols S
         }
@@ -36,37 +59,167 @@ proc hx::pair::columns {sides} {
     return $cols
 }
 
-proc hx::nmos_pair {name params} {
-    hx::params::check hx::nmos_pair $params
+# ---- Dummy ties --------------------------------------------------------------
+
+# Free columns of one row end joined to its free gate pads in Metal1 at pad
+# height: each column's strip goes up to the pad tops, and one bar spans the
+# end's columns and pads. Used in the two-row form, where one row's ties may
+# not cross the other row.
+proc hx::pair::jog {colx gatex cuttop pady0 padtop} {
+    set sh [hx::mos::strip_half]
+    foreach cx $colx {
+        hx::draw::rect metal1 [expr {$cx - $sh}] $cuttop [expr {$cx + $sh}] $padtop
+    }
+    set all [lsort -real [concat $colx $gatex]]
+    if {![llength $all]} { return }
+    # The row's two ends, split at the middle
+    set mid [expr {([lindex $all 0] + [lindex $all end]) / 2.0}]
+    set left {}
+    set right {}
+    foreach x $all {
+        if {$x < $mid} { lappend left $x } else { lappend right $x }
+    }
+    foreach xs [list $left $right] {
+        if {![llength $xs]} { continue }
+        hx::draw::rect metal1 [expr {[lindex $xs 0] - $sh}] $pady0 \
+            [expr {[lindex $xs end] + $sh}] $padtop
+    }
+}
+
+# ---- Two-row risers ----------------------------------------------------------
+
+# Metal3 riser at x joining a net's bus boxes: each bus is drawn on to the
+# riser's far edge and takes a column of Via2 under it.
+proc hx::pair::riser {x boxes} {
+    set h 0.25
+    set e [hx::rule V2.c1]
+    set a [hx::draw::cut_size via2]
+    set pitch [expr {$a + 0.22}]
+    set ys {}
+    foreach bx $boxes {
+        lassign $bx x0 y0 x1 y1
+        hx::draw::rect metal2 [expr {min($x0, $x - $h)}] $y0 [expr {max($x1, $x + $h)}] $y1
+        foreach cy [hx::draw::cut_centres [expr {$y0 + $e}] [expr {$y1 - $e}] $a $pitch] {
+            hx::draw::cut via2 $x $cy
+        }
+        lappend ys $y0 $y1
+    }
+    set ys [lsort -real $ys]
+    hx::draw::rect metal3 [expr {$x - $h}] [lindex $ys 0] [expr {$x + $h}] [lindex $ys end]
+    return [list [expr {$x - $h}] [lindex $ys 0] [expr {$x + $h}] [lindex $ys end]]
+}
+
+# ---- Generator body ----------------------------------------------------------
+
+# One body for both kinds. A row is dummies, units of A B B A and dummies;
+# with rows 2 the row above is B A A B, so each drain has the end columns
+# and the dummies' drains in one row, and its buses in the same places.
+proc hx::pair::draw {kind name params} {
+    variable kinds
+    set k [dict get $kinds $kind]
+    set generator [dict get $k generator]
+    hx::params::check $generator $params
     dict with params {}
+    if {$rows == 2 && $nf % 4} {
+        error "$generator: key 'nf' = '$nf' is not a multiple of 4, which rows 2 needs (nf/2 fingers a side in each row, in units of four)"
+    }
     hx::build::fresh $name
+    set dk [dict get $k dk]
+    set bulk [dict get $k bulk]
+    set nfr [expr {$nf / $rows}]
 
-    # Gate and column nets, dummies on VSUB
-    set sides [hx::pair::sides $nf]
-    set dummies [lrepeat $ndummy VSUB]
-    set gates [concat $dummies [string map {A G1 B G2} $sides] $dummies]
-    set cols [concat [lrepeat $ndummy VSUB] [hx::pair::columns $sides] [lrepeat $ndummy VSUB]]
+    # Rows upwards, each with its buses: S and drains below, gates above
+    set dummies [lrepeat $ndummy $bulk]
+    set y0 0
+    set rowgs {}
+    set rts {}
+    set bbox ""
+    set diff ""
+    for {set r 0} {$r < $rows} {incr r} {
+        set sides [sides $nfr $r]
+        set gates [concat $dummies [string map {A G1 B G2} $sides] $dummies]
+        set cols [concat $dummies [columns $sides] $dummies]
+        set d [expr {$r ? {D2 D1} : {D1 D2}}]
+        set g [expr {$r ? {G2 G1} : {G1 G2}}]
+        set rowg [hx::mos::row $dk $w $l [llength $gates] 0 $y0]
+        set rt [hx::mos::route $rowg $cols $gates \
+                    [list {S 1.25} [list [lindex $d 0] 0.5] [list [lindex $d 1] 0.5]] \
+                    [list [list [lindex $g 0] 0.3] [list [lindex $g 1] 0.3]]]
+        lappend rowgs $rowg
+        lappend rts $rt
+        set bbox [hx::draw::union $bbox [dict get $rt bbox]]
+        set diff [hx::draw::union $diff [dict get $rowg diff]]
+        # The next row's lowest bus 0.6 um above this row's top bus
+        set depth [expr {$y0 - [lindex [dict get $rt bbox] 1]}]
+        set y0 [hx::draw::snap [expr {[lindex [dict get $rt bbox] 3] + 0.6 + $depth}]]
+    }
 
-    # Row, buses and ring
-    set n [llength $gates]
-    set rowg [hx::mos::row nhv $w $l $n 0 0]
-    set rt [hx::mos::route $rowg $cols $gates \
-                {{S 1.25} {D1 0.5} {D2 0.5}} {{G1 0.3} {G2 0.3}}]
-    set ring [hx::build::ring_around sub VSUB [dict get $rt bbox] $tap_w]
-    hx::build::reach hx::nmos_pair sub [dict get $rowg diff] [dict get $ring inner]
-    hx::build::tie_up [dict get $rt free] [dict get $rt padtop] $ring
-    hx::build::tie_down [dict get $rt freecols] [dict get $rt cutbottom] $ring
+    # Two rows: Metal3 risers beside the rows join each net's two buses,
+    # S at both ends, D1 and G1 on the left, D2 and G2 on the right.
+    if {$rows == 2} {
+        lassign $bbox bx0 by0 bx1 by1
+        set step 0.8
+        foreach {net side n} {S l 1 D1 l 2 G1 l 3 S r 1 D2 r 2 G2 r 3} {
+            set x [hx::draw::snap [expr {$side eq "l" ? $bx0 - 0.25 - $n * $step \
+                                                     : $bx1 + 0.25 + $n * $step}]]
+            set boxes [lmap rt $rts { dict get $rt buses $net }]
+            set bbox [hx::draw::union $bbox [riser $x $boxes]]
+        }
+    }
 
-    # Ports and devices
+    # Ring; the dummies tied into it
+    set ring [hx::build::ring_around [dict get $k ring] $bulk $bbox $tap_w]
+    hx::build::reach $generator [dict get $k ring] $diff [dict get $ring inner]
+    set r 0
+    foreach rowg $rowgs rt $rts {
+        set gfree [dict get $rt free]
+        set cfree [dict get $rt freecols]
+        if {$rows == 1} {
+            hx::build::tie_up $gfree [dict get $rt padtop] $ring
+            hx::build::tie_down $cfree [dict get $rt cutbottom] $ring
+            break
+        }
+        set dy1 [lindex [dict get $rowg diff] 3]
+        set pady0 [hx::draw::snap [expr {[hx::mos::head_cy $dy1] - [hx::mos::strip_half]}]]
+        jog $cfree $gfree [lindex [dict get $rowg cuty] 1] $pady0 [dict get $rt padtop]
+        if {$r == 0} {
+            hx::build::tie_down $cfree [dict get $rt cutbottom] $ring
+        } else {
+            hx::build::tie_up $gfree [dict get $rt padtop] $ring
+        }
+        incr r
+    }
+
+    # Ports on the lowest row's buses, and devices
+    set rt [lindex $rts 0]
     foreach net {D1 D2 G1 G2 S} {
         hx::build::bus_port $net [dict get $rt buses $net]
     }
     hx::ring::pin $ring
+    set model [hx::mos::kind $dk model]
     set wt [expr {$w * $nf}]
+    set w2 [expr {$w * 2}]
     set devs [list \
-        [hx::build::dev XMA sg13_hv_nmos D1 G1 S VSUB $wt $l $nf] \
-        [hx::build::dev XMB sg13_hv_nmos D2 G2 S VSUB $wt $l $nf] \
-        [hx::build::dev XMD sg13_hv_nmos D1 VSUB VSUB VSUB \
-             [expr {$w * 2}] $l 2] ]
-    return [hx::build::finish $name {D1 D2 G1 G2 S VSUB} $devs [list $ring]]
+        [hx::build::dev XMA $model D1 G1 S $bulk $wt $l $nf] \
+        [hx::build::dev XMB $model D2 G2 S $bulk $wt $l $nf] ]
+    if {$rows == 1} {
+        lappend devs [hx::build::dev XMD $model D1 $bulk $bulk $bulk $w2 $l 2]
+    } else {
+        lappend devs [hx::build::dev XMD1 $model D1 $bulk $bulk $bulk $w2 $l 2] \
+                     [hx::build::dev XMD2 $model D2 $bulk $bulk $bulk $w2 $l 2]
+    }
+    return [hx::build::finish $name [list D1 D2 G1 G2 S $bulk] $devs [list $ring]]
+}
+
+# ---- Entry points ------------------------------------------------------------
+
+# sg13_hv_nmos in a substrate ring, bulk VSUB
+proc hx::nmos_pair {name params} {
+    return [hx::pair::draw nmos $name $params]
+}
+
+# sg13_hv_pmos in an n-well ring whose net VNW is a port of its own, so the
+# user ties the bulk to S or to VDD
+proc hx::pmos_pair {name params} {
+    return [hx::pair::draw pmos $name $params]
 }

@@ -4,11 +4,11 @@
 # ============================================================================
 
 # Differential pairs (lengths in um)
-hx::cell e_pair_min     hx::nmos_pair {w 0.32  l 0.45  nf 2  ndummy 1 tap_w 0.32}
-hx::cell e_pair_wide    hx::nmos_pair {w 50    l 0.45  nf 4  ndummy 4 tap_w 5}
-hx::cell e_pair_long    hx::nmos_pair {w 0.32  l 20    nf 4  ndummy 1 tap_w 0.32}
-hx::cell e_pair_many    hx::nmos_pair {w 1     l 0.45  nf 64 ndummy 1 tap_w 0.6}
-hx::cell e_pair_odd     hx::nmos_pair {w 1.005 l 0.455 nf 8  ndummy 3 tap_w 0.455}
+hx::cell e_pair_min     hx::nmos_pair {w 0.32  l 0.45  nf 2  ndummy 1 tap_w 0.32 rows 1}
+hx::cell e_pair_wide    hx::nmos_pair {w 50    l 0.45  nf 4  ndummy 4 tap_w 5 rows 1}
+hx::cell e_pair_long    hx::nmos_pair {w 0.32  l 20    nf 4  ndummy 1 tap_w 0.32 rows 1}
+hx::cell e_pair_many    hx::nmos_pair {w 1     l 0.45  nf 64 ndummy 1 tap_w 0.6 rows 1}
+hx::cell e_pair_odd     hx::nmos_pair {w 1.005 l 0.455 nf 8  ndummy 3 tap_w 0.455 rows 1}
 
 # Rings (lengths in um)
 hx::cell e_ring_sub_min hx::ring {kind sub   inner_w 4.5 inner_h 4.5 w 0.32  l 0.45  nf 1  tap_w 0.32}
