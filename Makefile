@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids emitters ratios rules rules-cases rules-kit reports benches signoff pexrc test edges clean
+.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff pexrc test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -125,6 +125,11 @@ CN_REPORT := build/centroids/pmos_mirror_centroids.md
 centroids: kit | build
 	$(call magic_check,centroids,$(CN_REPORT))
 
+# Finger rows and side centroids of every listed pair, read from the built GDS
+PR_REPORT := build/pairrows/pair_rows.md
+pairrows: kit | build
+	$(call magic_check,pairrows,$(PR_REPORT))
+
 # Q1 and Q8 emitter centroids of every listed npn array, read from the
 # emitter windows of the built GDS and the nets of the metal over them
 EM_REPORT := build/emitters/npn_cc_centroids.md
@@ -180,8 +185,9 @@ rules-kit: rules-cases
 	@test -f build/signoff/rule_cases/report.json || { cat $(RL_DIR)/kit.out; echo "rules-kit: signoff wrote no report" >&2; exit 1; }
 
 # committed copies of the generated reports
-reports: centroids emitters ratios rules
+reports: centroids pairrows emitters ratios rules
 	cp $(CN_REPORT) doc/primitives/pmos_mirror_centroids.md
+	cp $(PR_REPORT) doc/primitives/pair_rows.md
 	cp $(EM_REPORT) doc/primitives/npn_cc_centroids.md
 	cp $(RT_REPORT) doc/primitives/rppd_array_ratios.md
 	cp $(RL_REPORT) doc/primitives/rules.md
@@ -206,7 +212,7 @@ build/benches/rppd.sch: benches/rppd_sch.tcl benches/sch.tcl cells/primitives.tc
 # The centroid and ratio reports are built first, because sign-off compares
 # them with the committed ones, and the kit's LVS deck runs as its peer.
 signoff: primitives benches
-	$(MAKE) --no-print-directory centroids emitters ratios kitlvs
+	$(MAKE) --no-print-directory centroids pairrows emitters ratios kitlvs
 	signoff run signoff/primitives.toml
 	$(MAKE) --no-print-directory pexrc
 

@@ -3,7 +3,10 @@
 # Painting in um on the SG13G2 5 nm grid
 # ============================================================================
 
-namespace eval hx::draw {}
+namespace eval hx::draw {
+    # Mirror axis y of the drawing, or "" for none
+    variable axis ""
+}
 
 # ---- Grid ------------------------------------------------------------------
 
@@ -29,7 +32,24 @@ proc hx::draw::snapdown {um} {
     return [expr {floor($um / $g + 1e-9) * $g}]
 }
 
+# Shapes drawn while an axis is set are mirrored about y = axis, so a row
+# drawn by the usual procs comes out upside down. The caller maps what those
+# procs return with hx::draw::mirrored.
+proc hx::draw::mirror {y} {
+    variable axis
+    set axis $y
+}
+
+proc hx::draw::mirrored {bx y} {
+    lassign $bx x0 y0 x1 y1
+    return [list $x0 [snap [expr {2 * $y - $y1}]] $x1 [snap [expr {2 * $y - $y0}]]]
+}
+
 proc hx::draw::rect {layer x0 y0 x1 y1} {
+    variable axis
+    if {$axis ne ""} {
+        lassign [list [expr {2 * $axis - $y1}] [expr {2 * $axis - $y0}]] y0 y1
+    }
     if {$x1 < $x0} { lassign [list $x1 $x0] x0 x1 }
     if {$y1 < $y0} { lassign [list $y1 $y0] y0 y1 }
     box values [iu $x0]i [iu $y0]i [iu $x1]i [iu $y1]i

@@ -111,9 +111,12 @@ proc hx::pair::riser {x boxes} {
 
 # ---- Generator body ----------------------------------------------------------
 
-# One body for both kinds. A row is dummies, units of A B B A and dummies;
-# with rows 2 the row above is B A A B, so each drain has the end columns
-# and the dummies' drains in one row, and its buses in the same places.
+# One body for both kinds. A row is dummies, units of A B B A and dummies,
+# with S and drain buses below it and gate buses above. With rows 2 the
+# second row is B A A B drawn upside down above the first, its gate buses
+# facing the first row's, so the cell maps onto itself turned half a turn
+# with A and B swapped, and D1 and D2 see the same diffusion, wiring and
+# neighbours.
 proc hx::pair::draw {kind name params} {
     variable kinds
     set k [dict get $kinds $kind]
@@ -128,30 +131,40 @@ proc hx::pair::draw {kind name params} {
     set bulk [dict get $k bulk]
     set nfr [expr {$nf / $rows}]
 
-    # Rows upwards, each with its buses: S and drains below, gates above
+    # Rows, the second mirrored 0.6 um above the first one's gate buses
     set dummies [lrepeat $ndummy $bulk]
-    set y0 0
     set rowgs {}
     set rts {}
+    set axes {}
+    set buses [dict create]
     set bbox ""
     set diff ""
     for {set r 0} {$r < $rows} {incr r} {
+        set axis ""
+        if {$r} {
+            set axis [hx::draw::snap [expr {[lindex [dict get [lindex $rts 0] bbox] 3] + 0.3}]]
+        }
         set sides [sides $nfr $r]
         set gates [concat $dummies [string map {A G1 B G2} $sides] $dummies]
         set cols [concat $dummies [columns $sides] $dummies]
         set d [expr {$r ? {D2 D1} : {D1 D2}}]
         set g [expr {$r ? {G2 G1} : {G1 G2}}]
-        set rowg [hx::mos::row $dk $w $l [llength $gates] 0 $y0]
+        hx::draw::mirror $axis
+        set rowg [hx::mos::row $dk $w $l [llength $gates] 0 0]
         set rt [hx::mos::route $rowg $cols $gates \
                     [list {S 1.25} [list [lindex $d 0] 0.5] [list [lindex $d 1] 0.5]] \
                     [list [list [lindex $g 0] 0.3] [list [lindex $g 1] 0.3]]]
+        hx::draw::mirror ""
         lappend rowgs $rowg
         lappend rts $rt
-        set bbox [hx::draw::union $bbox [dict get $rt bbox]]
-        set diff [hx::draw::union $diff [dict get $rowg diff]]
-        # The next row's lowest bus 0.6 um above this row's top bus
-        set depth [expr {$y0 - [lindex [dict get $rt bbox] 1]}]
-        set y0 [hx::draw::snap [expr {[lindex [dict get $rt bbox] 3] + 0.6 + $depth}]]
+        lappend axes $axis
+        set real [list [dict get $rt bbox] [dict get $rowg diff]]
+        if {$r} { set real [lmap bx $real { hx::draw::mirrored $bx $axis }] }
+        set bbox [hx::draw::union $bbox [lindex $real 0]]
+        set diff [hx::draw::union $diff [lindex $real 1]]
+        dict for {net bx} [dict get $rt buses] {
+            dict lappend buses $net [expr {$r ? [hx::draw::mirrored $bx $axis] : $bx}]
+        }
     }
 
     # Two rows: Metal3 risers beside the rows join each net's two buses,
@@ -162,38 +175,39 @@ proc hx::pair::draw {kind name params} {
         foreach {net side n} {S l 1 D1 l 2 G1 l 3 S r 1 D2 r 2 G2 r 3} {
             set x [hx::draw::snap [expr {$side eq "l" ? $bx0 - 0.25 - $n * $step \
                                                      : $bx1 + 0.25 + $n * $step}]]
-            set boxes [lmap rt $rts { dict get $rt buses $net }]
-            set bbox [hx::draw::union $bbox [riser $x $boxes]]
+            set bbox [hx::draw::union $bbox [riser $x [dict get $buses $net]]]
         }
     }
 
-    # Ring; the dummies tied into it
+    # Ring, the dummies tied into it
     set ring [hx::build::ring_around [dict get $k ring] $bulk $bbox $tap_w]
     hx::build::reach $generator [dict get $k ring] $diff [dict get $ring inner]
-    set r 0
-    foreach rowg $rowgs rt $rts {
-        set gfree [dict get $rt free]
-        set cfree [dict get $rt freecols]
-        if {$rows == 1} {
-            hx::build::tie_up $gfree [dict get $rt padtop] $ring
-            hx::build::tie_down $cfree [dict get $rt cutbottom] $ring
-            break
+    if {$rows == 1} {
+        set rt [lindex $rts 0]
+        hx::build::tie_up [dict get $rt free] [dict get $rt padtop] $ring
+        hx::build::tie_down [dict get $rt freecols] [dict get $rt cutbottom] $ring
+    } else {
+        # Dummy gates to their outer columns, and those out to the ring
+        foreach rowg $rowgs rt $rts axis $axes {
+            set near $ring
+            if {$axis ne ""} {
+                dict set near outer [hx::draw::mirrored [dict get $ring outer] $axis]
+            }
+            set dy1 [lindex [dict get $rowg diff] 3]
+            set pady0 [hx::draw::snap [expr {[hx::mos::head_cy $dy1] - [hx::mos::strip_half]}]]
+            hx::draw::mirror $axis
+            jog [dict get $rt freecols] [dict get $rt free] [lindex [dict get $rowg cuty] 1] \
+                $pady0 [dict get $rt padtop]
+            hx::build::tie_down [dict get $rt freecols] [dict get $rt cutbottom] $near
+            hx::draw::mirror ""
         }
-        set dy1 [lindex [dict get $rowg diff] 3]
-        set pady0 [hx::draw::snap [expr {[hx::mos::head_cy $dy1] - [hx::mos::strip_half]}]]
-        jog $cfree $gfree [lindex [dict get $rowg cuty] 1] $pady0 [dict get $rt padtop]
-        if {$r == 0} {
-            hx::build::tie_down $cfree [dict get $rt cutbottom] $ring
-        } else {
-            hx::build::tie_up $gfree [dict get $rt padtop] $ring
-        }
-        incr r
     }
 
-    # Ports on the lowest row's buses, and devices
-    set rt [lindex $rts 0]
+    # Ports: D2 and G2 on the second row's buses, where D1 and G1 sit in
+    # the first, so that both sides reach their ports alike
     foreach net {D1 D2 G1 G2 S} {
-        hx::build::bus_port $net [dict get $rt buses $net]
+        set at [expr {$rows == 2 && $net in {D2 G2} ? "end" : 0}]
+        hx::build::bus_port $net [lindex [dict get $buses $net] $at]
     }
     hx::ring::pin $ring
     set model [hx::mos::kind $dk model]

@@ -24,10 +24,25 @@ proc deck_summary {path} {
     foreach line $lines {
         set t [string trim $line]
         if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> n]} { lappend defs $n }
-        if {[regexp -nocase {^x\S*\s.*\s((?:pair|mirror|rppd)_[sml])\s*$} $t -> c]} { lappend cells $c }
+        if {[regexp -nocase {^x\S*\s.*\s(\S+)\s*$} $t -> c]} { lappend cells $c }
         if {[regexp {^print\s+(\S+)} $t -> p]} { lappend prints $p }
     }
     return [dict create defs $defs cells [lsort $cells] prints [lsort $prints]]
+}
+
+# Figures that the rows of signoff/primitives.toml and its limits read from
+# one bench
+proc row_figures {bench} {
+    set out {}
+    foreach name {primitives.toml primitives.limits.toml} {
+        set f [open [file join $::root signoff $name]]
+        set text [read $f]
+        close $f
+        foreach {- figure} [regexp -all -inline -line "^\\s*figure\\s*=\\s*\"$bench\\.(\\S+)\"" $text] {
+            lappend out $figure
+        }
+    }
+    return [lsort $out]
 }
 
 # ---- Pair deck -------------------------------------------------------------
@@ -44,22 +59,28 @@ test benches-pair-prints-row-figures {the pair deck prints the offset and drain 
     dict get [deck_summary [file join $root build benches pair.spice]] prints
 } -result {cd1_l_ff cd1_m_ff cd1_s_ff cd2_l_ff cd2_m_ff cd2_s_ff cd_mismatch_l_pct cd_mismatch_m_pct cd_mismatch_s_pct vos_l_uv vos_m_uv vos_s_uv}
 
-# ---- Mirror deck -----------------------------------------------------------
+# ---- PMOS and two-row pair deck --------------------------------------------
 
-# Figures that the rows of signoff/primitives.toml and its limits read from
-# one bench
-proc row_figures {bench} {
-    set out {}
-    foreach name {primitives.toml primitives.limits.toml} {
-        set f [open [file join $::root signoff $name]]
-        set text [read $f]
-        close $f
-        foreach {- figure} [regexp -all -inline -line "^\\s*figure\\s*=\\s*\"$bench\\.(\\S+)\"" $text] {
-            lappend out $figure
-        }
+test benches-ppair-defines-no-cell {the ppair deck defines no subcircuit} -body {
+    dict get [deck_summary [file join $root build benches ppair.spice]] defs
+} -result {}
+
+test benches-ppair-instantiates-four-cells {the ppair deck uses ppair_s, _m, _l and pairx_m, once each} -body {
+    dict get [deck_summary [file join $root build benches ppair.spice]] cells
+} -result {pairx_m ppair_l ppair_m ppair_s}
+
+# The ppair rows' figures that the deck prints (the sigma rows read the
+# offsets again, so each name is listed once)
+test benches-ppair-prints-row-figures {the ppair deck prints every figure its rows read} -body {
+    set prints [dict get [deck_summary [file join $root build benches ppair.spice]] prints]
+    set printed {}
+    foreach figure [lsort -unique [row_figures ppair]] {
+        if {$figure in $prints} { lappend printed $figure }
     }
-    return [lsort $out]
-}
+    set printed
+} -result {cd1_l_ff cd1_m_ff cd1_s_ff cd1_xm_ff cd2_l_ff cd2_m_ff cd2_s_ff cd2_xm_ff cd_mismatch_l_pct cd_mismatch_m_pct cd_mismatch_s_pct cd_mismatch_xm_pct vos_l_uv vos_m_uv vos_s_uv vos_xm_uv}
+
+# ---- Mirror deck -----------------------------------------------------------
 
 test benches-mirror-defines-no-cell {the mirror deck defines no subcircuit} -body {
     dict get [deck_summary [file join $root build benches mirror.spice]] defs
@@ -110,6 +131,17 @@ test benches-reader-catches-copy {a deck with a copy of a cell is seen} -setup {
 } -body {
     dict get [deck_summary $tmp] defs
 } -cleanup { file delete $tmp } -result {pair_s}
+
+# Any subcircuit instance is listed, so an extra or misnamed cell shows
+test benches-reader-lists-every-instance {every x line's cell is listed, twice if used twice} -setup {
+    set tmp [file join $root build tests benches_extra.spice]
+    file mkdir [file dirname $tmp]
+    set f [open $tmp w]
+    puts $f "* bench\nx1 a b c d e 0 pairx_m\nx2 a b c d e 0 pairx_m\nx3 a b c d e VDD spare_cell\n.end"
+    close $f
+} -body {
+    dict get [deck_summary $tmp] cells
+} -cleanup { file delete $tmp } -result {pairx_m pairx_m spare_cell}
 
 test benches-reader-missing-deck {a missing deck is an error, not an empty summary} -body {
     deck_summary [file join $root build benches no_such_bench.spice]

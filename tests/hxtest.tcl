@@ -102,7 +102,7 @@ proc hxt::primitives {} {
 
 # Short name for test names (hx::nmos_pair -> pair)
 proc hxt::short {generator} {
-    return [string map {hx::nmos_pair pair hx:: {}} $generator]
+    return [string map {hx::nmos_pair pair hx::pmos_pair ppair hx:: {}} $generator]
 }
 
 # ---- Bench runs ------------------------------------------------------------

@@ -231,12 +231,21 @@ proc netlist_t::hand {generator params} {
             return [dict create ports [list D G S $bulk] drawn $nf netlisted $nf devices [list \
                 [hx::build::dev XM1 $model D G S $bulk [expr {$nf * $w}] $l $nf]]]
         }
-        hx::nmos_pair {
-            return [dict create ports {D1 D2 G1 G2 S VSUB} \
-                drawn [expr {2 * $nf + 2 * $ndummy}] netlisted [expr {2 * $nf + 2}] devices [list \
-                [hx::build::dev XMA sg13_hv_nmos D1 G1 S VSUB [expr {$nf * $w}] $l $nf] \
-                [hx::build::dev XMB sg13_hv_nmos D2 G2 S VSUB [expr {$nf * $w}] $l $nf] \
-                [hx::build::dev XMD sg13_hv_nmos D1 VSUB VSUB VSUB [expr {2 * $w}] $l 2]]]
+        hx::nmos_pair - hx::pmos_pair {
+            lassign [expr {$generator eq "hx::nmos_pair" ? {sg13_hv_nmos VSUB} : {sg13_hv_pmos VNW}}] model bulk
+            set devices [list \
+                [hx::build::dev XMA $model D1 G1 S $bulk [expr {$nf * $w}] $l $nf] \
+                [hx::build::dev XMB $model D2 G2 S $bulk [expr {$nf * $w}] $l $nf]]
+            if {$rows == 1} {
+                lappend devices [hx::build::dev XMD $model D1 $bulk $bulk $bulk [expr {2 * $w}] $l 2]
+            } else {
+                lappend devices \
+                    [hx::build::dev XMD1 $model D1 $bulk $bulk $bulk [expr {2 * $w}] $l 2] \
+                    [hx::build::dev XMD2 $model D2 $bulk $bulk $bulk [expr {2 * $w}] $l 2]
+            }
+            return [dict create ports [list D1 D2 G1 G2 S $bulk] \
+                drawn [expr {2 * $nf + 2 * $ndummy * $rows}] \
+                netlisted [expr {2 * $nf + 2 * $rows}] devices $devices]
         }
         hx::pmos_mirror {
             set units [expr {$nref + $nbase + (1 << $bits) - 1}]
@@ -496,6 +505,55 @@ test netlist-pair-pattern-every-nf "every allowed nf: centroids, drains and sour
     set out {}
     for {set nf $min} {$nf <= $max} {incr nf $mult} {
         lappend out {*}[netlist_t::pattern_faults $nf]
+    }
+    set out
+} -result {}
+
+# The row above in the two-row form, written out by hand: B A A B over
+# D2 S D1 S D2
+test netlist-pair-sides-swapped-nf2 "swapped sides for nf = 2" -body {
+    hx::pair::sides 2 1
+} -result {B A A B}
+
+test netlist-pair-columns-swapped-nf4 "swapped columns for nf = 4" -body {
+    hx::pair::columns [hx::pair::sides 4 1]
+} -result {D2 S D1 S D2 S D1 S D2}
+
+# Both rows of a two-row pair of nf a side: equal finger counts and
+# centroids, and the same number of columns and of end columns on D1 and D2
+proc netlist_t::two_row_faults {nf} {
+    set out {}
+    set count [dict create D1 0 D2 0 endD1 0 endD2 0]
+    set fingers {}
+    foreach r {0 1} {
+        set sides [hx::pair::sides [expr {$nf / 2}] $r]
+        set cols [hx::pair::columns $sides]
+        foreach c $cols {
+            if {$c ne "S"} { dict incr count $c }
+        }
+        foreach c [list [lindex $cols 0] [lindex $cols end]] { dict incr count end$c }
+        lappend fingers $sides
+    }
+    foreach s {A B} {
+        set k 0
+        foreach sides $fingers { incr k [llength [lsearch -all $sides $s]] }
+        if {$k != $nf} { lappend out "nf $nf: $k fingers on side $s" }
+    }
+    foreach sides $fingers {
+        lassign [centroids $sides] ca cb
+        if {$ca != $cb} { lappend out "nf $nf: row centroids $ca $cb" }
+    }
+    if {[dict get $count D1] != [dict get $count D2] || [dict get $count endD1] != 2 || [dict get $count endD2] != 2} {
+        lappend out "nf $nf: columns $count"
+    }
+    return $out
+}
+
+test netlist-pair-two-rows-every-nf "every nf allowed with rows 2: counts, centroids and drain columns equal" -body {
+    lassign [dict get [hx::params::spec hx::nmos_pair] nf] kind min max mult
+    set out {}
+    for {set nf $min} {$nf <= $max} {incr nf $mult} {
+        if {$nf % 4 == 0} { lappend out {*}[netlist_t::two_row_faults $nf] }
     }
     set out
 } -result {}

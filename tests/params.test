@@ -220,5 +220,26 @@ foreach key {inner_w inner_h} {
         }] -result {gds/fit.gds netlists/fit.cdl netlists/fit.spice rings/fit.rings}
 }
 
+# ---- Two-row finger count --------------------------------------------------
+
+# With rows 2 each row holds nf/2 fingers a side in units of four, so nf
+# must be a multiple of 4. Just past the limit is nf = 6; nf = 4 builds.
+foreach generator {hx::nmos_pair hx::pmos_pair} {
+    set g [hxt::short $generator]
+    test params-$g-rows2-nf6 "$generator refuses nf = 6 with rows 2 and writes nothing" \
+        -body [list params_t::refused $generator \
+                   [dict replace [dict get $params_t::base $generator] rows 2 nf 6] \
+                   {{key nf} {text {*multiple of 4*rows 2*}}}] \
+        -result {}
+    test params-$g-rows2-nf4 "$generator builds nf = 4 with rows 2" -body [string map [list GEN $generator] {
+        set dir [file join $params_t::tmp rows2]
+        file delete -force $dir
+        hxt::cell_list $params_t::list [list [list r2 GEN \
+            [dict replace [dict get $params_t::base GEN] rows 2 nf 4]]]
+        hx::build::cell r2 $params_t::list $dir
+        hxt::files $dir
+    }] -result {gds/r2.gds netlists/r2.cdl netlists/r2.spice rings/r2.rings}
+}
+
 file delete -force $params_t::tmp
 cleanupTests

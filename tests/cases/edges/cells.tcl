@@ -10,6 +10,23 @@ hx::cell e_pair_long    hx::nmos_pair {w 0.32  l 20    nf 4  ndummy 1 tap_w 0.32
 hx::cell e_pair_many    hx::nmos_pair {w 1     l 0.45  nf 64 ndummy 1 tap_w 0.6 rows 1}
 hx::cell e_pair_odd     hx::nmos_pair {w 1.005 l 0.455 nf 8  ndummy 3 tap_w 0.455 rows 1}
 
+# Two-row differential pairs, A B B A over B A A B (lengths in um)
+hx::cell e_pairx_min    hx::nmos_pair {w 0.32  l 0.45  nf 4  ndummy 1 tap_w 0.32 rows 2}
+hx::cell e_pairx_wide   hx::nmos_pair {w 50    l 0.45  nf 4  ndummy 4 tap_w 5 rows 2}
+hx::cell e_pairx_long   hx::nmos_pair {w 0.32  l 20    nf 4  ndummy 1 tap_w 0.32 rows 2}
+hx::cell e_pairx_many   hx::nmos_pair {w 1     l 0.45  nf 64 ndummy 1 tap_w 0.6 rows 2}
+hx::cell e_pairx_odd    hx::nmos_pair {w 1.005 l 0.455 nf 8  ndummy 3 tap_w 0.455 rows 2}
+
+# hv PMOS pairs in an n-well ring (lengths in um)
+hx::cell e_ppair_min    hx::pmos_pair {w 0.32  l 0.4   nf 2  ndummy 1 tap_w 0.32 rows 1}
+hx::cell e_ppair_wide   hx::pmos_pair {w 50    l 0.4   nf 4  ndummy 4 tap_w 5 rows 1}
+hx::cell e_ppair_long   hx::pmos_pair {w 0.32  l 20    nf 4  ndummy 1 tap_w 0.32 rows 1}
+hx::cell e_ppair_many   hx::pmos_pair {w 1     l 0.4   nf 64 ndummy 1 tap_w 0.6 rows 1}
+hx::cell e_ppair_odd    hx::pmos_pair {w 1.005 l 0.405 nf 8  ndummy 3 tap_w 0.455 rows 1}
+hx::cell e_ppairx_min   hx::pmos_pair {w 0.32  l 0.4   nf 4  ndummy 1 tap_w 0.32 rows 2}
+hx::cell e_ppairx_wide  hx::pmos_pair {w 50    l 0.4   nf 4  ndummy 4 tap_w 5 rows 2}
+hx::cell e_ppairx_many  hx::pmos_pair {w 1     l 0.4   nf 64 ndummy 4 tap_w 0.6 rows 2}
+
 # Rings (lengths in um)
 hx::cell e_ring_sub_min hx::ring {kind sub   inner_w 4.5 inner_h 4.5 w 0.32  l 0.45  nf 1  tap_w 0.32}
 hx::cell e_ring_nw_min  hx::ring {kind nwell inner_w 4.5 inner_h 4.5 w 0.32  l 0.45  nf 1  tap_w 0.32}
