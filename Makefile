@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff pexrc test edges clean
+.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff pexrc sigma test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -214,7 +214,7 @@ build/benches/rppd.sch: benches/rppd_sch.tcl benches/sch.tcl cells/primitives.tc
 signoff: primitives benches
 	$(MAKE) --no-print-directory centroids pairrows emitters ratios kitlvs
 	signoff run signoff/primitives.toml
-	$(MAKE) --no-print-directory pexrc
+	$(MAKE) --no-print-directory pexrc sigma
 
 # Wire resistors of every listed cell, read from the pex items of the last
 # signoff run's report, against the pexrc: rows of signoff/pending. It runs
@@ -222,6 +222,14 @@ signoff: primitives benches
 PX_REPORT := build/signoff/primitives/report.json
 pexrc:
 	@tclsh checks/pexrc.tcl $(PX_REPORT) signoff/pending $(CELLS)
+
+# Offset sigma of every listed pair, read from the sigma rows of the last
+# signoff run's report, against the Pelgrom estimate from the kit's hv
+# mismatch library. It runs no simulation, so a report without the rows
+# fails. The table is committed as doc/primitives/pair_offset_sigma.md.
+SG_REPORT := build/sigma/pair_offset_sigma.md
+sigma:
+	@tclsh checks/sigma.tcl $(PX_REPORT) $(KIT) $(SG_REPORT)
 
 # ---- Tests -----------------------------------------------------------------
 

@@ -9,7 +9,8 @@ changes, and one took the budgets. Together they found DR1–DR13. A second
 review found five cases, S1–S5, by reading the plan and the specification
 without simulating anything. After the first landing, one reader who had no
 part in the changes read the changed plan and found DR14–DR18. A review of
-primitives parts 4 to 6 on main found three records to mend, P1–P3. Each row gives
+primitives parts 4 to 6 on main found three records to mend, P1–P3, and the
+review of primitives part 1 one finding on the pair, Q1. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it, or says plainly that none does yet.
 
@@ -465,3 +466,44 @@ They are listed in the table below.
        datasheet and the three ``npn_dvbe`` rows quote its run.
      - ``tests/probes/npn_ideality.sh``, run by hand outside CI
        (``doc/primitives/npn_cc.md`` section 3).
+
+5. Review of primitives part 1 (Q1)
+===================================
+
+The review of primitives part 1 tried the first landing as a new user would
+and asked mostly for repairs to files. One of its items is a finding on the
+design, listed in the table below.
+
+.. list-table:: Review of primitives part 1
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - Q1
+     - A one-row A B B A pair ends on D1 columns, and both dummies put
+       their drains on D1. D1 therefore carries one column more than D2,
+       and on the extracted pair_m its capacitance is 19.06 fF against
+       14.25 fF (+29 %). A user who takes the pair as symmetric in drain
+       load would be wrong.
+     - medium (no row limits the drain load)
+     - The pair bench reports ``cd1``, ``cd2`` and ``cd_mismatch`` of every
+       size, and the datasheet states the inequality. The ``rows 2`` form of
+       ``hx::nmos_pair`` and ``hx::pmos_pair`` draws a second row, B A A B,
+       mirrored above the first, so that D1 and D2 carry the same
+       diffusion, end columns, dummies and wiring. The project rows
+       ``ppair_cd_mismatch_l`` and ``pairx_cd_mismatch_m`` hold its two
+       cells within ±2 % at every corner.
+     - ``signoff run signoff/primitives.toml``, rows
+       ``ppair_cd_mismatch_l`` and ``pairx_cd_mismatch_m``.
+       tests/ppair_bench.test: ``ppair-cd-pairx-extracted`` (pairx_m
+       within 2 % on its extracted netlist), ``ppair-cd-pair-m-extracted``
+       (the one-row pair_m still shows cd1 above cd2) and
+       ``ppair-cd-swapped-drains`` (a deck with the drains swapped flips
+       the sign). tests/pairrows.test: ``pairrows-hand-pairx_m`` reads the
+       two rows' ends and dummy drains from Magic's extraction, and
+       ``pairrows-planted-rows-swapped`` fails a copy that swaps the rows.
+       ``make pairrows`` reads every listed pair in ``.ci/run``.

@@ -8,13 +8,14 @@ the layout, the netlist the layout must match, where its guard rings lie,
 and a sign-off report.
 
 Release 1 is partly built. The Tcl package `hervex/` draws closed guard
-rings (substrate and n-well), the symmetric sg13_hv_nmos differential pair,
-the binary-grouped sg13_hv_pmos mirror, the rppd ratio array and the
+rings (substrate and n-well), the symmetric sg13_hv_nmos and sg13_hv_pmos
+differential pairs in one row or in two cross-coupled rows, the
+binary-grouped sg13_hv_pmos mirror, the rppd ratio array and the
 npn13G2 1:8 common-centroid array, each at three sizes, and
 `make ringcheck` confirms in the built GDS that every ring is closed and
 contacted. `make kitlvs` runs the kit's own KLayout LVS deck on every cell
 as a peer of sign-off's LVS, and `make rules` measures the margin of every
-cell to LU.b and to the wide-line spacing rules. The PMOS pair, the ring
+cell to LU.b and to the wide-line spacing rules. The ring
 check's strap trace and the bandgap are not built yet, and `signoff/pending`
 lists every such part, together with the npn array's dVBE rows, which the
 kit's device model puts out of reach. It also lists two faults of the
@@ -34,6 +35,7 @@ The main job and the tests are run from the repository's root.
     make kitlvs     # the kit's KLayout LVS deck on every listed cell
     make pexrc      # wire resistors of the last sign-off's pex against pexrc: rows
     make centroids  # every listed mirror's group centroids, read from its GDS
+    make pairrows   # every listed pair's finger rows and side centroids, read from its GDS
     make ratios     # every listed rppd array's drawn ratio, read from its extraction
     make emitters   # every listed npn array's emitter centroids, read from its GDS
     make rules      # LU.b and wide-line spacing margins of every listed cell
@@ -64,6 +66,12 @@ netlist and compares their squares with the listed ratio, with the bench's
 R_B/R_A at tt and with a hand calculation of R_A, and writes
 `build/ratios/rppd_array_ratios.md`, which `make reports` copies in the
 same way.
+`make pairrows` reads the fingers of every listed pair from Magic's
+extraction of its built GDS and compares each row's pattern, end columns,
+dummy drains and the two sides' centroids with what the cell's parameters
+give (`doc/checks/pairrows.md`). It writes
+`build/pairrows/pair_rows.md`, which `make reports` copies to
+`doc/primitives/pair_rows.md`.
 `make emitters` reads each npn array's emitter windows and their nets from
 the built GDS and writes the centroids of Q1 and Q8 to
 `build/emitters/npn_cc_centroids.md`, which `make reports` copies in the
@@ -86,7 +94,7 @@ follows.
 
     lappend auto_path /path/to/hervex
     package require hervex
-    set r [hx::nmos_pair my_pair {w 2 l 1 nf 4 ndummy 1 tap_w 0.6}]
+    set r [hx::nmos_pair my_pair {w 2 l 1 nf 4 ndummy 1 tap_w 0.6 rows 1}]
     hx::netlist::write my_pair $r my_pair.spice
     hx::netlist::write_kit my_pair $r my_pair.cdl
 
@@ -102,14 +110,15 @@ The generators built so far are listed below, with lengths in um.
 | generator | what it draws | ports | parameters |
 |---|---|---|---|
 | `hx::ring` | a substrate ring (p+ tap, `VSUB`) around an sg13_hv_nmos row, or an n-well ring (n+ tap, `VNW`) around an sg13_hv_pmos row | `D G S VSUB` or `D G S VNW` | `kind` (sub, nwell), `inner_w`, `inner_h`, row `w l nf`, `tap_w` |
-| `hx::nmos_pair` | sg13_hv_nmos pair, nf fingers a side in A B B A units over `D1 S D2 S D1`, dummies at both ends on `VSUB`, substrate ring | `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (even), `ndummy`, `tap_w` |
+| `hx::nmos_pair` | sg13_hv_nmos pair, nf fingers a side in A B B A units over `D1 S D2 S D1`, dummies at both ends on `VSUB`, substrate ring; with `rows 2` a second row B A A B mirrored above the first, so both drains carry the same diffusion and wiring | `D1 D2 G1 G2 S VSUB` | `w` (finger), `l`, `nf` (even, a multiple of 4 with `rows 2`), `ndummy`, `tap_w`, `rows` (1, 2) |
+| `hx::pmos_pair` | the same pair of sg13_hv_pmos in an n-well ring, dummies on `VNW`, the well a port of its own (tie it to `S` or to VDD) | `D1 D2 G1 G2 S VNW` | as `hx::nmos_pair` |
 | `hx::pmos_mirror` | sg13_hv_pmos mirror in one row of two-finger units (`S D S`): reference, base and binary groups of 1, 2, 4 … units, interdigitated about the row centre, dummies on `VNW`, n-well ring; optional series switch fingers | `DR DB D0 … G S VNW`, with switches also `OUT RO TON T0 …` | `bits`, `nref`, `nbase` (units), `w`, `l`, `ndummy`, `tap_w`, `switches` |
 | `hx::npn_cc` | 5 × 5 of the kit's npn13G2 PCell: Q1 the unit at the centre, Q8 the eight units around it, sixteen dummies on `VSUB` in the outer ring, emitters on wide Metal3 and Metal4 with via arrays, substrate ring around the whole array | `C1 B1 E1 C8 B8 E8 VSUB` | `nx` (emitters a unit, 1 to 10), `tap_w` |
 | `hx::rppd_array` | two rppd resistors of identical unit bars in one row, A of `na` bars in series and B of `ratio` × `na` units (series segments of parallel bars where that is not whole), interleaved about the row centre, dummy bars on `VSUB`, substrate ring | `A1 A2 B1 B2 VSUB` | `ratio` (R_B/R_A), `na`, `w`, `l` (bar), `ndummy`, `tap_w` |
 
 A generator also refuses a row whose diffusion would lie farther than LU.a
 (p+ in an n-well) or LU.b (n+ in the substrate), 20 um, from its ring's
-tap. The pair's design and figures are in `doc/primitives/nmos_pair.md`,
+tap. The pairs' design and figures are in `doc/primitives/nmos_pair.md`,
 the mirror's in `doc/primitives/pmos_mirror.md`, the rppd array's in
 `doc/primitives/rppd_array.md` and the npn array's in
 `doc/primitives/npn_cc.md`.
@@ -134,7 +143,12 @@ ended `957 passed, 0 failed`: drc and lvs of
 (`doc/checks/kitlvs.md`) and that of `make ringcheck`. The rppd arrays'
 kit LVS mismatch is their dummy bars alone, which the kit's deck drops
 from the layout side, and it stands in `signoff/pending` as
-`kitlvs:rppd_s`, `kitlvs:rppd_m` and `kitlvs:rppd_l`.
+`kitlvs:rppd_s`, `kitlvs:rppd_m` and `kitlvs:rppd_l`. The rows of pairx_m
+and the three PMOS pairs, added in primitives part 8, come instead from
+`signoff run signoff/primitives.toml` in a clone of main at commit
+1d9b182 pinned to two cores, and their kit LVS and ring check verdicts
+from `make kitlvs` and `make ringcheck` on the cells built at that commit
+(`doc/primitives/nmos_pair.md` section 4).
 
 | cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) | ratio error (%, limit ±0.5) | DNL (LSB, limit 0.5) | dVBE error (%, limit ±1) | drc, lvs (signoff, CI 314a7ba) | kit LVS (`make kitlvs`, CI 314a7ba) | ring check (`make ringcheck`, CI 314a7ba) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -147,6 +161,10 @@ from the layout side, and it stands in `signoff/pending` as
 | pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 | 9.61 / 7.31 | | | | pass, pass | match | closed, contacted |
 | pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 | | | | pass, pass | match | closed, contacted |
 | pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 | | | | pass, pass | match | closed, contacted |
+| pairx_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side, rows 2 | 544.3 | 53.1 | −0.0004 | 22.94 / 22.94 | | | | pass, pass | match | closed, contacted |
+| ppair_s | hx::pmos_pair 2/1, nf 4, 1 dummy a side | 187.0 | 20.6 | 0.74 | 7.93 / 6.09 | | | | pass, pass | match | closed, contacted |
+| ppair_m | hx::pmos_pair 5/2, nf 4, 1 dummy a side | 375.6 | 38.4 | 1.22 | 14.79 / 11.18 | | | | pass, pass | match | closed, contacted |
+| ppair_l | hx::pmos_pair 8.25/5, nf 8, 2 dummies a side, rows 2 | 2353.6 | 213.4 | 0.00003 | 60.00 / 60.00 | | | | pass, pass | match | closed, contacted |
 | mirror_s | hx::pmos_mirror 1/1, 4 bits, nref 3, nbase 4 | 856.9 | 133.4 | | | 0.0041 | 0.00006 | | pass, pass | match | closed, contacted |
 | mirror_m | hx::pmos_mirror 2/2, 6 bits, nref 8, nbase 8 | 5844.2 | 957.7 | | | 0.119 | 0.0015 | | pass, pass | match | closed, contacted |
 | mirror_l | hx::pmos_mirror 4/4, 6 bits, nref 4, nbase 4 | 11589.5 | 1655.0 | | | 0.177 | 0.0021 | | pass, pass | match | closed, contacted |
