@@ -114,7 +114,7 @@ judges LU.b from an N+ area's nearest point.
 ## 5. Listed cells
 
 The margins of every listed cell are tabled in `doc/primitives/rules.md`,
-from `make rules` at commit f10f9de. Every cell passes. Two figures stand
+from `make rules` at commit 45a435b. Every cell passes. Two figures stand
 out, as listed below.
 
 | cell | rule | figure | note |
@@ -123,5 +123,5 @@ out, as listed below.
 | npn_s, npn_m, npn_l | M2.e | 0.350 um, margin 0.110 | the least wide-line margin of any cell |
 
 No cell holds Metal5 or TopMetal2, and the rppd arrays, the large mirror,
-the large pair and the large rings have nothing within 5 um of a wide
-line.
+the large pairs, the two-row pairs and the large rings have nothing within
+5 um of a wide line.
