@@ -14,11 +14,13 @@ proc hx::build::gap {} {
     return 0.6
 }
 
-# Empty cell in the SG13G2 tech
+# Empty cell in the SG13G2 tech. A mirror axis left set by a generator that
+# stopped on an error is cleared, so the next cell is drawn upright.
 proc hx::build::fresh {name} {
     if {[tech name] ne "ihp-sg13g2"} {
         error "hx: Magic runs the technology '[tech name]'; Hervex draws for ihp-sg13g2 only (start Magic with the kit's ihp-sg13g2.magicrc)"
     }
+    hx::draw::mirror ""
     load $name -silent
     select top cell
     box values -4000000i -4000000i 4000000i 4000000i

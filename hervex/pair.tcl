@@ -94,7 +94,7 @@ proc hx::pair::riser {x boxes} {
     set h 0.25
     set e [hx::rule V2.c1]
     set a [hx::draw::cut_size via2]
-    set pitch [expr {$a + 0.22}]
+    set pitch [expr {$a + [hx::rule V2.b]}]
     set ys {}
     foreach bx $boxes {
         lassign $bx x0 y0 x1 y1

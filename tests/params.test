@@ -241,5 +241,16 @@ foreach generator {hx::nmos_pair hx::pmos_pair} {
     }] -result {gds/r2.gds netlists/r2.cdl netlists/r2.spice rings/r2.rings}
 }
 
+# A generator stopped by an error while its second row was mirrored must not
+# leave the next cell upside down
+test params-mirror-cleared "a mirror axis left set is cleared when the next cell starts" -body {
+    hx::draw::mirror 5
+    set dir [file join $params_t::tmp upright]
+    file delete -force $dir
+    hxt::cell_list $params_t::list [list [list up hx::nmos_pair [dict get $params_t::base hx::nmos_pair]]]
+    hx::build::cell up $params_t::list $dir
+    set hx::draw::axis
+} -result {}
+
 file delete -force $params_t::tmp
 cleanupTests
