@@ -17,10 +17,10 @@ namespace eval centroids {
 # ---- Extracted devices -----------------------------------------------------
 
 # A .ext file's text to {upm fingers}, upm being its units a um and each
-# finger {x y l gate t1 t2} with x the gate's left edge. Its line numbers name
-# every fault.
-proc centroids::parse_ext {text} {
-    variable model
+# finger of the model {x y l w gate t1 t2}, x y the gate's lower left
+# corner. Its line numbers name every fault. checks/pairrows.tcl reads the
+# pairs with it too.
+proc centroids::fingers {text model} {
     set upm ""
     set fingers {}
     set n 0
@@ -38,15 +38,22 @@ proc centroids::parse_ext {text} {
         }
         if {![regexp {^device } $line]} { continue }
         set q {"([^"]*)"}
-        if {![regexp "^device msubckt $model (-?\\d+) (-?\\d+) -?\\d+ -?\\d+ l=(\\d+) w=\\d+(?: \\S+=\\S+)* $q $q \\d+ \\S+ $q \\d+ \\S+ $q \\d+ \\S+\$" \
-                  $line -> x y l bulk gate t1 t2]} {
+        if {![regexp "^device msubckt $model (-?\\d+) (-?\\d+) -?\\d+ -?\\d+ l=(\\d+) w=(\\d+)(?: \\S+=\\S+)* $q $q \\d+ \\S+ $q \\d+ \\S+ $q \\d+ \\S+\$" \
+                  $line -> x y l w bulk gate t1 t2]} {
             error "line $n: device line does not parse as an $model finger: '$line'"
         }
-        lappend fingers [list $x $y $l $gate $t1 $t2]
+        lappend fingers [list $x $y $l $w $gate $t1 $t2]
     }
     if {$upm eq ""} { error "no scale line" }
     if {![llength $fingers]} { error "no device lines" }
     return [list $upm $fingers]
+}
+
+# The mirror's fingers as {x y l gate t1 t2}, x the gate's left edge
+proc centroids::parse_ext {text} {
+    variable model
+    lassign [fingers $text $model] upm fingers
+    return [list $upm [lmap f $fingers { lreplace $f 3 3 }]]
 }
 
 # Group of a drain net, or {}

@@ -22,38 +22,6 @@ namespace eval pairrows {
 
 # ---- Extracted devices -----------------------------------------------------
 
-# A .ext file's text to {upm fingers}, upm being its units a um and each
-# finger {x y l w gate t1 t2}, x y the gate's lower left corner. Its line
-# numbers name every fault.
-proc pairrows::parse_ext {text model} {
-    set upm ""
-    set fingers {}
-    set n 0
-    set q {"([^"]*)"}
-    foreach line [split $text \n] {
-        incr n
-        if {[regexp {^scale } $line]} {
-            if {![regexp {^scale \d+ \d+ ([0-9.]+)$} $line -> lscale] || $lscale <= 0} {
-                error "line $n: scale line '$line' does not parse"
-            }
-            set upm [expr {100.0 / $lscale}]
-            continue
-        }
-        if {[regexp {^use } $line]} {
-            error "line $n: the cell has subcells ('$line'), and only a flat cell is read"
-        }
-        if {![regexp {^device } $line]} { continue }
-        if {![regexp "^device msubckt $model (-?\\d+) (-?\\d+) -?\\d+ -?\\d+ l=(\\d+) w=(\\d+)(?: \\S+=\\S+)* $q $q \\d+ \\S+ $q \\d+ \\S+ $q \\d+ \\S+\$" \
-                  $line -> x y l w bulk gate t1 t2]} {
-            error "line $n: device line does not parse as an $model finger: '$line'"
-        }
-        lappend fingers [list $x $y $l $w $gate $t1 $t2]
-    }
-    if {$upm eq ""} { error "no scale line" }
-    if {![llength $fingers]} { error "no device lines" }
-    return [list $upm $fingers]
-}
-
 proc pairrows::where {finger upm} {
     lassign $finger x y
     return [format "(%.3f, %.3f) um" [expr {$x / $upm}] [expr {$y / $upm}]]
@@ -300,7 +268,7 @@ proc pairrows::judge {cell generator params extpath text} {
     if {[catch {
         if {![dict exists $kinds $generator]} { error "generator $generator is not a pair" }
         set kind [dict get $kinds $generator]
-        lassign [parse_ext $text [dict get $kind model]] upm fingers
+        lassign [centroids::fingers $text [dict get $kind model]] upm fingers
         set figures [measure $upm $fingers [dict get $kind bulk]]
         set bad [compare $figures $params]
     } msg]} {

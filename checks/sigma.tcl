@@ -7,6 +7,7 @@
 # KIT a kit folder under PDK_ROOT, and HX_LIST names the cell list.
 
 package require json
+source [file join [file dirname [file normalize [info script]]] pending.tcl]
 
 namespace eval sigma {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,14 +16,6 @@ namespace eval sigma {
     # gm/Id (1/V) of the factuo note, under every pair of the benches at tt
     variable gmid 5.0
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
-}
-
-proc sigma::slurp {path} {
-    set f [open $path]
-    fconfigure $f -encoding utf-8
-    set text [read $f]
-    close $f
-    return $text
 }
 
 # ---- Chi-square ------------------------------------------------------------
@@ -168,8 +161,8 @@ proc sigma::kit {pdkroot kit} {
     if {![file isdirectory [file join $pdkroot $kit]]} { error "no kit $kit under $pdkroot" }
     set values [file join $dir sg13g2_moshv_mismatch.lib]
     set models [file join $dir sg13g2_moshv_mod_mismatch.lib]
-    set vtext [slurp $values]
-    set mtext [slurp $models]
+    set vtext [pending::slurp $values]
+    set mtext [pending::slurp $models]
     set out [dict create]
     foreach {kind model} {NMOS sg13_hv_nmos PMOS sg13_hv_pmos} {
         set base [string map {sg13_ sg13g2_} $model]
@@ -209,7 +202,7 @@ proc sigma::pairs {listpath} {
 
 # The spec check of a report as a dict, and the report's run: {spec run}
 proc sigma::spec_check {path} {
-    set report [json::json2dict [slurp $path]]
+    set report [json::json2dict [pending::slurp $path]]
     if {![dict exists $report checks spec]} { error "$path has no spec check" }
     set run {}
     foreach key {name version} {

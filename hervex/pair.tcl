@@ -4,30 +4,27 @@
 # ============================================================================
 
 namespace eval hx::pair {
-    # Device kind, ring kind and bulk net by pair kind
+    # Ring kind by pair kind; the ring kind sets the device and bulk net
     variable kinds [dict create \
-        nmos {dk nhv ring sub   bulk VSUB generator hx::nmos_pair} \
-        pmos {dk phv ring nwell bulk VNW  generator hx::pmos_pair} ]
+        nmos {ring sub   generator hx::nmos_pair} \
+        pmos {ring nwell generator hx::pmos_pair} ]
 }
 
-# Parameters of both kinds. With rows 2, each row holds nf/2 fingers a side
-# in units of four, so nf is then a multiple of 4 (checked in the body).
-hx::params::declare hx::nmos_pair {
-    w      {um 0.32 50}
-    l      {um 0.45 20}
-    nf     {int 2 64 2}
-    ndummy {int 1 4}
-    tap_w  {um 0.32 5}
-    rows   {int 1 2}
-}
-hx::params::declare hx::pmos_pair {
-    w      {um 0.32 50}
-    l      {um 0.40 20}
-    nf     {int 2 64 2}
-    ndummy {int 1 4}
-    tap_w  {um 0.32 5}
-    rows   {int 1 2}
-}
+# Parameters of both kinds, l from the device's least gate length. With
+# rows 2, each row holds nf/2 fingers a side in units of four, so nf is then
+# a multiple of 4 (checked in the body).
+apply {kinds {
+    dict for {kind k} $kinds {
+        set lmin [hx::rule [hx::mos::kind [hx::ring::guarded [dict get $k ring] dk] lmin]]
+        hx::params::declare [dict get $k generator] [list \
+            w      {um 0.32 50} \
+            l      [list um $lmin 20] \
+            nf     {int 2 64 2} \
+            ndummy {int 1 4} \
+            tap_w  {um 0.32 5} \
+            rows   {int 1 2} ]
+    }
+}} $hx::pair::kinds
 
 # ---- Finger order ----------------------------------------------------------
 
@@ -127,8 +124,8 @@ proc hx::pair::draw {kind name params} {
         error "$generator: key 'nf' = '$nf' is not a multiple of 4, which rows 2 needs (nf/2 fingers a side in each row, in units of four)"
     }
     hx::build::fresh $name
-    set dk [dict get $k dk]
-    set bulk [dict get $k bulk]
+    set dk [hx::ring::guarded [dict get $k ring] dk]
+    set bulk [hx::ring::guarded [dict get $k ring] net]
     set nfr [expr {$nf / $rows}]
 
     # Rows, the second mirrored 0.6 um above the first one's gate buses

@@ -10,6 +10,16 @@ namespace eval hx::ring {
     variable types [dict create \
         sub,1   {tap hvpsd cont hvpsc}  sub,0   {tap psd cont psc} \
         nwell,1 {tap hvnsd cont hvnsc}  nwell,0 {tap nsd cont nsc} ]
+
+    # Guarded device kind and the ring's net by ring kind
+    variable guarded [dict create \
+        sub   {dk nhv net VSUB} \
+        nwell {dk phv net VNW} ]
+}
+
+proc hx::ring::guarded {kind key} {
+    variable guarded
+    return [dict get $guarded $kind $key]
 }
 
 # Contact pitch along a side
@@ -107,11 +117,8 @@ proc hx::ring {name params} {
     hx::build::fresh $name
 
     # sg13_hv_nmos in a substrate ring, sg13_hv_pmos in an n-well ring
-    if {$kind eq "sub"} {
-        set dk nhv; set net VSUB
-    } else {
-        set dk phv; set net VNW
-    }
+    set dk [hx::ring::guarded $kind dk]
+    set net [hx::ring::guarded $kind net]
 
     # Row and buses
     set cols {}
