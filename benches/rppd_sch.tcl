@@ -5,7 +5,7 @@
 #   tclsh benches/rppd_sch.tcl DIR     (benches/ holds the committed copy)
 # The three sizes' blocks are alike and each ratio comes from the listed
 # cell, so the bench is typed out instead of drawn. The cell symbol,
-# benches/rppd_cell.sym, is hand-written.
+# benches/rppd_cell.sym, is written directly, not generated.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require hervex

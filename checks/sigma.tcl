@@ -7,6 +7,7 @@
 # KIT a kit folder under PDK_ROOT, and HX_LIST names the cell list.
 
 package require json
+package require math::statistics
 source [file join [file dirname [file normalize [info script]]] pending.tcl]
 
 namespace eval sigma {
@@ -20,69 +21,15 @@ namespace eval sigma {
 
 # ---- Chi-square ------------------------------------------------------------
 
-# ln Gamma(x) for x > 0, Lanczos (g = 7, nine terms)
-proc sigma::lgamma {x} {
-    set c {0.99999999999980993 676.5203681218851 -1259.1392167224028
-           771.32342877765313 -176.61502916214059 12.507343278686905
-           -0.13857109526572012 9.9843695780195716e-6 1.5056327351493116e-7}
-    if {$x < 0.5} {
-        return [expr {log(acos(-1) / sin(acos(-1) * $x)) - [lgamma [expr {1.0 - $x}]]}]
-    }
-    set x [expr {$x - 1.0}]
-    set a [lindex $c 0]
-    set t [expr {$x + 7.5}]
-    for {set i 1} {$i < 9} {incr i} {
-        set a [expr {$a + [lindex $c $i] / ($x + $i)}]
-    }
-    return [expr {0.5 * log(2 * acos(-1)) + ($x + 0.5) * log($t) - $t + log($a)}]
-}
-
-# Regularized lower incomplete gamma P(a, x): the series below a + 1, the
-# continued fraction (modified Lentz) above, each cut off by count
-proc sigma::gammap {a x} {
-    if {$x <= 0} { return 0.0 }
-    set front [expr {exp(-$x + $a * log($x) - [lgamma $a])}]
-    if {$x < $a + 1.0} {
-        set term [expr {1.0 / $a}]
-        set sum $term
-        set ap $a
-        for {set n 0} {$n < 1000} {incr n} {
-            set ap [expr {$ap + 1.0}]
-            set term [expr {$term * $x / $ap}]
-            set sum [expr {$sum + $term}]
-            if {abs($term) < abs($sum) * 1e-16} { break }
-        }
-        return [expr {$sum * $front}]
-    }
-    set tiny 1e-300
-    set b [expr {$x + 1.0 - $a}]
-    set c [expr {1.0 / $tiny}]
-    set d [expr {1.0 / $b}]
-    set h $d
-    for {set i 1} {$i < 1000} {incr i} {
-        set an [expr {-$i * ($i - $a)}]
-        set b [expr {$b + 2.0}]
-        set d [expr {$an * $d + $b}]
-        if {abs($d) < $tiny} { set d $tiny }
-        set c [expr {$b + $an / $c}]
-        if {abs($c) < $tiny} { set c $tiny }
-        set d [expr {1.0 / $d}]
-        set step [expr {$d * $c}]
-        set h [expr {$h * $step}]
-        if {abs($step - 1.0) < 1e-16} { break }
-    }
-    return [expr {1.0 - $front * $h}]
-}
-
-# Quantile of chi-square with df degrees of freedom at probability p
+# Quantile of chi-square with df degrees of freedom at probability p, by
+# bisection on tcllib's distribution, cut off by count
 proc sigma::chi2_quantile {p df} {
     if {$df < 1 || $p <= 0.0 || $p >= 1.0} { error "no chi-square quantile at p $p, $df degrees of freedom" }
-    set a [expr {$df / 2.0}]
     set lo 0.0
     set hi [expr {$df + 40.0 * sqrt(2.0 * $df) + 40.0}]
     for {set i 0} {$i < 200} {incr i} {
         set mid [expr {($lo + $hi) / 2.0}]
-        if {[gammap $a [expr {$mid / 2.0}]] < $p} { set lo $mid } else { set hi $mid }
+        if {[math::statistics::cdf-chisquare $df $mid] < $p} { set lo $mid } else { set hi $mid }
     }
     return [expr {($lo + $hi) / 2.0}]
 }

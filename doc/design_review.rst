@@ -10,7 +10,9 @@ review found five cases, S1–S5, by reading the plan and the specification
 without simulating anything. After the first landing, one reader who had no
 part in the changes read the changed plan and found DR14–DR18. A review of
 primitives parts 4 to 6 on main found three records to mend, P1–P3, and the
-review of primitives part 1 one finding on the pair, Q1. Each row gives
+review of primitives part 1 one finding on the pair, Q1. A review of the
+amplifier and the core loop found DR19–DR23, and the fifth review, of main
+at f2c4dce, three records to mend, F1–F3. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it, or says plainly that none does yet.
 
@@ -444,7 +446,7 @@ They are listed in the table below.
        listed in ``signoff/pending``. tests/rppd.test:
        ``rppd-drawn-dummies-rppd_s``, ``_m``, ``_l`` and
        ``rppd-drawn-dummies-more``. ``tests/probes/kitlvs.sh`` case
-       ``npn_s_flat``, run by hand.
+       ``npn_s_flat``, run outside CI.
    * - P2
      - Signoff's pex prints "0 resistors of wiring" for npn_s, npn_m and
        npn_l under ``parasitics = "rc"``, so the dVBE rows run on netlists
@@ -464,7 +466,7 @@ They are listed in the table below.
      - ``tests/probes/npn_ideality.sh`` makes the edited card from the
        kit's file at run time and prints both cases at three currents. The
        datasheet and the three ``npn_dvbe`` rows quote its run.
-     - ``tests/probes/npn_ideality.sh``, run by hand outside CI
+     - ``tests/probes/npn_ideality.sh``, run outside CI
        (``doc/primitives/npn_cc.md`` section 3).
 
 5. Review of primitives part 1 (Q1)
@@ -507,3 +509,133 @@ design, listed in the table below.
        two rows' ends and dummy drains from Magic's extraction, and
        ``pairrows-planted-rows-swapped`` fails a copy that swaps the rows.
        ``make pairrows`` reads every listed pair in ``.ci/run``.
+
+6. Review of the amplifier and the core loop (DR19–DR23)
+========================================================
+
+The plan gained the order of work on the schematic and the rows of the
+amplifier and the core loop. One reader who had no part in the change read
+the requirements, the plan, the locked rows and the two work orders, with
+hand calculation and short ngspice runs of a rough folded cascode and a
+rough core. The five findings are listed in the table below. Neither part
+is built yet, so no test covers them.
+
+.. list-table:: Review of the amplifier and the core loop
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - DR19
+     - Unity feedback holds the amplifier's output at the input common
+       mode. At 0.45 V the NMOS cascode is in triode and the gain reads
+       37.7 dB (ff, 125 °C), 44.0 dB (tt) and 45.8 dB (ss, −40 °C),
+       against 87.8–106.6 dB with the output near VDD − 1 V. A 1 GH
+       feedback inductor read at 0.1 Hz reads 79.3 dB for 87.8.
+     - high (amplifier gain row, and through it ``vbg_tc_box``)
+     - A bench source in series with the feedback sets the output at the
+       mirror's gate level for the corner, through a DC-holding element
+       of at least 100 times the output resistance (1e15 H read at
+       1 mHz). Not built yet (``unbuilt:amplifier``).
+     - None yet (``unbuilt:amplifier``).
+   * - DR20
+     - A 330 µm² PMOS pair gives 0.35 mV, and a 200 µm² NMOS sink 0.70 mV
+       times a gm ratio of 0.63–0.94, so 0.56–0.75 mV before the load
+       mirror. A 40-sample sigma spreads ±11 %, so passing on 95 % of
+       seeds needs a true 0.42 mV.
+     - high (``vbg_tc_box`` over mismatch, through DR14)
+     - The amplifier is sized for a true sigma ≤ 0.42 mV with pair, sinks
+       and load mirror at their gm ratios, sinks of ≈ 700 µm² or less
+       folding current, about 5 000 µm² laid out. Not built yet
+       (``unbuilt:sizing``, ``unbuilt:amplifier``).
+     - None yet (``unbuilt:sizing``, ``unbuilt:amplifier``).
+   * - DR21
+     - The gate node of the core mirror also drives the PTAT copy at full
+       code, the ZTAT copy, the tail copies and the start-up detector,
+       about 2.5 times the mirror alone. On the rough core the 1 kHz
+       rejection fell 7.9 dB from 2 to 5 pF (45.3 to 37.4 dB), so 60 dB
+       becomes ≈ 52, and with the buffer's 60 dB in phase 49.1 dB against
+       the locked 50.
+     - high (``psrr_1k``)
+     - The amplifier and core benches load the node with every copy's gate
+       capacitance from ``sizing/``. Not built yet (``unbuilt:amplifier``,
+       ``unbuilt:bandgap``).
+     - None yet (``unbuilt:bandgap.psrr_1k``).
+   * - DR22
+     - Signoff replaces the bench's copy of a cell and lets a bench probe
+       inner nets, not insert a source. A break at an amplifier input
+       leaves the positive path through Q1 closed, so the opened circuit
+       is unstable, and a second method at the same break cannot catch a
+       swapped sign.
+     - high (loop stability of the core)
+     - ``AOUT`` and ``PG`` are two pins of the core cell joined by its
+       parent, the loop gain is read by Tian's method at that break, the
+       second route is a small step on IBIAS or VDD, and the loop gain's
+       real part at 1 Hz must be positive. Not built yet
+       (``unbuilt:bandgap``).
+     - None yet (``unbuilt:bandgap``).
+   * - DR23
+     - With the bench's 5 µA tail the amplifier stays alive in the zero
+       state and drives the core out of it, so the zero-state test proved
+       nothing. A branch current read from the supply passes in the zero
+       state on the amplifier's own 20 µA.
+     - high (start-up proof)
+     - The zero-state copy sets IBIAS to 0 with a nodeset at the zero state
+       and must fail the branch-current row at every corner. The branch
+       current is read across R2a. Not built yet (``unbuilt:bandgap``,
+       ``unbuilt:startup``).
+     - None yet (``unbuilt:bandgap``, ``unbuilt:startup``).
+
+7. Fifth review, of main at f2c4dce (F1–F3)
+===========================================
+
+The fifth review tried main at f2c4dce on a fresh clone with an empty HOME,
+as a new user would. It found three records to mend, listed in the table
+below.
+
+.. list-table:: Fifth review
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - F1
+     - The locked ``primitives.limits.toml`` gained ``out_of_reach`` with
+       the three recorded attempts on each of ``npn_dvbe_s``, ``_m`` and
+       ``_l``, and the project's copy lacked it, so ``signoff lock``
+       failed.
+     - high (the lock is part of every sign-off)
+     - The locked file is copied unchanged. The three
+       ``primitives:spec:npn_dvbe_*`` rows stay in ``signoff/pending``
+       with their best figures, and the three ``pexrc:npn_*`` rows stay as
+       the project's, now confirmed by the locked list.
+     - ``signoff lock``, which ``signoff run`` calls in ``.ci/run``.
+   * - F2
+     - ``checks/sigma.tcl`` carried its own ln Γ (Lanczos) and regularised
+       incomplete gamma, a second copy of what tcllib already installs
+       for ``.ci/run``.
+     - medium (stretch rows only)
+     - The quantile search bisects tcllib's
+       ``math::statistics::cdf-chisquare``, 200 steps as before. On
+       ``tests/fixtures/sigma/report.json`` the old and new script print
+       the same lines and table.
+     - tests/sigma.test: ``sigma-range-30`` (0.743873 and 1.255639 within
+       1e-5), ``sigma-range-30-off``, ``sigma-chi2-df29`` (16.047 and
+       45.722 within 0.002), ``sigma-chi2-df29-off`` (0.01 off fails),
+       ``sigma-chi2-df2`` and ``sigma-chi2-bad``; ``make sigma`` in
+       ``.ci/run``.
+   * - F3
+     - README, ``doc/checks/kitlvs.md``, ``doc/primitives/npn_cc.md``,
+       this table, ``tests/fixtures/pexrc/README.md`` and the headers of
+       the kit LVS and ratio cases said that runs and files were made by
+       hand, where they were run outside CI or written directly.
+     - medium (records only)
+     - Reworded to "run outside CI" and "written directly, not
+       generated". Hand calculations keep their name.
+     - None by test. The stop hook points at such lines.

@@ -1,6 +1,6 @@
 # ============================================================================
 # ratios.test
-# rppd ratio reader against hand-written netlists
+# rppd ratio reader against netlists written directly
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] hxtest.tcl]

@@ -664,7 +664,7 @@ test ringcheck-large-notched "a notched 200 um ring passes" -body {
 
 # ---- Foreign grid ----------------------------------------------------------
 
-# A Metal2 square at (20.001, 0.001) is added to the stream by hand, off the
+# A Metal2 square at (20.001, 0.001) is written into the stream by the test, off the
 # 5 nm grid, so Magic rescales its input while reading. The records are the
 # GDS's own: BOUNDARY, LAYER 10, DATATYPE 0, XY and ENDEL before ENDSTR.
 test ringcheck-off-grid "a good ring in a GDS with a shape off the 5 nm grid passes" -body {

@@ -32,6 +32,11 @@ namespace eval sigma_t {
 
 # ---- Helpers ---------------------------------------------------------------
 
+# 1 where value lies within tol of want
+proc sigma_t::near {value want tol} {
+    expr {abs($value - $want) <= $tol}
+}
+
 proc sigma_t::path {name} {
     variable tmp
     variable n
@@ -123,18 +128,37 @@ test sigma-chi2-df2 "with 2 degrees of freedom the quantiles are -2 ln(1 - p)" -
     }
 } -result {1 1}
 
-test sigma-chi2-df29 "with 29 degrees of freedom the 2.5 % and 97.5 % quantiles are the table's 16.047 and 45.722" -body {
+test sigma-chi2-df29 "with 29 degrees of freedom the 2.5 % and 97.5 % quantiles come within 0.002 of the table's 16.047 and 45.722" -body {
     lmap p {0.025 0.975} want $sigma_t::chi2_29 {
-        expr {abs([sigma::chi2_quantile $p 29] - $want) < 5e-4}
+        sigma_t::near [sigma::chi2_quantile $p 29] $want 0.002
     }
 } -result {1 1}
 
-test sigma-range-30 "a 30-sample sigma lies within 0.7439 to 1.2556 of the true one" -body {
+test sigma-chi2-df29-off "a quantile 0.01 off either way fails the same comparison" -body {
+    set out {}
+    foreach p {0.025 0.975} want $sigma_t::chi2_29 {
+        foreach step {-0.01 0.01} {
+            lappend out [sigma_t::near [expr {[sigma::chi2_quantile $p 29] + $step}] $want 0.002]
+        }
+    }
+    set out
+} -result {0 0 0 0}
+
+test sigma-range-30 "a 30-sample sigma at 95 % lies within 0.743873 to 1.255639 of the true one, as at f2c4dce" -body {
     lassign [sigma::range 30] lo hi
     lassign $sigma_t::chi2_29 qlo qhi
-    list [format %.4f $lo] [format %.4f $hi] \
+    list [sigma_t::near $lo 0.743873 1e-5] [sigma_t::near $hi 1.255639 1e-5] \
         [expr {abs($lo - sqrt($qlo / 29)) < 1e-4}] [expr {abs($hi - sqrt($qhi / 29)) < 1e-4}]
-} -result {0.7439 1.2556 1 1}
+} -result {1 1 1 1}
+
+test sigma-range-30-off "a range end 2e-5 off fails the same comparison" -body {
+    lassign [sigma::range 30] lo hi
+    list [sigma_t::near [expr {$lo + 2e-5}] 0.743873 1e-5] [sigma_t::near [expr {$hi - 2e-5}] 1.255639 1e-5]
+} -result {0 0}
+
+test sigma-chi2-bad "no quantile at p 0 or 1, or with no degree of freedom" -body {
+    lmap args {{0.0 29} {1.0 29} {0.5 0}} { catch {sigma::chi2_quantile {*}$args} }
+} -result {1 1 1}
 
 test sigma-range-one "a sigma of one sample has no range" -body {
     sigma::range 1

@@ -1,4 +1,4 @@
-* written by hand: netlists/mirror_s.cdl with ports DB and D2 renamed DQ and DZ
+* written directly, not generated: netlists/mirror_s.cdl with ports DB and D2 renamed DQ and DZ
 * ===========================================================================
 * mirror_s_rename.cdl
 * A netlist of mirror_s whose two 8u outputs have no layout label

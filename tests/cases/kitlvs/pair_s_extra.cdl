@@ -1,4 +1,4 @@
-* written by hand: netlists/pair_s.cdl with a port EXTRA that connects to nothing
+* written directly, not generated: netlists/pair_s.cdl with a port EXTRA that connects to nothing
 * ===========================================================================
 * pair_s_extra.cdl
 * A netlist of pair_s with one port more than the layout has

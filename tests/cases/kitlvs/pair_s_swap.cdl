@@ -1,4 +1,4 @@
-* written by hand: netlists/pair_s.cdl with the names D1 and D2 swapped
+* written directly, not generated: netlists/pair_s.cdl with the names D1 and D2 swapped
 * ===========================================================================
 * pair_s_swap.cdl
 * A netlist of pair_s whose drain ports are swapped against the labels

@@ -1,4 +1,4 @@
-* written by hand: netlists/ring_nw_s.cdl with the device's l 0.5u changed to 0.6u
+* written directly, not generated: netlists/ring_nw_s.cdl with the device's l 0.5u changed to 0.6u
 * ===========================================================================
 * ring_nw_s_l.cdl
 * A netlist of ring_nw_s that the kit LVS deck must not match

@@ -1,4 +1,4 @@
-* written by hand: netlists/ring_sub_s.cdl with the device's w 2u changed to 1.9u
+* written directly, not generated: netlists/ring_sub_s.cdl with the device's w 2u changed to 1.9u
 * ===========================================================================
 * ring_sub_s_w.cdl
 * A netlist of ring_sub_s that the kit LVS deck must not match

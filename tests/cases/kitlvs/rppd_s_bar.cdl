@@ -1,4 +1,4 @@
-* written by hand: netlists/rppd_s.cdl with bar RRB3 shortened from l 5u to 4u, dummies kept
+* written directly, not generated: netlists/rppd_s.cdl with bar RRB3 shortened from l 5u to 4u, dummies kept
 * ===========================================================================
 * rppd_s_bar.cdl
 * A netlist of rppd_s that differs beyond the listed dummy miss

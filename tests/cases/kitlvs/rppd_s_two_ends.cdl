@@ -1,4 +1,4 @@
-* written by hand: netlists/rppd_s.cdl with bar RRA0 written without its body terminal
+* written directly, not generated: netlists/rppd_s.cdl with bar RRA0 written without its body terminal
 * ===========================================================================
 * rppd_s_two_ends.cdl
 * A netlist of rppd_s that the kit LVS deck cannot read

@@ -1,8 +1,8 @@
 * ===========================================================================
 * parallel.spice
-* rppd_m by hand: A 1 bar, B 3 segments of 2 bars
+* rppd_m written out: A 1 bar, B 3 segments of 2 bars
 * ===========================================================================
-* Magic's extracted form, written by hand. Every bar l 5 um and w 1 um, so
+* Magic's extracted form, written directly, not generated. Every bar l 5 um and w 1 um, so
 * A is 5 squares and B is 3 x 5 / 2 = 7.5.
 .subckt rppd_m A1 A2 B1 B2 VSUB
 X0 VSUB__t0 VSUB__t1 VSUB__t2 rppd l=5u w=1u postsim=1

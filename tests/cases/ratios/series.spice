@@ -1,8 +1,8 @@
 * ===========================================================================
 * series.spice
-* rppd_s by hand: A 2 bars, B 8 bars in series
+* rppd_s written out: A 2 bars, B 8 bars in series
 * ===========================================================================
-* Magic's extracted form, written by hand. Row D B B A B B B B A B B D, every
+* Magic's extracted form, written directly, not generated. Row D B B A B B B B A B B D, every
 * bar l 5 um and w 1 um, so A is 10 squares and B is 40.
 .subckt rppd_s A1 A2 B1 B2 VSUB
 X0 VSUB__t0 VSUB__t1 VSUB__t2 rppd l=5u w=1u postsim=1

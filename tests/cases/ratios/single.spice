@@ -1,8 +1,8 @@
 * ===========================================================================
 * single.spice
-* rppd_l by hand: A 1 bar, B 3 bars in series
+* rppd_l written out: A 1 bar, B 3 bars in series
 * ===========================================================================
-* Magic's extracted form, written by hand. Row D D B A B B D D, every bar
+* Magic's extracted form, written directly, not generated. Row D D B A B B D D, every bar
 * l 20 um and w 2 um, so A is 10 squares and B is 30.
 .subckt rppd_l A1 A2 B1 B2 VSUB
 X0 VSUB__t0 VSUB__t1 VSUB rppd l=20u w=2u postsim=1

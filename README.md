@@ -233,12 +233,12 @@ The folders of the repository hold the following.
 | `cells/` | `primitives.tcl`, the cells that are signed off |
 | `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), `pexrc.tcl`, the wire resistor rows (`make pexrc`), `pending.tcl`, which reads the rows of both from `signoff/pending`, and `rules.py` with its reader `rules.tcl` (`make rules`) |
 | `netlists/` | generated LVS netlists in both forms, `.spice` and `.cdl`, committed (`make netlists`) |
-| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written by hand |
+| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written directly, not generated |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
-| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written by hand, `emitters/`, a script that writes npn arrays with units moved or dropped, `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars, and `rules/`, the generator of the rule script's test cells, their signoff configuration, and lines of the script for the reader's tests) |
+| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written directly, not generated, `emitters/`, a script that writes npn arrays with units moved or dropped, `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars, and `rules/`, the generator of the rule script's test cells, their signoff configuration, and lines of the script for the reader's tests) |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `bar_short.patch`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests: `kitlvs/`, outputs of the kit's LVS deck and the script that remakes them, and `pexrc/`, a sign-off report of pex |
-| `tests/probes/` | scripts run by hand outside CI, whose lines the docs quote (`kitlvs.sh`, `npn_ideality.sh`) |
+| `tests/probes/` | scripts run outside CI, whose lines the docs quote (`kitlvs.sh`, `npn_ideality.sh`) |
 | `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio, npn emitter centroid and rule margin reports), `checks/` (the ring check, the kit LVS peer and the rule script) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |

@@ -165,7 +165,7 @@ committed netlist. The npn dummies are the other way round. signoff's lvs
 drops them, and the peer compares their count, so an npn_s netlist one
 dummy short of the layout fails (`kitlvs-npn-dummy-count`).
 
-On two cores (`taskset -c 0,1 make kitlvs KL_JOBS=2`, run by hand on the
+On two cores (`taskset -c 0,1 make kitlvs KL_JOBS=2`, run outside CI on the
 same cells on 2026-12-25) the eighteen runs took 37 s of wall time (62 s of
 CPU), against the budget of 10 min.
 
@@ -173,7 +173,7 @@ CPU), against the budget of 10 min.
 
 `tests/probes/kitlvs.sh` runs the deck on built cells against copies of
 the netlists changed by one edit, and once on a flattened copy of a
-layout. It is a probe, outside CI. Its lines from a run by hand on
+layout. It is a probe, outside CI. Its lines from a run outside CI on
 2026-12-25, on the cells and netlists of commit 5f25c87, are given in the
 table below, where "expected" is what a comparison of those netlists
 should give.

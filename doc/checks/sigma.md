@@ -40,12 +40,14 @@ instead of giving a wrong estimate.
 A sigma s of n samples of a normal spread with true sigma σ satisfies
 (n - 1) s² / σ² ~ χ² with n - 1 degrees of freedom. With the estimate as σ,
 the ratio s / σ lies between sqrt(χ²(0.025) / (n - 1)) and
-sqrt(χ²(0.975) / (n - 1)) with 95 % probability. The script computes the
-quantiles itself (ln Γ by Lanczos, the regularized incomplete gamma
-function, and 200 bisection steps), taking n from the report. For 30
-samples the range is 0.744 to 1.256, and for 300 it is 0.920 to 1.080. The
-tests hold the quantiles for 29 degrees of freedom against the printed
-tables (16.047 and 45.722) and those for 2 degrees against -2 ln(1 - p).
+sqrt(χ²(0.975) / (n - 1)) with 95 % probability. The distribution is
+tcllib's `math::statistics::cdf-chisquare`, and the script finds each
+quantile from it in 200 bisection steps, taking n from the report. For 30
+samples the range is 0.743873 to 1.255639, and for 300 it is 0.920 to
+1.080. The tests hold the 30-sample range to those figures within 1e-5,
+the quantiles for 29 degrees of freedom within 0.002 of the printed tables
+(16.047 and 45.722), and those for 2 degrees against -2 ln(1 - p). A
+quantile 0.01 off, or a range end 2e-5 off, fails the same comparison.
 
 A ratio outside its range is printed and named in the table, but it does
 not fail the check. The rows are stretch rows, and with seven cells one

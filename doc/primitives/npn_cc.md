@@ -69,7 +69,7 @@ there (`kitlvs-npn-dummy-count` in `tests/kitlvs.test`).
 
 ## 3. dVBE
 
-The bench `npn` (`benches/npn_cc.sch`, written by hand, netlisted by
+The bench `npn` (`benches/npn_cc.sch`, written directly, not generated, netlisted by
 `make benches`) feeds 10 uA from VDD into each side of each size, Q1 and Q8
 diode-connected (collector and base on one node) with the emitters and
 `VSUB` on ground. 10 uA is the bandgap core's branch current at 27 degC.
@@ -118,7 +118,7 @@ It compares the diode connection with equal collector currents, where a
 unity follower copies each collector onto its base and supplies the base
 current. It then repeats both with a copy of the kit's model card that the
 script edits to nf = 1.0 and tnf = 0 in a temporary folder. Its lines from
-a run by hand on 2026-12-25 (ngspice-45, commit 5f25c87 with the probe
+a run outside CI on 2026-12-25 (ngspice-45, commit 5f25c87 with the probe
 added) are summarised in the table below, as the error against VT ln 8.
 
 | card | connection | 100 nA (%) | 1 uA (%) | 10 uA (%) |
