@@ -627,7 +627,7 @@ below.
        the same lines and table.
      - tests/sigma.test: ``sigma-range-30`` (0.743873 and 1.255639 within
        1e-5), ``sigma-range-30-off``, ``sigma-chi2-df29`` (16.047 and
-       45.722 within 0.002), ``sigma-chi2-df29-off`` (0.01 off fails),
+       45.722 within 5e-4), ``sigma-chi2-df29-off`` (0.01 off fails),
        ``sigma-chi2-df2`` and ``sigma-chi2-bad``; ``make sigma`` in
        ``.ci/run``.
    * - F3

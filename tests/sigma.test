@@ -128,9 +128,9 @@ test sigma-chi2-df2 "with 2 degrees of freedom the quantiles are -2 ln(1 - p)" -
     }
 } -result {1 1}
 
-test sigma-chi2-df29 "with 29 degrees of freedom the 2.5 % and 97.5 % quantiles come within 0.002 of the table's 16.047 and 45.722" -body {
+test sigma-chi2-df29 "with 29 degrees of freedom the 2.5 % and 97.5 % quantiles come within 5e-4 of the table's 16.047 and 45.722" -body {
     lmap p {0.025 0.975} want $sigma_t::chi2_29 {
-        sigma_t::near [sigma::chi2_quantile $p 29] $want 0.002
+        sigma_t::near [sigma::chi2_quantile $p 29] $want 5e-4
     }
 } -result {1 1}
 
@@ -138,7 +138,7 @@ test sigma-chi2-df29-off "a quantile 0.01 off either way fails the same comparis
     set out {}
     foreach p {0.025 0.975} want $sigma_t::chi2_29 {
         foreach step {-0.01 0.01} {
-            lappend out [sigma_t::near [expr {[sigma::chi2_quantile $p 29] + $step}] $want 0.002]
+            lappend out [sigma_t::near [expr {[sigma::chi2_quantile $p 29] + $step}] $want 5e-4]
         }
     }
     set out

@@ -45,7 +45,7 @@ tcllib's `math::statistics::cdf-chisquare`, and the script finds each
 quantile from it in 200 bisection steps, taking n from the report. For 30
 samples the range is 0.743873 to 1.255639, and for 300 it is 0.920 to
 1.080. The tests hold the 30-sample range to those figures within 1e-5,
-the quantiles for 29 degrees of freedom within 0.002 of the printed tables
+the quantiles for 29 degrees of freedom within 5e-4 of the printed tables
 (16.047 and 45.722), and those for 2 degrees against -2 ln(1 - p). A
 quantile 0.01 off, or a range end 2e-5 off, fails the same comparison.
 
