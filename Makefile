@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives netlists ringcheck kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff pexrc sigma test edges clean
+.PHONY: all kit npn primitives netlists ringcheck ringbench kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff pexrc sigma test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -76,6 +76,12 @@ ringcheck: kit | build
 	@$(MAGIC) checks/ringcheck.tcl </dev/null >$(RC_BUILD)/ringcheck.out 2>&1; st=$$?; \
 	if [ -f $(RC_REPORT) ]; then cat $(RC_REPORT); else echo "ringcheck: no report (Magic's output: $(RC_BUILD)/ringcheck.out)"; tail -n 20 $(RC_BUILD)/ringcheck.out; st=1; fi; \
 	exit $$st
+
+# The ring check's run time on plain and notched rings of 50, 200 and 500
+# um, bounded search beside the grid search it replaced; a benchmark,
+# outside `make test`
+ringbench: kit | build
+	$(MAGIC) tests/ringbench.tcl </dev/null 2>&1 | grep -E '^(ring |plain |notched |ringbench:)'
 
 # ---- The kit's KLayout LVS deck --------------------------------------------
 

@@ -12,6 +12,9 @@ namespace eval ringcheck {
         sub   {*psd,*hvpsd,*ptap,*hvptap} \
         nwell {*nsd,*hvnsd,*ntap,*hvntap} ]
     variable fields {kind net outer_x0 outer_y0 outer_x1 outer_y1 inner_x0 inner_y0 inner_x1 inner_y1 contact_pitch}
+
+    # Metal levels, Metal1 to TopMetal2 (metal7 in Magic)
+    variable levels 7
 }
 
 # ---- Input files -----------------------------------------------------------
@@ -227,78 +230,104 @@ proc ringcheck::andnot {a b} {
 
 # ---- Closed ----------------------------------------------------------------
 
-# Whether the tap strips enclose the inner box. The tap is taken as
-# 4-connected (pieces that meet only at a corner are two pieces) and the
-# space around it as 8-connected, so a gap down to one corner point leaks.
-# Returns {} when closed, or the point {x y} of a gap: the middle band cell
-# of a shortest leak path from the inner box to outside the outer box.
+# Whether the tap strips enclose the inner box. The free space between the
+# strips is cut into one piece a strip and interval, and pieces of
+# neighbouring strips join where their closed intervals meet, so the tap
+# counts as 4-connected and the space around it as 8-connected: a gap down to
+# one corner point leaks. The work grows with the number of intervals, about
+# linearly with the ring's perimeter. Returns {} when closed, or the point
+# {x y} of a gap: the middle of the band part of the middle band piece on a
+# shortest chain of pieces from the inner box to outside the outer box.
 proc ringcheck::gap {strips outer inner} {
     lassign $outer ox0 oy0 ox1 oy1
     lassign $inner ix0 iy0 ix1 iy1
-    set xs [list [expr {$ox0 - 1}] $ox0 $ix0 $ix1 $ox1 [expr {$ox1 + 1}]]
+    set xl [expr {$ox0 - 1}]
+    set xr [expr {$ox1 + 1}]
     set ys [list [expr {$oy0 - 1}] $oy0 $iy0 $iy1 $oy1 [expr {$oy1 + 1}]]
-    foreach s $strips {
-        lappend ys [lindex $s 0] [lindex $s 1]
-        lappend xs {*}[lindex $s 2]
-    }
-    set xs [lsort -integer -unique $xs]
+    foreach s $strips { lappend ys [lindex $s 0] [lindex $s 1] }
     set ys [lsort -integer -unique $ys]
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
-    for {set i 0} {$i <= $nx} {incr i} { set xi([lindex $xs $i]) $i }
-    for {set j 0} {$j <= $ny} {incr j} { set yj([lindex $ys $j]) $j }
 
-    # Tap cells
-    foreach s $strips {
-        lassign $s y0 y1 iv
-        for {set j $yj($y0)} {$j < $yj($y1)} {incr j} {
-            foreach {a b} $iv {
-                for {set i $xi($a)} {$i < $xi($b)} {incr i} { set tap($i,$j) 1 }
+    # Free pieces, row by row
+    set n 0
+    set rows {}
+    set k 0
+    set ns [llength $strips]
+    for {set r 0} {$r < [llength $ys] - 1} {incr r} {
+        set ya [lindex $ys $r]
+        set yb [lindex $ys $r+1]
+        while {$k < $ns && [lindex $strips $k 1] <= $ya} { incr k }
+        set iv {}
+        if {$k < $ns && [lindex $strips $k 0] <= $ya} { set iv [lindex $strips $k 2] }
+        set ids {}
+        foreach {a b} [diff1 [list $xl $xr] $iv] {
+            set piece($n) [list $a $ya $b $yb]
+            lappend ids $n
+            incr n
+        }
+        lappend rows $ids
+    }
+
+    # Joins between neighbouring rows
+    for {set r 0} {$r < [llength $rows] - 1} {incr r} {
+        set lo [lindex $rows $r]
+        set hi [lindex $rows $r+1]
+        set i 0
+        set j 0
+        while {$i < [llength $lo] && $j < [llength $hi]} {
+            set p [lindex $lo $i]
+            set q [lindex $hi $j]
+            lassign $piece($p) pa py pb
+            lassign $piece($q) qa qy qb
+            if {max($pa, $qa) <= min($pb, $qb)} {
+                lappend next($p) $q
+                lappend next($q) $p
+            }
+            if {$pb < $qb} {
+                incr i
+            } elseif {$qb < $pb} {
+                incr j
+            } else {
+                incr i
+                incr j
             }
         }
     }
 
-    # Breadth-first from every inner cell through free cells, 8 neighbours
+    # Breadth-first from the pieces over the inner box
     set queue {}
-    for {set i $xi($ix0)} {$i < $xi($ix1)} {incr i} {
-        for {set j $yj($iy0)} {$j < $yj($iy1)} {incr j} {
-            set from($i,$j) {}
-            lappend queue [list $i $j]
+    for {set p 0} {$p < $n} {incr p} {
+        lassign $piece($p) a ya b yb
+        if {$ya >= $iy0 && $yb <= $iy1 && $a < $ix1 && $b > $ix0} {
+            set from($p) {}
+            lappend queue $p
         }
     }
     set head 0
     set exit {}
     while {$head < [llength $queue]} {
-        lassign [lindex $queue $head] i j
+        set p [lindex $queue $head]
         incr head
-        if {$i < $xi($ox0) || $i >= $xi($ox1) || $j < $yj($oy0) || $j >= $yj($oy1)} {
-            set exit [list $i $j]
+        lassign $piece($p) a ya b yb
+        if {$a < $ox0 || $b > $ox1 || $ya < $oy0 || $yb > $oy1} {
+            set exit $p
             break
         }
-        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
-            set p [expr {$i + $di}]
-            set q [expr {$j + $dj}]
-            if {$p < 0 || $q < 0 || $p >= $nx || $q >= $ny} { continue }
-            if {[info exists tap($p,$q)] || [info exists from($p,$q)]} { continue }
-            set from($p,$q) [list $i $j]
-            lappend queue [list $p $q]
+        if {![info exists next($p)]} { continue }
+        foreach q $next($p) {
+            if {[info exists from($q)]} { continue }
+            set from($q) $p
+            lappend queue $q
         }
     }
     if {$exit eq ""} { return {} }
 
-    # Band cells of the path
-    set path {}
-    set c $exit
-    while {$c ne ""} {
-        lassign $c i j
-        set inside [expr {$i >= $xi($ix0) && $i < $xi($ix1) && $j >= $yj($iy0) && $j < $yj($iy1)}]
-        set outside [expr {$i < $xi($ox0) || $i >= $xi($ox1) || $j < $yj($oy0) || $j >= $yj($oy1)}]
-        if {!$inside && !$outside} { lappend path $c }
-        set c $from($i,$j)
+    # Band parts of the chain
+    set parts {}
+    for {set p $exit} {$p ne ""} {set p $from($p)} {
+        set band [in_band [list $piece($p)] $outer $inner]
+        if {[llength $band]} { lappend parts [lindex $band 0] }
     }
-    lassign [lindex $path [expr {[llength $path] / 2}]] i j
-    return [list [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}] \
-                 [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]]
+    return [centre [lindex $parts [expr {[llength $parts] / 2}]]]
 }
 
 # ---- Contacted -------------------------------------------------------------
@@ -385,10 +414,124 @@ proc ringcheck::side_of {x y inner} {
     return right
 }
 
+# ---- Strapped -------------------------------------------------------------
+
+# The metal shapes of a layout indexed for the strap trace. metal holds the
+# rectangles of each level (1 Metal1 to 7 TopMetal2), a via in the lists of
+# both its levels, and via those joining each level to the next. Returns a
+# dict: size, metal, buckets ("level bx by" to shape numbers) and links
+# ("level i" to the same via's {level j} on the other level).
+proc ringcheck::metal_index {metal via size} {
+    set buckets [dict create]
+    set at [dict create]
+    set viakeys [dict create]
+    dict for {level rects} $via {
+        foreach r $rects {
+            dict set viakeys "$level $r" 1
+            dict set viakeys "[expr {$level + 1}] $r" 1
+        }
+    }
+    dict for {level rects} $metal {
+        set i 0
+        foreach r $rects {
+            lassign $r x0 y0 x1 y1
+            for {set bx [expr {$x0 / $size}]} {$bx <= $x1 / $size} {incr bx} {
+                for {set by [expr {$y0 / $size}]} {$by <= $y1 / $size} {incr by} {
+                    dict lappend buckets "$level $bx $by" $i
+                }
+            }
+            if {[dict exists $viakeys "$level $r"]} { dict set at "$level $r" $i }
+            incr i
+        }
+    }
+    set links [dict create]
+    dict for {level rects} $via {
+        set upper [expr {$level + 1}]
+        foreach r $rects {
+            foreach l [list $level $upper] {
+                if {![dict exists $at "$l $r"]} { error "via \{$r\} is missing from the shapes of metal level $l" }
+            }
+            set a [dict get $at "$level $r"]
+            set b [dict get $at "$upper $r"]
+            dict lappend links "$level $a" [list $upper $b]
+            dict lappend links "$upper $b" [list $level $a]
+        }
+    }
+    return [dict create size $size metal $metal buckets $buckets links $links]
+}
+
+# Shapes of one level that meet the rectangle r: along an edge or over an
+# area when edge is 1, at any point (a label's) when 0
+proc ringcheck::touching {index level r edge} {
+    set size [dict get $index size]
+    set buckets [dict get $index buckets]
+    if {![dict exists $index metal $level]} { return {} }
+    set rects [dict get $index metal $level]
+    lassign $r x0 y0 x1 y1
+    set out {}
+    for {set bx [expr {$x0 / $size}]} {$bx <= $x1 / $size} {incr bx} {
+        for {set by [expr {$y0 / $size}]} {$by <= $y1 / $size} {incr by} {
+            if {![dict exists $buckets "$level $bx $by"]} { continue }
+            foreach i [dict get $buckets "$level $bx $by"] {
+                if {[info exists seen($i)]} { continue }
+                set seen($i) 1
+                lassign [lindex $rects $i] a0 b0 a1 b1
+                set w [expr {min($x1, $a1) - max($x0, $a0)}]
+                set h [expr {min($y1, $b1) - max($y0, $b0)}]
+                if {$w < 0 || $h < 0} { continue }
+                if {$edge && $w == 0 && $h == 0} { continue }
+                lappend out $i
+            }
+        }
+    }
+    return $out
+}
+
+# Whether metal and vias alone lead from the ring's cuts to a label of net.
+# labels is a list of {text levels rect}. Diffusion, wells and the substrate
+# are never followed, so only the cuts join the ring to its metal.
+proc ringcheck::strapped {index cuts labels net} {
+    set goal [dict create]
+    foreach label $labels {
+        lassign $label text levels r
+        if {$text ne $net} { continue }
+        foreach level $levels {
+            foreach i [touching $index $level $r 0] { dict set goal "$level $i" 1 }
+        }
+    }
+    if {![dict size $goal]} { return 0 }
+
+    # Breadth-first from the Metal1 shapes on each cut not yet reached. A
+    # strapped ring mostly stops within the first cut's search.
+    set links [dict get $index links]
+    foreach c $cuts {
+        set queue {}
+        foreach i [touching $index 1 $c 1] {
+            if {[info exists seen(1,$i)]} { continue }
+            set seen(1,$i) 1
+            lappend queue [list 1 $i]
+        }
+        set head 0
+        while {$head < [llength $queue]} {
+            lassign [lindex $queue $head] level i
+            incr head
+            if {[dict exists $goal "$level $i"]} { return 1 }
+            set next [lmap j [touching $index $level [lindex [dict get $index metal $level] $i] 1] {list $level $j}]
+            if {[dict exists $links "$level $i"]} { lappend next {*}[dict get $links "$level $i"] }
+            foreach shape $next {
+                lassign $shape l j
+                if {[info exists seen($l,$j)]} { continue }
+                set seen($l,$j) 1
+                lappend queue $shape
+            }
+        }
+    }
+    return 0
+}
+
 # ---- Verdict ---------------------------------------------------------------
 
-# One ring against the layout classes (dict of tap_KIND, cont_KIND and
-# metal1 rectangles). Returns {ok line}.
+# One ring against the layout of ringcheck::layout. Returns {ok line}.
 proc ringcheck::judge {cell n ring layout upm} {
     dict with ring {}
     set tap [strips [in_band [dict get $layout tap_$kind] $outer $inner]]
@@ -428,7 +571,20 @@ proc ringcheck::judge {cell n ring layout upm} {
     } else {
         append words ", contacted"
     }
+    if {![dict exists $layout index]} { set layout [indexed $layout $upm] }
+    if {[strapped [dict get $layout index] $cuts [dict get $layout labels] $net]} {
+        append words ", strapped"
+    } else {
+        set ok 0
+        append words ", unstrapped (no metal path to a $net label)"
+    }
     return [list $ok "$cell ring $n $kind: $words"]
+}
+
+# The layout with its metal index, in buckets of 1 um
+proc ringcheck::indexed {layout upm} {
+    dict set layout index [metal_index [dict get $layout metal] [dict get $layout via] $upm]
+    return $layout
 }
 
 proc ringcheck::point {p upm} {
@@ -453,13 +609,16 @@ proc ringcheck::names {mask} {
     return [tech layers $mask]
 }
 
-# The cell of a GDS, read and flattened by Magic, as the rectangles of the
-# classes tap_sub, tap_nwell, cont_sub, cont_nwell and metal1. The flat copy
-# is saved under workdir and parsed; any cell the GDS defines is deleted
-# from memory first, so a cell drawn earlier in the same Magic cannot stand
-# in for the file.
+# The cell of a GDS, read and flattened by Magic, as a dict: the rectangles
+# of the classes tap_sub, tap_nwell, cont_sub, cont_nwell and metal1, metal
+# (level to rectangles, 1 Metal1 to 7 TopMetal2, a via in both its levels),
+# via (level to the vias up from it) and the top cell's labels as {text
+# levels rect}, levels empty off metal. The flat copy is saved under workdir
+# and parsed; any cell the GDS defines is deleted from memory first, so a
+# cell drawn earlier in the same Magic cannot stand in for the file.
 proc ringcheck::layout {cell gds workdir} {
     variable masks
+    variable levels
     set names [hx::build::gds_structures $gds]
     if {$cell ni $names} {
         error "GDS $gds has no cell $cell (it has: [join $names {, }])"
@@ -468,12 +627,13 @@ proc ringcheck::layout {cell gds workdir} {
     set mag [file join $workdir $flat.mag]
     forget [concat $flat [lreverse $names]]
 
-    # The cells read are cleared again whatever happens
+    # The cells read are cleared again whatever happens. Only the top
+    # cell's labels are kept, because a subcell's label is no port of it.
     set bad [catch {
         gds read $gds
         if {$cell ni [cellname list allcells]} { error "Magic did not read cell $cell from $gds" }
         load $cell
-        flatten $flat
+        flatten -dotoplabels $flat
         load $flat
         file mkdir $workdir
         file delete $mag
@@ -495,6 +655,22 @@ proc ringcheck::layout {cell gds workdir} {
         }
     }
     foreach t $metal { dict lappend cls $t metal1 }
+    set on {}
+    for {set k 1} {$k <= $levels} {incr k} {
+        set types [names *metal$k]
+        if {![catch {names rmetal$k} r]} { lappend types {*}$r }
+        foreach t $types {
+            dict lappend cls $t m$k
+            dict lappend on $t $k
+        }
+        if {$k > 1} {
+            foreach t $below {
+                if {$t in $types} { dict lappend cls $t v[expr {$k - 1}] }
+            }
+        }
+        set below $types
+    }
+
     set out [dict create tap_sub {} tap_nwell {} cont_sub {} cont_nwell {} metal1 {}]
     set ipl [expr {[upm internal] / [upm lambda]}]
     dict for {type rects} [read_mag $mag $ipl] {
@@ -504,6 +680,31 @@ proc ringcheck::layout {cell gds workdir} {
         if {![dict exists $cls $long]} { continue }
         foreach c [dict get $cls $long] { dict lappend out $c {*}$rects }
     }
+    set metal {}
+    set via {}
+    for {set k 1} {$k <= $levels} {incr k} {
+        dict set metal $k [expr {[dict exists $out m$k] ? [dict get $out m$k] : {}}]
+        dict unset out m$k
+        if {$k < $levels} {
+            dict set via $k [expr {[dict exists $out v$k] ? [dict get $out v$k] : {}}]
+            dict unset out v$k
+        }
+    }
+    dict set out metal $metal
+    dict set out via $via
+
+    set labels {}
+    foreach label [read_labels $mag $ipl] {
+        lassign $label n type r text
+        if {$type eq "space"} {
+            set long space
+        } elseif {[catch {names $type} long] || [llength $long] != 1} {
+            error "$mag line $n: label layer '$type' is not a type of the technology"
+        }
+        set at [expr {[dict exists $on $long] ? [dict get $on $long] : {}}]
+        lappend labels [list $text $at $r]
+    }
+    dict set out labels $labels
     return $out
 }
 
@@ -570,6 +771,29 @@ proc ringcheck::read_mag {path ipl} {
     return $out
 }
 
+# A .mag file's labels as {n type rect text}: the line number, the layer,
+# the label's rectangle in internal units and its text. Port lines are
+# passed over; any other line in the labels section is an error. A file
+# without a labels section has none.
+proc ringcheck::read_labels {path ipl} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set out {}
+    set sides {(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+}
+    foreach item [mag_lines $path $text $ipl] {
+        lassign $item n section k line
+        if {$section ne "labels"} { continue }
+        if {[regexp {^port \d+ } $line]} { continue }
+        if {![regexp "^rlabel (\\S+) (?:s )?$sides (\\S.*)\$" $line -> type x0 y0 x1 y1 name]
+            && ![regexp "^flabel (\\S+) (?:s )?$sides \\S+ \\d+ -?\\d+ -?\\d+ -?\\d+ (\\S.*)\$" $line -> type x0 y0 x1 y1 name]} {
+            error "$path line $n: '$line' in section labels is not a label"
+        }
+        lappend out [list $n $type [list [expr {$x0 * $k}] [expr {$y0 * $k}] [expr {$x1 * $k}] [expr {$y1 * $k}]] $name]
+    }
+    return $out
+}
+
 # ---- One cell --------------------------------------------------------------
 
 # Lines and verdict of one listed cell: {ok lines}
@@ -582,6 +806,10 @@ proc ringcheck::cell {cell builddir} {
         set layout [layout $cell $gds [file join $builddir ringcheck]]
         set upm [upm]
         set rings [read_rings $rf $upm]
+        if {![llength [dict get $layout labels]]} {
+            error "GDS $gds has no text in cell $cell, so no ring can be traced to its net"
+        }
+        set layout [indexed $layout $upm]
     } msg]} {
         return [list 0 [list "$cell: $msg"]]
     }

@@ -266,14 +266,24 @@ in the table below.
        every tap) and simulation (no substrate resistance) all pass, while
        on silicon the ring floats.
      - high (ring check verdict)
-     - ``checks/ringcheck.tcl`` traces each ring to the port of its declared
-       net through metal and vias only, with the substrate not conducting,
-       and reports ``unstrapped`` otherwise. The planted fault
-       ``ring_unstrapped`` removes the strap. Not built yet
-       (``unbuilt:ringcheck.strap``).
-     - None yet. The fault ``ring_unstrapped`` of
-       ``signoff/primitives.toml`` will carry it
-       (``unbuilt:ring_unstrapped``).
+     - ``checks/ringcheck.tcl`` traces each ring from its contacts to a
+       label of its declared net in the top cell through metal and vias
+       only. Diffusion, wells and the substrate do not conduct, and the
+       ring is reported ``unstrapped`` otherwise
+       (``doc/checks/ringcheck.md`` section 2.3).
+     - tests/ringcheck.test: ``ringcheck-strap-own-label``,
+       ``ringcheck-strap-metal2`` and ``ringcheck-strap-no-via`` (a strap
+       through Metal1, Via1 and Metal2 passes, and fails without its
+       Via1), ``ringcheck-strap-corner``, ``ringcheck-strap-substrate``
+       and ``ringcheck-strap-well`` (a label reached only through the
+       substrate, tap diffusion or the well), ``ringcheck-strap-other-net``,
+       ``ringcheck-strap-off-metal``, ``ringcheck-strap-two-rings-AB`` and
+       ``-BA``, ``ringcheck-strap-no-text``, the ``ringcheck-geom-strap-*``
+       and ``ringcheck-labels-*`` cases. The planted fault
+       ``ring_unstrapped`` of ``signoff/primitives.toml`` moves npn_m's
+       VSUB label off its ring, and ``make ringcheck`` must print
+       ``unstrapped``. ``make ringcheck`` in ``.ci/run`` traces every
+       listed cell's ring, and ``make edges`` every edge cell's.
    * - S4
      - Only the PTAT mirror was trimmed. IZTAT, a sum of PTAT and VBE/R
        currents, follows rppd to ≈ 9 µA at wcs and ≈ 11 µA at bcs, and a

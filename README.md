@@ -12,11 +12,11 @@ rings (substrate and n-well), the symmetric sg13_hv_nmos and sg13_hv_pmos
 differential pairs in one row or in two cross-coupled rows, the
 binary-grouped sg13_hv_pmos mirror, the rppd ratio array and the
 npn13G2 1:8 common-centroid array, each at three sizes, and
-`make ringcheck` confirms in the built GDS that every ring is closed and
-contacted. `make kitlvs` runs the kit's own KLayout LVS deck on every cell
-as a peer of sign-off's LVS, and `make rules` measures the margin of every
-cell to LU.b and to the wide-line spacing rules. The ring
-check's strap trace and the bandgap are not built yet, and `signoff/pending`
+`make ringcheck` confirms in the built GDS that every ring is closed,
+contacted and strapped through metal to a label of its net. `make kitlvs`
+runs the kit's own KLayout LVS deck on every cell as a peer of sign-off's
+LVS, and `make rules` measures the margin of every cell to LU.b and to the
+wide-line spacing rules. The bandgap is not built yet, and `signoff/pending`
 lists every such part, together with the npn array's dVBE rows, which the
 kit's device model puts out of reach. It also lists two faults of the
 tools, each with a reason that starts with `tool:`: the kit's LVS deck
@@ -32,6 +32,7 @@ The main job and the tests are run from the repository's root.
     make            # generate every primitive, netlist the benches, sign off
     make npn        # the kit's npn13G2 PCell for every Nx in use, through KLayout
     make ringcheck  # every listed cell's guard rings, read from its GDS
+    make ringbench  # the ring check's run time on rings of 50 to 500 um
     make kitlvs     # the kit's KLayout LVS deck on every listed cell
     make pexrc      # wire resistors of the last sign-off's pex against pexrc: rows
     make centroids  # every listed mirror's group centroids, read from its GDS
@@ -235,9 +236,9 @@ The folders of the repository hold the following.
 | `netlists/` | generated LVS netlists in both forms, `.spice` and `.cdl`, committed (`make netlists`) |
 | `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written directly, not generated |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
-| `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`) |
+| `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`), `gap_grid.tcl` (the ring check's earlier grid closure search, the reference of its tests) and `ringbench.tcl` (the ring check's benchmark, `make ringbench`) |
 | `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written directly, not generated, `emitters/`, a script that writes npn arrays with units moved or dropped, `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars, and `rules/`, the generator of the rule script's test cells, their signoff configuration, and lines of the script for the reader's tests) |
-| `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `bar_short.patch`) |
+| `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `ring_unstrapped.tcl`, `bar_short.patch`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests: `kitlvs/`, outputs of the kit's LVS deck and the script that remakes them, and `pexrc/`, a sign-off report of pex |
 | `tests/probes/` | scripts run outside CI, whose lines the docs quote (`kitlvs.sh`, `npn_ideality.sh`) |
 | `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio, npn emitter centroid and rule margin reports), `checks/` (the ring check, the kit LVS peer and the rule script) |

@@ -1,8 +1,10 @@
 # Guard-ring check
 
 `make ringcheck` confirms that every guard ring of every listed cell is
-closed and contacted in the layout as built. It runs `checks/ringcheck.tcl`
-in Magic with the kit's magicrc. The cells are those of the cell list
+closed, contacted and strapped in the layout as built. Strapped means that
+metal and vias alone lead from the ring's contacts to a label of its
+declared net in the top cell. It runs `checks/ringcheck.tcl` in Magic with
+the kit's magicrc. The cells are those of the cell list
 (`cells/primitives.tcl`, and later every block), so a cell that a generator
 refused to draw is reported as missing rather than passing unseen. The
 check builds nothing itself.
@@ -33,28 +35,56 @@ The generator's rows of cuts keep the minimum pitch (Cnt.a + Cnt.b =
 centred in the length left, so the corner gaps lie between 0.34 and 0.51 um.
 The file records the largest of them.
 
+The net of each ring is found through the GDS text of the top cell. The
+generators place the net's label on the ring's own Metal1, at the outer
+edge of its left side, and a block places it on its pin.
+
 ## 2. Method
 
 Magic reads the GDS, flattens the top cell and saves the flat copy under
-`build/ringcheck/`, and the check parses its paint. Only the band between
-the outer and the inner box is looked at. Tap pieces inside the inner box,
-such as the substrate tie that the npn13G2 PCell draws around each unit,
-play no part (DR3).
+`build/ringcheck/`, and the check parses its paint and labels. The flat copy
+keeps only the top cell's labels (`flatten -dotoplabels`), because a label
+inside a subcell is no port of the cell. Only the band between the outer
+and the inner box is looked at for closure and contacts. Tap pieces inside
+the inner box, such as the substrate tie that the npn13G2 PCell draws
+around each unit, play no part (DR3).
 
 Non-Manhattan pieces, such as those of the npn13G2 device, are dropped
-from the flat copy. A dropped piece of tap or Metal1 can only make a ring
+from the flat copy. A dropped piece of tap or metal can only make a ring
 fail, never pass.
 
 The tap of a kind is every Magic type of its mask, contacts included
 (`*psd,*hvpsd,*ptap,*hvptap` for `sub`, `*nsd,*hvnsd,*ntap,*hvntap` for
 `nwell`). Its contacts are the types of that mask that also carry Metal1.
-Metal1 is every type of `*metal1`.
+Metal level k is every type of `*metalk` together with `rmetalk`, for k
+from 1 (Metal1) to 7 (TopMetal2), so a via type belongs to both of its
+levels.
+
+### 2.1 Closed
 
 A ring is `closed` when no path leads from the inner box to outside the
 outer box without crossing tap. The tap is taken as 4-connected and the
 space around it as 8-connected, so two pieces that meet only at a corner
-point leave a gap there. The reported point of an open ring is the middle
-of a shortest leak path through the band.
+point leave a gap there.
+
+The tap in the band is merged into horizontal strips, one for each span of
+y over which its x intervals stay the same. The free space of each strip,
+from 1 internal unit outside the outer box on either side, is cut into one
+piece for each free interval. Pieces of neighbouring strips join where
+their closed intervals meet, a shared corner point included. A
+breadth-first search starts from the pieces over the inner box and stops at
+the first piece that reaches outside the outer box. The number of pieces is
+about the number of tap edges, so the work grows about linearly with the
+ring's perimeter (section 5). The reported point of an open ring is the
+centre of the band part of the middle band piece on that shortest chain,
+which lies in free space inside the gap.
+
+Up to commit b9bb7dd the search ran on a grid of every x and y edge over
+the whole band and inner box, whose size grows with the square of the
+number of tap edges. That search is kept as `tests/gap_grid.tcl`, and the
+tests compare the two on every drawn ring.
+
+### 2.2 Contacted
 
 A side is contacted when its cuts cover the ring's centre line from corner
 to corner. A cut of width w covers its own length and (pitch − w) / 2 beyond
@@ -68,23 +98,55 @@ The tap must reach each of the four declared outer edges. A rings line that
 does not describe the ring drawn (an outer box declared too large, say)
 fails with its own words rather than with contact gaps alone.
 
+### 2.3 Strapped
+
+A ring is `strapped` when a path through metal and vias alone leads from
+its contacts to a label of its declared net. The search starts from the
+Metal1 shapes on the ring's cuts in the band, the cuts themselves included,
+and moves from a shape to every shape of the same level that shares an
+edge or an area with it, and through a via to the same via on its other
+level. Shapes that meet at one corner point only are apart, as in Magic's
+own connectivity. Diffusion, wells and the substrate are never followed,
+so neither a second tap that carries the label nor tap diffusion running
+out of the band joins a ring to its net.
+
+A label straps the ring when its text is the net's name, its layer is a
+metal level and it touches a shape that the search reaches. A label of
+another net, a label on tap, poly or any other layer that is not metal,
+and a label on metal that no via joins to the ring do not strap it. A ring
+whose net has no label in the top cell is unstrapped, never skipped, and a
+GDS whose top cell holds no text at all fails as a whole.
+
+The shapes of each level are held in buckets of 1 um, and the search
+starts from one cut at a time, moving to the next cut only when the first
+cut's shapes are exhausted. A strapped ring therefore mostly stops within
+the first search.
+
 ## 3. Output
 
 The check prints one line a ring and a summary line, and writes the same
 lines to `build/ringcheck/report.txt`. It exits 1 on any open, uncontacted,
-missing or unreadable ring. The forms of the lines are listed below.
+unstrapped, missing or unreadable ring. The forms of the lines are listed
+below.
 
 | line | meaning |
 |---|---|
-| `CELL ring N KIND: closed, contacted` | the ring passes |
+| `CELL ring N KIND: closed, contacted, strapped` | the ring passes |
 | `CELL ring N KIND: open near (x, y), ...` | the tap leaves a gap at about x, y (um) |
 | `... uncontacted on side S (no contact within the pitch P um near (x, y))` | a stretch of side S has no cut within the pitch |
 | `... uncontacted on side S (tap without Metal1 near (x, y))` | Metal1 leaves tap bare on side S (one entry a side) |
 | `... declared outer edge not met by the tap on side S` | the rings line does not describe the ring drawn |
+| `..., unstrapped (no metal path to a NET label)` | no metal path joins the ring to a label of its net |
 | `CELL: no GDS PATH (is the cell built?)` | the listed cell has no GDS |
 | `CELL: no rings file PATH`, `... declares no ring`, `... line L: ...` | the rings file is missing, empty or garbled |
 | `CELL: GDS PATH ...` | the GDS is no well-formed stream or lacks cell CELL |
+| `CELL: GDS PATH has no text in cell CELL, so no ring can be traced to its net` | the top cell carries no label at all |
+| `CELL: ... line L: '...' in section labels is not a label` | the flat copy holds a label line the check cannot read |
 | `ringcheck: C cells, R rings read, F cells failed (LIST)` | summary |
+
+A failing ring still reports its strap, so a cut ring reads
+`open near (x, y), ..., strapped` where its remaining metal reaches the
+label.
 
 ## 4. Results
 
