@@ -65,10 +65,11 @@ netlists: primitives
 
 # ---- Ring check ------------------------------------------------------------
 
-# Every listed cell's rings closed and contacted, read from the built GDS.
-# It builds nothing: a cell not built is a failure, never a skip. Magic's
-# own output goes to RC_BUILD/ringcheck.out, and the check's lines are its
-# report. HX_LIST and HX_BUILD (with RC_BUILD equal) pick another list.
+# Every listed cell's rings closed, contacted and strapped, read from the
+# built GDS. It builds nothing: a cell not built is a failure, never a
+# skip. Magic's own output goes to RC_BUILD/ringcheck.out, and the check's
+# lines are its report. HX_LIST and HX_BUILD (with RC_BUILD equal) pick
+# another list.
 RC_BUILD  ?= build
 RC_REPORT := $(RC_BUILD)/ringcheck/report.txt
 ringcheck: kit | build

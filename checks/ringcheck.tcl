@@ -1,6 +1,6 @@
 # ============================================================================
 # ringcheck.tcl
-# Every listed cell's guard rings closed and contacted
+# Every listed cell's guard rings closed, contacted and strapped
 # ============================================================================
 # HX_LIST names the cell list (cells/primitives.tcl by default) and HX_BUILD
 # the build folder (build). The lines also go to BUILD/ringcheck/report.txt,

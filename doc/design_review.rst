@@ -280,10 +280,14 @@ in the table below.
        ``ringcheck-strap-off-metal``, ``ringcheck-strap-two-rings-AB`` and
        ``-BA``, ``ringcheck-strap-no-text``, the ``ringcheck-geom-strap-*``
        and ``ringcheck-labels-*`` cases. The planted fault
-       ``ring_unstrapped`` of ``signoff/primitives.toml`` moves npn_m's
+       ``ring_unstrapped`` of ``signoff/primitives.toml`` moves pair_l's
        VSUB label off its ring, and ``make ringcheck`` must print
-       ``unstrapped``. ``make ringcheck`` in ``.ci/run`` traces every
-       listed cell's ring, and ``make edges`` every edge cell's.
+       ``unstrapped``. In that copy signoff's lvs fails too, because pair_l
+       has no other VSUB label and the substrate node is left as
+       ``untied_substrate``. A block that carries VSUB on another tap
+       keeps LVS clean, and there only the ring check sees the fault.
+       ``make ringcheck`` in ``.ci/run`` traces every listed cell's ring,
+       and ``make edges`` every edge cell's.
    * - S4
      - Only the PTAT mirror was trimmed. IZTAT, a sum of PTAT and VBE/R
        currents, follows rppd to ≈ 9 µA at wcs and ≈ 11 µA at bcs, and a

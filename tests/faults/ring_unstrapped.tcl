@@ -4,16 +4,16 @@
 # ============================================================================
 # This is a deliberate test bug, planted by signoff in a copy of the project
 # (fault ring_unstrapped of signoff/primitives.toml), never in the product.
-# The VSUB label of npn_m's substrate ring sits on the ring's own Metal1, so
+# The VSUB label of pair_l's substrate ring sits on the ring's own Metal1, so
 # the strap is opened by moving that label off the ring: it is erased from
 # the band and put on a separate Metal1 square 1 um left of the ring, in
-# build/gds/npn_m.gds. The port still exists and the ring floats. The check
+# build/gds/pair_l.gds. The port still exists and the ring floats. The check
 # `make ringcheck` must then print "unstrapped" for that ring.
 #
 # Run as `tclsh tests/faults/ring_unstrapped.tcl` from the project root; it
 # starts Magic on itself with the kit's magicrc.
 
-set cell npn_m
+set cell pair_l
 set net  VSUB
 
 if {[info commands magic::tech] eq "" && [info commands tech] eq ""} {
