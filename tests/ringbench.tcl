@@ -27,13 +27,14 @@ file mkdir [file join $build gds] [file join $build rings]
 # Notches 0.5 um wide and 0.1 um deep every 1 um along the outer edge of
 # every side, clear of the cuts
 proc notch {size} {
-    foreach t [tech layers *metal1,*psd,*hvpsd,*ptap,*hvptap] { lappend types $t }
-    for {set x 0.25} {$x < $size} {set x [expr {$x + 1.0}]} {
-        set x1 [expr {$x + 0.5}]
-        foreach bx [list [list $x -0.6 $x1 -0.5] [list $x [expr {$size + 0.5}] $x1 [expr {$size + 0.6}]] \
-                         [list -0.6 $x -0.5 $x1] [list [expr {$size + 0.5}] $x [expr {$size + 0.6}] $x1]] {
-            lassign $bx x0 y0 x1b y1
-            box values [hx::draw::iu $x0]i [hx::draw::iu $y0]i [hx::draw::iu $x1b]i [hx::draw::iu $y1]i
+    set types [tech layers *metal1,*psd,*hvpsd,*ptap,*hvptap]
+    set far [expr {$size + 0.5}]
+    set edge [expr {$size + 0.6}]
+    for {set a 0.25} {$a < $size} {set a [expr {$a + 1.0}]} {
+        set b [expr {$a + 0.5}]
+        foreach box [list [list $a -0.6 $b -0.5] [list $a $far $b $edge] \
+                          [list -0.6 $a -0.5 $b] [list $far $a $edge $b]] {
+            box values {*}[lmap v $box {format %di [hx::draw::iu $v]}]
             foreach t $types { uplevel #0 [list erase $t] }
         }
     }
