@@ -46,7 +46,7 @@ proc seconds {script} {
     return [list [format %.3f [expr {([clock microseconds] - $t0) / 1e6}]] $value]
 }
 
-puts [format "%-12s %9s %7s %8s %8s %9s %8s %8s" ring perimeter pieces read_s judge_s bounded_s grid_s strap_s]
+puts [format "%-12s %9s %7s %8s %8s %8s %9s %8s %8s" ring perimeter pieces read_s parse_s judge_s bounded_s grid_s strap_s]
 foreach size {50 200 500} {
     foreach form {plain notched} {
         set name ringbench_${form}_$size
@@ -60,6 +60,9 @@ foreach size {50 200 500} {
         close $f
 
         lassign [seconds { ringcheck::layout $name [file join $build gds $name.gds] [file join $build flat] }] read layout
+        set mag [file join $build flat ringcheck_flat_$name.mag]
+        set ipl [expr {[ringcheck::upm internal] / [ringcheck::upm lambda]}]
+        set parse [lindex [seconds { ringcheck::read_mag $mag $ipl; ringcheck::read_labels $mag $ipl }] 0]
         set upm [ringcheck::upm]
         set ring [lindex [ringcheck::read_rings [file join $build rings $name.rings] $upm] 0]
         lassign [seconds { ringcheck::judge $name 1 $ring $layout $upm }] judge result
@@ -74,7 +77,7 @@ foreach size {50 200 500} {
         set cuts [ringcheck::centred_in_band [dict get $layout cont_sub] $outer $inner]
         set layout [ringcheck::indexed $layout $upm]
         set strap [lindex [seconds { ringcheck::strapped [dict get $layout index] $cuts [dict get $layout labels] VSUB }] 0]
-        puts [format "%-12s %9.1f %7d %8s %8s %9s %8s %8s" "$form $size" [expr {4 * ($size + 1.2)}] [llength $band] $read $judge $bounded $grid $strap]
+        puts [format "%-12s %9.1f %7d %8s %8s %8s %9s %8s %8s" "$form $size" [expr {4 * ($size + 1.2)}] [llength $band] $read $parse $judge $bounded $grid $strap]
     }
 }
 exit 0
