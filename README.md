@@ -137,50 +137,55 @@ are the worst of the three corners, on the extracted netlist with
 figures are the worst binary group's ratio error and the largest |DNL| of
 each size (row mirror_dnl judges the 6-bit sizes), the rppd array's is
 R_B/R_A against the listed ratio, and the npn array's is VBE(Q1) − VBE(Q8)
-at 10 uA a side against VT ln 8. The last three columns are verdicts, each
-from the `.ci/run` of a fresh clone at commit 314a7ba (2026-12-25), which
-ended `957 passed, 0 failed`: drc and lvs of
-`signoff run signoff/primitives.toml`, the line of `make kitlvs`
-(`doc/checks/kitlvs.md`) and that of `make ringcheck`. The rppd arrays'
+at 10 uA a side against VT ln 8. The last three columns are verdicts. The
+first two are from the `.ci/run` of a fresh clone at commit 314a7ba
+(2026-12-25), which ended `957 passed, 0 failed`: drc and lvs of
+`signoff run signoff/primitives.toml` and the line of `make kitlvs`
+(`doc/checks/kitlvs.md`). The ring check's line, now with the strap trace,
+is from the `.ci/run` of a fresh clone at commit cf1c90d
+(`doc/checks/ringcheck.md` section 4). The rppd arrays'
 kit LVS mismatch is their dummy bars alone, which the kit's deck drops
 from the layout side, and it stands in `signoff/pending` as
 `kitlvs:rppd_s`, `kitlvs:rppd_m` and `kitlvs:rppd_l`. The rows of pairx_m
 and the three PMOS pairs, added in primitives part 8, come instead from
 `signoff run signoff/primitives.toml` in a clone of main at commit
-1d9b182 pinned to two cores, and their kit LVS and ring check verdicts
-from `make kitlvs` and `make ringcheck` on the cells built at that commit
-(`doc/primitives/nmos_pair.md` section 4).
+1d9b182 pinned to two cores, and their kit LVS verdicts from `make kitlvs`
+on the cells built at that commit (`doc/primitives/nmos_pair.md`
+section 4).
 
-| cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) | ratio error (%, limit ±0.5) | DNL (LSB, limit 0.5) | dVBE error (%, limit ±1) | drc, lvs (signoff, CI 314a7ba) | kit LVS (`make kitlvs`, CI 314a7ba) | ring check (`make ringcheck`, CI 314a7ba) |
+| cell | generator, parameters (um) | area (um2) | wiring (fF) | offset (uV, limit ±100) | cd1 / cd2 (fF) | ratio error (%, limit ±0.5) | DNL (LSB, limit 0.5) | dVBE error (%, limit ±1) | drc, lvs (signoff, CI 314a7ba) | kit LVS (`make kitlvs`, CI 314a7ba) | ring check (`make ringcheck`, CI cf1c90d) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | | | | | | pass, pass | match | closed, contacted |
-| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | | | | | | pass, pass | match | closed, contacted |
-| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | | | | | | pass, pass | match | closed, contacted |
-| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | | | | | | pass, pass | match | closed, contacted |
-| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | | | | | | pass, pass | match | closed, contacted |
-| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | | | | | | pass, pass | match | closed, contacted |
-| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 | 9.61 / 7.31 | | | | pass, pass | match | closed, contacted |
-| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 | | | | pass, pass | match | closed, contacted |
-| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 | | | | pass, pass | match | closed, contacted |
-| pairx_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side, rows 2 | 544.3 | 53.1 | −0.0004 | 22.94 / 22.94 | | | | pass, pass | match | closed, contacted |
-| ppair_s | hx::pmos_pair 2/1, nf 4, 1 dummy a side | 187.0 | 20.6 | 0.74 | 7.93 / 6.09 | | | | pass, pass | match | closed, contacted |
-| ppair_m | hx::pmos_pair 5/2, nf 4, 1 dummy a side | 375.6 | 38.4 | 1.22 | 14.79 / 11.18 | | | | pass, pass | match | closed, contacted |
-| ppair_l | hx::pmos_pair 8.25/5, nf 8, 2 dummies a side, rows 2 | 2353.6 | 213.4 | 0.00003 | 60.00 / 60.00 | | | | pass, pass | match | closed, contacted |
-| mirror_s | hx::pmos_mirror 1/1, 4 bits, nref 3, nbase 4 | 856.9 | 133.4 | | | 0.0041 | 0.00006 | | pass, pass | match | closed, contacted |
-| mirror_m | hx::pmos_mirror 2/2, 6 bits, nref 8, nbase 8 | 5844.2 | 957.7 | | | 0.119 | 0.0015 | | pass, pass | match | closed, contacted |
-| mirror_l | hx::pmos_mirror 4/4, 6 bits, nref 4, nbase 4 | 11589.5 | 1655.0 | | | 0.177 | 0.0021 | | pass, pass | match | closed, contacted |
-| rppd_s | hx::rppd_array 1/5, ratio 4, na 2 | 238.7 | 19.8 | | | −0.031 | | | pass, pass | mismatch, listed | closed, contacted |
-| rppd_m | hx::rppd_array 1/10, ratio 10.25, na 4 | 1201.5 | 120.0 | | | −0.082 | | | pass, pass | mismatch, listed | closed, contacted |
-| rppd_l | hx::rppd_array 2/20, ratio 16, na 1 | 1526.2 | 127.2 | | | 0.012 | | | pass, pass | mismatch, listed | closed, contacted |
-| npn_s | hx::npn_cc nx 1 | 1782.6 | 131.6 | | | | | 4.49 | pass, pass | match | closed, contacted |
-| npn_m | hx::npn_cc nx 2 | 2119.4 | 164.0 | | | | | 4.26 | pass, pass | match | closed, contacted |
-| npn_l | hx::npn_cc nx 4 | 2884.1 | 228.7 | | | | | 4.14 | pass, pass | match | closed, contacted |
+| ring_sub_s | hx::ring sub, inner 6 x 6, row 1/0.5 x 2 | 59.9 | 1.9 | | | | | | pass, pass | match | closed, contacted, strapped |
+| ring_sub_m | hx::ring sub, inner 20 x 10, row 4/1 x 8 | 255.2 | 12.6 | | | | | | pass, pass | match | closed, contacted, strapped |
+| ring_sub_l | hx::ring sub, inner 60 x 40, row 20/2 x 16 | 2660.5 | 106.7 | | | | | | pass, pass | match | closed, contacted, strapped |
+| ring_nw_s | hx::ring nwell, inner 6 x 6, row 1/0.5 x 2 | 71.2 | 2.7 | | | | | | pass, pass | match | closed, contacted, strapped |
+| ring_nw_m | hx::ring nwell, inner 20 x 10, row 4/1 x 8 | 279.2 | 14.5 | | | | | | pass, pass | match | closed, contacted, strapped |
+| ring_nw_l | hx::ring nwell, inner 60 x 40, row 20/2 x 16 | 2734.5 | 113.7 | | | | | | pass, pass | match | closed, contacted, strapped |
+| pair_s | hx::nmos_pair 2/1, nf 4, 1 dummy a side | 167.7 | 19.2 | −0.29 | 9.61 / 7.31 | | | | pass, pass | match | closed, contacted, strapped |
+| pair_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side | 347.2 | 36.5 | −0.35 | 19.06 / 14.25 | | | | pass, pass | match | closed, contacted, strapped |
+| pair_l | hx::nmos_pair 10/4, nf 8, 2 dummies a side | 1708.2 | 160.4 | −0.35 | 64.81 / 53.42 | | | | pass, pass | match | closed, contacted, strapped |
+| pairx_m | hx::nmos_pair 5/2, nf 4, 1 dummy a side, rows 2 | 544.3 | 53.1 | −0.0004 | 22.94 / 22.94 | | | | pass, pass | match | closed, contacted, strapped |
+| ppair_s | hx::pmos_pair 2/1, nf 4, 1 dummy a side | 187.0 | 20.6 | 0.74 | 7.93 / 6.09 | | | | pass, pass | match | closed, contacted, strapped |
+| ppair_m | hx::pmos_pair 5/2, nf 4, 1 dummy a side | 375.6 | 38.4 | 1.22 | 14.79 / 11.18 | | | | pass, pass | match | closed, contacted, strapped |
+| ppair_l | hx::pmos_pair 8.25/5, nf 8, 2 dummies a side, rows 2 | 2353.6 | 213.4 | 0.00003 | 60.00 / 60.00 | | | | pass, pass | match | closed, contacted, strapped |
+| mirror_s | hx::pmos_mirror 1/1, 4 bits, nref 3, nbase 4 | 856.9 | 133.4 | | | 0.0041 | 0.00006 | | pass, pass | match | closed, contacted, strapped |
+| mirror_m | hx::pmos_mirror 2/2, 6 bits, nref 8, nbase 8 | 5844.2 | 957.7 | | | 0.119 | 0.0015 | | pass, pass | match | closed, contacted, strapped |
+| mirror_l | hx::pmos_mirror 4/4, 6 bits, nref 4, nbase 4 | 11589.5 | 1655.0 | | | 0.177 | 0.0021 | | pass, pass | match | closed, contacted, strapped |
+| rppd_s | hx::rppd_array 1/5, ratio 4, na 2 | 238.7 | 19.8 | | | −0.031 | | | pass, pass | mismatch, listed | closed, contacted, strapped |
+| rppd_m | hx::rppd_array 1/10, ratio 10.25, na 4 | 1201.5 | 120.0 | | | −0.082 | | | pass, pass | mismatch, listed | closed, contacted, strapped |
+| rppd_l | hx::rppd_array 2/20, ratio 16, na 1 | 1526.2 | 127.2 | | | 0.012 | | | pass, pass | mismatch, listed | closed, contacted, strapped |
+| npn_s | hx::npn_cc nx 1 | 1782.6 | 131.6 | | | | | 4.49 | pass, pass | match | closed, contacted, strapped |
+| npn_m | hx::npn_cc nx 2 | 2119.4 | 164.0 | | | | | 4.26 | pass, pass | match | closed, contacted, strapped |
+| npn_l | hx::npn_cc nx 4 | 2884.1 | 228.7 | | | | | 4.14 | pass, pass | match | closed, contacted, strapped |
 
 At commit ab624a0 all twenty-five cells of `make edges` pass drc and lvs,
 `make ringcheck` finds the ring of every cell above and of every edge cell
 closed and contacted, and sign-off reports the planted faults `ring_cut`
 (`doc/checks/ringcheck.md`) and `bar_short` (`doc/primitives/rppd_array.md`)
-caught.
+caught. In the `.ci/run` at commit cf1c90d the edge list holds 38 cells,
+all of which pass drc and lvs, `make ringcheck` finds every ring above and
+every edge cell's ring closed, contacted and strapped, and sign-off reports
+`ring_cut`, `ring_unstrapped` and `bar_short` caught.
 
 ## 4. Requirements
 

@@ -151,24 +151,73 @@ label.
 ## 4. Results
 
 The table below holds the lines of `make ringcheck` in the `.ci/run` of a
-fresh clone at commit 12f479f (2026-12-25), on the nine cells of
-`cells/primitives.tcl`. The ten parameter-edge cells of `make edges` passed
-in the same run, and `signoff run signoff/primitives.toml` reported the
-planted fault `ring_cut` caught.
+fresh clone at commit cf1c90d (2026-12-25), on the 22 cells of
+`cells/primitives.tcl`. The 38 parameter-edge cells of `make edges` gave
+the same line in the same run, and `signoff run signoff/primitives.toml`
+reported the planted faults `ring_cut` and `ring_unstrapped` caught.
 
 | cell | kind | line |
 |---|---|---|
-| ring_sub_s, ring_sub_m, ring_sub_l | sub | closed, contacted |
-| ring_nw_s, ring_nw_m, ring_nw_l | nwell | closed, contacted |
-| pair_s, pair_m, pair_l | sub | closed, contacted |
+| ring_sub_s, ring_sub_m, ring_sub_l | sub | closed, contacted, strapped |
+| ring_nw_s, ring_nw_m, ring_nw_l | nwell | closed, contacted, strapped |
+| pair_s, pair_m, pair_l, pairx_m | sub | closed, contacted, strapped |
+| ppair_s, ppair_m, ppair_l | nwell | closed, contacted, strapped |
+| mirror_s, mirror_m, mirror_l | nwell | closed, contacted, strapped |
+| rppd_s, rppd_m, rppd_l | sub | closed, contacted, strapped |
+| npn_s, npn_m, npn_l | sub | closed, contacted, strapped |
 
-The fault cuts 2 um of the bottom side of `pair_m` (x 11.05 to 13.05 um) in
-a copy of the build. Applied outside sign-off to a copy (`tclsh
-tests/faults/ring_cut.tcl`, then `make ringcheck`), it made the check print
-`pair_m ring 1 sub: open near (12.050, -4.210)`, the centre of the cut, and
-report the bottom side uncontacted there.
+Both faults were also applied outside sign-off, each to a fresh copy of
+the cells built at cf1c90d, with `make ringcheck` run after them. The lines
+they made are listed below.
 
-## 5. Limits
+| fault | change to the copy's GDS | line of `make ringcheck` |
+|---|---|---|
+| `ring_cut` (`tests/faults/ring_cut.tcl`) | 2 um of pair_m's bottom side cut, x 11.05 to 13.05 um | `pair_m ring 1 sub: open near (12.050, -4.210), uncontacted on side bottom (no contact within the pitch 0.410 um near (12.050, -4.210)), strapped` |
+| `ring_unstrapped` (`tests/faults/ring_unstrapped.tcl`) | pair_l's VSUB label moved off the ring to a Metal1 square at (-2.800, 4.140) um | `pair_l ring 1 sub: closed, contacted, unstrapped (no metal path to a VSUB label)` |
+
+The open point lies at the centre of the cut, and the cut ring keeps its
+strap through the rest of its Metal1. In the `ring_unstrapped` copy
+signoff's lvs fails as well, because pair_l carries no other VSUB label and
+the substrate node is left as `untied_substrate`. In a block whose
+substrate carries VSUB on another tap, LVS stays clean and only this check
+reports the floating ring (design review S3).
+
+## 5. Run time
+
+`make ringbench` (`tests/ringbench.tcl`) draws square substrate rings of
+0.6 um tap around boxes of 50, 200 and 500 um, plain and with notches 0.5 um
+wide and 0.1 um deep every 1 um along the outer edge of every side, and
+times each part of the check on them. The table below holds its lines at
+commit 484ef0e on this 8-core machine with no other job running. The
+perimeter is that of the outer box, and pieces are the tap rectangles in
+the band as Magic's flat copy holds them. The read is Magic's GDS read,
+flatten and save together with the parse of the flat copy, which is also
+timed alone. The verdict is `ringcheck::judge` (closure, contacts and
+strap, the metal index included), and the last three columns time the
+bounded closure search, the grid search it replaced and the strap trace
+alone.
+
+| ring | perimeter (um) | pieces | read (s) | parse (s) | verdict (s) | bounded (s) | grid (s) | strap (s) |
+|---|---|---|---|---|---|---|---|---|
+| plain 50 | 204.8 | 1784 | 0.071 | 0.046 | 0.149 | 0.000 | 0.000 | 0.054 |
+| notched 50 | 204.8 | 2086 | 0.112 | 0.045 | 0.130 | 0.003 | 0.054 | 0.074 |
+| plain 200 | 804.8 | 7082 | 0.388 | 0.175 | 0.468 | 0.000 | 0.000 | 0.272 |
+| notched 200 | 804.8 | 8284 | 0.682 | 0.190 | 0.551 | 0.013 | 0.942 | 0.300 |
+| plain 500 | 2004.8 | 17672 | 1.629 | 0.467 | 1.150 | 0.000 | 0.000 | 0.563 |
+| notched 500 | 2004.8 | 20674 | 3.205 | 0.549 | 1.507 | 0.043 | 6.308 | 0.769 |
+
+From 50 to 500 um the perimeter grows 9.8 times. The verdict grows 7.7
+times on plain rings and 11.6 times on notched ones, the parse 10 and 12
+times, and the bounded search 14 times on notched rings, against 117 times
+for the grid search, which grows with the square of the number of tap
+edges. A plain ring has three tap strips, so both searches take well under
+1 ms on it. The rest of the read, Magic's own GDS read, flatten and save,
+grows faster than the perimeter (from 0.025 s to 1.16 s on plain rings and
+from 0.067 s to 2.66 s on notched ones). Single runs of a few tens of ms
+vary by up to a half from run to run here, so the small sizes set these
+ratios only roughly.
+
+## 6. Limits
 
 The check tests connection, not width. A cut that leaves a 5 nm sliver of
 tap joins the ring, so the ring is reported closed (and uncontacted on that
@@ -179,7 +228,15 @@ Magic's `erase metal1` also removes the cuts under the box and leaves their
 tap, so a Metal1 break made that way shows as both faults on its side
 (`ringcheck-metal-cut-long`).
 
-The check does not trace a ring to the port of its net. A substrate ring
-without its strap to `VSUB` still passes, and the strap trace with its
-fault `ring_unstrapped` is listed in `signoff/pending`
-(`unbuilt:ringcheck.strap`, design review S3).
+The strap trace tests connection too. A strap of minimum-width Metal1 over
+hundreds of um passes, whatever its resistance, and so does a strap through
+a metal resistor (`rmetal1` to `rmetal7`), which counts as metal. Any label
+whose text is the net's name counts as its port, on any metal level.
+
+A label in the top cell over a subcell's metal, with no paint of its own
+under it, lies on empty space in Magic and is written to the GDS without
+text, so the check never sees it. `tests/ringcheck.test` draws a Metal1
+square under each such label (`rct::label`).
+
+A ring counts as strapped when any of its cuts reaches the label. An open
+ring whose far piece has no path of its own is already failed as open.
