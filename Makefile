@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives netlists ringcheck ringbench kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff pexrc sigma test edges clean
+.PHONY: all kit npn primitives netlists ringcheck ringbench kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff pexrc sigma sizing sizing-sweep test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -237,6 +237,20 @@ pexrc:
 SG_REPORT := build/sigma/pair_offset_sigma.md
 sigma:
 	@tclsh checks/sigma.tcl $(PX_REPORT) $(KIT) $(SG_REPORT)
+
+# ---- Bandgap sizing --------------------------------------------------------
+
+# The hand analysis from short ngspice runs of the kit's models. It prints
+# its table (also build/sizing/table.txt) and writes
+# blocks/bandgap/sizes.tcl, which is committed, and the study deck
+# sizing/ratio_sweep.spice is typed out again from the sizes.
+sizing: kit | build
+	KIT=$(KIT) tclsh sizing/bandgap.tcl
+	tclsh sizing/ratio_sweep.tcl deck
+
+# The study deck's R2/R1 sweep against the table of `make sizing`
+sizing-sweep: kit | build
+	KIT=$(KIT) tclsh sizing/ratio_sweep.tcl run build/sizing/sweep build/sizing/table.txt
 
 # ---- Tests -----------------------------------------------------------------
 
