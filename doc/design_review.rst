@@ -47,10 +47,19 @@ plan are listed in the table below.
        sf_resbcs_hbtwcs.
      - high (``vbg_tc_box``)
      - The hand analysis ``sizing/bandgap.tcl`` reads VBE(T) along the
-       core's own current VT ln 8 / R1(T). The ratio is compared with a
-       simulated sweep and fails beyond 1 %, and N2/N1 must be within 0.5 %.
-       Not built yet (``unbuilt:sizing``).
-     - None yet. The ratio test of ``sizing/bandgap.tcl`` will carry it.
+       core's own current dVBE(T) / R1(T), with R1(T) from the rppd run of
+       its unit bar. It gives R2/R1 = 5.7092, where VBE at a fixed 10 µA
+       would give 6.2455 (9.4 % high). The ratio is compared with a
+       simulated sweep and fails beyond 1 %, and N2/N1 = 74/13 is within
+       0.5 % (``doc/bandgap/sizing.md`` sections 2 to 5).
+     - tests/sizing.test: ``sizing-sweep-agrees`` runs the study deck
+       ``sizing/ratio_sweep.spice`` (least box TC at 5.70907, −0.003 %),
+       ``sizing-compare-ratio-high`` and ``-low`` fail a ratio 1.5 % off,
+       ``sizing-compare-ratio-inside`` passes 0.9 %, and
+       ``sizing-check-ratio_units`` holds N2/N1. The same run's branch
+       current and VBG are compared with nf VT ln 8 / R1 and
+       VBE1 + (R2/R1) nf VT ln 8 (``sizing-compare-iptat-*``,
+       ``sizing-compare-vbg-*``).
    * - DR2
      - xschem writes the schematic ``.subckt bandgap`` into the bench deck,
        and ``$SIGNOFF_NETLIST`` defines the same name again. ngspice keeps
@@ -165,9 +174,11 @@ plan are listed in the table below.
      - high (``psrr_1k``)
      - The core mirror is cascoded, and core and buffer each get a 1 kHz
        rejection budget at both supply ends (now ≥ 60 dB, see DR15), checked
-       with ``signoff sim --schematic`` before layout. Not built yet
-       (``unbuilt:bandgap``, ``unbuilt:vbg_buffer``).
-     - None yet. The ``psrr`` bench will carry it
+       with ``signoff sim --schematic`` before layout. ``sizing/bandgap.tcl``
+       sums the two in phase (54.0 dB against 50). The circuits are not
+       built yet (``unbuilt:bandgap``, ``unbuilt:vbg_buffer``).
+     - For the budget only: ``sizing-check-psrr_1k`` in tests/sizing.test.
+       None yet for the circuits. The ``psrr`` bench will carry them
        (``unbuilt:bandgap.psrr_1k``).
    * - DR10
      - The sign-off time was counted in runs. The 50 MHz ripple over 5 τ is
@@ -199,10 +210,17 @@ plan are listed in the table below.
        would need ≈ 45 000 µm².
      - medium (stretch row ``vbg_spread_trim``, see S1)
      - A VBG trim on taps of R2, searched after the PTAT code, is now a
-       fixed part of the block (S1), and ``sizing/bandgap.tcl`` sizes it.
-       The PTAT trim covers ±25 % with an LSB under 1 %. Not built yet
-       (``unbuilt:vbg_trim``, ``unbuilt:sizing``).
-     - None yet. The ``trim`` bench will carry it
+       fixed part of the block (S1), and ``sizing/bandgap.tcl`` sizes it
+       from 400 mismatch samples of the kit's cards: σ(VBG) 19.8 mV before
+       the trim, a 6-bit code of 4.25 mV on taps of R2a, 3.68 mV at 3 σ
+       after it. The PTAT trim reaches −27.4 % to +33.5 % with an LSB of
+       0.999 % (``doc/bandgap/sizing.md`` sections 6 and 7). The trims
+       themselves are not built yet (``unbuilt:vbg_trim``,
+       ``unbuilt:trim_mirrors``).
+     - For the sizing: tests/sizing.test ``sizing-npn-sigma`` (the samples
+       against VT times the kit's area sigma), ``sizing-check-vbg_spread``,
+       ``sizing-check-ptat_lsb``, ``sizing-check-ptat_reach_lo`` and
+       ``_hi``. None yet for the block. The ``trim`` bench will carry it
        (``unbuilt:bandgap.vbg_spread_trim``).
    * - DR13
      - At ff_bcs_3v6_hot the listed branches already draw ≈ 184 µA of the
@@ -212,11 +230,13 @@ plan are listed in the table below.
      - medium (budget margin)
      - Amplifier, buffer and comparator tails are fed from a ZTAT copy, and
        the fast-charge path is switched off once BGOK is high. The branch
-       table in ``sizing/bandgap.tcl`` holds the block to ≤ 170 µA at
-       ff_bcs_3v6_hot by design. Not built yet (``unbuilt:sizing``,
-       ``unbuilt:bandgap``).
-     - None yet. The ``load`` bench will carry it
-       (``unbuilt:bandgap.idd_loaded``).
+       table in ``sizing/bandgap.tcl`` gives 78.9 µA at tt and 95.2 µA at
+       ff_bcs_3v6_hot and 125 °C, against 170 µA by design
+       (``doc/bandgap/sizing.md`` section 9). The block is not built yet
+       (``unbuilt:bandgap``).
+     - For the budget only: ``sizing-check-idd_ffhot`` in
+       tests/sizing.test. None yet for the block. The ``load`` bench will
+       carry it (``unbuilt:bandgap.idd_loaded``).
 
 2. Second review (S1–S5)
 ========================
@@ -244,9 +264,15 @@ in the table below.
      - high (``vbg_tc_box`` over mismatch)
      - The 27 °C VBG trim is a fixed part of the block. ``vbg_tc_box`` is
        judged as a project row over the 40 samples at their tabled codes,
-       and ``make mc`` does the same over 300. Not built yet
-       (``unbuilt:vbg_trim``, ``unbuilt:make_mc``).
-     - None yet. The ``tc`` bench over the mismatch samples will carry it
+       and ``make mc`` does the same over 300. ``sizing/bandgap.tcl`` sets
+       its range from the npn, rppd and offset spread and the corners
+       (±17 codes of 4.25 mV, 6 bits) and its LSB from the TC row. After
+       the trim the worst corner is 34.5 ppm/°C with ±3 σ of offset and
+       ±½ LSB (``doc/bandgap/sizing.md`` section 6). The trim is not built
+       yet (``unbuilt:vbg_trim``, ``unbuilt:make_mc``).
+     - For the sizing: ``sizing-check-vbg_tc_trimmed`` and
+       ``sizing-check-vbg_spread`` in tests/sizing.test. None yet for the
+       block. The ``tc`` bench over the mismatch samples will carry it
        (``unbuilt:bandgap.vbg_tc_mc``).
    * - S2
      - The filter sat after the buffer, and with the ≈ 12 pF MIM of the
@@ -257,8 +283,13 @@ in the table below.
      - The pin drives a stated load of up to 2 µA DC to VSUB and 5 pF, and
        every VBG bench applies both. The filter sits inside the buffer's
        loop or before the buffer, which keeps the DC output resistance under
-       500 Ω. Not built yet (``unbuilt:vbg_buffer``).
-     - None yet. The VBG benches with the stated load will carry it
+       500 Ω. ``sizing/bandgap.tcl`` puts it before the buffer, where the
+       load does not move its pole (49.8 kHz at bcs), and counts the 2 µA
+       in its branch table. The buffer is not built yet
+       (``unbuilt:vbg_buffer``).
+     - For the sizing: ``sizing-check-filter_fp`` and
+       ``sizing-check-idd_ffhot`` in tests/sizing.test. None yet for the
+       pin. The VBG benches with the stated load will carry it
        (``unbuilt:bandgap.vbg_load``).
    * - S3
      - A substrate ring left without its strap to VSUB is still one closed,
@@ -295,9 +326,13 @@ in the table below.
      - medium (no locked row holds the IZTAT value)
      - The ZTAT output mirror gets binary groups and a separate code,
        searched last. The trim bench prints ``iztat_err_pct`` against
-       10 µA, held by a project row of ±2 % at every corner and sample. Not
-       built yet (``unbuilt:ztat_trim``).
-     - None yet. The ``trim`` bench will carry it
+       10 µA, held by a project row of ±2 % at every corner and sample.
+       ``sizing/bandgap.tcl`` sizes the code at 5 bits with an LSB of
+       1.49 % (half an LSB 0.74 %), reaching −19.1 % to +29.2 % against a
+       need of −13.5 % to +16.5 % (``doc/bandgap/sizing.md`` section 6).
+       The trim is not built yet (``unbuilt:ztat_trim``).
+     - For the sizing: ``sizing-check-ztat_error`` in tests/sizing.test.
+       None yet for the block. The ``trim`` bench will carry it
        (``unbuilt:bandgap.iztat_trim``).
    * - S5
      - On a 1 ms ramp to 3.0 V, BGOK follows VDD up to ≈ 1.4 V before the
@@ -342,9 +377,16 @@ are listed in the table below.
      - The input-referred σ(Vos) is held to ≤ 0.5 mV for the core
        amplifier, folding devices included, and to ≤ 1 mV for the buffer,
        by area (≈ 2 500 µm² laid out) or by chopping.
-       ``sizing/bandgap.tcl`` carries the offset budget. Not built yet
-       (``unbuilt:amplifier``, ``unbuilt:vbg_buffer``, ``unbuilt:sizing``).
-     - None yet. The 40-sample TC row will carry it
+       ``sizing/bandgap.tcl`` carries the offset budget, 0.384 mV for the
+       core amplifier and 0.858 mV for the buffer. The constant error they
+       leave (σ 2.51 mV at VBG) gives 25.4 ppm/°C at 3 σ after the VBG
+       trim (``doc/bandgap/sizing.md`` section 8). The amplifier and
+       buffer are not built yet (``unbuilt:amplifier``,
+       ``unbuilt:vbg_buffer``).
+     - For the budget: ``sizing-check-amp_sigma``,
+       ``sizing-check-buf_sigma`` and ``sizing-mos-sigma`` (the kit's
+       samples against its coefficients) in tests/sizing.test. None yet
+       for the circuits. The 40-sample TC row will carry it
        (``unbuilt:bandgap.vbg_tc_mc``).
    * - DR15
      - Two paths of 56 dB each, added in phase, give 50.0 dB before
@@ -358,8 +400,14 @@ are listed in the table below.
        in phase. The buffer's output stage rejects supply by construction,
        or the filter capacitor sits at the output of a low-bandwidth
        buffer, and each figure is checked with the VBG load at both supply
-       ends. Not built yet (``unbuilt:vbg_buffer``, ``unbuilt:sizing``).
-     - None yet. The ``psrr`` bench will carry it
+       ends. The split of ``sizing/bandgap.tcl`` sums 54.0 dB at 1 kHz.
+       At 1 MHz it sums −6 dB of core ripple, 26.1 dB of filter and 40 dB
+       of buffer to 29.1 dB, and the buffer's NMOS follower shows a
+       gm / gds of 47.3 dB at its worst corner (``doc/bandgap/sizing.md``
+       section 10). The buffer is not built yet (``unbuilt:vbg_buffer``).
+     - For the budget: ``sizing-check-psrr_1k``, ``sizing-check-psrr_1m``
+       and ``sizing-check-follower`` in tests/sizing.test. None yet for the
+       circuits. The ``psrr`` bench will carry it
        (``unbuilt:bandgap.psrr_1k``, ``unbuilt:bandgap.psrr_1m``).
    * - DR16
      - The VBG trim moves R2/R1 itself. A search on the faulted copy trims
@@ -532,7 +580,7 @@ amplifier and the core loop. One reader who had no part in the change read
 the requirements, the plan, the locked rows and the two work orders, with
 hand calculation and short ngspice runs of a rough folded cascode and a
 rough core. The five findings are listed in the table below. Neither part
-is built yet, so no test covers them.
+is built yet, so only the sizing's budget covers DR20.
 
 .. list-table:: Review of the amplifier and the core loop
    :header-rows: 1
@@ -563,9 +611,15 @@ is built yet, so no test covers them.
      - high (``vbg_tc_box`` over mismatch, through DR14)
      - The amplifier is sized for a true sigma ≤ 0.42 mV with pair, sinks
        and load mirror at their gm ratios, sinks of ≈ 700 µm² or less
-       folding current, about 5 000 µm² laid out. Not built yet
-       (``unbuilt:sizing``, ``unbuilt:amplifier``).
-     - None yet (``unbuilt:sizing``, ``unbuilt:amplifier``).
+       folding current, about 5 000 µm² laid out. ``sizing/bandgap.tcl``
+       takes a 400 µm² PMOS input pair and 700 µm² sinks of four
+       10 × 17.5 µm devices in series (gm ratio 0.32), raised by the 6 to
+       9 % by which the kit's samples exceed its coefficients. That gives
+       0.384 mV at ff, 125 °C (``doc/bandgap/sizing.md`` section 8). The
+       amplifier is not built yet (``unbuilt:amplifier``).
+     - For the sizing: ``sizing-check-amp_sigma`` and
+       ``sizing-mos-sigma`` in tests/sizing.test. None yet for the
+       amplifier (``unbuilt:amplifier``).
    * - DR21
      - The gate node of the core mirror also drives the PTAT copy at full
        code, the ZTAT copy, the tail copies and the start-up detector,

@@ -1081,7 +1081,7 @@ proc bg::hbt_nf {} {
     set path [file join $spice::models sg13g2_hbt_mod.lib]
     set in 0
     set found {}
-    foreach line [split [spice::slurp $path] \n] {
+    foreach line [split [pending::slurp $path] \n] {
         if {[regexp {^\.subckt npn13G2\s} $line]} { set in 1; continue }
         if {$in && [regexp {^\.ends} $line]} { break }
         if {$in && [regexp {^\+\s*nf\s*=\s*(\S+)\s*$} $line -> v]} { lappend found $v }
@@ -1098,7 +1098,7 @@ proc bg::hbt_nf {} {
 # qarea line must keep the form agauss(1, SIGMA, ...).
 proc bg::hbt_sigma {} {
     set path [file join $spice::models sg13g2_hbt_mod_mismatch.lib]
-    set text [spice::slurp $path]
+    set text [pending::slurp $path]
     set found [regexp -all -inline -line {^\.param qarea='agauss\(1, ([0-9.]+), \(mm_ok != 1 \? 0 : 1\)\)'$} $text]
     if {![llength $found]} { error "$path has no qarea line of the form agauss(1, SIGMA, ...)" }
     set values [lsort -unique [lmap {all v} $found {set v}]]

@@ -20,7 +20,7 @@ namespace eval sweep {
 proc sweep::sizes {path} {
     if {![file isfile $path]} { error "no sizes file $path" }
     set i [interp create -safe]
-    if {[catch {$i eval [spice::slurp $path]} msg]} {
+    if {[catch {$i eval [pending::slurp $path]} msg]} {
         interp delete $i
         error "$path: $msg"
     }
@@ -142,7 +142,7 @@ proc sweep::least_index {values} {
 proc sweep::point_file {path} {
     set want {temp-sweep v(t) v(a) v(b) i(via) i(vib) v(e2)}
     if {![file isfile $path]} { error "no point file $path (ngspice printed no value)" }
-    set rows [split [string trim [spice::slurp $path]] \n]
+    set rows [split [string trim [pending::slurp $path]] \n]
     if {[regexp -all -inline {\S+} [lindex $rows 0]] ne $want} {
         error "$path: header '[string trim [lindex $rows 0]]', not '$want'"
     }
@@ -229,7 +229,7 @@ proc sweep::compare {hand bench} {
 proc sweep::table {path} {
     set out [dict create]
     set n 0
-    foreach line [split [spice::slurp $path] \n] {
+    foreach line [split [pending::slurp $path] \n] {
         incr n
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
         if {![regexp {^(\S+)\s+= (\S+)} $line -> name value] || ![regexp $spice::number $value]} {
@@ -268,11 +268,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 set s [sweep::sizes $sweep::sizes]
                 sweep::need $s {n n1 n2 rppd_w rppd_l ratio tmin tmax tstep t0} $sweep::sizes
                 set want [sweep::deck_text $s [sweep::temps $s]]
-                if {![file isfile $sweep::deck] || [spice::slurp $sweep::deck] ne $want} {
+                if {![file isfile $sweep::deck] || [pending::slurp $sweep::deck] ne $want} {
                     error "$sweep::deck is not the deck that blocks/bandgap/sizes.tcl gives (tclsh sizing/ratio_sweep.tcl deck)"
                 }
                 file delete -force $dir
-                spice::run $dir ratio_sweep [spice::slurp $sweep::deck]
+                spice::run $dir ratio_sweep [pending::slurp $sweep::deck]
                 set points [sweep::read_points $dir $s [sweep::temps $s]]
                 lassign [sweep::least $points] ratio tc
                 lassign [lindex $points 0] rn tcn vbg ia

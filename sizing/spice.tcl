@@ -3,6 +3,8 @@
 # Short ngspice runs on the kit's corner libraries
 # ============================================================================
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks pending.tcl]
+
 namespace eval spice {
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     # the model libraries the analysis reads, by corner library
@@ -16,14 +18,6 @@ namespace eval spice {
     variable models ""
     variable spiceinit ""
     variable runs 0
-}
-
-proc spice::slurp {path} {
-    set f [open $path]
-    fconfigure $f -encoding utf-8
-    set text [read $f]
-    close $f
-    return $text
 }
 
 proc spice::spit {path text} {
@@ -95,7 +89,7 @@ proc spice::run {dir name deck} {
     incr runs
 
     if {![file exists $log]} { error "ngspice wrote no log for $sp" }
-    set text [slurp $log]
+    set text [pending::slurp $log]
     if {$status} {
         error "ngspice failed on $sp ([lindex [split [string trim $msg] \n] end]), log $log"
     }

@@ -16,8 +16,11 @@ npn13G2 1:8 common-centroid array, each at three sizes, and
 contacted and strapped through metal to a label of its net. `make kitlvs`
 runs the kit's own KLayout LVS deck on every cell as a peer of sign-off's
 LVS, and `make rules` measures the margin of every cell to LU.b and to the
-wide-line spacing rules. The bandgap is not built yet, and `signoff/pending`
-lists every such part, together with the npn array's dVBE rows, which the
+wide-line spacing rules. Of the bandgap only the hand analysis is built:
+`sizing/bandgap.tcl` sets R2/R1, the unit counts, the three trims and the
+current, offset and supply rejection budgets from short ngspice runs of
+the kit, and writes `blocks/bandgap/sizes.tcl` (`doc/bandgap/sizing.md`).
+`signoff/pending` lists every part not built yet, together with the npn array's dVBE rows, which the
 kit's device model puts out of reach. It also lists two faults of the
 tools, each with a reason that starts with `tool:`: the kit's LVS deck
 drops the rppd arrays' dummy bars from the layout side only, and signoff's
@@ -41,6 +44,8 @@ The main job and the tests are run from the repository's root.
     make emitters   # every listed npn array's emitter centroids, read from its GDS
     make rules      # LU.b and wide-line spacing margins of every listed cell
     make rules-kit  # the kit's DRC deck on the rule script's test cells
+    make sizing     # the bandgap hand analysis, blocks/bandgap/sizes.tcl and the study deck
+    make sizing-sweep  # the study deck's R2/R1 sweep against the hand analysis
     make test       # the tests, as .ci/run calls them
 
 `make netlists` copies the generated LVS netlists from `build/netlists/` to
@@ -86,6 +91,13 @@ GDS and `checks/rules.tcl` on its lines, and writes
 `doc/checks/rules.md`. `make rules-kit` draws the script's test cells with
 `tests/cases/rules/make_cases.py` and runs signoff's drc on them, for
 `tests/rulekit.test`.
+`make sizing` runs `sizing/bandgap.tcl`, which prints the table of the
+hand analysis (also `build/sizing/table.txt`) and writes
+`blocks/bandgap/sizes.tcl`, the one source of the block's sizes, and
+types out `sizing/ratio_sweep.spice` from it. Both are committed, and the
+tests check that they are current. `make sizing-sweep` runs the study
+deck and compares its R2/R1 of least box TC, branch current and VBG with
+the table.
 `make edges` builds cells at the edges of every parameter range
 (`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs and the ring
 check on them.
@@ -237,14 +249,16 @@ The folders of the repository hold the following.
 | `klayout/` | `npn13g2.py`, the kit's npn13G2 PCell written to GDS for `hx::npn_cc` (`make npn`) |
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
+| `sizing/` | `bandgap.tcl`, the bandgap hand analysis, with `spice.tcl`, its ngspice runner, and `ratio_sweep.tcl`, which types out and runs the study deck `ratio_sweep.spice` |
+| `blocks/bandgap/` | `sizes.tcl`, the bandgap's sizes and unit counts, written by `sizing/bandgap.tcl` |
 | `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), `pexrc.tcl`, the wire resistor rows (`make pexrc`), `pending.tcl`, which reads the rows of both from `signoff/pending`, and `rules.py` with its reader `rules.tcl` (`make rules`) |
 | `netlists/` | generated LVS netlists in both forms, `.spice` and `.cdl`, committed (`make netlists`) |
 | `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written directly, not generated |
 | `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`), `gap_grid.tcl` (the ring check's earlier grid closure search, the reference of its tests) and `ringbench.tcl` (the ring check's benchmark, `make ringbench`) |
-| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written directly, not generated, `emitters/`, a script that writes npn arrays with units moved or dropped, `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars, and `rules/`, the generator of the rule script's test cells, their signoff configuration, and lines of the script for the reader's tests) |
+| `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written directly, not generated, `emitters/`, a script that writes npn arrays with units moved or dropped, `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars, `rules/`, the generator of the rule script's test cells, their signoff configuration, and lines of the script for the reader's tests, and `sizing/`, a stand-in for ngspice that fails in each of the ways the sizing script must catch) |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `ring_unstrapped.tcl`, `bar_short.patch`) |
 | `tests/fixtures/` | files taken from elsewhere for the tests: `kitlvs/`, outputs of the kit's LVS deck and the script that remakes them, and `pexrc/`, a sign-off report of pex |
 | `tests/probes/` | scripts run outside CI, whose lines the docs quote (`kitlvs.sh`, `npn_ideality.sh`) |
-| `doc/` | `design_review.rst` (the review findings and what covers each), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio, npn emitter centroid and rule margin reports), `checks/` (the ring check, the kit LVS peer and the rule script) |
+| `doc/` | `design_review.rst` (the review findings and what covers each), `bandgap/` (the sizing datasheet), `primitives/` (datasheets of the primitives, the generated mirror centroid, rppd ratio, npn emitter centroid and rule margin reports), `checks/` (the ring check, the kit LVS peer and the rule script) |
 | `.ci/run` | installs, builds, tests, signs off, prints `signoff/pending` |

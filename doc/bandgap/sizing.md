@@ -1,0 +1,303 @@
+# Bandgap sizing (sizing/bandgap.tcl)
+
+## 1. Design
+
+The core is a Kuijk cell of two npn13G2. Q1 is one Nx = 1 instance and Q2
+is eight, so the density ratio n is 8. A cascoded PMOS mirror feeds the top
+node, R2a runs from there to node A on Q1, and R2b to node B, which feeds
+Q2 through R1. The amplifier holds A and B equal, so the branch current is
+I = dVBE / R1 and VBG = VBE1 + (R2/R1) dVBE. R1, R2a and R2b are strings of
+one rppd unit bar, and R2a = R2b keeps the two branch currents equal.
+
+`sizing/bandgap.tcl` (tclsh) reads every device figure it needs from short
+ngspice runs of the kit's corner libraries, one thread each, and prints a
+table of `name = value unit` lines. It writes the same table to
+`build/sizing/table.txt` and the block's sizes to
+`blocks/bandgap/sizes.tcl`, which the schematic and the layout read.
+`make sizing` runs it and types out the study deck of section 4 again from
+the sizes. A missing kit, a missing model library, an ngspice run that
+fails or prints no value, and a value that is no number each stop the
+script with a line that names it, and then no table and no sizes file are
+written.
+
+Every figure below comes from the run of `make sizing` at commit 60de753
+(77 ngspice runs, about 20 s), and those of section 4 from
+`make sizing-sweep` at the same commit, unless a table says otherwise.
+The design choices (currents, device sizes, limits of the budgets) are the
+table at the top of the script.
+
+## 2. R2/R1
+
+VBE of one npn13G2 is read from −40 to 125 °C along the core's own
+current, I(T) = dVBE(T) / R1(T) with R1(T) from the rppd run of its bar.
+The current starts at VT ln 8 / R1 and is set again from the simulated
+dVBE until it moves less than 10⁻⁵ (three passes at tt). R2/R1 is the
+ratio that gives VBG zero least-squares slope over the range. The figures
+of the core at tt are listed in Table 1.
+
+| figure | value |
+|---|---|
+| R1 (13 units, res typ, 27 °C) | 5537.3 Ω |
+| branch current at −40, 27, 125 °C | 7.651, 9.986, 13.444 µA |
+| dVBE at 27 °C | 55.295 mV, 1.028 × VT ln 8 |
+| nf of the npn13G2 card | 1.018 |
+| R2/R1, zero least-squares slope | 5.7092 |
+| R2/R1 of least box TC, same table | 5.7069 |
+| R2/R1 from VBE at a fixed 10 µA | 6.2455 |
+| VBG at 27 °C at 5.7092 | 1.04221 V |
+| box TC at 5.7092, before any trim | 7.65 ppm/°C |
+
+R1 is 13 bars for the unit counts of section 5, and the 5 nm grid of the
+bar's length leaves the branch current at 9.986 µA. A ratio taken from
+VBE at a fixed current would be 9.4 % high (DR1). The unit bar is short
+(1.385 µm), and its head resistance cancels most of rppd's sheet
+coefficient (−3.5 ppm/K for the bar against +170 ppm/K for the sheet), so
+here the difference comes almost wholly from the PTAT current's own slope.
+
+The reference paper, Precision CMOS bandgap reference with autocalibration,
+section IV.A, gives R2/R1 = 10.25 for its 65 nm process and names neither
+its density ratio nor its VBE slope. In the form of section II of the
+paper, 10.25 would need a density ratio of 3.18 with this process's
+npn13G2, or a VBE slope of −1.99 mV/K at n = 8, where the npn13G2 shows
+−1.11 mV/K along the core current. The paper's ratio therefore belongs to
+its own devices and is not used here.
+
+## 3. VBE along the core current
+
+VBE of Q1 at each HBT corner, with R1 at res typ, is listed in Table 2.
+
+| hbt | −40 °C (V) | 27 °C (V) | 125 °C (V) | least-squares slope (mV/K) |
+|---|---|---|---|---|
+| typ | 0.798469 | 0.726517 | 0.615211 | −1.1111 |
+| bcs | 0.793682 | 0.720304 | 0.606864 | −1.1327 |
+| wcs | 0.804676 | 0.734575 | 0.626036 | −1.0831 |
+
+## 4. Second route: the ratio sweep
+
+`sizing/ratio_sweep.spice` is a study deck typed out by
+`sizing/ratio_sweep.tcl` from `blocks/bandgap/sizes.tcl`. It holds Q1,
+the eight Q2 instances and R1, R2a and R2b as strings of the rppd unit
+bar. Its amplifier, a 1 kS transconductor that only sources current into
+the top node, is ideal in this deck only. R2/R1 is swept over ±3 % of the
+hand ratio in 0.1 % steps by the width of R2's bars, which keeps their
+length and so their head resistance and temperature coefficient. Each
+point is a DC temperature sweep, and the box TC is taken on the hand
+analysis's temperatures. The runner fails when the least TC lies at either
+end of the sweep. Its comparison with the hand table is listed in Table 3.
+
+| figure | hand | sweep | difference | limit |
+|---|---|---|---|---|
+| R2/R1 of least box TC | 5.70924 | 5.70907 | −0.003 % | ±1 % |
+| branch current at 27 °C, nf VT ln 8 / R1 | 9.888 µA | 9.989 µA | +1.02 % | ±2 % |
+| VBG at 27 °C, VBE1 + (R2/R1) nf VT ln 8 at N2/N1 | 1.03819 V | 1.04128 V | +0.30 % | ±1 % |
+
+The least box TC of the sweep is 7.65 ppm/°C, and 8.91 ppm/°C at the unit
+counts' 5.6923. The current and VBG checks use the card's nf, and the rest
+of the 2.8 % by which dVBE exceeds VT ln 8 remains. `tests/sizing.test`
+runs the sweep and holds each comparison, with cases just past each limit
+(a ratio 1.5 % off either way, a current or VBG past its limit, twice the
+PTAT term and the PTAT term subtracted), which fail.
+
+## 5. Resistor units
+
+The unit counts are the least N1 from 13 (the VBG trim's LSB, section 6)
+whose nearest N2 gives R2/R1 within 0.5 %, as listed in Table 4.
+
+| figure | value |
+|---|---|
+| unit bar, rppd | w 1 µm, l 1.385 µm, 1.385 squares, 425.95 Ω |
+| N1, N2 | 13, 74 units |
+| N2/N1 | 5.6923, −0.30 % of 5.7092 |
+| VBG at 27 °C at N2/N1 | 1.04127 V |
+
+## 6. Trims
+
+The VBG code taps R2a. Code c takes VBG at n2_low + c units above node A,
+and R2a and R2b are both n2_top units, so the taps carry no current into
+the loop and the switches add no error. The code changes the PTAT gain,
+which corrects value and slope together for a PTAT error. Its range holds
+every corner's error at 27 °C and 3 σ of the mismatch spread (npn, rppd
+ratio and offsets) about it. The trimmed TC of each corner is the worse of
+±3 σ of the constant offset error (section 8) and ±½ LSB of rounding. The
+VBG trim is listed in Table 5.
+
+| figure | value |
+|---|---|
+| LSB | 4.253 mV (dVBE / N1) |
+| bits, nominal code | 6, 32 |
+| n2_low, n2_top | 42, 105 units |
+| needed range | ±69.8 mV, ±17 codes |
+| 3 σ of the rounding | 3.68 mV, against ±8 mV of `vbg_spread_trim` |
+
+The box TC before and after the VBG trim at each corner combination of the
+locked corners is listed in Table 6.
+
+| corner (hbt, res) | error at 27 °C before the trim (mV) | box TC before (ppm/°C) | box TC after, worst (ppm/°C) |
+|---|---|---|---|
+| tt (typ, typ) | −0.94 | 8.93 | 33.03 |
+| ss_wcs_3v0_hot (wcs, wcs) | 5.22 | 17.95 | 33.57 |
+| ff_bcs_3v6_hot (bcs, bcs) | −5.12 | 17.37 | 34.49 |
+| sf_resbcs_hbtwcs_3v0_hot (wcs, bcs) | 10.07 | 33.79 | 32.73 |
+| fs_reswcs_hbtbcs_3v6_cold (bcs, wcs) | −9.78 | 32.66 | 33.30 |
+
+The PTAT output is (nbase + code) / nref units of the core leg's unit, so
+an LSB under 1 % at the typical current needs about 100 units a leg. The
+range must reach the core currents of every corner combination at 27 °C
+and 3 σ of the IPTAT mismatch (5.1 %) either way. The ZTAT generator is a
+PTAT copy of 32 units (0.32 of the core current) and VBE1 / R3, with R3
+of 40 bars of 0.5 × 5 µm (107.2 kΩ), the count of least box TC. Its output
+mirror has a code of its own, sized for half an LSB under the ±2 % row.
+Both trims are listed in Table 7.
+
+| figure | PTAT | ZTAT |
+|---|---|---|
+| bits | 6 | 5 |
+| nref, nbase (units) | 100, 75 | 67, 52 |
+| LSB at the typical current | 0.999 % | 1.489 % |
+| reach of the codes | −27.4 % to +33.5 % | −19.1 % to +29.2 % |
+| needed | −21.7 % to +25.8 % | −13.5 % to +16.5 % |
+| nominal code | 25 | 15 |
+| box TC of the output before trim, tt | | 21.6 ppm/°C |
+
+At the highest core current the PTAT LSB is 1.26 %. The mirror unit is two
+fingers of sg13_hv_pmos 0.5 × 3 µm at 99.9 nA, with VSG − VTH = 80 mV and
+gm/Id = 11.6 /V at tt. hx::pmos_mirror takes nref up to 64 in one finger
+row, so the output mirrors at these counts stand in `signoff/pending` as
+`unbuilt:trim_mirrors`.
+
+## 7. Mismatch budget
+
+The kit's npn13G2 mismatch card draws one area factor of 10 % sigma for
+each instance, whatever its Nx, so Q2 is eight Nx = 1 instances. The
+sigmas come from one operating point with 400 independent copies of Q1, of
+Q2 and of the unit bar under the kit's mismatch libraries (seed 4711). VBG
+moves by R2/R1 + VT / dVBE = 6.16 for each volt of dVBE error, because
+the branch current follows dVBE. The budget is listed in Table 8.
+
+| figure | samples | hand | after the trims |
+|---|---|---|---|
+| σ(VBE1) | 2.621 mV | 2.586 mV (VT × 0.1) | |
+| σ(VBE2), eight instances | 0.958 mV | 0.914 mV | |
+| σ(dVBE) | 2.799 mV | | 2.799 mV (no trim moves it) |
+| σ of one unit bar | 1.42 % | | |
+| σ(R2/R1), 13 and 74 units | 0.43 % | | |
+| σ(VBG) | 19.8 mV | | 1.23 mV (VBG code rounding) |
+| σ(IPTAT) | 5.08 % | | 0.29 % (PTAT code rounding) |
+
+## 8. Offset budget
+
+The input-referred sigma of the core amplifier counts the PMOS input pair,
+the NMOS folding sinks and the PMOS load at their gm ratios to the input,
+from the kit's A_VT and factuo coefficients over each device's W L and gm
+from operating points at tt, 27 °C and at ff, 125 °C. The kit's samples
+of the input device and the sink (400 each) lie 8.9 % and 6.3 % above that
+estimate, so the budget is raised by those factors. The sinks are stacks
+of four 10 × 17.5 µm devices, so their gm ratio stays near 0.32. The
+budget is listed in Table 9.
+
+| figure | core amplifier | buffer |
+|---|---|---|
+| input pair, a side | sg13_hv_pmos 80 / 5 µm, 8 fingers, 400 µm², 2 µA | sg13_hv_nmos 40 / 4 µm, 8 fingers, 160 µm², 2 µA |
+| sinks or load, a side | sg13_hv_nmos 10 / 70 µm (4 × 17.5), 700 µm², 3 µA | sg13_hv_pmos 8 / 10 µm, 80 µm², 2 µA |
+| load, a side | sg13_hv_pmos 8 / 20 µm, 160 µm², 1 µA | |
+| gm of the input, tt / ff hot | 29.8 / 23.9 µS | |
+| gm ratio of sinks, load (tt) | 0.317, 0.151 | |
+| σ(Vos), tt / ff hot | 0.380 / 0.384 mV | 0.856 / 0.858 mV |
+| design limit | 0.42 mV true sigma (DR20) | 1 mV |
+
+A constant error at VBG (the core offset times 6.16 and the buffer's
+offset, σ 2.51 mV) is turned into slope by the VBG trim, and 3 σ of it
+leaves 25.4 ppm/°C at tt after the trim. Table 6 includes it at every
+corner.
+
+## 9. Branch currents
+
+Tails are copies of the ZTAT generator's current, which moves 9 % at
+ff_bcs_3v6_hot and 125 °C, and the PTAT output is trimmed at 27 °C. The
+table leaves out the rise of each branch with supply voltage, which the
+`load` bench will measure. The branch currents are listed in Table 10.
+
+| branch | tt, 27 °C (µA) | ff_bcs_3v6_hot, 125 °C (µA) |
+|---|---|---|
+| core, two legs | 19.97 | 29.37 |
+| PTAT output | 10.00 | 13.49 |
+| ZTAT output | 10.00 | 9.97 |
+| ZTAT generator | 9.97 | 10.90 |
+| core amplifier (tail 4, folding 2 × 1, bias 2) | 8.00 | 8.74 |
+| buffer (tail 4, follower 10) | 14.00 | 15.30 |
+| VBG load | 2.00 | 2.00 |
+| start-up and BGOK detector | 2.00 | 2.19 |
+| bias references | 3.00 | 3.28 |
+| total | 78.95 | 95.23 |
+
+The total is 95.2 µA at ff_bcs_3v6_hot against the 170 µA design line and
+the 200 µA row.
+
+## 10. Supply rejection split
+
+At 1 kHz core and buffer get 60 dB each, which sum in phase to 54.0 dB
+against the 50 dB row. The filter of rppd and cap_cmim sits before the
+buffer, so the VBG pin's load (2 µA, 5 pF) does not move its pole. Its
+MIM is the square of least drawn area together with its bars for a pole
+under 50 kHz at bcs. The buffer's output stage is an NMOS follower with
+its gate node referred to VSUB, whose rejection rests on gm / gds and not
+on loop gain. The 1 MHz split is listed in Table 11.
+
+| figure | value |
+|---|---|
+| filter | 27 bars of rppd 0.5 × 50 µm, cap_cmim 62 × 62 µm (5.20 pF at bcs) |
+| pole, least R and C at bcs | 49.8 kHz |
+| time constant, greatest R and C at wcs | 4.91 µs |
+| filter attenuation at 1 MHz | 26.1 dB |
+| core ripple at the filter (budget) | −6 dB |
+| buffer's own rejection (budget) | 40 dB |
+| follower gm / gds, least of tt, ss, ff at −40 and 125 °C | 47.3 dB |
+| sum in phase | 29.1 dB, against the 25 dB row |
+
+The gm / gds figure is the follower's low-frequency drain rejection. Its
+capacitive paths at 1 MHz are left to the `psrr` bench.
+
+## 11. Input pair headroom
+
+The sensing nodes lie between 0.604 V (hot) and 0.806 V (cold) over the
+corner combinations. An NMOS pair of the input's size at 2 µA would leave
+its tail node 0.105 V above ground at the worst corner, against 0.3 V for
+the tail device, so the input pair is sg13_hv_pmos. Its VSG is least at
+ff, 125 °C (0.534 V). At 3.0 V it leaves the tail source 1.06 V above its
+0.3 V, and the fold node a window of 0.55 V between the input's VG + VTH
+and the sinks' saturation voltage.
+
+The gate load of the amplifier's output is 374 mirror units (core legs,
+PTAT copy at full code, the ZTAT generator's PTAT part and a four-unit
+start-up detector), 3.35 pF at tt. The amplifier and core benches load the
+node with it (DR21).
+
+## 12. Area estimate
+
+Each finger is counted as its length plus 1.0 µm by its width plus
+1.5 µm, each rppd bar as its width plus 2 µm by its length plus 3 µm, and
+a ring and routing allowance of 1.5 is put on both. The estimate is listed
+in Table 12.
+
+| part | um² |
+|---|---|
+| npn array (npn_s as signoff measured it at ab624a0) | 1 783 |
+| rppd: R1, R2a, R2b, R3 and the filter | 10 967 |
+| MIM | 4 613 |
+| PTAT and ZTAT mirrors, 520 units, cascodes and switches as 0.25 more | 15 600 |
+| core amplifier | 5 928 |
+| buffer | 1 260 |
+| total | 40 150 |
+
+The estimate is 0.4 % over the 40 000 µm² of the stretch row `area`. The
+sizing's own check of it fails and stands in `signoff/pending` as
+`tests:sizing:sizing-check-area`, and the row itself waits for the layout.
+
+## 13. Limits
+
+- The branch table holds no supply dependence, and the buffer's 1 MHz
+  figure is gm / gds only.
+- A series stack is simulated as one device of the whole length.
+- The trims are analysed at 27 °C on the hand tables. The trim bench and
+  its table are later parts.
+- The area estimate rests on the rough pitches of section 12.
