@@ -647,6 +647,9 @@ proc bg::ztat {core r3bars nref} {
         dict set tcs $n3 [box_tc $temps [lmap i $p u $v {expr {$a * $i + $u / $n3}}]]
     }
     set n3 [least_key $tcs]
+    if {$n3 == [lindex [dict keys $tcs] 0] || $n3 == [lindex [dict keys $tcs] end]} {
+        error "the ZTAT generator's least box TC lies at R3 = $n3 bars, the end of the search"
+    }
     set units [expr {round(([d iztat] - [lindex $v $i0] / $n3) / [lindex $p $i0] * $nref)}]
     set a [expr {double($units) / $nref}]
     set out [dict create a $a units $units n3 $n3 tc [dict get $tcs $n3] currents [dict create]]
@@ -959,6 +962,9 @@ proc bg::analyse {} {
         dict set areas $side [expr {[d mim_factor] * $side * $side + [d ring_factor] * [bars $n [d filter_r_w] [d filter_r_l]]}]
     }
     set side [least_key $areas]
+    if {$side == [lindex [dict keys $areas] 0] || $side == [lindex [dict keys $areas] end]} {
+        error "the filter's least area lies at a MIM side of $side um, the end of the search"
+    }
     set cb [cmim_c bcs $side $side]
     set cw [cmim_c wcs $side $side]
     set nf [expr {int(ceil(1.0 / (2 * acos(-1) * [d filter_fp_max] * $cb * $rbar)))}]
@@ -1177,7 +1183,6 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set kit [expr {[info exists ::env(KIT)] ? $::env(KIT) : "ihp-sg13g2"}]
         spice::kit $pdkroot $kit
         set bg::run [dict get $opts -run]
-        file delete -force $bg::run
         file mkdir $bg::run
         foreach p [list [dict get $opts -table] [dict get $opts -sizes]] { file delete $p }
         set start [::tcl::clock::milliseconds]

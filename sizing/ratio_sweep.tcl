@@ -271,7 +271,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 if {![file isfile $sweep::deck] || [pending::slurp $sweep::deck] ne $want} {
                     error "$sweep::deck is not the deck that blocks/bandgap/sizes.tcl gives (tclsh sizing/ratio_sweep.tcl deck)"
                 }
-                file delete -force $dir
+                # point files of an earlier run must not stand in for this one's
+                file delete {*}[glob -nocomplain -directory $dir point*.txt]
                 spice::run $dir ratio_sweep [pending::slurp $sweep::deck]
                 set points [sweep::read_points $dir $s [sweep::temps $s]]
                 lassign [sweep::least $points] ratio tc
