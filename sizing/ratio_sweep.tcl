@@ -13,7 +13,7 @@ namespace eval sweep {
     variable span 0.03
     variable step 0.001
     # agreement of the second route with the hand analysis
-    variable tol {ratio 0.01 iptat 0.02 vbg 0.01}
+    variable tol {ratio 0.01 iptat 0.02 vbg 0.01 tc 0.10}
 }
 
 # The sizes file as a dict
@@ -197,21 +197,23 @@ proc sweep::least {points} {
 
 # Lines and status of the second route against the hand table (dict of
 # figure -> value): the ratio of least TC, the branch current against
-# nf VT ln n / R1 and VBG against VBE1 + (R2/R1) nf VT ln n at t0
+# nf VT ln n / R1, VBG against VBE1 + (R2/R1) nf VT ln n at t0, and the
+# least box TC against the hand table's at its own ratio
 proc sweep::compare {hand bench} {
     variable tol
     set k_q 8.617333262e-5
-    foreach key {core.ratio core.r1 core.nf core.n vbe.typ.t27 core.ratio_units} {
+    foreach key {core.ratio core.r1 core.nf core.n vbe.typ.t27 core.ratio_units core.vbg_tc} {
         if {![dict exists $hand $key]} { error "the hand table has no $key" }
     }
-    foreach key {ratio_least_tc iptat_27 vbg_27} {
+    foreach key {ratio_least_tc iptat_27 vbg_27 tc_least} {
         if {![dict exists $bench $key]} { error "the sweep has no $key" }
     }
     set vtln [expr {[dict get $hand core.nf] * $k_q * (27 + 273.15) * log([dict get $hand core.n])}]
     set rows [list \
         ratio [dict get $hand core.ratio] [dict get $bench ratio_least_tc] "R2/R1 of least box TC" \
         iptat [expr {$vtln / [dict get $hand core.r1]}] [dict get $bench iptat_27] "branch current at 27 degC, nf VT ln n / R1 (A)" \
-        vbg [expr {[dict get $hand vbe.typ.t27] + [dict get $hand core.ratio_units] * $vtln}] [dict get $bench vbg_27] "VBG at 27 degC, VBE1 + (R2/R1) nf VT ln n (V)"]
+        vbg [expr {[dict get $hand vbe.typ.t27] + [dict get $hand core.ratio_units] * $vtln}] [dict get $bench vbg_27] "VBG at 27 degC, VBE1 + (R2/R1) nf VT ln n (V)" \
+        tc [dict get $hand core.vbg_tc] [dict get $bench tc_least] "least box TC (ppm/degC)"]
     set lines {}
     set status 0
     foreach {name want got about} $rows {

@@ -112,9 +112,9 @@ proc sizing_t::table {} {
 
 # Status and lines of the comparison with the bench's figures changed
 proc sizing_t::compare {changes} {
-    set bench [dict create ratio_least_tc 5.70907 iptat_27 9.98866e-06 vbg_27 1.04128]
+    set bench [dict create ratio_least_tc 5.70907 iptat_27 9.98866e-06 vbg_27 1.04128 tc_least 7.65414]
     set hand [dict create core.ratio 5.70924 core.r1 5537.3 core.nf 1.018 core.n 8 \
-        vbe.typ.t27 0.726517 core.ratio_units 5.69231]
+        vbe.typ.t27 0.726517 core.ratio_units 5.69231 core.vbg_tc 7.65483]
     foreach {k v} $changes { dict set bench $k $v }
     lassign [sweep::compare $hand $bench] lines status
     return [list $status [llength [lsearch -all $lines *DISAGREES*]]]
@@ -178,6 +178,15 @@ test sizing-mos-sigma {VGS sigma of the MOS mismatch samples against the kit's c
     set out
 } -result {1 1}
 
+# By hand from the kit: cap_cmim at cap_bcs has 0.9 x 1.5 fF/um2 of area
+# (cornerCAP.lib) and 40 aF/um of edge (CJSW, capacitors_mod.lib).
+test sizing-filter-c-hand {the filter's MIM at bcs against its area and edge capacitance} -body {
+    set t [sizing_t::table]
+    set side [dict get $t filter.c_side]
+    set hand [expr {1e12 * (0.9 * 1.5e-15 * $side * $side + 40e-18 * 4 * $side)}]
+    expr {abs([dict get $t filter.c_bcs] / $hand - 1) <= 0.02}
+} -result 1
+
 # ---- The second route ------------------------------------------------------
 
 test sizing-deck-current {sizing/ratio_sweep.spice is what blocks/bandgap/sizes.tcl gives} -body {
@@ -186,11 +195,11 @@ test sizing-deck-current {sizing/ratio_sweep.spice is what blocks/bandgap/sizes.
     list $status [string equal [hxt::slurp $out] [hxt::slurp [file join $hxt::root sizing ratio_sweep.spice]]]
 } -result {0 1}
 
-test sizing-sweep-agrees {the sweep's ratio of least box TC, branch current and VBG agree with the hand analysis} -body {
+test sizing-sweep-agrees {the sweep's ratio of least box TC, branch current, VBG and least TC agree with the hand analysis} -body {
     set dir [lindex [sizing_t::good] 4]
     lassign [hxt::run {} tclsh $sizing_t::sweeper run [sizing_t::path sweep] [file join $dir table.txt]] status out
     list $status [llength [regexp -all -inline -line {^compare\.\S+: .* agrees, } $out]]
-} -result {0 3}
+} -result {0 4}
 
 test sizing-compare-good {the comparison passes the sweep's own figures} -body {
     sizing_t::compare {}
@@ -232,9 +241,17 @@ test sizing-compare-vbg-past {VBG just past 1 % of the rebuilt one fails} -body 
     sizing_t::compare [list vbg_27 [expr {1.03819 * 1.0105}]]
 } -result {1 1}
 
+test sizing-compare-tc-double {a least box TC twice the hand one fails} -body {
+    sizing_t::compare [list tc_least [expr {2 * 7.65483}]]
+} -result {1 1}
+
+test sizing-compare-tc-past {a least box TC just past 10 % of the hand one fails} -body {
+    sizing_t::compare [list tc_least [expr {7.65483 * 0.895}]]
+} -result {1 1}
+
 test sizing-compare-missing {a sweep without its VBG figure is an error} -body {
-    set bench [dict create ratio_least_tc 5.70907 iptat_27 9.98866e-06]
-    set hand [dict create core.ratio 5.70924 core.r1 5537.3 core.nf 1.018 core.n 8 vbe.typ.t27 0.726517 core.ratio_units 5.69231]
+    set bench [dict create ratio_least_tc 5.70907 iptat_27 9.98866e-06 tc_least 7.65414]
+    set hand [dict create core.ratio 5.70924 core.r1 5537.3 core.nf 1.018 core.n 8 vbe.typ.t27 0.726517 core.ratio_units 5.69231 core.vbg_tc 7.65483]
     catch {sweep::compare $hand $bench} msg
     set msg
 } -result {the sweep has no vbg_27}

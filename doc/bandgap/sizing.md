@@ -90,13 +90,15 @@ end of the sweep. Its comparison with the hand table is listed in Table 3.
 | R2/R1 of least box TC | 5.70924 | 5.70907 | −0.003 % | ±1 % |
 | branch current at 27 °C, nf VT ln 8 / R1 | 9.888 µA | 9.989 µA | +1.02 % | ±2 % |
 | VBG at 27 °C, VBE1 + (R2/R1) nf VT ln 8 at N2/N1 | 1.03819 V | 1.04128 V | +0.30 % | ±1 % |
+| least box TC | 7.655 ppm/°C | 7.654 ppm/°C | −0.01 % | ±10 % |
 
-The least box TC of the sweep is 7.65 ppm/°C, and 8.91 ppm/°C at the unit
-counts' 5.6923. The current and VBG checks use the card's nf, and the rest
+The sweep's box TC is 8.91 ppm/°C at the unit counts' 5.6923. The current and VBG checks use the card's nf, and the rest
 of the 2.8 % by which dVBE exceeds VT ln 8 remains. `tests/sizing.test`
 runs the sweep and holds each comparison, with cases just past each limit
-(a ratio 1.5 % off either way, a current or VBG past its limit, twice the
-PTAT term and the PTAT term subtracted), which fail.
+(a ratio 1.5 % off either way, a current, VBG or TC past its limit, twice
+the current, the TC or the PTAT term, and the PTAT term subtracted), which
+fail. The TC row of Table 3 was added at commit 9f2c1e0 after the other
+rows, with the same figures.
 
 ## 5. Resistor units
 
