@@ -97,8 +97,8 @@ of the 2.8 % by which dVBE exceeds VT ln 8 remains. `tests/sizing.test`
 runs the sweep and holds each comparison, with cases just past each limit
 (a ratio 1.5 % off either way, a current, VBG or TC past its limit, twice
 the current, the TC or the PTAT term, and the PTAT term subtracted), which
-fail. The TC row of Table 3 was added at commit 9f2c1e0 after the other
-rows, with the same figures.
+fail. The TC row of Table 3 is from `make sizing-sweep` at commit 1db534f,
+which added that comparison, and the other rows read the same there.
 
 ## 5. Resistor units
 
