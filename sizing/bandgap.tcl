@@ -3,6 +3,7 @@
 # Bandgap hand analysis and sizes from the kit
 # ============================================================================
 
+package require math::statistics
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval bg {
@@ -137,10 +138,7 @@ proc bg::vt {t} {
 }
 
 proc bg::temps {} {
-    set out {}
-    for {set t [d tmin]} {$t <= [d tmax]} {incr t [d tstep]} { lappend out $t }
-    if {[lsearch -exact $out [d t0]] < 0} { lappend out [d t0] }
-    return [lsort -real $out]
+    return [spice::temps [d tmin] [d tmax] [d tstep] [d t0]]
 }
 
 # Least-squares slope of ys against xs
@@ -193,10 +191,7 @@ proc bg::least_key {values} {
 
 # Box TC in ppm/degC of ys over temps, against its value at t0
 proc bg::box_tc {temps ys} {
-    set i [lsearch -exact $temps [d t0]]
-    if {$i < 0} { error "no t0 in the temperatures" }
-    set span [expr {[greatest $temps] - [least $temps]}]
-    return [expr {1e6 * ([greatest $ys] - [least $ys]) / ([lindex $ys $i] * $span)}]
+    return [spice::box_tc $temps $ys [d t0]]
 }
 
 # VBG(T) = VBE1 + r dVBE from a table
@@ -383,14 +378,10 @@ proc bg::follower {corner device i vdd vs t} {
 
 # ---- Mismatch samples ------------------------------------------------------
 
-# Sample standard deviation
+# Sample standard deviation, by tcllib (n - 1 in the denominator)
 proc bg::stdev {values} {
-    set n [llength $values]
-    if {$n < 2} { error "a sigma of $n samples" }
-    set m [expr {[tcl::mathop::+ {*}$values] / double($n)}]
-    set s 0.0
-    foreach v $values { set s [expr {$s + ($v - $m) ** 2}] }
-    return [expr {sqrt($s / ($n - 1))}]
+    if {[llength $values] < 2} { error "a sigma of [llength $values] samples" }
+    return [math::statistics::stdev $values]
 }
 
 # One operating point with count independent copies of Q1, of the n-unit

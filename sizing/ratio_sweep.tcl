@@ -107,23 +107,10 @@ proc sweep::deck_text {s temps} {
 }
 
 proc sweep::temps {s} {
-    set out {}
-    for {set t [dict get $s tmin]} {$t <= [dict get $s tmax]} {incr t [dict get $s tstep]} { lappend out $t }
-    if {[lsearch -exact $out [dict get $s t0]] < 0} { lappend out [dict get $s t0] }
-    return [lsort -integer $out]
+    return [spice::temps [dict get $s tmin] [dict get $s tmax] [dict get $s tstep] [dict get $s t0]]
 }
 
 # ---- Results ---------------------------------------------------------------
-
-# Box TC in ppm/degC of values over temps, against the value at t0
-proc sweep::box_tc {temps values t0} {
-    set i [lsearch -exact $temps $t0]
-    if {$i < 0} { error "no $t0 degC among the temperatures" }
-    set lo [tcl::mathfunc::min {*}$values]
-    set hi [tcl::mathfunc::max {*}$values]
-    set span [expr {[tcl::mathfunc::max {*}$temps] - [tcl::mathfunc::min {*}$temps]}]
-    return [expr {1e6 * ($hi - $lo) / ([lindex $values $i] * $span)}]
-}
 
 # Index of the least value; the first wins a tie
 proc sweep::least_index {values} {
@@ -178,7 +165,7 @@ proc sweep::read_points {dir s temps} {
             lappend vbgs $vt
             if {$t == $t0} { set row [list [expr {(($vt - $va) / $ia) / (($vb - $ve) / $ib)}] $vt $ia] }
         }
-        lappend out [list [lindex $row 0] [box_tc $temps $vbgs $t0] [lindex $row 1] [lindex $row 2]]
+        lappend out [list [lindex $row 0] [spice::box_tc $temps $vbgs $t0] [lindex $row 1] [lindex $row 2]]
     }
     return $out
 }

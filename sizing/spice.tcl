@@ -27,6 +27,26 @@ proc spice::spit {path text} {
     close $f
 }
 
+# ---- Temperature ----------------------------------------------------------
+
+# tmin to tmax in steps, with t0 added where the steps miss it
+proc spice::temps {tmin tmax tstep t0} {
+    set out {}
+    for {set t $tmin} {$t <= $tmax} {incr t $tstep} { lappend out $t }
+    if {[lsearch -exact $out $t0] < 0} { lappend out $t0 }
+    return [lsort -integer $out]
+}
+
+# Box TC in ppm/degC of values over temps, against the value at t0
+proc spice::box_tc {temps values t0} {
+    set i [lsearch -exact $temps $t0]
+    if {$i < 0} { error "no $t0 degC among the temperatures" }
+    set lo [tcl::mathfunc::min {*}$values]
+    set hi [tcl::mathfunc::max {*}$values]
+    set span [expr {[tcl::mathfunc::max {*}$temps] - [tcl::mathfunc::min {*}$temps]}]
+    return [expr {1e6 * ($hi - $lo) / ([lindex $values $i] * $span)}]
+}
+
 # ---- Kit -------------------------------------------------------------------
 
 # The kit's ngspice folder and every library the analysis reads; a kit that
