@@ -142,8 +142,9 @@ The cells below come from `signoff run signoff/primitives.toml` in the
 `.ci/run` of a fresh clone at commit ab624a0 (2026-12-25). Drc, lvs, pex
 and rebuilt pass on all eighteen, and the verdict is SIGNOFF OPEN with only
 the three dVBE rows of the npn13G2 array open. The kit's npn13G2 model
-(nf = 1.018) puts those rows out of reach, as `doc/primitives/npn_cc.md`
-shows with three recorded attempts. Offsets, ratio errors and dVBE errors
+(nf = 1.018) puts those rows out of reach. `doc/primitives/npn_cc.md`
+gives the reason, and each of the three attempts has its record in
+`doc/primitives/npn_dvbe_attempts/`. Offsets, ratio errors and dVBE errors
 are the worst of the three corners, on the extracted netlist with
 `parasitics = "rc"`, and the drain capacitances are at tt. The mirror's
 figures are the worst binary group's ratio error and the largest |DNL| of

@@ -82,66 +82,36 @@ figures are listed below.
 | dvbe_X_mv | V(Q1) − V(Q8) of size X |
 | dvbe_err_X_pct | 100 (dvbe / (VT ln 8) − 1), rows npn_dvbe_s, _m, _l |
 
-The figures below come from `signoff run signoff/primitives.toml` in the
-`.ci/run` of a fresh clone at commit ab624a0 (2026-12-25), on the extracted
-cells at the corners of the primitives' specification, and dVBE at tt from
-`signoff sim signoff/primitives.toml npn` on the same clone. The limit of
-the three rows is −1 to 1 %.
+The limit of the three rows is −1 to 1 %, and every size misses it at every
+corner. The kit's npn13G2 card has nf = 1.018 and tnf = 1.5e-4 /K, and its
+collector current goes as exp(VBE / (nf VT)), so any 1:8 pair at equal
+currents reads nf VT ln 8. That alone is 1.8 % high at 27 degC, 3.3 % at
+125 degC and 0.8 % at −40 degC. The rows are therefore out of reach with
+the kit's model. They stand in `signoff/pending` with their best figures,
+and the limits file names the three attempts below, each recorded in a
+file of its own with its command, its clone and the figure of each size at
+each corner.
 
-| cell | tt (%) | ss_wcs_3v0_hot (%) | ff_bcs_3v6_cold (%) | dVBE at tt (mV) |
-|---|---|---|---|---|
-| npn_s | 2.809 | 4.495 | 1.612 | 55.296 |
-| npn_m | 2.562 | 4.256 | 1.385 | 55.163 |
-| npn_l | 2.442 | 4.140 | 1.276 | 55.098 |
+| record | attempt | worst, npn_s / _m / _l (%) |
+|---|---|---|
+| `npn_dvbe_attempts/attempt_1.md` | 10 uA a side, the bench as built | 4.495 / 4.256 / 4.140 |
+| `npn_dvbe_attempts/attempt_2.md` | 1 uA a side (`--at ibias=1u`) | 4.095 / 4.090 / 4.111 |
+| `npn_dvbe_attempts/attempt_3.md` | 100 nA a side, and the plain-pair probe `tests/probes/npn_ideality.sh` | 4.330 / 4.524 / 4.847 |
 
-The rows are out of reach with the kit's model, and stand in
-`signoff/pending` with their best figures. The npn13G2 card has nf = 1.018
-and tnf = 1.5e-4 /K, and its collector current goes as exp(VBE / (nf VT)),
-so any 1:8 pair at equal currents reads nf VT ln 8. That alone is 1.8 % high
-at 27 degC, 3.3 % at 125 degC and 0.8 % at −40 degC. Three attempts were
-run on the extracted cells of the same fresh clone by changing the bench's
-current with `signoff sim signoff/primitives.toml npn --at ibias=I` (the
-first is the run above). The table below gives the worst corner of each
-size.
+Every worst figure lies at ss_wcs_3v0_hot. Lowering the current removes
+the part that grows with current density, but not the floor, and the probe
+puts that floor in the model card's nf. The probe's diode case at 10 uA
+gives the same 2.809 % as the bench on the extracted npn_s, whose wiring
+carries no resistance (section 4). The card has self-heating (selft = 1),
+which is why the probe's follower keeps VCB at 0 as the diode does,
+because a fixed collector voltage would heat Q1 eight times as much as a
+Q8 unit and change dVBE at 10 uA.
 
-| ibias | npn_s (%) | npn_m (%) | npn_l (%) | where the worst lies |
-|---|---|---|---|---|
-| 10 uA | 4.495 | 4.256 | 4.140 | ss_wcs_3v0_hot |
-| 1 uA | 4.095 | 4.090 | 4.111 | ss_wcs_3v0_hot |
-| 100 nA | 4.330 | 4.524 | 4.847 | ss_wcs_3v0_hot |
-
-At 1 uA and 100 nA the tt figures are 2.34 to 2.38 %, so lowering the
-current removes the series-resistance part but not the floor. The probe
-`tests/probes/npn_ideality.sh` runs a plain 1:8 pair of npn13G2 (Nx = 1,
-Q8 as eight instances) without layout at 27 degC and hbt_typ, outside CI.
-It compares the diode connection with equal collector currents, where a
-unity follower copies each collector onto its base and supplies the base
-current. It then repeats both with a copy of the kit's model card that the
-script edits to nf = 1.0 and tnf = 0 in a temporary folder. Its lines from
-a run outside CI on 2026-12-25 (ngspice-45, commit 5f25c87 with the probe
-added) are summarised in the table below, as the error against VT ln 8.
-
-| card | connection | 100 nA (%) | 1 uA (%) | 10 uA (%) |
-|---|---|---|---|---|
-| kit (nf 1.018, tnf 1.5e-4) | diode | 2.341 | 2.376 | 2.809 |
-| kit | follower | 2.320 | 2.366 | 2.803 |
-| edited (nf 1.0, tnf 0) | diode | 0.520 | 0.554 | 0.967 |
-| edited | follower | 0.501 | 0.545 | 0.961 |
-
-The follower moves the error by 0.021 % at most, so the base current is not
-the cause. The edited card removes about 1.8 % at every current, which is
-the nf term. The floor therefore lies in the device model, and no
-placement, wiring or bias of the array meets ±1 % at 27 degC or 125 degC.
-The probe's diode case at 10 uA gives the same 2.809 % as the bench on the
-extracted npn_s, whose wiring carries no resistance (section 4). The card
-has self-heating (selft = 1), which is why the follower keeps VCB at 0 as
-the diode does, because a fixed collector voltage would heat Q1 eight times
-as much as a Q8 unit and change dVBE at 10 uA.
-
-The crossings were run once outside CI on the same clone, with
-`--at temp=-40` and `--at temp=125` over all three process corners. ss_wcs at −40 degC gives
-1.98 % (npn_s) and ff_bcs at 125 degC 4.31 %, both inside the span of the
-table above. The bench's supply only feeds its two current sources.
+The crossings were run once outside CI on the fresh clone at ab624a0,
+with `--at temp=-40` and `--at temp=125` over all three process corners.
+ss_wcs at −40 degC gives 1.98 % (npn_s) and ff_bcs at 125 degC 4.31 %,
+both inside the span of attempt 1's corners (1.28 to 4.50 %). The bench's
+supply only feeds its two current sources.
 
 ## 4. Emitter wiring
 
