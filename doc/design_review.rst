@@ -12,7 +12,9 @@ part in the changes read the changed plan and found DR14–DR18. A review of
 primitives parts 4 to 6 on main found three records to mend, P1–P3, and the
 review of primitives part 1 one finding on the pair, Q1. A review of the
 amplifier and the core loop found DR19–DR23, and the fifth review, of main
-at f2c4dce, three records to mend, F1–F3. Each row gives
+at f2c4dce, three records to mend, F1–F3. A review of the start-up, BGOK
+and the VBG buffer found DR24–DR26, and the sixth review, of main at
+b77fe89, one record to mend, G1. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it, or says plainly that none does yet.
 
@@ -707,3 +709,97 @@ below.
      - Reworded to "run outside CI" and "written directly, not
        generated". Hand calculations keep their name.
      - None by test. The stop hook points at such lines.
+
+8. Review of the start-up, BGOK and the VBG buffer (DR24–DR26)
+==============================================================
+
+Before the start-up and buffer parts were filed, one reader who had no part
+in the plan read the requirements, the plan, the earlier findings and the
+sizing datasheet as built, with hand calculation and short ngspice runs of
+rough circuits made from the sizes. The three findings are listed in the
+table below. Neither part is built yet, so no test or run covers them.
+
+.. list-table:: Review of the start-up, BGOK and the VBG buffer
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - DR24
+     - The sizing's start-up line (2.00 µA tt, 2.19 µA ff hot) scales with
+       the ZTAT current, which is zero in the zero state. The 4-unit
+       detector copy against an unbiased sink sits at 2.97–2.99 V at tt
+       and at every MOS corner at 125 °C, so a zero core reads as running
+       and the zero state stays a DC solution.
+     - high (``startup_bgok``, ``bgok_false``)
+     - Threshold, injection gate, BGOK logic and fast-charge switch are fed
+       from an always-on bias (a long PMOS with its gate at VSUB, or rppd
+       from VDD, about 0.2 µA) on its own line of the current table. Zero
+       core current must read "not started" at every corner, leakage at
+       125 °C included, in a DC run without nodeset at every corner and a
+       1 ms ramp from 0 V at ff and ss, 125 °C. Not built yet
+       (``unbuilt:startup``).
+     - None yet (``unbuilt:startup``).
+   * - DR25
+     - At ss_wcs_3v0_cold a leg carries 5 µA at VDD = 1.06 V and 7 µA at
+       1.16 V with the gates pulled low, so the detector fires near 1.1 V,
+       while the VBG pin is within 5 % only at 2.12 V. On the 1 ms ramp
+       that window lasts about 340 µs, while the 10 µs ramp leaves about
+       46 µs for any hold time.
+     - high (``bgok_false_slow``)
+     - BGOK is qualified by level: a supply-good term (VDD divided and
+       compared with VBGC near 2.5 V, with hysteresis) and the detector,
+       after a deglitch of a few µs, never a hold long enough to wait out
+       a slow ramp. Not built yet (``unbuilt:startup``).
+     - None yet (``unbuilt:startup``, ``unbuilt:bandgap.bgok_false_slow``).
+   * - DR26
+     - The buffer as sized (NMOS pair 40/4 µm, PMOS load 8/10 µm, follower
+       20/2 µm) gives 54.8 dB (ss, −40 °C, 3.0 V) to 56.5 dB (ff, 125 °C,
+       3.6 V) at 1 kHz, set by the input pair's gds while the diode side
+       follows VDD. With a 60 dB core in phase the row reads 51.0 dB, and
+       it fails below a 57.4 dB core.
+     - high (``psrr_1k``)
+     - Cascodes on both input drains (74.8–78.8 dB at 1 kHz in the rough
+       run). The buffer's own rejection of at least 60 dB at 1 kHz at both
+       supply ends is a project row. Not built yet
+       (``unbuilt:vbg_buffer``).
+     - None yet (``unbuilt:vbg_buffer``, ``unbuilt:bandgap.psrr_1k``).
+
+9. Sixth review, of main at b77fe89 (G1)
+========================================
+
+The sixth review tried main at b77fe89 on a fresh clone with an empty HOME
+beside a copy of ``shared/``. ``.ci/run`` was green in 7 min 6 s on 8 cores
+with four listed misses. It found one record to mend, listed in the table
+below.
+
+.. list-table:: Sixth review
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - G1
+     - The spec check of ``signoff run signoff/primitives.toml`` printed an
+       error for each of ``npn_dvbe_s``, ``_m`` and ``_l``, because the
+       rows' ``out_of_reach`` held sentences where signoff reads the paths
+       of three attempt records. The rows errored instead of standing as
+       out of reach.
+     - high (the sign-off's spec check)
+     - The locked limits file now names
+       ``doc/primitives/npn_dvbe_attempts/attempt_1.md`` to
+       ``attempt_3.md``, and the project's copy was copied from it
+       unchanged. Each record gives its change, command, clone, the
+       figure of each size at each corner and the worst. Attempts 2 and 3
+       were run again on a fresh clone at a396a17 for the figures that had
+       not been recorded. The three ``primitives:spec:npn_dvbe_*`` rows
+       stay in ``signoff/pending`` with their best figures.
+     - ``signoff run signoff/primitives.toml`` in ``.ci/run``, whose spec
+       check prints each row as unmet and recorded as out of reach, and
+       ``signoff lock``.
