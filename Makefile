@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives netlists ringcheck ringbench kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff pexrc sigma sizing sizing-sweep test edges clean
+.PHONY: all kit npn primitives blocks netlists ringcheck ringbench kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff signoff-bandgap ampcheck pexrc sigma sizing sizing-sweep test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -59,9 +59,27 @@ $(NPN_CELLS:%=build/gds/%.gds): $(NPN_GDS)
 build:
 	mkdir -p build
 
-# committed copies of the generated netlists, both forms
-netlists: primitives
+# ---- Bandgap cells ---------------------------------------------------------
+
+# The bandgap's cell schematics, typed out by their generators from
+# blocks/bandgap/sizes.tcl (build/blocks, compared with the committed copies
+# in sign-off), and their subcircuit netlists, netlisted by xschem from the
+# committed schematics with the sizes read in (blocks/netlist.sh).
+BLOCK_CELLS := bg_amp
+BLOCK_SIZES := blocks/bandgap/sizes.tcl
+blocks: $(BLOCK_CELLS:%=build/blocks/%.sch) $(BLOCK_CELLS:%=build/netlists/%.spice)
+
+build/blocks/%.sch: blocks/bandgap/%_sch.tcl $(BLOCK_SIZES) | build
+	tclsh $< build/blocks
+
+build/netlists/%.spice: blocks/bandgap/%.sch $(BLOCK_SIZES) blocks/netlist.sh | build
+	sh blocks/netlist.sh $< $@
+
+# committed copies of the generated netlists, both forms, and the bandgap
+# cells' schematic netlists
+netlists: primitives blocks
 	cp $(CELLS:%=build/netlists/%.spice) $(CELLS:%=build/netlists/%.cdl) netlists/
+	cp $(BLOCK_CELLS:%=build/netlists/%.spice) netlists/
 
 # ---- Ring check ------------------------------------------------------------
 
@@ -202,7 +220,8 @@ reports: centroids pairrows emitters ratios rules
 # ---- Benches and sign-off --------------------------------------------------
 
 benches: build/benches/pair.spice build/benches/ppair.spice build/benches/mirror.spice build/benches/mirror.sch \
-         build/benches/rppd.spice build/benches/rppd.sch build/benches/npn_cc.spice
+         build/benches/rppd.spice build/benches/rppd.sch build/benches/npn_cc.spice \
+         build/benches/amp.spice build/benches/amp.sch
 
 build/benches/%.spice: benches/%.sch benches/netlist.sh
 	bash benches/netlist.sh $< $@
@@ -216,12 +235,20 @@ build/benches/mirror.sch: benches/mirror_sch.tcl benches/sch.tcl cells/primitive
 build/benches/rppd.sch: benches/rppd_sch.tcl benches/sch.tcl cells/primitives.tcl $(HERVEX) | build
 	tclsh benches/rppd_sch.tcl build/benches
 
+# The amplifier bench likewise, from blocks/bandgap/sizes.tcl
+build/benches/amp.sch: benches/amp_sch.tcl benches/sch.tcl $(BLOCK_SIZES) | build
+	tclsh benches/amp_sch.tcl build/benches
+
 # The centroid and ratio reports are built first, because sign-off compares
 # them with the committed ones, and the kit's LVS deck runs as its peer.
-signoff: primitives benches
+signoff: primitives blocks benches
 	$(MAKE) --no-print-directory centroids pairrows emitters ratios kitlvs
 	signoff run signoff/primitives.toml
 	$(MAKE) --no-print-directory pexrc sigma
+
+# The bandgap's cells so far, on their schematics (no layout yet)
+signoff-bandgap: blocks benches
+	signoff run signoff/bandgap.toml
 
 # Wire resistors of every listed cell, read from the pex items of the last
 # signoff run's report, against the pexrc: rows of signoff/pending. It runs

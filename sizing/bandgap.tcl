@@ -47,13 +47,27 @@ namespace eval bg {
     dict set design r3_l           5.0
     dict set design mirror_unit    {pmos 1.0 3 2 1}
 
-    # core amplifier, folded cascode with a PMOS input
+    # core amplifier, folded cascode with a PMOS input. amp_iref is sunk at
+    # the pin IBIAS through a diode of amp_ref; the tail is amp_tail
+    # fingers of it. Four bias branches of amp_iref make up amp_ibias: the
+    # reference itself, the sinks' reference stack (amp_sref, one sink
+    # finger at the sinks' current density), the NMOS cascode gate (a
+    # diode of amp_vcn) and the PMOS cascode gate (a diode of amp_vcp fed
+    # by a copy of amp_sref).
     dict set design amp_itail      4e-6
     dict set design amp_ifold      1e-6
     dict set design amp_ibias      2e-6
+    dict set design amp_iref       0.5e-6
     dict set design amp_in         {pmos 80 5 8 1}
-    dict set design amp_sink       {nmos 10 17.5 2 4}
+    dict set design amp_sink       {nmos 10 17.5 4 4}
     dict set design amp_load       {pmos 8 20 2 1}
+    dict set design amp_ref        {pmos 2 10 1 1}
+    dict set design amp_tail       {pmos 16 10 8 1}
+    dict set design amp_sref       {nmos 2.5 17.5 1 6}
+    dict set design amp_casn       {nmos 4 4 1 1}
+    dict set design amp_casp       {pmos 8 2 2 1}
+    dict set design amp_vcn        {nmos 1 25 1 4}
+    dict set design amp_vcp        {pmos 1 10 1 1}
     dict set design amp_sigma_max  0.42e-3
 
     # buffer, NMOS pair into an NMOS follower, and filter
@@ -1030,13 +1044,15 @@ proc bg::analyse {} {
     set units [expr {2 * [dict get $ptat nref] + [dict get $ptat nbase] + (1 << [d ptat_bits]) - 1 + $nzp \
         + [dict get $zt nref] + [dict get $zt nbase] + (1 << [dict get $zt bits]) - 1}]
     set a_mirror [expr {[d ring_factor] * [d mirror_extra] * $units * [footprint [d mirror_unit]]}]
-    set a_amp [expr {[d ring_factor] * 2 * ([footprint [d amp_in]] + [footprint [d amp_sink]] + 2 * [footprint [d amp_load]])}]
+    set a_amp [expr {[d ring_factor] * (2 * ([footprint [d amp_in]] + [footprint [d amp_sink]] + [footprint [d amp_load]] \
+        + [footprint [d amp_casn]] + [footprint [d amp_casp]]) + [footprint [d amp_tail]] + 3 * [footprint [d amp_ref]] \
+        + 2 * [footprint [d amp_sref]] + [footprint [d amp_vcn]] + [footprint [d amp_vcp]])}]
     set a_buf [expr {[d ring_factor] * (2 * [footprint [d buf_in]] + 2 * [footprint [d buf_load]] + [footprint [d buf_follower]])}]
     put area.npn [d area_npn] "um2 (npn_s, the 5 x 5 array at Nx = 1)"
     put area.rppd $a_rppd "um2 (R1, R2a, R2b, R3 and the filter)"
     put area.mim $a_mim um2
     put area.mirrors $a_mirror "um2 ($units units, group cascodes and switches as [d mirror_extra] of them)"
-    put area.amp $a_amp "um2 (pair, sinks, load and its cascodes)"
+    put area.amp $a_amp "um2 (pair, sinks, load, cascodes, tail and bias devices)"
     put area.buffer $a_buf um2
     set total [expr {[d area_npn] + $a_rppd + $a_mim + $a_mirror + $a_amp + $a_buf}]
     put area.total $total um2
@@ -1049,6 +1065,12 @@ proc bg::analyse {} {
     # ---- Budget checks
     check ratio_units [expr {abs($rq / $ratio - 1)}] [d ratio_tol]
     check amp_sigma $sa [d amp_sigma_max]
+    # the amplifier's ratios: four bias branches of amp_iref, the tail and
+    # the sinks at the current density of their references (W over L)
+    set wlr {apply {{device} { lassign $device k w l ng s; expr {double($w) / ($l * $s)} }}}
+    check amp_bias_branches [expr {abs(4 * [d amp_iref] / [d amp_ibias] - 1)}] 1e-9
+    check amp_tail_ratio [expr {abs([{*}$wlr [d amp_tail]] / [{*}$wlr [d amp_ref]] * [d amp_iref] / [d amp_itail] - 1)}] 1e-9
+    check amp_sink_ratio [expr {abs([{*}$wlr [d amp_sink]] / [{*}$wlr [d amp_sref]] * [d amp_iref] / ([d amp_itail] / 2 + [d amp_ifold]) - 1)}] 1e-9
     check buf_sigma $sb [d buf_sigma_max]
     check vbg_tc_trimmed [dict get $tcs $wc] [d tc_row]
     check vbg_spread [expr {3 * [dict get $vt_trim lsb] / sqrt(12)}] [d spread_row]
@@ -1136,7 +1158,11 @@ proc bg::sizes_text {r} {
         "ZTAT generator and output mirror" [list ztat_ptat_units [dict get $z units] r3_w [d r3_w] r3_l [d r3_l] \
             n3 [dict get $z n3] ztat_bits [dict get $zt bits] ztat_nref [dict get $zt nref] ztat_nbase [dict get $zt nbase]] \
         "Core amplifier" [list amp_itail [d amp_itail] amp_ifold [d amp_ifold] amp_ibias [d amp_ibias] \
+            amp_iref [d amp_iref] \
             {*}[device_sizes amp_in [d amp_in]] {*}[device_sizes amp_sink [d amp_sink]] {*}[device_sizes amp_load [d amp_load]] \
+            {*}[device_sizes amp_ref [d amp_ref]] {*}[device_sizes amp_tail [d amp_tail]] {*}[device_sizes amp_sref [d amp_sref]] \
+            {*}[device_sizes amp_casn [d amp_casn]] {*}[device_sizes amp_casp [d amp_casp]] \
+            {*}[device_sizes amp_vcn [d amp_vcn]] {*}[device_sizes amp_vcp [d amp_vcp]] \
             pg_cap [format %.4g [dict get $r pg_cap]] startup_units [d startup_units]] \
         "Buffer and filter" [list buf_itail [d buf_itail] buf_ifollow [d buf_ifollow] \
             {*}[device_sizes buf_in [d buf_in]] {*}[device_sizes buf_load [d buf_load]] {*}[device_sizes buf_follower [d buf_follower]] \
