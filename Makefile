@@ -249,6 +249,15 @@ signoff: primitives blocks benches
 # The bandgap's cells so far, on their schematics (no layout yet)
 signoff-bandgap: blocks benches
 	signoff run signoff/bandgap.toml
+	$(MAKE) --no-print-directory ampcheck
+
+# The amplifier bench's figures of the last bandgap sign-off run at tt
+# against a hand calculation or checks/ampcheck.tcl's own decks (gain,
+# unity-gain frequency, 1 kHz supply rejection, offset sigma). It runs no
+# sign-off, so a run without those figures fails.
+AC_VALUES := build/signoff/bandgap/spec/values.csv
+ampcheck: kit | build
+	@KIT=$(KIT) tclsh checks/ampcheck.tcl $(AC_VALUES) build/ampcheck
 
 # Wire resistors of every listed cell, read from the pex items of the last
 # signoff run's report, against the pexrc: rows of signoff/pending. It runs

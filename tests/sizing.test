@@ -41,7 +41,7 @@ namespace eval sizing_t {
 
     # The analysis's own budget checks, by name
     variable checks {
-        ratio_units amp_sigma buf_sigma vbg_tc_trimmed vbg_spread ptat_lsb ptat_reach_lo
+        ratio_units amp_sigma amp_bias_branches amp_tail_ratio amp_sink_ratio buf_sigma vbg_tc_trimmed vbg_spread ptat_lsb ptat_reach_lo
         ptat_reach_hi ztat_error ztat_tc idd_ffhot psrr_1k psrr_1m follower filter_fp
         pmos_tail pmos_drain area
     }
@@ -154,7 +154,14 @@ foreach name $sizing_t::checks {
     } -result 1
 }
 
-test sizing-npn-sigma {VBE sigma of the mismatch samples against VT times the kit's area sigma} -body {
+test sizing-amp-idd-row {the amplifier's supply-current row in signoff/bandgap.toml is the table's amplifier line at ff_bcs_3v6_hot to four digits} -body {
+    set toml [hxt::slurp [file join $hxt::root signoff bandgap.toml]]
+    if {![regexp {\[\[spec\]\]\s*name\s*=\s*"amp_idd"[^\[]*?\nmax\s*=\s*(\S+)} $toml -> max]} { error "no max in row amp_idd" }
+    set line [format %.4g [dict get [sizing_t::table] branch.ffhot.amp]]
+    expr {$max == $line ? 1 : "row $max, table $line"}
+} -result 1
+
+{VBE sigma of the mismatch samples against VT times the kit's area sigma} -body {
     set t [sizing_t::table]
     lassign [sigma::range 100] lo hi
     set out {}

@@ -1,0 +1,299 @@
+# ============================================================================
+# ampcheck.tcl
+# The core amplifier's bench figures against a second route
+# ============================================================================
+#   tclsh checks/ampcheck.tcl VALUES OUTDIR       (run by `make ampcheck`)
+# VALUES is spec/values.csv of the last `signoff run signoff/bandgap.toml`.
+# Its schematic figures of the bench amp at tt (3.0 V, common mode 0.70 V)
+# are set beside a hand calculation or a second simulation of this
+# script's own ngspice decks, which include netlists/bg_amp.spice:
+#   gain    the DC gain against gm of the input times the output resistance
+#           from the operating point's gm, gmb and gds of the output devices
+#   ugf     the unity-gain frequency against gm / (2 pi C) of the input at
+#           the stated load, bg(pg_cap)
+#   psrr    the 1 kHz supply rejection against a transient of the amplifier
+#           in unity feedback with 10 mV of 1 kHz ripple on VDD
+#   sigma   the 40-sample offset sigma against the Pelgrom sum of the pair,
+#           the sinks and the load at their gm ratios, inside the
+#           chi-square range of that many samples (the method of make sigma)
+# Lines go to stdout and OUTDIR/check.txt; OUTDIR/amp_routes.md is written
+# only when every comparison was made and held. A missing row, a garbled
+# value, an ngspice run that fails or prints no value: each fails.
+
+package require csv
+set ::ampcheck_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::ampcheck_root sizing spice.tcl]
+source [file join $::ampcheck_root checks sigma.tcl]
+
+namespace eval ampcheck {
+    variable root $::ampcheck_root
+    # the bench run that is compared, and its conditions
+    variable corner tt
+    variable temp 27
+    variable vdd 3.0
+    variable vcm 0.70
+    variable where "tt vcm=0.7 vdd=3.0"
+    variable where_level "tt vdd=3.0"
+    variable where_sigma "tt, sigma of 40 samples"
+    # tolerances: each catches a factor of 2 (6 dB) or a swapped sign
+    variable gain_db 3.0
+    variable ugf_lo 0.6
+    variable ugf_hi 1.25
+    variable psrr_db 1.5
+    variable ripple 10e-3
+    variable samples 40
+    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+}
+
+# ---- Signoff's figures -----------------------------------------------------
+
+# The schematic value of ROW at WHERE in values.csv text: exactly one line,
+# a number. Anything else is an error that names the row.
+proc ampcheck::value {text row where path} {
+    variable number
+    set found {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        if {[string trim $line] eq ""} { continue }
+        set f [csv::split $line]
+        if {$n == 1} {
+            if {$f ne {row where value unit netlist}} { error "$path: header '$line' is not row,where,value,unit,netlist" }
+            continue
+        }
+        if {[llength $f] != 5} { error "$path line $n: '$line' has [llength $f] fields, not 5" }
+        lassign $f r w v u net
+        if {$r ne $row || $w ne $where || $net ne "schematic"} { continue }
+        if {![regexp $number $v]} { error "$path line $n: $row at $where is '$v', no number" }
+        lappend found [expr {double($v)}]
+    }
+    if {[llength $found] == 0} { error "$path: no schematic value of $row at $where" }
+    if {[llength $found] > 1} { error "$path: $row at $where [llength $found] times" }
+    return [lindex $found 0]
+}
+
+# ---- Hand calculations -------------------------------------------------------
+
+# Output resistance of a common-gate stack from the bottom up: each device
+# {gm gmb gds} on the resistance below it, r = ro + R + (gm + gmb) ro R
+proc ampcheck::stack_r {devices} {
+    set r 0.0
+    foreach d $devices {
+        lassign $d gm gmb gds
+        if {$gds <= 0} { error "a device with gds $gds" }
+        set ro [expr {1.0 / $gds}]
+        set r [expr {$ro + $r + ($gm + $gmb) * $ro * $r}]
+    }
+    return $r
+}
+
+proc ampcheck::parallel {a b} { return [expr {$a * $b / ($a + $b)}] }
+
+# DC gain in dB: gm of the input times the output node's resistance, the
+# NMOS side (the sink stack and the input's ro under the cascode) in
+# parallel with the PMOS side (the load under its cascode)
+proc ampcheck::gain_hand {op} {
+    set rsink [stack_r [dict get $op sink]]
+    set rfold [parallel $rsink [expr {1.0 / [lindex [dict get $op in] 2]}]]
+    set rdown [stack_r [list [list 0 0 [expr {1.0 / $rfold}]] [dict get $op casn]]]
+    set rup [stack_r [list [dict get $op load] [dict get $op casp]]]
+    return [expr {20 * log10([lindex [dict get $op in] 0] * [parallel $rdown $rup])}]
+}
+
+# Unity-gain frequency in kHz: gm / (2 pi C)
+proc ampcheck::ugf_hand {gm c} { return [expr {$gm / (2 * acos(-1) * $c) / 1e3}] }
+
+# Input-referred offset sigma in uV: sqrt 2 times the root sum of each kind's
+# spread of VGS (A_VT and factuo over its W L) at its gm ratio to the input
+proc ampcheck::sigma_hand {kit parts gm_in} {
+    set sum 0.0
+    foreach part $parts {
+        lassign $part kind wl gm id
+        set avt [dict get $kit $kind avt]
+        set fu [dict get $kit $kind factuo]
+        set s [expr {sqrt(($avt / sqrt($wl) * $gm) ** 2 + ($fu / sqrt($wl) * $id) ** 2) / $gm_in}]
+        set sum [expr {$sum + $s * $s}]
+    }
+    return [expr {1e6 * sqrt(2.0 * $sum)}]
+}
+
+# ---- Comparisons -----------------------------------------------------------
+
+# Each returns {verdict text}; the verdict is "held" or "MISSED"
+proc ampcheck::within_db {name bench route tol} {
+    set d [expr {$bench - $route}]
+    set ok [expr {abs($d) <= $tol}]
+    return [list [expr {$ok ? "held" : "MISSED"}] [format "%s: bench %.2f dB, second route %.2f dB, difference %+.2f dB (limit %.1f)" $name $bench $route $d $tol]]
+}
+
+proc ampcheck::within_ratio {name bench route lo hi unit} {
+    if {$route <= 0} { error "$name: second route $route $unit is not positive" }
+    set r [expr {$bench / $route}]
+    set ok [expr {$r >= $lo && $r <= $hi}]
+    return [list [expr {$ok ? "held" : "MISSED"}] [format "%s: bench %.4g %s, second route %.4g %s, ratio %.3f (limits %.3f to %.3f)" $name $bench $unit $route $unit $r $lo $hi]]
+}
+
+# ---- Own simulations -----------------------------------------------------------
+
+proc ampcheck::sizes {} {
+    variable root
+    set path [file join $root blocks bandgap sizes.tcl]
+    if {![file exists $path]} { error "no $path" }
+    namespace eval ::ampcheck::s [list source $path]
+    return [array get ::ampcheck::s::bg]
+}
+
+# Deck of the amplifier at the bench's conditions in unity feedback, its
+# output held at level by a series source, loaded by pg_cap to VDD
+proc ampcheck::deck {title bg level vddline analysis} {
+    variable root
+    variable corner
+    variable vcm
+    set d [spice::head $title [list [list cornerMOShv.lib mos_$corner]]]
+    append d ".include [file join $root netlists bg_amp.spice]\n"
+    append d "$vddline\nIB ib 0 [dict get $bg amp_iref]\nVCM cm 0 $vcm\n"
+    append d "VLEV out inn [expr {$level - $vcm}]\nX1 vdd 0 cm inn out ib bg_amp\n"
+    append d "CL out vdd [dict get $bg pg_cap]\n"
+    append d $analysis
+    return $d
+}
+
+# Operating point: dict of devices -> {gm gmb gds ids}, sink -> list of the
+# stack's devices bottom up, and the equivalent long device's gm
+proc ampcheck::op {dir bg level} {
+    variable temp
+    variable vdd
+    set names {in xm2 pmos casn xmcn2 nmos casp xmcp2 pmos load xml2 pmos}
+    set n [dict get $bg amp_sink_series]
+    set a [spice::control]
+    append a "option temp=$temp\nop\necho @ op\n"
+    set printed {}
+    foreach {key inst kind} $names {
+        foreach p {gm gmb gds ids} { append a "let ${key}_$p = @n.x1.$inst.nsg13_hv_$kind\[$p\]\n"; lappend printed ${key}_$p }
+    }
+    for {set k 1} {$k <= $n} {incr k} {
+        foreach p {gm gmb gds ids} { append a "let s${k}_$p = @n.x1.xms2_$k.nsg13_hv_nmos\[$p\]\n"; lappend printed s${k}_$p }
+    }
+    append a "print [join $printed { }]\n.endc\n.end\n"
+    set text [spice::run $dir ampcheck_op [deck "bg_amp operating point (checks/ampcheck.tcl)" $bg $level "VDD vdd 0 $vdd" $a]]
+    set b [spice::blocks $text ampcheck_op]
+    set out [dict create]
+    foreach {key inst kind} $names {
+        lassign [spice::get $b op [lmap p {gm gmb gds ids} {string cat ${key}_ $p}] ampcheck_op] gm gmb gds ids
+        dict set out $key [list [expr {abs($gm)}] [expr {abs($gmb)}] [expr {abs($gds)}] [expr {abs($ids)}]]
+    }
+    set sink {}
+    for {set k $n} {$k >= 1} {incr k -1} {
+        lassign [spice::get $b op [lmap p {gm gmb gds ids} {string cat s${k}_ $p}] ampcheck_op] gm gmb gds ids
+        lappend sink [list [expr {abs($gm)}] [expr {abs($gmb)}] [expr {abs($gds)}]]
+        set isink [expr {abs($ids)}]
+    }
+    dict set out sink $sink
+    dict set out isink $isink
+    # the stack as one device of the summed length at the stack's current
+    set w [dict get $bg amp_sink_w]
+    set l [expr {[dict get $bg amp_sink_l] * $n}]
+    set e [spice::head "sink stack as one device (checks/ampcheck.tcl)" [list [list cornerMOShv.lib mos_[set ampcheck::corner]]]]
+    append e "Is 0 g $isink\nXE g g 0 0 sg13_hv_nmos w=${w}u l=${l}u ng=[dict get $bg amp_sink_ng]\n"
+    append e "[spice::control]option temp=$temp\nop\necho @ op\nlet gm = @n.xe.nsg13_hv_nmos\[gm\]\nprint gm\n.endc\n.end\n"
+    set b [spice::blocks [spice::run $dir ampcheck_sink $e] ampcheck_sink]
+    dict set out sink_gm [lindex [spice::get $b op gm ampcheck_sink] 0]
+    return $out
+}
+
+# The 1 kHz rejection from a transient: 10 mV of ripple on VDD, the
+# amplifier in unity feedback; the output's ripple is ripple / PSRR
+proc ampcheck::psrr_tran {dir bg level} {
+    variable temp
+    variable vdd
+    variable ripple
+    set a ".options reltol=1e-7 abstol=1e-15 vntol=1e-12\n[spice::control]option temp=$temp\n"
+    append a "tran 1u 5m 0 1u\nmeas tran hi max v(out) from=3m to=5m\nmeas tran lo min v(out) from=3m to=5m\n"
+    append a "echo @ tran\nlet pp = hi - lo\nprint pp\n.endc\n.end\n"
+    set text [spice::run $dir ampcheck_tran [deck "bg_amp in unity feedback with 1 kHz ripple (checks/ampcheck.tcl)" $bg $level \
+        "VDD vdd 0 sin($vdd $ripple 1k)" $a]]
+    set pp [lindex [spice::get [spice::blocks $text ampcheck_tran] tran pp ampcheck_tran] 0]
+    if {$pp <= 0} { error "ampcheck_tran: output ripple $pp V" }
+    return [expr {20 * log10(2 * $ripple / $pp)}]
+}
+
+# ---- Entry ---------------------------------------------------------------------
+
+proc ampcheck::main {values outdir} {
+    variable root
+    variable where
+    variable where_level
+    variable where_sigma
+    variable samples
+    if {![file exists $values]} { error "no $values (run signoff run signoff/bandgap.toml first)" }
+    set text [pending::slurp $values]
+    set gain [value $text amp_gain $where $values]
+    set ugf [value $text amp_ugf $where $values]
+    set psrr [value $text amp_psrr_1k $where $values]
+    set level [value $text amp_out_level $where_level $values]
+    set sig [value $text amp_vos_sigma $where_sigma $values]
+
+    set bg [sizes]
+    set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set kitname [expr {[info exists ::env(KIT)] ? $::env(KIT) : "ihp-sg13g2"}]
+    spice::kit $pdkroot $kitname
+    set kit [sigma::kit $pdkroot $kitname]
+    set run [file join $outdir run]
+    set op [op $run $bg $level]
+    set tran [psrr_tran $run $bg $level]
+
+    set gin [lindex [dict get $op in] 0]
+    set wl {apply {{bg key} { expr {[dict get $bg ${key}_w] * [dict get $bg ${key}_l] * [dict get $bg ${key}_series]} }}}
+    set parts [list \
+        [list PMOS [{*}$wl $bg amp_in] $gin [lindex [dict get $op in] 3]] \
+        [list NMOS [{*}$wl $bg amp_sink] [dict get $op sink_gm] [dict get $op isink]] \
+        [list PMOS [{*}$wl $bg amp_load] [lindex [dict get $op load] 0] [lindex [dict get $op load] 3]]]
+    set shand [sigma_hand $kit $parts $gin]
+    lassign [sigma::range $samples] lo hi
+
+    set results [list \
+        [within_db "DC gain" $gain [gain_hand $op] $ampcheck::gain_db] \
+        [within_ratio "unity-gain frequency" $ugf [ugf_hand $gin [dict get $bg pg_cap]] $ampcheck::ugf_lo $ampcheck::ugf_hi kHz] \
+        [within_db "supply rejection at 1 kHz" $psrr $tran $ampcheck::psrr_db] \
+        [within_ratio "offset sigma ($samples samples)" $sig $shand $lo $hi uV]]
+    file mkdir $outdir
+    set lines {}
+    set bad 0
+    foreach r $results {
+        lassign $r verdict line
+        lappend lines "ampcheck: $verdict $line"
+        if {$verdict ne "held"} { incr bad }
+    }
+    set f [open [file join $outdir check.txt] w]
+    puts $f [join $lines \n]
+    close $f
+    puts [join $lines \n]
+    if {$bad} { return 1 }
+    set f [open [file join $outdir amp_routes.md] w]
+    puts $f [table $results $op $gin $shand $lo $hi $level]
+    close $f
+    return 0
+}
+
+proc ampcheck::table {results op gin shand lo hi level} {
+    variable where
+    set out "# Core amplifier: second routes (checks/ampcheck.tcl)\n\n"
+    append out "Schematic figures of the bench amp at $where against a hand calculation or a second simulation of checks/ampcheck.tcl's own decks (output held at $level V, the bench's level).\n\n"
+    append out "| comparison | verdict | figures |\n|---|---|---|\n"
+    foreach r $results {
+        lassign $r verdict line
+        set name [lindex [split $line :] 0]
+        append out "| $name | $verdict | [string trim [join [lrange [split $line :] 1 end] :]] |\n"
+    }
+    append out "\nInput gm [format %.3f [expr {1e6 * $gin}]] uS; sink stack as one device gm [format %.3f [expr {1e6 * [dict get $op sink_gm]}]] uS at [format %.3f [expr {1e6 * [dict get $op isink]}]] uA; load gm [format %.3f [expr {1e6 * [lindex [dict get $op load] 0]}]] uS; Pelgrom sum [format %.1f $shand] uV, chi-square range [format %.3f $lo] to [format %.3f $hi].\n"
+    return $out
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 2} { puts "usage: tclsh checks/ampcheck.tcl VALUES OUTDIR"; exit 1 }
+    if {[catch {ampcheck::main {*}$::argv} rc]} {
+        puts "ampcheck: $rc"
+        exit 1
+    }
+    exit $rc
+}
