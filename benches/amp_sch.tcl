@@ -137,6 +137,9 @@ set text "* Conditions
 * - cmrr_1k_db and psrr_1k_db: the differential gain at 1 kHz over the gain from the
 *   common mode (VCM ac 1, which moves INP and, through CFB, INN) and from VDD (VDD ac 1).
 * - out_v and ibranch_ua: the output level and the branch current that set it.
+* - fold_v: the output side's folding node (the sinks' drain), v(x1.F2), which must sit
+*   above the sink stack's saturation voltage and below INP's gate plus the input
+*   device's threshold.
 .options reltol=1e-5
 .param vcm=$vcm_default
 .control
@@ -146,10 +149,12 @@ let vos_uv = 1e6*(v(inp)-v(inn))
 let idd_ua = -1e6*i(vdd)
 let out_v = v(out)
 let ibranch_ua = 1e6*i(vam)
+let fold_v = v(x1.F2)
 print vos_uv
 print idd_ua
 print out_v
 print ibranch_ua
+print fold_v
 alter @vid\[acmag\]=1
 ac dec 20 $f_gain 100meg
 meas ac gain_db find vdb(out) at=$f_gain

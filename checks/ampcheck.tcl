@@ -27,13 +27,15 @@ source [file join $::ampcheck_root checks sigma.tcl]
 
 namespace eval ampcheck {
     variable root $::ampcheck_root
-    # the bench run that is compared, and its conditions
+    # the bench runs that are compared: tt at 27 degC, common mode 0.70 V,
+    # both supply ends for the gain, 3.0 V for the rest; the mismatch
+    # samples ran at tt's own supply
     variable corner tt
     variable temp 27
-    variable vdd 3.0
     variable vcm 0.70
-    variable where "tt vcm=0.7 vdd=3.0"
-    variable where_level "tt vdd=3.0"
+    variable supplies {3.0 3.6}
+    variable vdd_mc 3.3
+    variable samples 40
     variable where_sigma "tt, sigma of 40 samples"
     # tolerances: each catches a factor of 2 (6 dB) or a swapped sign
     variable gain_db 3.0
@@ -41,7 +43,8 @@ namespace eval ampcheck {
     variable ugf_hi 1.25
     variable psrr_db 1.5
     variable ripple 10e-3
-    variable samples 40
+    # the output's step for the avalanche conductance
+    variable dv 10e-3
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
@@ -91,13 +94,15 @@ proc ampcheck::parallel {a b} { return [expr {$a * $b / ($a + $b)}] }
 
 # DC gain in dB: gm of the input times the output node's resistance, the
 # NMOS side (the sink stack and the input's ro under the cascode) in
-# parallel with the PMOS side (the load under its cascode)
+# parallel with the PMOS side (the load under its cascode) and with the
+# cascodes' avalanche conductance gavl
 proc ampcheck::gain_hand {op} {
     set rsink [stack_r [dict get $op sink]]
     set rfold [parallel $rsink [expr {1.0 / [lindex [dict get $op in] 2]}]]
     set rdown [stack_r [list [list 0 0 [expr {1.0 / $rfold}]] [dict get $op casn]]]
     set rup [stack_r [list [dict get $op load] [dict get $op casp]]]
-    return [expr {20 * log10([lindex [dict get $op in] 0] * [parallel $rdown $rup])}]
+    set g [expr {1.0 / $rdown + 1.0 / $rup + [dict get $op gavl]}]
+    return [expr {20 * log10([lindex [dict get $op in] 0] / $g)}]
 }
 
 # Unity-gain frequency in kHz: gm / (2 pi C)
@@ -160,9 +165,9 @@ proc ampcheck::deck {title bg level vddline analysis} {
 
 # Operating point: dict of devices -> {gm gmb gds ids}, sink -> list of the
 # stack's devices bottom up, and the equivalent long device's gm
-proc ampcheck::op {dir bg level} {
+proc ampcheck::op {dir bg level vdd} {
     variable temp
-    variable vdd
+    variable vcm
     set names {in xm2 pmos casn xmcn2 nmos casp xmcp2 pmos load xml2 pmos}
     set n [dict get $bg amp_sink_series]
     set a [spice::control]
@@ -174,10 +179,26 @@ proc ampcheck::op {dir bg level} {
     for {set k 1} {$k <= $n} {incr k} {
         foreach p {gm gmb gds ids} { append a "let s${k}_$p = @n.x1.xms2_$k.nsg13_hv_nmos\[$p\]\n"; lappend printed s${k}_$p }
     }
-    append a "print [join $printed { }]\n.endc\n.end\n"
+    append a "print [join $printed { }]\n"
+    # the cascodes' avalanche currents (drain to bulk) with the output
+    # 10 mV either side: their slope is a conductance that gds leaves out
+    variable dv
+    foreach {tag v} [list lo [expr {$level - $vcm - $dv}] hi [expr {$level - $vcm + $dv}]] {
+        append a "alter vlev = $v\nop\necho @ $tag\n"
+        append a "let casn_iavl = @n.x1.xmcn2.nsg13_hv_nmos\[iavl\]\nlet casp_iavl = @n.x1.xmcp2.nsg13_hv_pmos\[iavl\]\n"
+        append a "print casn_iavl casp_iavl\n"
+    }
+    append a ".endc\n.end\n"
     set text [spice::run $dir ampcheck_op [deck "bg_amp operating point (checks/ampcheck.tcl)" $bg $level "VDD vdd 0 $vdd" $a]]
     set b [spice::blocks $text ampcheck_op]
     set out [dict create]
+    set gavl 0.0
+    foreach name {casn_iavl casp_iavl} {
+        set lo [lindex [spice::get $b lo $name ampcheck_op] 0]
+        set hi [lindex [spice::get $b hi $name ampcheck_op] 0]
+        set gavl [expr {$gavl + abs($hi - $lo) / (2 * $dv)}]
+    }
+    dict set out gavl $gavl
     foreach {key inst kind} $names {
         lassign [spice::get $b op [lmap p {gm gmb gds ids} {string cat ${key}_ $p}] ampcheck_op] gm gmb gds ids
         dict set out $key [list [expr {abs($gm)}] [expr {abs($gmb)}] [expr {abs($gds)}] [expr {abs($ids)}]]
@@ -203,9 +224,8 @@ proc ampcheck::op {dir bg level} {
 
 # The 1 kHz rejection from a transient: 10 mV of ripple on VDD, the
 # amplifier in unity feedback; the output's ripple is ripple / PSRR
-proc ampcheck::psrr_tran {dir bg level} {
+proc ampcheck::psrr_tran {dir bg level vdd} {
     variable temp
-    variable vdd
     variable ripple
     set a ".options reltol=1e-7 abstol=1e-15 vntol=1e-12\n[spice::control]option temp=$temp\n"
     append a "tran 1u 5m 0 1u\nmeas tran hi max v(out) from=3m to=5m\nmeas tran lo min v(out) from=3m to=5m\n"
@@ -221,16 +241,20 @@ proc ampcheck::psrr_tran {dir bg level} {
 
 proc ampcheck::main {values outdir} {
     variable root
-    variable where
-    variable where_level
+    variable supplies
+    variable vdd_mc
     variable where_sigma
     variable samples
     if {![file exists $values]} { error "no $values (run signoff run signoff/bandgap.toml first)" }
     set text [pending::slurp $values]
-    set gain [value $text amp_gain $where $values]
-    set ugf [value $text amp_ugf $where $values]
-    set psrr [value $text amp_psrr_1k $where $values]
-    set level [value $text amp_out_level $where_level $values]
+    set bench [dict create]
+    foreach v $supplies {
+        dict set bench $v gain [value $text amp_gain "tt vcm=0.7 vdd=$v" $values]
+        dict set bench $v level [value $text amp_out_level "tt vdd=$v" $values]
+    }
+    set v0 [lindex $supplies 0]
+    set ugf [value $text amp_ugf "tt vcm=0.7 vdd=$v0" $values]
+    set psrr [value $text amp_psrr_1k "tt vcm=0.7 vdd=$v0" $values]
     set sig [value $text amp_vos_sigma $where_sigma $values]
 
     set bg [sizes]
@@ -239,23 +263,34 @@ proc ampcheck::main {values outdir} {
     spice::kit $pdkroot $kitname
     set kit [sigma::kit $pdkroot $kitname]
     set run [file join $outdir run]
-    set op [op $run $bg $level]
-    set tran [psrr_tran $run $bg $level]
+    set results {}
+    set ops [dict create]
+    foreach v $supplies {
+        set op [op [file join $run vdd$v] $bg [dict get $bench $v level] $v]
+        dict set ops $v $op
+        lappend results [within_db "DC gain at $v V" [dict get $bench $v gain] [gain_hand $op] $ampcheck::gain_db]
+    }
+    set op0 [dict get $ops $v0]
+    set gin [lindex [dict get $op0 in] 0]
+    lappend results [within_ratio "unity-gain frequency at $v0 V" $ugf [ugf_hand $gin [dict get $bg pg_cap]] $ampcheck::ugf_lo $ampcheck::ugf_hi kHz]
+    lappend results [within_db "supply rejection at 1 kHz, $v0 V" $psrr \
+        [psrr_tran [file join $run tran] $bg [dict get $bench $v0 level] $v0] $ampcheck::psrr_db]
 
-    set gin [lindex [dict get $op in] 0]
+    # the samples ran at tt's supply: the mirror's gate level there, between
+    # the bench's levels at the two supply ends, which follow VDD
+    lassign $supplies va vb
+    set lmc [expr {[dict get $bench $va level] + ([dict get $bench $vb level] - [dict get $bench $va level]) * ($vdd_mc - $va) / ($vb - $va)}]
+    set opm [op [file join $run vdd$vdd_mc] $bg $lmc $vdd_mc]
+    set gm_mc [lindex [dict get $opm in] 0]
     set wl {apply {{bg key} { expr {[dict get $bg ${key}_w] * [dict get $bg ${key}_l] * [dict get $bg ${key}_series]} }}}
     set parts [list \
-        [list PMOS [{*}$wl $bg amp_in] $gin [lindex [dict get $op in] 3]] \
-        [list NMOS [{*}$wl $bg amp_sink] [dict get $op sink_gm] [dict get $op isink]] \
-        [list PMOS [{*}$wl $bg amp_load] [lindex [dict get $op load] 0] [lindex [dict get $op load] 3]]]
-    set shand [sigma_hand $kit $parts $gin]
+        [list PMOS [{*}$wl $bg amp_in] $gm_mc [lindex [dict get $opm in] 3]] \
+        [list NMOS [{*}$wl $bg amp_sink] [dict get $opm sink_gm] [dict get $opm isink]] \
+        [list PMOS [{*}$wl $bg amp_load] [lindex [dict get $opm load] 0] [lindex [dict get $opm load] 3]]]
+    set shand [sigma_hand $kit $parts $gm_mc]
     lassign [sigma::range $samples] lo hi
+    lappend results [within_ratio "offset sigma ($samples samples, $vdd_mc V)" $sig $shand $lo $hi uV]
 
-    set results [list \
-        [within_db "DC gain" $gain [gain_hand $op] $ampcheck::gain_db] \
-        [within_ratio "unity-gain frequency" $ugf [ugf_hand $gin [dict get $bg pg_cap]] $ampcheck::ugf_lo $ampcheck::ugf_hi kHz] \
-        [within_db "supply rejection at 1 kHz" $psrr $tran $ampcheck::psrr_db] \
-        [within_ratio "offset sigma ($samples samples)" $sig $shand $lo $hi uV]]
     file mkdir $outdir
     set lines {}
     set bad 0
@@ -270,22 +305,45 @@ proc ampcheck::main {values outdir} {
     puts [join $lines \n]
     if {$bad} { return 1 }
     set f [open [file join $outdir amp_routes.md] w]
-    puts $f [table $results $op $gin $shand $lo $hi $level]
+    puts $f [table $results $ops $opm $shand $lo $hi $bench $lmc]
     close $f
     return 0
 }
 
-proc ampcheck::table {results op gin shand lo hi level} {
-    variable where
+proc ampcheck::table {results ops opm shand lo hi bench lmc} {
+    variable supplies
+    variable vdd_mc
+    variable dv
     set out "# Core amplifier: second routes (checks/ampcheck.tcl)\n\n"
-    append out "Schematic figures of the bench amp at $where against a hand calculation or a second simulation of checks/ampcheck.tcl's own decks (output held at $level V, the bench's level).\n\n"
+    append out "Schematic figures of the bench amp at tt, 27 degC, common mode 0.70 V (values.csv of signoff run signoff/bandgap.toml) beside a hand calculation from the operating point of checks/ampcheck.tcl's own decks or a second simulation. The decks hold the output at the bench's level for each supply.\n\n"
     append out "| comparison | verdict | figures |\n|---|---|---|\n"
     foreach r $results {
         lassign $r verdict line
-        set name [lindex [split $line :] 0]
-        append out "| $name | $verdict | [string trim [join [lrange [split $line :] 1 end] :]] |\n"
+        set i [string first ": " $line]
+        append out "| [string range $line 0 [expr {$i - 1}]] | $verdict | [string range $line [expr {$i + 2}] end] |\n"
     }
-    append out "\nInput gm [format %.3f [expr {1e6 * $gin}]] uS; sink stack as one device gm [format %.3f [expr {1e6 * [dict get $op sink_gm]}]] uS at [format %.3f [expr {1e6 * [dict get $op isink]}]] uA; load gm [format %.3f [expr {1e6 * [lindex [dict get $op load] 0]}]] uS; Pelgrom sum [format %.1f $shand] uV, chi-square range [format %.3f $lo] to [format %.3f $hi].\n"
+    append out "\n| operating point | [join [concat $supplies $vdd_mc] { V | }] V |\n|---|[string repeat ---| [expr {[llength $supplies] + 1}]]\n"
+    set all [dict merge $ops [dict create $vdd_mc $opm]]
+    set levels [dict create]
+    foreach v $supplies { dict set levels $v [dict get $bench $v level] }
+    dict set levels $vdd_mc $lmc
+    foreach {label expr} {
+        "output level, V" {format %.4f [dict get $levels $v]}
+        "input gm, uS" {format %.3f [expr {1e6 * [lindex [dict get $op in] 0]}]}
+        "sink stack as one device: gm, uS" {format %.3f [expr {1e6 * [dict get $op sink_gm]}]}
+        "sink current, uA" {format %.3f [expr {1e6 * [dict get $op isink]}]}
+        "load gm, uS" {format %.3f [expr {1e6 * [lindex [dict get $op load] 0]}]}
+        "NMOS cascode gds, nS" {format %.3f [expr {1e9 * [lindex [dict get $op casn] 2]}]}
+        "cascodes' avalanche conductance, nS" {format %.4f [expr {1e9 * [dict get $op gavl]}]}
+    } {
+        set cells {}
+        foreach v [dict keys $all] {
+            set op [dict get $all $v]
+            lappend cells [eval $expr]
+        }
+        append out "| $label | [join $cells { | }] |\n"
+    }
+    append out "\nThe avalanche conductance is the slope of the two cascodes' drain-to-bulk avalanche current (PSP's iavl) with the output moved [expr {1e3 * $dv}] mV either side. The offset sigma's Pelgrom sum is [format %.1f $shand] uV from the [lindex [dict keys $all] end] V operating point; the chi-square range of a sample sigma to the true one is [format %.3f $lo] to [format %.3f $hi] (95 %).\n"
     return $out
 }
 

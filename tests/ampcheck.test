@@ -94,9 +94,17 @@ test ampcheck-gain-hand {gm times the parallel of the NMOS and PMOS sides} -body
     # ro 1e8: 1e8 + 5e8 + 2e-5 * 1e8 * 5e8 = 1.0006e12; load ro 1e8 under a
     # cascode of gm 2e-5, ro 1e8: 2e8 + 2e-5 * 1e16 = 2.002e11
     set op [dict create in {3e-5 0 1e-9 2e-6} sink {{1e-5 0 1e-9}} casn {2e-5 0 1e-8 1e-6} \
-        load {5e-6 0 1e-8 1e-6} casp {2e-5 0 1e-8 1e-6}]
+        load {5e-6 0 1e-8 1e-6} casp {2e-5 0 1e-8 1e-6} gavl 0]
     set r [expr {1.0006e12 * 2.002e11 / (1.0006e12 + 2.002e11)}]
     expr {abs([ampcheck::gain_hand $op] - 20 * log10(3e-5 * $r)) < 1e-9}
+} -result 1
+
+test ampcheck-gain-hand-avalanche {the cascodes' avalanche conductance adds to the output node's} -body {
+    # the same node with 1 nS of avalanche conductance beside it
+    set op [dict create in {3e-5 0 1e-9 2e-6} sink {{1e-5 0 1e-9}} casn {2e-5 0 1e-8 1e-6} \
+        load {5e-6 0 1e-8 1e-6} casp {2e-5 0 1e-8 1e-6} gavl 1e-9]
+    set g [expr {1 / 1.0006e12 + 1 / 2.002e11 + 1e-9}]
+    expr {abs([ampcheck::gain_hand $op] - 20 * log10(3e-5 / $g)) < 1e-9}
 } -result 1
 
 test ampcheck-ugf-hand {gm / (2 pi C) in kHz} -body {
