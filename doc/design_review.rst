@@ -166,9 +166,9 @@ plan are listed in the table below.
        fault ``bgok_stuck_high`` is planted. Not built yet
        (``unbuilt:startup``, ``unbuilt:bgok_stuck_high``).
      - None yet. The ``startup`` and ``startup_slow`` benches will carry it
-       (``unbuilt:bandgap.startup_bgok``, ``unbuilt:bandgap.bgok_false``,
-       ``unbuilt:bandgap.startup_slow``,
-       ``unbuilt:bandgap.bgok_false_slow``).
+       (``bandgap:spec:startup_bgok``, ``bandgap:spec:bgok_false``,
+       ``bandgap:spec:startup_slow``,
+       ``bandgap:spec:bgok_false_slow``).
    * - DR9
      - The paper's topology reports 41 dB at 1 kHz in its worst case,
        against the 50 dB row. Because the RC filter's pole must sit near
@@ -181,7 +181,7 @@ plan are listed in the table below.
        built yet (``unbuilt:bandgap``, ``unbuilt:vbg_buffer``).
      - For the budget only: ``sizing-check-psrr_1k`` in tests/sizing.test.
        None yet for the circuits. The ``psrr`` bench will carry them
-       (``unbuilt:bandgap.psrr_1k``).
+       (``bandgap:spec:psrr_1k``).
    * - DR10
      - The sign-off time was counted in runs. The 50 MHz ripple over 5 τ is
        ≈ 40 k points, or ≈ 7 min a corner, and 896 trim operating points
@@ -234,11 +234,17 @@ plan are listed in the table below.
        the fast-charge path is switched off once BGOK is high. The branch
        table in ``sizing/bandgap.tcl`` gives 78.9 µA at tt and 95.2 µA at
        ff_bcs_3v6_hot and 125 °C, against 170 µA by design
-       (``doc/bandgap/sizing.md`` section 9). The block is not built yet
-       (``unbuilt:bandgap``).
-     - For the budget only: ``sizing-check-idd_ffhot`` in
-       tests/sizing.test. None yet for the block. The ``load`` bench will
-       carry it (``unbuilt:bandgap.idd_loaded``).
+       (``doc/bandgap/sizing.md`` section 9). The core amplifier is drawn
+       with its tail fed at IBIAS and draws at most 7.99 µA on the
+       schematic against its line of 8.743 µA at ff_bcs_3v6_hot
+       (``doc/bandgap/amplifier.md`` section 5). The rest of the block is
+       not built yet (``unbuilt:bandgap``).
+     - For the budget: ``sizing-check-idd_ffhot`` in tests/sizing.test.
+       For the amplifier: the row ``amp_idd`` of ``signoff/bandgap.toml``
+       at every corner and both supply ends, with
+       ``sizing-amp-idd-row`` holding its limit to the table's line. None
+       yet for the block. The ``load`` bench will carry it
+       (``bandgap:spec:idd_loaded``).
 
 2. Second review (S1–S5)
 ========================
@@ -379,16 +385,22 @@ are listed in the table below.
      - The input-referred σ(Vos) is held to ≤ 0.5 mV for the core
        amplifier, folding devices included, and to ≤ 1 mV for the buffer,
        by area (≈ 2 500 µm² laid out) or by chopping.
-       ``sizing/bandgap.tcl`` carries the offset budget, 0.384 mV for the
-       core amplifier and 0.858 mV for the buffer. The constant error they
+       ``sizing/bandgap.tcl`` carries the offset budget, 0.383 mV for the
+       core amplifier and 0.863 mV for the buffer. The constant error they
        leave (σ 2.51 mV at VBG) gives 25.4 ppm/°C at 3 σ after the VBG
-       trim (``doc/bandgap/sizing.md`` section 8). The amplifier and
-       buffer are not built yet (``unbuilt:amplifier``,
-       ``unbuilt:vbg_buffer``).
+       trim (``doc/bandgap/sizing.md`` section 8). The core amplifier
+       is drawn: 332 µV over 40 samples on the schematic, against a
+       Pelgrom sum of 348 µV at its operating point
+       (``doc/bandgap/amplifier.md`` section 6). The buffer is not built
+       yet (``unbuilt:vbg_buffer``).
      - For the budget: ``sizing-check-amp_sigma``,
        ``sizing-check-buf_sigma`` and ``sizing-mos-sigma`` (the kit's
-       samples against its coefficients) in tests/sizing.test. None yet
-       for the circuits. The 40-sample TC row will carry it
+       samples against its coefficients) in tests/sizing.test. For the
+       core amplifier: the row ``amp_vos_sigma`` of
+       ``signoff/bandgap.toml`` (≤ 500 µV over 40 samples) and its second
+       route in ``make ampcheck`` (inside the chi-square range), with the
+       limit cases of tests/ampcheck.test. None yet for the buffer, whose
+       part adds its row. The 40-sample TC row will carry both
        (``unbuilt:bandgap.vbg_tc_mc``).
    * - DR15
      - Two paths of 56 dB each, added in phase, give 50.0 dB before
@@ -410,7 +422,7 @@ are listed in the table below.
      - For the budget: ``sizing-check-psrr_1k``, ``sizing-check-psrr_1m``
        and ``sizing-check-follower`` in tests/sizing.test. None yet for the
        circuits. The ``psrr`` bench will carry it
-       (``unbuilt:bandgap.psrr_1k``, ``unbuilt:bandgap.psrr_1m``).
+       (``bandgap:spec:psrr_1k``, ``bandgap:spec:psrr_1m``).
    * - DR16
      - The VBG trim moves R2/R1 itself. A search on the faulted copy trims
        the extra R2 unit (≈ 14 mV of VBG) away and restores ≈ 8 ppm/°C.
@@ -603,8 +615,19 @@ is built yet, so only the sizing's budget covers DR20.
      - A bench source in series with the feedback sets the output at the
        mirror's gate level for the corner, through a DC-holding element
        of at least 100 times the output resistance (1e15 H read at
-       1 mHz). Not built yet (``unbuilt:amplifier``).
-     - None yet (``unbuilt:amplifier``).
+       1 mHz). The bench ``amp`` does so: a diode-connected copy of one
+       core leg carries the branch current dVBE / R1 of the corner, and
+       the series source holds the output at its gate level, 2.16 to
+       2.96 V over the corners and supplies. The least gain is 87.7 dB
+       (ff_wcs_3v0_cold, 3.6 V, 0.45 V) (``doc/bandgap/amplifier.md``
+       section 4).
+     - The row ``amp_gain`` of ``signoff/bandgap.toml`` (≥ 80 dB at every
+       corner, both supply ends, common mode 0.45, 0.70 and 0.95 V) on
+       the schematic; ``make ampcheck`` sets the gain at tt beside gm of
+       the input times the output resistance from the operating point
+       (within 0.01 dB at 3.0 and 3.6 V), with the limit cases of
+       tests/ampcheck.test; ``amp-bench-elements`` in tests/amp.test
+       holds the 1e15 H element and ``amp-bench-title`` the title line.
    * - DR20
      - A 330 µm² PMOS pair gives 0.35 mV, and a 200 µm² NMOS sink 0.70 mV
        times a gm ratio of 0.63–0.94, so 0.56–0.75 mV before the load
@@ -615,13 +638,15 @@ is built yet, so only the sizing's budget covers DR20.
        and load mirror at their gm ratios, sinks of ≈ 700 µm² or less
        folding current, about 5 000 µm² laid out. ``sizing/bandgap.tcl``
        takes a 400 µm² PMOS input pair and 700 µm² sinks of four
-       10 × 17.5 µm devices in series (gm ratio 0.32), raised by the 6 to
+       10 × 17.5 µm devices in series (gm ratio 0.31), raised by the 7 to
        9 % by which the kit's samples exceed its coefficients. That gives
-       0.384 mV at ff, 125 °C (``doc/bandgap/sizing.md`` section 8). The
-       amplifier is not built yet (``unbuilt:amplifier``).
+       0.383 mV at ff, 125 °C (``doc/bandgap/sizing.md`` section 8). The
+       amplifier as drawn gives 332 µV over 40 samples; its gate area is
+       3 439 µm² and the sizing's drawn estimate 8 481 µm²
+       (``doc/bandgap/amplifier.md`` sections 3 and 6).
      - For the sizing: ``sizing-check-amp_sigma`` and
-       ``sizing-mos-sigma`` in tests/sizing.test. None yet for the
-       amplifier (``unbuilt:amplifier``).
+       ``sizing-mos-sigma`` in tests/sizing.test. For the amplifier: the
+       row ``amp_vos_sigma`` and the sigma route of ``make ampcheck``.
    * - DR21
      - The gate node of the core mirror also drives the PTAT copy at full
        code, the ZTAT copy, the tail copies and the start-up detector,
@@ -631,9 +656,13 @@ is built yet, so only the sizing's budget covers DR20.
        the locked 50.
      - high (``psrr_1k``)
      - The amplifier and core benches load the node with every copy's gate
-       capacitance from ``sizing/``. Not built yet (``unbuilt:amplifier``,
-       ``unbuilt:bandgap``).
-     - None yet (``unbuilt:bandgap.psrr_1k``).
+       capacitance from ``sizing/``. The bench ``amp`` loads it with
+       ``bg(pg_cap)``, 3.35 pF for 374 mirror units, to VDD. The core
+       bench is not built yet (``unbuilt:bandgap``).
+     - For the amplifier: ``amp-bench-elements`` in tests/amp.test holds
+       the load at ``bg(pg_cap)``, and the unity-gain route of
+       ``make ampcheck`` reads it through gm / (2 pi C). None yet for the
+       core (``bandgap:spec:psrr_1k``).
    * - DR22
      - Signoff replaces the bench's copy of a cell and lets a bench probe
        inner nets, not insert a source. A break at an amplifier input
@@ -754,7 +783,7 @@ table below. Neither part is built yet, so no test or run covers them.
        compared with VBGC near 2.5 V, with hysteresis) and the detector,
        after a deglitch of a few µs, never a hold long enough to wait out
        a slow ramp. Not built yet (``unbuilt:startup``).
-     - None yet (``unbuilt:startup``, ``unbuilt:bandgap.bgok_false_slow``).
+     - None yet (``unbuilt:startup``, ``bandgap:spec:bgok_false_slow``).
    * - DR26
      - The buffer as sized (NMOS pair 40/4 µm, PMOS load 8/10 µm, follower
        20/2 µm) gives 54.8 dB (ss, −40 °C, 3.0 V) to 56.5 dB (ff, 125 °C,
@@ -766,7 +795,7 @@ table below. Neither part is built yet, so no test or run covers them.
        run). The buffer's own rejection of at least 60 dB at 1 kHz at both
        supply ends is a project row. Not built yet
        (``unbuilt:vbg_buffer``).
-     - None yet (``unbuilt:vbg_buffer``, ``unbuilt:bandgap.psrr_1k``).
+     - None yet (``unbuilt:vbg_buffer``, ``bandgap:spec:psrr_1k``).
 
 9. Sixth review, of main at b77fe89 (G1)
 ========================================

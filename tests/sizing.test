@@ -161,7 +161,7 @@ test sizing-amp-idd-row {the amplifier's supply-current row in signoff/bandgap.t
     expr {$max == $line ? 1 : "row $max, table $line"}
 } -result 1
 
-{VBE sigma of the mismatch samples against VT times the kit's area sigma} -body {
+test sizing-npn-sigma {VBE sigma of the mismatch samples against VT times the kit's area sigma} -body {
     set t [sizing_t::table]
     lassign [sigma::range 100] lo hi
     set out {}

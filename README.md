@@ -16,10 +16,15 @@ npn13G2 1:8 common-centroid array, each at three sizes, and
 contacted and strapped through metal to a label of its net. `make kitlvs`
 runs the kit's own KLayout LVS deck on every cell as a peer of sign-off's
 LVS, and `make rules` measures the margin of every cell to LU.b and to the
-wide-line spacing rules. Of the bandgap only the hand analysis is built:
-`sizing/bandgap.tcl` sets R2/R1, the unit counts, the three trims and the
-current, offset and supply rejection budgets from short ngspice runs of
-the kit, and writes `blocks/bandgap/sizes.tcl` (`doc/bandgap/sizing.md`).
+wide-line spacing rules. Of the bandgap the hand analysis and the core
+amplifier are built. `sizing/bandgap.tcl` sets R2/R1, the unit counts, the
+three trims and the current, offset and supply rejection budgets from
+short ngspice runs of the kit, and writes `blocks/bandgap/sizes.tcl`
+(`doc/bandgap/sizing.md`). The amplifier `bg_amp`, a folded cascode with
+an sg13_hv_pmos input pair, is an xschem schematic sized from that file;
+`signoff run signoff/bandgap.toml` holds it to its rows on the schematic
+at every corner and over 40 mismatch samples (`doc/bandgap/amplifier.md`).
+It has no layout yet.
 `signoff/pending` lists every part not built yet, together with the npn array's dVBE rows, which the
 kit's device model puts out of reach. It also lists two faults of the
 tools, each with a reason that starts with `tool:`: the kit's LVS deck
@@ -45,6 +50,9 @@ The main job and the tests are run from the repository's root.
     make rules      # LU.b and wide-line spacing margins of every listed cell
     make rules-kit  # the kit's DRC deck on the rule script's test cells
     make sizing     # the bandgap hand analysis, blocks/bandgap/sizes.tcl and the study deck
+    make blocks     # the bandgap cells' schematics typed out and their netlists, in build/
+    make signoff-bandgap  # signoff run signoff/bandgap.toml, then make ampcheck
+    make ampcheck   # the amplifier's bench figures of the last bandgap sign-off against their second routes
     make sizing-sweep  # the study deck's R2/R1 sweep against the hand analysis
     make test       # the tests, as .ci/run calls them
 
@@ -98,6 +106,16 @@ types out `sizing/ratio_sweep.spice` from it. Both are committed, and the
 tests check that they are current. `make sizing-sweep` runs the study
 deck and compares its R2/R1 of least box TC, branch current and VBG with
 the table.
+`make blocks` types out `blocks/bandgap/bg_amp.sch` into `build/blocks/`
+with `blocks/bandgap/bg_amp_sch.tcl` and netlists the committed schematic
+with `blocks/netlist.sh`, which reads `sizes.tcl` first because every size
+in the schematic is a `tcleval` of it; `make netlists` copies the netlist
+to `netlists/bg_amp.spice`. `signoff/bandgap.toml` compares both with the
+built ones. `make ampcheck` reads `build/signoff/bandgap/spec/values.csv`
+of the last bandgap sign-off and sets the amplifier's gain, unity-gain
+frequency, 1 kHz supply rejection and offset sigma at tt beside a hand
+calculation or a simulation of its own (`checks/ampcheck.tcl`); it runs no
+sign-off, so a run without those figures fails.
 `make edges` builds cells at the edges of every parameter range
 (`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs and the ring
 check on them.
@@ -251,11 +269,12 @@ The folders of the repository hold the following.
 | `flow/` | Make entry scripts: `make_cell.tcl` (builds listed cells in Magic), `list_cells.tcl` |
 | `cells/` | `primitives.tcl`, the cells that are signed off |
 | `sizing/` | `bandgap.tcl`, the bandgap hand analysis, with `spice.tcl`, its ngspice runner, and `ratio_sweep.tcl`, which types out and runs the study deck `ratio_sweep.spice` |
-| `blocks/bandgap/` | `sizes.tcl`, the bandgap's sizes and unit counts, written by `sizing/bandgap.tcl` |
-| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), `pexrc.tcl`, the wire resistor rows (`make pexrc`), `pending.tcl`, which reads the rows of both from `signoff/pending`, and `rules.py` with its reader `rules.tcl` (`make rules`) |
-| `netlists/` | generated LVS netlists in both forms, `.spice` and `.cdl`, committed (`make netlists`) |
-| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `pair.sch` and `npn_cc.sch` are written directly, not generated |
-| `signoff/` | `primitives.toml`, the locked `*.limits.toml`, `pending` |
+| `blocks/bandgap/` | `sizes.tcl`, the bandgap's sizes and unit counts, written by `sizing/bandgap.tcl`; `bg_amp.sch`, the core amplifier's schematic, typed out by `bg_amp_sch.tcl` |
+| `blocks/` | `netlist.sh`, which netlists a block cell's schematic as a subcircuit with its `sizes.tcl` read in |
+| `checks/` | the project's own layout checks: `ringcheck.tcl` (`make ringcheck`) and its library `rings.tcl`, `centroids.tcl` (`make centroids`), `ratios.tcl` (`make ratios`), `emitters.tcl` (`make emitters`), `kitlvs.tcl`, the reader of the kit LVS runs (`make kitlvs`), `pexrc.tcl`, the wire resistor rows (`make pexrc`), `pending.tcl`, which reads the rows of both from `signoff/pending`, `rules.py` with its reader `rules.tcl` (`make rules`), and `ampcheck.tcl`, the amplifier's second routes (`make ampcheck`) |
+| `netlists/` | generated LVS netlists of the primitives in both forms, `.spice` and `.cdl`, and the bandgap cells' schematic netlists, committed (`make netlists`) |
+| `benches/` | xschem benches and their netlister; `mirror_sch.tcl` and `rppd_sch.tcl` type out `mirror.sch` (with its cell symbols) and `rppd.sch` from the listed cells, with the pieces in `sch.tcl`; `amp_sch.tcl` types out `amp.sch` and `bg_amp_cell.sym` from `blocks/bandgap/sizes.tcl`; `pair.sch` and `npn_cc.sch` are written directly, not generated |
+| `signoff/` | `primitives.toml`, `bandgap.toml` (the bandgap's cells as they are drawn), the locked `*.limits.toml`, `pending` |
 | `tests/` | tcltest suites, `all.tcl` (runner), `verdict.tcl` (verdict against `signoff/pending`), `gap_grid.tcl` (the ring check's earlier grid closure search, the reference of its tests) and `ringbench.tcl` (the ring check's benchmark, `make ringbench`) |
 | `tests/cases/` | inputs the project writes for its tests (`edges/`, the parameter-edge cells, `ratios/`, extracted rppd netlists written directly, not generated, `emitters/`, a script that writes npn arrays with units moved or dropped, `kitlvs/`, netlists changed for the kit LVS fixtures and an rppd_s with more dummy bars, `rules/`, the generator of the rule script's test cells, their signoff configuration, and lines of the script for the reader's tests, and `sizing/`, a stand-in for ngspice that fails in each of the ways the sizing script must catch) |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by signoff (`ring_cut.tcl`, `ring_unstrapped.tcl`, `bar_short.patch`) |

@@ -23,6 +23,11 @@ written.
 Every figure below comes from the run of `make sizing` at commit 60de753
 (77 ngspice runs, about 20 s), and those of section 4 from
 `make sizing-sweep` at the same commit, unless a table says otherwise.
+Commit 2b4a9d4 added the amplifier's tail, cascode and bias devices to the
+design table and split each sink into four fingers of 2.5 µm; Tables 6, 9
+and 12 and the figures of sections 8 and 11 are from the run of
+`make sizing` at that commit, and every other figure was printed unchanged
+by it.
 The design choices (currents, device sizes, limits of the budgets) are the
 table at the top of the script.
 
@@ -136,11 +141,11 @@ locked corners is listed in Table 6.
 
 | corner (hbt, res) | error at 27 °C before the trim (mV) | box TC before (ppm/°C) | box TC after, worst (ppm/°C) |
 |---|---|---|---|
-| tt (typ, typ) | −0.94 | 8.93 | 33.03 |
-| ss_wcs_3v0_hot (wcs, wcs) | 5.22 | 17.95 | 33.57 |
-| ff_bcs_3v6_hot (bcs, bcs) | −5.12 | 17.37 | 34.49 |
-| sf_resbcs_hbtwcs_3v0_hot (wcs, bcs) | 10.07 | 33.79 | 32.73 |
-| fs_reswcs_hbtbcs_3v6_cold (bcs, wcs) | −9.78 | 32.66 | 33.30 |
+| tt (typ, typ) | −0.94 | 8.93 | 33.02 |
+| ss_wcs_3v0_hot (wcs, wcs) | 5.22 | 17.95 | 33.56 |
+| ff_bcs_3v6_hot (bcs, bcs) | −5.12 | 17.37 | 34.48 |
+| sf_resbcs_hbtwcs_3v0_hot (wcs, bcs) | 10.07 | 33.79 | 32.72 |
+| fs_reswcs_hbtbcs_3v6_cold (bcs, wcs) | −9.78 | 32.66 | 33.29 |
 
 The PTAT output is (nbase + code) / nref units of the core leg's unit, so
 an LSB under 1 % at the typical current needs about 100 units a leg. The
@@ -192,19 +197,20 @@ The input-referred sigma of the core amplifier counts the PMOS input pair,
 the NMOS folding sinks and the PMOS load at their gm ratios to the input,
 from the kit's A_VT and factuo coefficients over each device's W L and gm
 from operating points at tt, 27 °C and at ff, 125 °C. The kit's samples
-of the input device and the sink (400 each) lie 8.9 % and 6.3 % above that
+of the input device and the sink (400 each) lie 8.9 % and 6.9 % above that
 estimate, so the budget is raised by those factors. The sinks are stacks
-of four 10 × 17.5 µm devices, so their gm ratio stays near 0.32. The
-budget is listed in Table 9.
+of four 10 × 17.5 µm devices, so their gm ratio stays near 0.31. The
+budget is listed in Table 9. The amplifier as drawn, with its tail,
+cascodes and bias devices, is `doc/bandgap/amplifier.md`.
 
 | figure | core amplifier | buffer |
 |---|---|---|
 | input pair, a side | sg13_hv_pmos 80 / 5 µm, 8 fingers, 400 µm², 2 µA | sg13_hv_nmos 40 / 4 µm, 8 fingers, 160 µm², 2 µA |
-| sinks or load, a side | sg13_hv_nmos 10 / 70 µm (4 × 17.5), 700 µm², 3 µA | sg13_hv_pmos 8 / 10 µm, 80 µm², 2 µA |
+| sinks or load, a side | sg13_hv_nmos 10 / 70 µm (4 × 17.5, 4 fingers), 700 µm², 3 µA | sg13_hv_pmos 8 / 10 µm, 80 µm², 2 µA |
 | load, a side | sg13_hv_pmos 8 / 20 µm, 160 µm², 1 µA | |
 | gm of the input, tt / ff hot | 29.8 / 23.9 µS | |
-| gm ratio of sinks, load (tt) | 0.317, 0.151 | |
-| σ(Vos), tt / ff hot | 0.380 / 0.384 mV | 0.856 / 0.858 mV |
+| gm ratio of sinks, load (tt) | 0.312, 0.151 | |
+| σ(Vos), tt / ff hot | 0.380 / 0.383 mV | 0.860 / 0.863 mV |
 | design limit | 0.42 mV true sigma (DR20) | 1 mV |
 
 A constant error at VBG (the core offset times 6.16 and the buffer's
@@ -266,7 +272,7 @@ corner combinations. An NMOS pair of the input's size at 2 µA would leave
 its tail node 0.105 V above ground at the worst corner, against 0.3 V for
 the tail device, so the input pair is sg13_hv_pmos. Its VSG is least at
 ff, 125 °C (0.534 V). At 3.0 V it leaves the tail source 1.06 V above its
-0.3 V, and the fold node a window of 0.55 V between the input's VG + VTH
+0.3 V, and the fold node a window of 0.54 V between the input's VG + VTH
 and the sinks' saturation voltage.
 
 The gate load of the amplifier's output is 374 mirror units (core legs,
@@ -287,11 +293,14 @@ in Table 12.
 | rppd: R1, R2a, R2b, R3 and the filter | 10 967 |
 | MIM | 4 613 |
 | PTAT and ZTAT mirrors, 520 units, cascodes and switches as 0.25 more | 15 600 |
-| core amplifier | 5 928 |
+| core amplifier: pair, sinks, load, cascodes, tail and bias devices | 8 481 |
 | buffer | 1 260 |
-| total | 40 150 |
+| total | 42 703 |
 
-The estimate is 0.4 % over the 40 000 µm² of the stretch row `area`. The
+The estimate is 6.8 % over the 40 000 µm² of the stretch row `area`; the
+amplifier's count grew from 5 928 µm² when its tail, cascodes and bias
+devices were drawn (`doc/bandgap/amplifier.md`) and its sinks were split
+into four fingers of 2.5 µm to match their reference. The
 sizing's own check of it fails and stands in `signoff/pending` as
 `tests:sizing:sizing-check-area`, and the row itself waits for the layout.
 
