@@ -4,21 +4,8 @@
 # ============================================================================
 #   tclsh checks/ampcheck.tcl VALUES OUTDIR       (run by `make ampcheck`)
 # VALUES is spec/values.csv of the last `signoff run signoff/bandgap.toml`.
-# Its schematic figures of the bench amp at tt (3.0 V, common mode 0.70 V)
-# are set beside a hand calculation or a second simulation of this
-# script's own ngspice decks, which include netlists/bg_amp.spice:
-#   gain    the DC gain against gm of the input times the output resistance
-#           from the operating point's gm, gmb and gds of the output devices
-#   ugf     the unity-gain frequency against gm / (2 pi C) of the input at
-#           the stated load, bg(pg_cap)
-#   psrr    the 1 kHz supply rejection against a transient of the amplifier
-#           in unity feedback with 10 mV of 1 kHz ripple on VDD
-#   sigma   the 40-sample offset sigma against the Pelgrom sum of the pair,
-#           the sinks and the load at their gm ratios, inside the
-#           chi-square range of that many samples (the method of make sigma)
-# Lines go to stdout and OUTDIR/check.txt; OUTDIR/amp_routes.md is written
-# only when every comparison was made and held. A missing row, a garbled
-# value, an ngspice run that fails or prints no value: each fails.
+# The report OUTDIR/amp_routes.md is written only when every comparison
+# was made and held; the lines also go to OUTDIR/check.txt.
 
 package require csv
 set ::ampcheck_root [file dirname [file dirname [file normalize [info script]]]]

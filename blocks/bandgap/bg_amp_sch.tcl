@@ -3,24 +3,10 @@
 # Writes the core amplifier's schematic, blocks/bandgap/bg_amp.sch
 # ============================================================================
 #   tclsh blocks/bandgap/bg_amp_sch.tcl DIR   (blocks/bandgap holds the committed copy)
-# The schematic is typed out because its stacks repeat one device as many
-# times as blocks/bandgap/sizes.tcl says (amp_sink_series and the like).
-# Only those counts are read here: every width, length and finger count is
-# written as a tcleval of the bg array, which the netlisting reads from
-# sizes.tcl (blocks/netlist.sh), so a size is never typed twice.
-#
-# Folded cascode, single-ended output:
-#   IBIAS   the pin where the block's ZTAT copy sinks amp_iref; diode MBP
-#   MT      tail, amp_tail (amp_itail)
-#   M1, M2  sg13_hv_pmos input pair, amp_in; M1 at INP, M2 at INN
-#   MS1/2   folding sinks, amp_sink stacks, gates on VBN
-#   MCN1/2  NMOS cascodes, gates on VCN
-#   ML1/2   PMOS load, gates on LG (the drain of MCP1: a wide-swing mirror)
-#   MCP1/2  PMOS cascodes, gates on VCP
-#   MB1 MSR the sinks' reference: a copy of amp_iref into an amp_sref stack
-#   MB2 MDN the NMOS cascode gate: a copy into a diode of amp_vcn
-#   MB3 MDP the PMOS cascode gate: an amp_sref stack on VBN into a diode of amp_vcp
-# OUT falls when INN rises: INN is the inverting input.
+# The stacks repeat one device as many times as sizes.tcl counts, so the
+# schematic is typed out. Only those counts are read here; every width,
+# length and finger count is written as a tcleval of the bg array, which
+# blocks/netlist.sh reads from sizes.tcl before xschem netlists it.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set dir [lindex $argv 0]

@@ -52,6 +52,8 @@ the built ones (`[[rebuilt]]`). The sizes come from `sizing/bandgap.tcl`
 
 ## 2. Ports
 
+The cell's pins are listed in the subcircuit's order.
+
 | pin | direction | function |
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
@@ -124,8 +126,9 @@ part 3 and at the VBG pin in part 5.
 Project rows of `signoff/bandgap.toml`, binding at every corner on the
 schematic now and on the extraction once the layout exists. Every figure
 below is from `signoff run signoff/bandgap.toml` on the schematic at
-commit f85407f; the rows' own items stand in `signoff/pending` until the
-layout exists ("layout in a later part").
+commit f85407f, and the run of `.ci/run` on a fresh clone at e47d6a7
+printed the same values; the rows' own items stand in `signoff/pending`
+until the layout exists ("layout in a later part").
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
@@ -183,6 +186,8 @@ within 0.01 dB at both supply ends (section 7).
 
 ## 6. Offset against the sizing's budget
 
+The offset sigma is set beside the budget it was sized for below.
+
 | figure | value | source |
 |---|---|---|
 | design limit, true sigma (DR20) | 0.42 mV | `amp_sigma_max` of `sizing/bandgap.tcl` |
@@ -204,7 +209,8 @@ each beside a hand calculation from the operating point of its own decks
 (which include `netlists/bg_amp.spice` with the output held at the bench's
 level) or a second simulation. Each limit catches a factor of 2 or a
 swapped sign, and `tests/ampcheck.test` holds a case just past each one.
-The run at commit f85407f:
+The run at commit f85407f gave the figures below, and the run of
+`.ci/run` at e47d6a7 printed the same lines.
 
 | comparison | bench | second route | limit |
 |---|---|---|---|
