@@ -75,29 +75,31 @@ foreach {pin sym} {VDD iopin VSUB iopin INP ipin INN ipin OUT opin IBIAS iopin} 
     incr y 40
 }
 
-# bias: reference diode and its copies (top row, PMOS from VDD)
-append sch [mos MBP amp_ref 0 -600 IBIAS IBIAS VDD VDD]
-append sch [mos MB1 amp_ref 300 -600 VBN IBIAS VDD VDD]
-append sch [mos MB2 amp_ref 600 -600 VCN IBIAS VDD VDD]
-append sch [mos MDP amp_vcp 900 -600 VCP VCP VDD VDD]
-# tail and input pair
-append sch [mos MT amp_tail 1300 -600 TAIL IBIAS VDD VDD]
-append sch [mos M1 amp_in 1200 -350 F1 INP TAIL VDD]
-append sch [mos M2 amp_in 1500 -350 F2 INN TAIL VDD]
-# PMOS load and cascodes
-append sch [mos ML1 amp_load 1900 -600 P1 LG VDD VDD]
-append sch [mos ML2 amp_load 2200 -600 P2 LG VDD VDD]
-append sch [mos MCP1 amp_casp 1900 -350 LG VCP P1 VDD]
-append sch [mos MCP2 amp_casp 2200 -350 OUT VCP P2 VDD]
-# NMOS cascodes
-append sch [mos MCN1 amp_casn 1900 -50 LG VCN F1 VSUB]
-append sch [mos MCN2 amp_casn 2200 -50 OUT VCN F2 VSUB]
-# folding sinks and the bias stacks (bottom rows, NMOS to VSUB)
-append sch [stack MS1 amp_sink 1900 700 F1 VBN VSUB VSUB]
-append sch [stack MS2 amp_sink 2200 700 F2 VBN VSUB VSUB]
-append sch [stack MSR amp_sref 300 700 VBN VBN VSUB VSUB]
-append sch [stack MDN amp_vcn 600 700 VCN VCN VSUB VSUB]
-append sch [stack MB3 amp_sref 900 700 VCP VBN VSUB VSUB]
+# devices: bias, tail and pair, PMOS load and cascodes, NMOS cascodes,
+# then the stacks to VSUB; each column runs down from its drain
+set devices {
+    MBP   amp_ref     0  -600  IBIAS  IBIAS  VDD   VDD
+    MB1   amp_ref   300  -600  VBN    IBIAS  VDD   VDD
+    MB2   amp_ref   600  -600  VCN    IBIAS  VDD   VDD
+    MDP   amp_vcp   900  -600  VCP    VCP    VDD   VDD
+    MT    amp_tail 1300  -600  TAIL   IBIAS  VDD   VDD
+    M1    amp_in   1200  -350  F1     INP    TAIL  VDD
+    M2    amp_in   1500  -350  F2     INN    TAIL  VDD
+    ML1   amp_load 1900  -600  P1     LG     VDD   VDD
+    ML2   amp_load 2200  -600  P2     LG     VDD   VDD
+    MCP1  amp_casp 1900  -350  LG     VCP    P1    VDD
+    MCP2  amp_casp 2200  -350  OUT    VCP    P2    VDD
+    MCN1  amp_casn 1900   -50  LG     VCN    F1    VSUB
+    MCN2  amp_casn 2200   -50  OUT    VCN    F2    VSUB
+    MS1   amp_sink 1900   700  F1     VBN    VSUB  VSUB
+    MS2   amp_sink 2200   700  F2     VBN    VSUB  VSUB
+    MSR   amp_sref  300   700  VBN    VBN    VSUB  VSUB
+    MDN   amp_vcn   600   700  VCN    VCN    VSUB  VSUB
+    MB3   amp_sref  900   700  VCP    VBN    VSUB  VSUB
+}
+foreach {name key x y d g s b} $devices {
+    append sch [stack $name $key $x $y $d $g $s $b]
+}
 
 file mkdir $dir
 set f [open [file join $dir bg_amp.sch] w]
