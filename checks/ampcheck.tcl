@@ -23,7 +23,6 @@ namespace eval ampcheck {
     variable supplies {3.0 3.6}
     variable vdd_mc 3.3
     variable samples 40
-    variable where_sigma "tt, sigma of 40 samples"
     # tolerances: each catches a factor of 2 (6 dB) or a swapped sign
     variable gain_db 3.0
     variable ugf_lo 0.6
@@ -32,7 +31,6 @@ namespace eval ampcheck {
     variable ripple 10e-3
     # the output's step for the avalanche conductance
     variable dv 10e-3
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 # ---- Signoff's figures -----------------------------------------------------
@@ -40,7 +38,7 @@ namespace eval ampcheck {
 # The schematic value of ROW at WHERE in values.csv text: exactly one line,
 # a number. Anything else is an error that names the row.
 proc ampcheck::value {text row where path} {
-    variable number
+    set number $spice::number
     set found {}
     set n 0
     foreach line [split $text \n] {
@@ -230,7 +228,6 @@ proc ampcheck::main {values outdir} {
     variable root
     variable supplies
     variable vdd_mc
-    variable where_sigma
     variable samples
     if {![file exists $values]} { error "no $values (run signoff run signoff/bandgap.toml first)" }
     set text [pending::slurp $values]
@@ -242,7 +239,7 @@ proc ampcheck::main {values outdir} {
     set v0 [lindex $supplies 0]
     set ugf [value $text amp_ugf "tt vcm=0.7 vdd=$v0" $values]
     set psrr [value $text amp_psrr_1k "tt vcm=0.7 vdd=$v0" $values]
-    set sig [value $text amp_vos_sigma $where_sigma $values]
+    set sig [value $text amp_vos_sigma "tt, sigma of $samples samples" $values]
 
     set bg [sizes]
     set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]

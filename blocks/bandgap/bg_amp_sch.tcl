@@ -12,15 +12,13 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set dir [lindex $argv 0]
 if {$dir eq ""} { error "usage: tclsh blocks/bandgap/bg_amp_sch.tcl DIR" }
 source [file join $root blocks bandgap sizes.tcl]
+source [file join $root benches sch.tcl]
 set generator blocks/bandgap/bg_amp_sch.tcl
 
 # ---- Pieces ------------------------------------------------------------------
 
-proc comp {sym x y rot flip attrs} { return "C {$sym} $x $y $rot $flip {$attrs}\n" }
 proc wire {x1 y1 x2 y2 net} { return "N $x1 $y1 $x2 $y2 {lab=$net}\n" }
-proc label {x y net flip} {
-    return [comp devices/lab_pin.sym $x $y 0 $flip "name=l[incr ::nlabel] sig_type=std_logic lab=$net"]
-}
+proc label {x y net flip} { return [sch::label l[incr ::nlabel] $x $y $net $flip] }
 
 # One kit MOS at (x, y) with a short wire and a label on each pin. The size
 # attributes are tcleval()s of bg(KEY_w), bg(KEY_l) and bg(KEY_ng).
@@ -32,7 +30,7 @@ proc mos {name key x y d g s b} {
     # PMOS: source up, drain down; NMOS: drain up, source down
     set dy [expr {$kind eq "pmos" ? 30 : -30}]
     set attrs "name=$name w=\"tcleval(\$bg(${key}_w)u)\" l=\"tcleval(\$bg(${key}_l)u)\" ng=\"tcleval(\$bg(${key}_ng))\" m=1 model=$model spiceprefix=X"
-    set out [comp $sym $x $y 0 0 $attrs]
+    set out [sch::component $sym $x $y 0 0 $attrs]
     set xd [expr {$x + 20}]
     append out [wire $xd [expr {$y + $dy}] $xd [expr {$y + 2 * $dy}] $d] [label $xd [expr {$y + 2 * $dy}] $d 1]
     append out [wire $xd [expr {$y - $dy}] $xd [expr {$y - 2 * $dy}] $s] [label $xd [expr {$y - 2 * $dy}] $s 1]
@@ -71,7 +69,7 @@ append sch "T {IBIAS sinks bg(amp_iref) out of the cell. INN is the inverting in
 # pins, in the subcircuit's port order
 set y -760
 foreach {pin sym} {VDD iopin VSUB iopin INP ipin INN ipin OUT opin IBIAS iopin} {
-    append sch [comp devices/$sym.sym -400 $y 0 0 "name=p[incr ::nlabel] lab=$pin"]
+    append sch [sch::component devices/$sym.sym -400 $y 0 0 "name=p[incr ::nlabel] lab=$pin"]
     incr y 40
 }
 
