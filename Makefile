@@ -69,7 +69,7 @@ BLOCK_CELLS := bg_amp
 BLOCK_SIZES := blocks/bandgap/sizes.tcl
 blocks: $(BLOCK_CELLS:%=build/blocks/%.sch) $(BLOCK_CELLS:%=build/netlists/%.spice)
 
-build/blocks/%.sch: blocks/bandgap/%_sch.tcl $(BLOCK_SIZES) | build
+build/blocks/%.sch: blocks/bandgap/%_sch.tcl benches/sch.tcl $(BLOCK_SIZES) | build
 	tclsh $< build/blocks
 
 build/netlists/%.spice: blocks/bandgap/%.sch $(BLOCK_SIZES) blocks/netlist.sh | build
