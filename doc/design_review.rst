@@ -603,9 +603,10 @@ The plan gained the order of work on the schematic and the rows of the
 amplifier and the core loop. One reader who had no part in the change read
 the requirements, the plan, the locked rows and the two work orders, with
 hand calculation and short ngspice runs of a rough folded cascode and a
-rough core. The five findings are listed in the table below. The
-amplifier and the core loop are drawn and proved on their schematics; the
-layout comes later.
+rough core. The five findings are listed in the table below, and after
+them C1, a finding filed later against the drawn core. The amplifier and
+the core loop are drawn and proved on their schematics; the layout comes
+later.
 
 .. list-table:: Review of the amplifier and the core loop
    :header-rows: 1
@@ -719,6 +720,12 @@ layout comes later.
        which fails unless every one of the 18 runs lies outside the row;
        tests/corecheck.test holds its reader's cases. The start-up's own
        DC run without nodeset comes with part 4 (``unbuilt:startup``).
+   * - C1
+     - The stretch row ``ripple_50m``'s ripple couples onto A and B through
+       the amplifier's input pair and is rectified into a DC shift of VBGC.
+     - medium (stretch row)
+     - None: a stretch row gates nothing.
+     - None yet (``unbuilt:bandgap.ripple_50m``).
 
 7. Fifth review, of main at f2c4dce (F1–F3)
 ===========================================

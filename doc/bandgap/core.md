@@ -291,3 +291,7 @@ temperature. Nothing was mended.
   to the nominal tap.
 - The cascode bias copies the amplifier's reference, so its 0.5 µA follows
   the ZTAT current that will feed IBIAS.
+- Under the stretch row `ripple_50m`'s 100 mV, 50 MHz square ripple on VDD
+  the core fails: the ripple coupled onto A and B through the amplifier's
+  input pair is rectified into a DC shift of VBGC and of the branch
+  current, which no filter or buffer after the core removes.
