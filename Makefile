@@ -21,7 +21,7 @@ NPN_CELLS   := $(shell tclsh flow/list_cells.tcl hx::npn_cc)
 NPN_NX      := $(sort $(shell tclsh flow/list_cells.tcl hx::npn_cc nx))
 NPN_GDS     := $(NPN_NX:%=build/npn/npn13G2_Nx%.gds)
 
-.PHONY: all kit npn primitives blocks netlists ringcheck ringbench kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff signoff-bandgap ampcheck corecheck pexrc sigma sizing sizing-sweep test edges clean
+.PHONY: all kit npn primitives blocks netlists ringcheck ringbench kitlvs centroids pairrows emitters ratios rules rules-cases rules-kit reports benches signoff signoff-bandgap ampcheck corecheck startcheck pexrc sigma sizing sizing-sweep test edges clean
 all: signoff
 
 # A kit name that is not under PDK_ROOT stops here, before Magic starts.
@@ -67,7 +67,7 @@ build:
 # from the committed schematics with the sizes read in (blocks/netlist.sh).
 # A cell's netlist holds its own devices only; signoff supplies the cells
 # it places.
-BLOCK_CELLS := bg_amp bg_core
+BLOCK_CELLS := bg_amp bg_core bg_ztat bg_startup bandgap
 BLOCK_SIZES := blocks/bandgap/sizes.tcl
 blocks: $(BLOCK_CELLS:%=build/blocks/%.sch) $(BLOCK_CELLS:%=build/netlists/%.spice)
 
@@ -78,6 +78,7 @@ build/netlists/%.spice: blocks/bandgap/%.sch $(BLOCK_SIZES) blocks/netlist.sh | 
 	sh blocks/netlist.sh $< $@
 
 build/netlists/bg_core.spice: blocks/bandgap/bg_amp.sym
+build/netlists/bandgap.spice: blocks/bandgap/bg_core.sym blocks/bandgap/bg_ztat.sym blocks/bandgap/bg_startup.sym
 
 # committed copies of the generated netlists, both forms, and the bandgap
 # cells' schematic netlists
@@ -225,7 +226,9 @@ reports: centroids pairrows emitters ratios rules
 
 benches: build/benches/pair.spice build/benches/ppair.spice build/benches/mirror.spice build/benches/mirror.sch \
          build/benches/rppd.spice build/benches/rppd.sch build/benches/npn_cc.spice \
-         build/benches/amp.spice build/benches/amp.sch build/benches/core.spice build/benches/core.sch
+         build/benches/amp.spice build/benches/amp.sch build/benches/core.spice build/benches/core.sch \
+         build/benches/coreup.spice build/benches/coreup_slow.spice build/benches/coredc.spice \
+         build/benches/coreup.sch
 
 build/benches/%.spice: benches/%.sch benches/netlist.sh
 	bash benches/netlist.sh $< $@
@@ -247,6 +250,11 @@ build/benches/amp.sch: benches/amp_sch.tcl benches/sch.tcl $(BLOCK_SIZES) | buil
 build/benches/core.sch: benches/core_sch.tcl benches/sch.tcl blocks/bandgap/parts.tcl $(BLOCK_SIZES) | build
 	tclsh benches/core_sch.tcl build/benches
 
+# and the block's start-up benches, one generator for the three
+build/benches/coreup.sch build/benches/coreup_slow.sch build/benches/coredc.sch build/benches/bandgap_cell.sym &: \
+		benches/startup_sch.tcl benches/sch.tcl blocks/bandgap/parts.tcl $(BLOCK_SIZES) | build
+	tclsh benches/startup_sch.tcl build/benches
+
 # The centroid and ratio reports are built first, because sign-off compares
 # them with the committed ones, and the kit's LVS deck runs as its peer.
 signoff: primitives blocks benches
@@ -257,7 +265,7 @@ signoff: primitives blocks benches
 # The bandgap's cells so far, on their schematics (no layout yet)
 signoff-bandgap: blocks benches
 	signoff run signoff/bandgap.toml
-	$(MAKE) --no-print-directory ampcheck corecheck
+	$(MAKE) --no-print-directory ampcheck corecheck startcheck
 
 # The amplifier bench's figures of the last bandgap sign-off run at tt
 # against a hand calculation or checks/ampcheck.tcl's own decks (gain,
@@ -276,6 +284,15 @@ ampcheck: kit | build
 corecheck: kit | build
 	@KIT=$(KIT) tclsh checks/corecheck.tcl $(AC_VALUES) build/corecheck \
 	    build/signoff/bandgap/faults/core_zero_state/run/report.json
+
+# The start-up cell's supply-good thresholds at tt from checks/startcheck.tcl's
+# own DC sweeps of VDD up and down and its supply ramp, against each other
+# and a hand calculation from the divider, and the coreup bench's t_bgok of
+# the last bandgap sign-off run against the ramp time to the rising
+# threshold plus the deglitch capacitor's charge time. Like corecheck it
+# runs no sign-off.
+startcheck: kit | build
+	@KIT=$(KIT) tclsh checks/startcheck.tcl $(AC_VALUES) build/startcheck
 
 # Wire resistors of every listed cell, read from the pex items of the last
 # signoff run's report, against the pexrc: rows of signoff/pending. It runs

@@ -159,14 +159,20 @@ plan are listed in the table below.
        taken from that detector chatters, and a check at one instant or at
        the first crossing passes it.
      - high (``bgok_false``, ``startup_bgok``)
-     - BGOK is qualified by a hold time with the start-up released, and
+     - BGOK is qualified by level with the start-up released (DR25), and
        ``t_bgok`` is its last rising edge. The rows ``bgok_false`` and
        ``bgok_false_slow`` allow 0 µs of high while VBG is more than 5 %
-       off, ``startup_slow`` is judged over 100 µs after the ramp, and the
-       fault ``bgok_stuck_high`` is planted. Not built yet
-       (``unbuilt:startup``, ``unbuilt:bgok_stuck_high``).
-     - None yet. The ``startup`` and ``startup_slow`` benches will carry it
-       (``bandgap:spec:startup_bgok``, ``bandgap:spec:bgok_false``,
+       off, and ``startup_slow`` is judged over 100 µs after the ramp. On
+       the block's top these are the project rows ``coreup_bgok``,
+       ``coreup_bgok_false``, ``coreup_slow_started`` and
+       ``coreup_slow_bgok_false`` at VBGC, and the fault
+       ``bgok_stuck_high`` is planted (``doc/bandgap/startup.md``).
+     - The benches ``coreup`` and ``coreup_slow`` of
+       ``signoff/bandgap.toml`` at every corner (0 µs of false high, BGOK
+       high to the end), the fault ``bgok_stuck_high``, caught by
+       ``coreup_bgok_false``, and the reader's cases in
+       tests/coreupread.test. The locked rows at the VBG pin wait for the
+       buffer (``bandgap:spec:startup_bgok``, ``bandgap:spec:bgok_false``,
        ``bandgap:spec:startup_slow``,
        ``bandgap:spec:bgok_false_slow``).
    * - DR9
@@ -355,12 +361,13 @@ in the table below.
        high for hundreds of microseconds.
      - high (``bgok_false_slow``)
      - BGOK counts as high where it exceeds half the instantaneous VDD,
-       from 1.0 V of VDD up. The BGOK reader has a test waveform in which
-       BGOK follows VDD early in the ramp, and it must report the false
-       high. Not built yet (``unbuilt:startup``,
-       ``unbuilt:bench_runner``).
-     - None yet. The reader's test and the ``startup_slow`` bench will carry
-       it (``unbuilt:bandgap.bgok_level``).
+       from 1.0 V of VDD up. The BGOK reader ``benches/coreup_read.tcl``
+       has a test waveform in which BGOK follows VDD early in the ramp,
+       and it reports the false high.
+     - tests/coreupread.test (BGOK following VDD from 1.0 V, and the same
+       waveform under 1.0 V, not counted), and the benches ``coreup`` and
+       ``coreup_slow``, whose post script is that reader. The locked
+       ``startup_slow`` bench at the VBG pin waits for the buffer.
 
 3. Review of the changed plan (DR14–DR18)
 =========================================
@@ -669,9 +676,9 @@ later.
      - high (``psrr_1k``)
      - The amplifier and core benches load the node with every copy's gate
        capacitance from ``sizing/``. The bench ``amp`` loads it with
-       ``bg(pg_cap)``, 3.35 pF for 374 mirror units, to VDD. The bench
+       ``bg(pg_cap)``, 3.377 pF for 377 mirror units, to VDD. The bench
        ``core`` holds the core's own 200 units in the cell and loads
-       ``PG`` with the other 174 units' share, 1.559 pF, to VDD.
+       ``PG`` with the other 177 units' share, 1.585 pF, to VDD.
      - For the amplifier: ``amp-bench-elements`` in tests/amp.test holds
        the load at ``bg(pg_cap)``, and the unity-gain route of
        ``make ampcheck`` reads it through gm / (2 pi C). For the core:
@@ -712,14 +719,14 @@ later.
        voltage across R2a over a bench reference string of the same bars,
        and the fault ``core_zero_state`` sets IBIAS to 0 with a nodeset at
        the zero state: all 18 runs (nine corners, two supply ends) read
-       −0.001 to +0.0004 µA. The start-up that removes the zero state is
-       part 4 (``unbuilt:startup``).
+       −0.001 to +0.0004 µA. The block's start-up removes the zero state
+       (DR24).
      - The fault ``core_zero_state`` of ``signoff/bandgap.toml``
        (``tests/faults/core_zero_state.patch``, caught by the row
        ``core_ibranch``), and the zero-state line of ``make corecheck``,
        which fails unless every one of the 18 runs lies outside the row;
-       tests/corecheck.test holds its reader's cases. The start-up's own
-       DC run without nodeset comes with part 4 (``unbuilt:startup``).
+       tests/corecheck.test holds its reader's cases. The block's DC run
+       without nodeset is the bench ``coredc`` (DR24).
    * - C1
      - The stretch row ``ripple_50m``'s ripple couples onto A and B through
        the amplifier's input pair and is rectified into a DC shift of VBGC.
@@ -808,9 +815,20 @@ table below. Neither part is built yet, so no test or run covers them.
        from VDD, about 0.2 µA) on its own line of the current table. Zero
        core current must read "not started" at every corner, leakage at
        125 °C included, in a DC run without nodeset at every corner and a
-       1 ms ramp from 0 V at ff and ss, 125 °C. Not built yet
-       (``unbuilt:startup``).
-     - None yet (``unbuilt:startup``).
+       1 ms ramp from 0 V at ff and ss, 125 °C. Built: two sg13_hv_pmos
+       0.5 × 50 µm with their gate at VSUB carry 0.27 to 0.73 µA over the
+       corners (0.46 µA at tt, its own line in the sizing's branch table);
+       the detector's threshold is a quarter of it, 1.7 to 4.6 µA in leg
+       terms against at least 7.06 µA of a running leg, and the detector
+       copy sits under a copy of the core cascodes' gate, so it reads the
+       legs blocked at low supply (``doc/bandgap/startup.md`` section 4).
+     - The bench ``coredc`` (row ``coredc_branch_ua``, at least 5 µA, no
+       ``.nodeset``, 7.06 µA least) and ``coreup_slow`` (row
+       ``coreup_slow_started``, every corner, ff and ss at 125 °C
+       included) of ``signoff/bandgap.toml``, and the fault
+       ``startup_removed``, caught by ``coreup_bgok``. Where ngspice's
+       stepping fails, ``coredc`` takes its op by transient with the
+       supplies ramped from 0 (sf_resbcs_hbtwcs_3v0_hot).
    * - DR25
      - At ss_wcs_3v0_cold a leg carries 5 µA at VDD = 1.06 V and 7 µA at
        1.16 V with the gates pulled low, so the detector fires near 1.1 V,
@@ -821,8 +839,16 @@ table below. Neither part is built yet, so no test or run covers them.
      - BGOK is qualified by level: a supply-good term (VDD divided and
        compared with VBGC near 2.5 V, with hysteresis) and the detector,
        after a deglitch of a few µs, never a hold long enough to wait out
-       a slow ramp. Not built yet (``unbuilt:startup``).
-     - None yet (``unbuilt:startup``, ``bandgap:spec:bgok_false_slow``).
+       a slow ramp. Built: 24 rhigh bars with the tap 10 above VSUB, rising
+       at VBGC × 24 / 10 (2.480 to 2.531 V), falling at VBGC × 23 / 10,
+       and a 16 × 16 µm MIM charged by a bias copy (3.3 µs at tt).
+     - The row ``coreup_slow_bgok_false`` of ``signoff/bandgap.toml`` at
+       every corner, 0 µs at ss_wcs_3v0_cold included, and ``make
+       startcheck``, which compares both thresholds from DC sweeps with a
+       slow ramp up and down and ``t_bgok`` at tt with the ramp's time to
+       the threshold plus the deglitch (tests/startcheck.test). The locked
+       ``bgok_false_slow`` at the VBG pin waits for the buffer
+       (``bandgap:spec:bgok_false_slow``).
    * - DR26
      - The buffer as sized (NMOS pair 40/4 µm, PMOS load 8/10 µm, follower
        20/2 µm) gives 54.8 dB (ss, −40 °C, 3.0 V) to 56.5 dB (ff, 125 °C,

@@ -28,6 +28,8 @@ namespace eval bg {
     dict set design tmax           125
     dict set design tstep          5
     dict set design vdd_min        3.0
+    dict set design vdd_typ        3.3
+    dict set design vdd_max        3.6
     dict set design rppd_w         1.0
     dict set design n1_min         4
     dict set design n1_max         40
@@ -46,6 +48,14 @@ namespace eval bg {
     dict set design r3_w           0.5
     dict set design r3_l           5.0
     dict set design mirror_unit    {pmos 1.0 3 2 1}
+
+    # ZTAT generator as drawn: Q3 on node ZN, the drain and gate of
+    # ztat_diode_units units of ztat_diode, R3 from Q3's base ZB to ZN, and
+    # the follower from VDD to ZB
+    dict set design ztat_follower    {nmos 10 1 2 1}
+    dict set design ztat_diode       {nmos 2 2 1 1}
+    dict set design ztat_diode_units 20
+    dict set design ztat_passes      4
 
     # core amplifier, folded cascode with a PMOS input. amp_iref is sunk at
     # the pin IBIAS through a diode of amp_ref; the tail is amp_tail
@@ -91,8 +101,42 @@ namespace eval bg {
     dict set design filter_r_l     50.0
     dict set design vbg_load_i     2e-6
 
+    # start-up, BGOK and always-on bias. su_bias has its gate at VSUB and
+    # its well at VDD; the bias diode is su_nb_units of su_unit_n. The
+    # cell's logic (injection inverter, ready gate, deglitch switch,
+    # Schmitt trigger) has su_logic_count devices of each kind.
+    dict set design su_bias        {pmos 0.5 50 1 2}
+    dict set design su_unit_n      {nmos 1 10 1 1}
+    dict set design su_nb_units    2
+    dict set design su_pb_units    2
+    dict set design su_unit_p      {pmos 1 10 1 1}
+    dict set design su_thr         {nmos 1 20 1 1}
+    dict set design su_tail_units  4
+    dict set design su_pulldown    {nmos 1 40 1 1}
+    dict set design su_det_cas     {pmos 0.4 1 1 1}
+    dict set design su_cas_ref     {pmos 0.4 10 1 1}
+    dict set design su_cas_diode   {nmos 2 1 1 1}
+    dict set design su_switch      {nmos 1 1 1 1}
+    dict set design su_inj_limit   {nmos 4 1 1 1}
+    dict set design su_boost_limit {nmos 16 1 1 1}
+    dict set design su_pair        {pmos 10 2 2 1}
+    dict set design su_load        {nmos 2 4 1 1}
+    dict set design su_stage2      {nmos 1 2 1 1}
+    dict set design su_hys         {pmos 1 1 1 1}
+    dict set design su_logic_n     {nmos 1 1 1 1}
+    dict set design su_logic_p     {pmos 1 1 1 1}
+    dict set design su_logic_count 8
+    dict set design su_out_n       {nmos 2 0.5 1 1}
+    dict set design su_out_p       {pmos 4 0.5 1 1}
+    dict set design su_div_w       0.5
+    dict set design su_div_l       50
+    dict set design su_div_n       24
+    dict set design su_div_bottom  10
+    dict set design su_cdg_side    16
+    dict set design su_fit_vsg     {2.8 3.3}
+    dict set design su_hand_tol    0.30
+
     # start-up, bias and budgets
-    dict set design startup_i      2e-6
     dict set design startup_units  4
     dict set design bias_i         3e-6
     dict set design idd_design_max 170e-6
@@ -112,6 +156,7 @@ namespace eval bg {
     # ab624a0; the rest are rough drawn pitches of a finger or a bar.
     dict set design area_row       40000
     dict set design area_npn       1782.6
+    dict set design npn_cells      25
     dict set design mos_pitch_l    1.0
     dict set design mos_pitch_w    1.5
     dict set design mirror_extra   1.25
@@ -245,12 +290,13 @@ proc bg::least_tc_ratio {table lo hi} {
 
 # ---- Resistor --------------------------------------------------------------
 
-# R(T) of one rppd bar w x l (um) at a resistor corner, ohm
-proc bg::rppd_r {res w l} {
+# R(T) of one bar w x l (um) of an rppd or rhigh model at a resistor
+# corner, ohm
+proc bg::bar_r {model res w l} {
     variable run
     set temps [temps]
-    set deck [spice::head "rppd bar $w x $l at res_$res" [list [list cornerRES.lib res_$res]]]
-    append deck "VR r 0 1\nXR r 0 0 rppd w=${w}e-6 l=${l}e-6\n"
+    set deck [spice::head "$model bar $w x $l at res_$res" [list [list cornerRES.lib res_$res]]]
+    append deck "VR r 0 1\nXR r 0 0 $model w=${w}e-6 l=${l}e-6\n"
     append deck [spice::control]
     set i 0
     foreach t $temps {
@@ -258,12 +304,16 @@ proc bg::rppd_r {res w l} {
         incr i
     }
     append deck ".endc\n.end\n"
-    set name rppd_${res}_[string map {. p} $l]
+    set name ${model}_${res}_[string map {. p} $l]
     set text [spice::run $run $name $deck]
     set b [spice::blocks $text $name]
     set out {}
     for {set j 0} {$j < $i} {incr j} { lappend out [lindex [spice::get $b t$j r $name] 0] }
     return $out
+}
+
+proc bg::rppd_r {res w l} {
+    return [bar_r rppd $res $w $l]
 }
 
 # ---- npn13G2 ---------------------------------------------------------------
@@ -345,6 +395,13 @@ proc bg::diode {name device i} {
         return "I$name d$name 0 $i\nX$name d$name d$name vp vp $m w=${w}u l=${l}u ng=$ng\n"
     }
     return "I$name 0 d$name $i\nX$name d$name d$name 0 0 $m w=${w}u l=${l}u ng=$ng\n"
+}
+
+# Instance line of a device with its pins d g s b, a series stack as one
+# device of the whole length
+proc bg::instance {name d g s b device} {
+    lassign $device kind w l ng series
+    return "X$name $d $g $s $b [model $kind] w=${w}u l=[expr {$l * $series}]u ng=$ng\n"
 }
 
 # Operating points of diode-connected devices, name -> {device current},
@@ -634,18 +691,15 @@ proc bg::output_mirror {bits inom ilo ihi target lsb_max range} {
     error "no output mirror of $bits bits up to 512 reference units covers [format %.3g $ilo] to [format %.3g $ihi] A with an LSB under [expr {100 * $lsb_max}] %"
 }
 
-# The ZTAT generator a I_core + VBE1 / R3, R3 of n3 bars r3_w x r3_l and
-# a in units of a mirror of nref: for each n3 near the one of zero
-# least-squares slope, a is the nearest to iztat at t0 at typ, and the n3
-# of least box TC is taken. Returns a, its units, n3, the box TC and the
-# current over temperature at every corner combination.
-proc bg::ztat {core r3bars nref} {
-    variable combos
-    set tt [dict get $core tables tt]
-    set temps [dict get $tt temps]
+# The ZTAT generator's a and R3 for one converter voltage: a I_core + v / R3
+# with R3 of n3 bars of resistance rs(T) and a in units of a mirror of
+# nref. For each n3 near the one of zero least-squares slope, a is the
+# nearest to iztat at t0, and the n3 of least box TC is taken. Returns the
+# units, n3 and the box TC.
+proc bg::ztat_fit {p vbes rs nref} {
+    set temps [temps]
     set i0 [lsearch -exact $temps [d t0]]
-    set p [dict get $tt icore]
-    set v [lmap a [dict get $tt vbe1] r [dict get $r3bars typ] {expr {$a / $r}}]
+    set v [lmap a $vbes r $rs {expr {$a / $r}}]
     set sp [slope $temps $p]
     set sv [slope $temps $v]
 
@@ -665,16 +719,97 @@ proc bg::ztat {core r3bars nref} {
         error "the ZTAT generator's least box TC lies at R3 = $n3 bars, the end of the search"
     }
     set units [expr {round(([d iztat] - [lindex $v $i0] / $n3) / [lindex $p $i0] * $nref)}]
+    return [dict create units $units n3 $n3 tc [dict get $tcs $n3]]
+}
+
+# The ZTAT generator a I_core + VBE3 / R3, with VBE3 Q3's own VBE at
+# a I_core(T). The first fit takes VBE1 at I_core; each pass runs Q3 at
+# the previous a and fits again, a fixed count of passes, and the units
+# or n3 moving in the last pass is an error. Returns a, its units, n3,
+# the box TC, the first fit, and VBE3, the PTAT part, the converter's
+# current and their sum over temperature at every corner combination.
+proc bg::ztat {core r3bars nref} {
+    variable combos
+    set tt [dict get $core tables tt]
+    set p [dict get $tt icore]
+    set rs [dict get $r3bars typ]
+    set first [ztat_fit $p [dict get $tt vbe1] $rs $nref]
+    set fit $first
+    for {set pass 1} {$pass <= [d ztat_passes]} {incr pass} {
+        set last $fit
+        set a [expr {double([dict get $fit units]) / $nref}]
+        set vbe3 [lindex [npn_vbe typ [lmap i $p {expr {$a * $i}}] ztat_$pass] 0]
+        set fit [ztat_fit $p $vbe3 $rs $nref]
+    }
+    foreach k {units n3} {
+        if {[dict get $fit $k] != [dict get $last $k]} {
+            error "the ZTAT generator's $k moved from [dict get $last $k] to [dict get $fit $k] in the last of [d ztat_passes] passes"
+        }
+    }
+
+    set units [dict get $fit units]
+    set n3 [dict get $fit n3]
     set a [expr {double($units) / $nref}]
-    set out [dict create a $a units $units n3 $n3 tc [dict get $tcs $n3] currents [dict create]]
+    set out [dict create a $a units $units n3 $n3 tc [dict get $fit tc] first $first \
+        vbe3 [dict create] ptat [dict create] conv [dict create] currents [dict create]]
     dict for {combo hr} $combos {
-        set table [dict get $core tables $combo]
-        set res [lindex $hr 1]
-        dict set out currents $combo [lmap i [dict get $table icore] u [dict get $table vbe1] r [dict get $r3bars $res] {
-            expr {$a * $i + $u / ($n3 * $r)}
-        }]
+        lassign $hr hbt res
+        set ptat [lmap i [dict get $core tables $combo icore] {expr {$a * $i}}]
+        set vbe3 [lindex [npn_vbe $hbt $ptat ztat_$combo] 0]
+        set conv [lmap u $vbe3 r [dict get $r3bars $res] {expr {$u / ($n3 * $r)}}]
+        dict set out vbe3 $combo $vbe3
+        dict set out ptat $combo $ptat
+        dict set out conv $combo $conv
+        dict set out currents $combo [lmap i $ptat c $conv {expr {$i + $c}}]
     }
     return $out
+}
+
+# ---- Always-on bias --------------------------------------------------------
+
+# The su_bias stack from vdd, gate at VSUB, into the diode of su_nb_units
+# units of su_unit_n, at one MOS corner and temperature: {current vnb}
+proc bg::su_bias_op {corner vdd t} {
+    variable run
+    set deck [spice::head "always-on bias at mos_$corner, $vdd V" [list [list cornerMOShv.lib mos_$corner]]]
+    append deck "Vdd vdd 0 $vdd\n[instance P nb 0 vdd vdd [d su_bias]]"
+    for {set u 1} {$u <= [d su_nb_units]} {incr u} { append deck [instance N$u nb nb 0 0 [d su_unit_n]] }
+    append deck [spice::control]
+    append deck "option temp=$t\nop\necho @ b\nlet ibias = -i(vdd)\nlet vnb = v(nb)\nprint ibias vnb\n.endc\n.end\n"
+    set name su_bias_${corner}_[string map {- m} $t]
+    return [spice::get [spice::blocks [spice::run $run $name $deck] $name] b {ibias vnb} $name]
+}
+
+# KP and |VT| of one su_bias unit, fitted to the square law through its
+# drain current at two VSG with the drain at ground (saturated), mos_tt at
+# t0: {kp vt current1 current2}, the currents in the order of vsgs
+proc bg::su_bias_fit {vdd vsgs} {
+    variable run
+    if {[llength $vsgs] != 2} { error "the su_bias fit takes two VSG, not '$vsgs'" }
+    lassign [d su_bias] kind w l ng series
+    set unit [list $kind $w $l $ng 1]
+    set deck [spice::head "one su_bias unit at mos_tt, two VSG" [list {cornerMOShv.lib mos_tt}]]
+    set k 0
+    foreach vsg $vsgs {
+        append deck "Vs$k s$k 0 $vdd\nVg$k g$k 0 [expr {$vdd - $vsg}]\n[instance U$k 0 g$k s$k s$k $unit]"
+        incr k
+    }
+    append deck [spice::control]
+    append deck "option temp=[d t0]\nop\necho @ f\nlet i0 = -i(vs0)\nlet i1 = -i(vs1)\nprint i0 i1\n.endc\n.end\n"
+    lassign [spice::get [spice::blocks [spice::run $run su_bias_fit $deck] su_bias_fit] f {i0 i1} su_bias_fit] c1 c2
+    lassign $vsgs v1 v2
+    set g [expr {(sqrt($c2) - sqrt($c1)) / ($v2 - $v1)}]
+    set vt [expr {$v1 - sqrt($c1) / $g}]
+    set kp [expr {2 * $g ** 2 / [aspect $unit]}]
+    return [list $kp $vt $c1 $c2]
+}
+
+# Square-law current of the su_bias stack. Its gate sits at VSUB, so VSG
+# is VDD and the stack leaves saturation once vnb passes |VT|; the triode
+# term then takes (vnb - |VT|)^2 off.
+proc bg::su_bias_hand {kp vt vdd vnb} {
+    set triode [expr {max(0.0, $vnb - $vt)}]
+    return [expr {$kp / 2 * [aspect [d su_bias]] * (($vdd - $vt) ** 2 - $triode ** 2)}]
 }
 
 # ---- Whole analysis --------------------------------------------------------
@@ -688,6 +823,12 @@ proc bg::db {v} { return [expr {20 * log10($v)}] }
 proc bg::wl {device} {
     lassign $device kind w l ng series
     return [expr {double($w) * $l * $series}]
+}
+
+# W over L of a device, its series stack's whole length
+proc bg::aspect {device} {
+    lassign $device kind w l ng series
+    return [expr {double($w) / ($l * $series)}]
 }
 
 # Drawn area estimate of a device, um2: every finger takes its length and
@@ -707,6 +848,12 @@ proc bg::check {name value limit {sense max}} {
     set ok [expr {$sense eq "max" ? $value <= $limit : $value >= $limit}]
     put check.$name $ok [expr {$ok ? "pass" : "MISS ([format %.4g $value] against $sense [format %.4g $limit])"}] %d
     return $ok
+}
+
+# A pass/miss line of a hand figure against a run's: 1 while the hand
+# figure lies within limit (a fraction of the run's) either way
+proc bg::hand_check {name run hand limit} {
+    return [check $name [expr {abs($hand / $run - 1)}] $limit]
 }
 
 proc bg::analyse {} {
@@ -909,12 +1056,24 @@ proc bg::analyse {} {
     set r3bars [rppd_corners [d r3_w] [d r3_l]]
     set z [ztat $core $r3bars [dict get $ptat nref]]
     set nzp [dict get $z units]
+    set vbe3 [dict get $z vbe3 tt]
+    put ztat.ptat_units_vbe1 [dict get $z first units] "units (the first fit, VBE1 at the core current)" %d
+    put ztat.n3_vbe1 [dict get $z first n3] "bars (the first fit)" %d
     put ztat.a [dict get $z a] "(PTAT part, times the core current)"
     put ztat.ptat_units $nzp "units of the PTAT mirror (a times ptat.nref)" %d
     put ztat.n3 [dict get $z n3] "bars of [d r3_w] x [d r3_l] um (R3)" %d
     put ztat.r3 [expr {[dict get $z n3] * [lindex [dict get $r3bars typ] $i0]}] "ohm (res typ, 27 degC)"
+    put ztat.vbe3_27 [lindex $vbe3 $i0] "V (Q3 at a times the core current, hbt typ)"
+    put ztat.vbe3_slope [mv [slope $temps $vbe3]] "mV/K (least squares)"
     put ztat.i_27 [ua [lindex [dict get $z currents tt] $i0]] "uA (before its trim)"
     put ztat.tc [dict get $z tc] "ppm/degC (box, tt)"
+    set igen [lindex [dict get $z currents tt] $i0]
+    set tail_units [expr {round([d amp_iref] * [d ztat_diode_units] / $igen)}]
+    if {$tail_units < 1} {
+        error "the amplifier's tail copy of the ZTAT diode would be $tail_units units ([ua [d amp_iref]] uA of [format %.3g [ua $igen]] uA over [d ztat_diode_units] units)"
+    }
+    put ztat.tail_units $tail_units "(units of ztat_diode in the amplifier's tail copy)" %d
+    put ztat.tail_i [ua [expr {$igen * $tail_units / [d ztat_diode_units]}]] "uA (tt, 27 degC, against amp_iref [ua [d amp_iref]] uA)"
     set zlist [lmap c [dict keys $combos] {lindex [dict get $z currents $c] $i0}]
     set ziz [lindex [dict get $z currents tt] $i0]
     set sz [expr {[dict get $z a] * $ptat_i0 * $siptat / $ziz}]
@@ -933,23 +1092,39 @@ proc bg::analyse {} {
     # ---- Branch currents
     set iz0 $ziz
     set branches [dict create]
-    foreach {tag combo t} [list tt tt [d t0] ffhot ff_bcs_3v6_hot [d tmax]] {
+    set su_cas_i [expr {[d amp_iref] * [aspect [d su_cas_ref]] / [aspect [d amp_ref]]}]
+    set core_cas_i [expr {[d amp_iref] * [aspect [d core_cas_ref]] / [aspect [d amp_ref]]}]
+    set pb [expr {double([d su_pb_units]) / [d su_nb_units]}]
+    set nunit [expr {[d su_nb_units] * [aspect [d su_unit_n]]}]
+    set su_ratio [expr {1 + $pb + $pb * [d su_tail_units] / [d su_pb_units] + $pb / [d su_pb_units] \
+        + [aspect [d su_thr]] / $nunit + [aspect [d su_pulldown]] / $nunit}]
+    put su.ratio_sum $su_ratio "(always-on branches once BGOK is high, per unit of the stack's current)"
+    set su_ops [dict create]
+    set rhigh [dict create]
+    foreach {tag combo mos t vdd} [list tt tt tt [d t0] [d vdd_typ] ffhot ff_bcs_3v6_hot ff [d tmax] [d vdd_max]] {
         set table [dict get $core tables $combo]
         set it [lsearch -exact $temps $t]
         set ic [lindex [dict get $table icore] $it]
         set izc [lindex [dict get $z currents $combo] $it]
         set zs [expr {$izc / $iz0}]
+        set res [lindex [dict get $combos $combo] 1]
+        set rbar [lindex [bar_r rhigh $res [d su_div_w] [d su_div_l]] $it]
+        dict set su_ops $tag [su_bias_op $mos $vdd $t]
+        dict set rhigh $tag $rbar
         set rows [dict create \
-            core     [expr {2 * $ic}] \
-            ptat_out [expr {[d iptat] * $ic / [at_t0 $table icore]}] \
-            ztat_out [expr {[d iztat] * $izc / [lindex [dict get $z currents $combo] $i0]}] \
-            ztat_gen $izc \
-            amp      [expr {$zs * ([d amp_itail] + 2 * [d amp_ifold] + [d amp_ibias])}] \
-            core_cas [expr {$zs * [d amp_iref]}] \
-            buffer   [expr {$zs * ([d buf_itail] + [d buf_ifollow])}] \
-            vbg_load [d vbg_load_i] \
-            startup  [expr {$zs * [d startup_i]}] \
-            bias     [expr {$zs * [d bias_i]}]]
+            core      [expr {2 * $ic}] \
+            ptat_out  [expr {[d iptat] * $ic / [at_t0 $table icore]}] \
+            ztat_out  [expr {[d iztat] * $izc / [lindex [dict get $z currents $combo] $i0]}] \
+            ztat_ptat [lindex [dict get $z ptat $combo] $it] \
+            ztat_conv [lindex [dict get $z conv $combo] $it] \
+            amp       [expr {$zs * ([d amp_itail] + 2 * [d amp_ifold] + [d amp_ibias])}] \
+            core_cas  [expr {$zs * [d amp_iref]}] \
+            buffer    [expr {$zs * ([d buf_itail] + [d buf_ifollow])}] \
+            vbg_load  [d vbg_load_i] \
+            su_cas    [expr {$zs * $su_cas_i}] \
+            always_on [expr {$su_ratio * [lindex [dict get $su_ops $tag] 0]}] \
+            divider   [expr {$vdd / ([d su_div_n] * $rbar)}] \
+            bias      [expr {$zs * [d bias_i]}]]
         set sum 0.0
         dict for {name v} $rows {
             put branch.$tag.$name [ua $v] uA
@@ -958,6 +1133,27 @@ proc bg::analyse {} {
         put branch.$tag.total [ua $sum] uA
         dict set branches $tag $sum
     }
+
+    # ---- Start-up, BGOK and always-on bias
+    lassign [dict get $su_ops tt] su_i su_vnb
+    lassign [su_bias_fit [d vdd_typ] [d su_fit_vsg]] kp vtp fit1 fit2
+    set su_hand [su_bias_hand $kp $vtp [d vdd_typ] $su_vnb]
+    put su.bias_tt [ua $su_i] "uA (the stack into the bias diode, mos_tt, [d t0] degC, [d vdd_typ] V)"
+    put su.vnb_tt $su_vnb "V (the bias diode)"
+    put su.bias_ffhot [ua [lindex [dict get $su_ops ffhot] 0]] "uA (mos_ff, [d tmax] degC, [d vdd_max] V)"
+    put su.vnb_ffhot [lindex [dict get $su_ops ffhot] 1] V
+    lassign [d su_fit_vsg] vsg1 vsg2
+    put su.fit_i_1 [ua $fit1] "uA (one su_bias unit at VSG $vsg1 V, drain at VSUB, mos_tt, [d t0] degC)"
+    put su.fit_i_2 [ua $fit2] "uA (the same at VSG $vsg2 V)"
+    put su.fit_kp [expr {1e6 * $kp}] "uA/V2 (square law through the two)"
+    put su.fit_vt $vtp "V (|VT| of the same fit)"
+    put su.bias_hand [ua $su_hand] "uA (square law, VSG = VDD, at the run's bias diode voltage)"
+    put su.bias_hand_error [pct [expr {$su_hand / $su_i - 1}]] "% (against the run)"
+    put su.cas_copy [ua $su_cas_i] "uA (the start-up cascode-gate copy at 27 degC, su_cas_ref over amp_ref)"
+    foreach tag {tt ffhot} { put su.rhigh_bar_$tag [dict get $rhigh $tag] "ohm (rhigh [d su_div_w] x [d su_div_l] um)" }
+    set vbgc [lindex [vbg $tt $rq] $i0]
+    put su.vdd_rise [expr {$vbgc * [d su_div_n] / [d su_div_bottom]}] "V (VBGC [format %.4f $vbgc] V times su_div_n over su_div_bottom)"
+    put su.vdd_fall [expr {$vbgc * ([d su_div_n] - 1) / [d su_div_bottom]}] "V (one top bar shorted)"
 
     # ---- PSRR split
     # The filter sits before the buffer, so the VBG pin's load (2 uA, 5 pF)
@@ -1067,7 +1263,28 @@ proc bg::analyse {} {
     set a_core [expr {[d ring_factor] * (2 * [footprint [d core_cas]] + [footprint [d core_cas_ref]] \
         + [d core_cas_stack] * [footprint [d core_cas_diode]])}]
     put area.core_bias $a_core "um2 (core mirror cascodes and their gate bias)"
-    set total [expr {[d area_npn] + $a_rppd + $a_mim + $a_mirror + $a_amp + $a_buf + $a_core}]
+    set ring [d ring_factor]
+    set a_q3 [expr {[d area_npn] / [d npn_cells]}]
+    set a_ztat [expr {$ring * ([footprint [d ztat_follower]] + ([d ztat_diode_units] + 2 * $tail_units) * [footprint [d ztat_diode]])}]
+    set a_su_bias [expr {$ring * ([footprint [d su_bias]] + ([d su_nb_units] + [d su_pb_units]) * [footprint [d su_unit_n]] \
+        + ([d su_pb_units] + [d su_tail_units] + 2) * [footprint [d su_unit_p]] + [footprint [d su_thr]] + [footprint [d su_pulldown]])}]
+    set a_su_det [expr {$ring * ([d startup_units] * [footprint [d mirror_unit]] + [footprint [d su_det_cas]] \
+        + [footprint [d su_cas_ref]] + [d core_cas_stack] * [footprint [d su_cas_diode]] \
+        + 2 * [footprint [d su_switch]] + [footprint [d su_inj_limit]] + [footprint [d su_boost_limit]])}]
+    set a_su_cmp [expr {$ring * (2 * [footprint [d su_pair]] + 2 * [footprint [d su_load]] + [footprint [d su_stage2]] \
+        + [footprint [d su_hys]] + [d su_logic_count] * ([footprint [d su_logic_n]] + [footprint [d su_logic_p]]) \
+        + [footprint [d su_out_n]] + [footprint [d su_out_p]])}]
+    set a_su_div [expr {$ring * [bars [d su_div_n] [d su_div_w] [d su_div_l]]}]
+    set a_su_cdg [expr {[d mim_factor] * [d su_cdg_side] ** 2}]
+    put area.ztat_q3 $a_q3 "um2 (one npn, a [d npn_cells]th of npn_s)"
+    put area.ztat_mos $a_ztat "um2 (ZTAT follower, its diode, the tail copy and its cascode)"
+    put area.su_bias $a_su_bias "um2 (always-on bias stack, diodes and the branches it feeds)"
+    put area.su_detector $a_su_det "um2 (detector units, its cascode and gate copy, injection and boost)"
+    put area.su_comparator $a_su_cmp "um2 (comparator pair, load, second stage, hysteresis, logic, output)"
+    put area.su_divider $a_su_div "um2 ([d su_div_n] rhigh bars of [d su_div_w] x [d su_div_l] um)"
+    put area.su_deglitch $a_su_cdg "um2 (deglitch MIM [d su_cdg_side] x [d su_cdg_side] um)"
+    set total [expr {[d area_npn] + $a_rppd + $a_mim + $a_mirror + $a_amp + $a_buf + $a_core \
+        + $a_q3 + $a_ztat + $a_su_bias + $a_su_det + $a_su_cmp + $a_su_div + $a_su_cdg}]
     put area.total $total um2
 
     # ---- The paper's ratio
@@ -1093,6 +1310,8 @@ proc bg::analyse {} {
     check ztat_error [expr {[dict get $zt lsb] / 2}] 0.02
     check ztat_tc [dict get $z tc] [d ztat_tc_row]
     check idd_ffhot [dict get $branches ffhot] [d idd_design_max]
+    hand_check su_bias_hand $su_i $su_hand [d su_hand_tol]
+    check su_cas_density [expr {abs($su_cas_i / [aspect [d su_cas_diode]] / ($core_cas_i / [aspect [d core_cas_diode]]) - 1)}] 1e-9
     check psrr_1k $sum1k [d psrr_row_1k] min
     check psrr_1m $sum1m [d psrr_row_1m] min
     check follower [least $gg] [d psrr_buf_1m] min
@@ -1102,7 +1321,7 @@ proc bg::analyse {} {
     check area $total [d area_row]
 
     return [dict create core $core ptat $ptat zt $zt z $z vt_trim $vt_trim nf $nf c_side $side \
-        pg_cap [expr {$pg_units * [dict get $u cgg]}]]
+        pg_cap [expr {$pg_units * [dict get $u cgg]}] ztat_tail_units $tail_units]
 }
 
 # ---- Kit cards -------------------------------------------------------------
@@ -1169,7 +1388,9 @@ proc bg::sizes_text {r} {
         "PTAT output mirror" [list ptat_bits [d ptat_bits] ptat_nref [dict get $ptat nref] \
             ptat_nbase [dict get $ptat nbase] {*}[device_sizes mirror [d mirror_unit]]] \
         "ZTAT generator and output mirror" [list ztat_ptat_units [dict get $z units] r3_w [d r3_w] r3_l [d r3_l] \
-            n3 [dict get $z n3] ztat_bits [dict get $zt bits] ztat_nref [dict get $zt nref] ztat_nbase [dict get $zt nbase]] \
+            n3 [dict get $z n3] {*}[device_sizes ztat_follower [d ztat_follower]] {*}[device_sizes ztat_diode [d ztat_diode]] \
+            ztat_diode_units [d ztat_diode_units] ztat_tail_units [dict get $r ztat_tail_units] \
+            ztat_bits [dict get $zt bits] ztat_nref [dict get $zt nref] ztat_nbase [dict get $zt nbase]] \
         "Core amplifier" [list amp_itail [d amp_itail] amp_ifold [d amp_ifold] amp_ibias [d amp_ibias] \
             amp_iref [d amp_iref] \
             {*}[device_sizes amp_in [d amp_in]] {*}[device_sizes amp_sink [d amp_sink]] {*}[device_sizes amp_load [d amp_load]] \
@@ -1183,7 +1404,16 @@ proc bg::sizes_text {r} {
         "Buffer and filter" [list buf_itail [d buf_itail] buf_ifollow [d buf_ifollow] \
             {*}[device_sizes buf_in [d buf_in]] {*}[device_sizes buf_load [d buf_load]] {*}[device_sizes buf_follower [d buf_follower]] \
             filter_n [dict get $r nf] filter_r_w [d filter_r_w] filter_r_l [d filter_r_l] \
-            filter_c_w [dict get $r c_side] filter_c_l [dict get $r c_side]]]
+            filter_c_w [dict get $r c_side] filter_c_l [dict get $r c_side]] \
+        "Start-up, BGOK and always-on bias" [concat \
+            [device_sizes su_bias [d su_bias]] [device_sizes su_unit_n [d su_unit_n]] \
+            [list su_nb_units [d su_nb_units] su_pb_units [d su_pb_units]] \
+            [device_sizes su_unit_p [d su_unit_p]] [device_sizes su_thr [d su_thr]] \
+            [list su_tail_units [d su_tail_units]] \
+            {*}[lmap key {su_pulldown su_det_cas su_cas_ref su_cas_diode su_switch su_inj_limit su_boost_limit
+                su_pair su_load su_stage2 su_hys su_logic_n su_logic_p su_out_n su_out_p} {device_sizes $key [d $key]}] \
+            [list su_div_w [d su_div_w] su_div_l [d su_div_l] su_div_n [d su_div_n] su_div_bottom [d su_div_bottom] \
+                su_cdg_side [d su_cdg_side]]]]
     set out "# generated by sizing/bandgap.tcl from the kit's models; do not edit\n"
     append out "# ============================================================================\n"
     append out "# sizes.tcl\n# Bandgap device sizes and unit counts\n"

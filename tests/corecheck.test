@@ -132,7 +132,7 @@ test corecheck-conditions-bench {the committed core bench: its CL and its two-li
     set lines [split [dict get $c nodeset] \n]
     list [dict get $c cl] [llength $lines] [string match ".nodeset v(x1.top)=*" [lindex $lines 0]] \
         [string match "+ v(pg)={vdd-0.75} *" [lindex $lines 1]]
-} -result {1.559e-12 2 1 1}
+} -result {1.585e-12 2 1 1}
 
 test corecheck-conditions-no-cl {a bench without the load fails} -body {
     corecheck::conditions ".nodeset v(a)=1\n" core.sch

@@ -33,21 +33,84 @@ namespace eval sizing_t {
         vbg_trim.lsb vbg_trim.bits vbg_trim.n2_low vbg_trim.n2_top vbg_trim.tc_worst vbg_trim.spread_3sigma
         ptat.nref ptat.nbase ptat.bits ptat.lsb ptat.reach_lo ptat.reach_hi
         ztat.a ztat.n3 ztat.tc ztat_trim.bits ztat_trim.lsb ztat_trim.error_max
+        ztat.ptat_units_vbe1 ztat.n3_vbe1 ztat.vbe3_27 ztat.vbe3_slope ztat.i_27 ztat.tail_units ztat.tail_i
         branch.tt.total branch.ffhot.total
+        su.ratio_sum su.bias_tt su.vnb_tt su.bias_ffhot su.vnb_ffhot su.fit_i_1 su.fit_i_2 su.fit_kp su.fit_vt
+        su.bias_hand su.bias_hand_error su.cas_copy su.rhigh_bar_tt su.rhigh_bar_ffhot su.vdd_rise su.vdd_fall
         filter.fp_bcs filter.att_1m psrr.sum_1k psrr.sum_1m buf.follower_gm_gds
         sense.min sense.max pmos.vsg_least headroom.nmos_tail headroom.pmos_tail headroom.pmos_drain
         pg.cap area.total paper.ratio paper.n_here
+        area.ztat_q3 area.ztat_mos area.su_bias area.su_detector area.su_comparator area.su_divider area.su_deglitch
+    }
+
+    # Lines of the branch table, in the order printed
+    variable branches {
+        core ptat_out ztat_out ztat_ptat ztat_conv amp core_cas buffer vbg_load su_cas always_on divider bias
+    }
+
+    # Keys the ZTAT generator and the start-up cell read from the sizes,
+    # with their values
+    variable devices {
+        ztat_follower {nmos 10 1 2 1} ztat_diode {nmos 2 2 1 1}
+        su_bias {pmos 0.5 50 1 2} su_unit_n {nmos 1 10 1 1} su_unit_p {pmos 1 10 1 1} su_thr {nmos 1 20 1 1}
+        su_pulldown {nmos 1 40 1 1} su_det_cas {pmos 0.4 1 1 1} su_cas_ref {pmos 0.4 10 1 1}
+        su_cas_diode {nmos 2 1 1 1} su_switch {nmos 1 1 1 1} su_inj_limit {nmos 4 1 1 1}
+        su_boost_limit {nmos 16 1 1 1} su_pair {pmos 10 2 2 1} su_load {nmos 2 4 1 1} su_stage2 {nmos 1 2 1 1}
+        su_hys {pmos 1 1 1 1} su_logic_n {nmos 1 1 1 1} su_logic_p {pmos 1 1 1 1} su_out_n {nmos 2 0.5 1 1}
+        su_out_p {pmos 4 0.5 1 1}
+    }
+    variable values {
+        ztat_diode_units 20 ztat_tail_units 1 su_nb_units 2 su_pb_units 2 su_tail_units 4
+        su_div_w 0.5 su_div_l 50 su_div_n 24 su_div_bottom 10 su_cdg_side 16 startup_units 4
     }
 
     # The analysis's own budget checks, by name
     variable checks {
         ratio_units amp_sigma amp_bias_branches amp_tail_ratio amp_sink_ratio buf_sigma vbg_tc_trimmed vbg_spread ptat_lsb ptat_reach_lo
-        ptat_reach_hi ztat_error ztat_tc idd_ffhot psrr_1k psrr_1m follower filter_fp
+        ptat_reach_hi ztat_error ztat_tc idd_ffhot su_bias_hand su_cas_density psrr_1k psrr_1m follower filter_fp
         pmos_tail pmos_drain area
     }
 }
 
 # ---- Helpers ---------------------------------------------------------------
+
+# Figures a and b within a fraction tol of b
+proc sizing_t::near {a b tol} {
+    return [expr {abs($a / $b - 1) <= $tol}]
+}
+
+# bg::ztat on a made-up core with Q3's VBE a log of its current, and shift
+# volts added to it on the even passes: {0 units n3 first-units} or
+# {1 message}. The kit's npn_vbe is put back whatever happens.
+proc sizing_t::fake_ztat {shift} {
+    variable fake_shift $shift
+    variable fake_p
+    variable fake_v
+    set temps [bg::temps]
+    set fake_p [lmap t $temps {expr {10e-6 * ($t + 273.15) / 300.15}}]
+    set fake_v [lmap t $temps {expr {0.7265 - 1.11e-3 * ($t - 27) + 1e-6 * ($t - 27) ** 2}}]
+    set table [dict create temps $temps icore $fake_p vbe1 $fake_v]
+    set core [dict create tables [dict create]]
+    foreach combo [dict keys $bg::combos] { dict set core tables $combo $table }
+    set bars [dict create]
+    foreach res {typ bcs wcs} { dict set bars $res [lrepeat [llength $temps] 2680.0] }
+    rename ::bg::npn_vbe ::sizing_t::kit_npn_vbe
+    proc ::bg::npn_vbe {hbt currents tag} {
+        set shift [expr {[regexp {^ztat_[0-9]*[02468]$} $tag] ? $sizing_t::fake_shift : 0.0}]
+        set out [lmap t [bg::temps] i $currents i1 $sizing_t::fake_p v $sizing_t::fake_v {
+            expr {$v + [bg::vt $t] * log($i / $i1) + $shift}
+        }]
+        return [list $out $out]
+    }
+    try {
+        set status [catch {bg::ztat $core $bars 100} result]
+    } finally {
+        rename ::bg::npn_vbe {}
+        rename ::sizing_t::kit_npn_vbe ::bg::npn_vbe
+    }
+    if {$status} { return [list 1 $result] }
+    return [list 0 [dict get $result units] [dict get $result n3] [dict get $result first units]]
+}
 
 proc sizing_t::path {name} {
     variable tmp
@@ -153,6 +216,88 @@ foreach name $sizing_t::checks {
         dict get [sizing_t::table] check.$name
     } -result 1
 }
+
+test sizing-sizes-keys {the sizes hold the ZTAT generator's and the start-up cell's keys with their values} -body {
+    set sizes [spice::sizes [file join [lindex [sizing_t::good] 4] sizes.tcl]]
+    set wrong {}
+    dict for {key device} $sizing_t::devices {
+        foreach part {kind w l ng series} value $device {
+            if {![dict exists $sizes ${key}_$part] || [dict get $sizes ${key}_$part] != $value} { lappend wrong ${key}_$part }
+        }
+    }
+    dict for {key value} $sizing_t::values {
+        if {![dict exists $sizes $key] || [dict get $sizes $key] != $value} { lappend wrong $key }
+    }
+    set wrong
+} -result {}
+
+test sizing-sizes-section {the start-up keys stand in their own section and startup_units stays with the amplifier} -body {
+    set text [hxt::slurp [file join [lindex [sizing_t::good] 4] sizes.tcl]]
+    set su [string first "# ---- Start-up, BGOK and always-on bias " $text]
+    set amp [string first "# ---- Core amplifier " $text]
+    set units [string first "set bg(startup_units)" $text]
+    list [expr {$su > 0}] [expr {[string first "set bg(su_bias_kind)" $text] > $su}] [expr {$units > $amp && $units < $su}]
+} -result {1 1 1}
+
+test sizing-branch-lines {each column holds the branch lines in order and a total that is their sum} -body {
+    lassign [sizing_t::good] status out
+    set t [sizing_t::table]
+    set wrong {}
+    foreach tag {tt ffhot} {
+        set names [lmap {all name} [regexp -all -inline -line "^branch\\.$tag\\.(\\S+)\\s+= " $out] {set name}]
+        if {$names ne [list {*}$sizing_t::branches total]} { lappend wrong "$tag: $names" }
+        set sum 0.0
+        foreach name $sizing_t::branches { set sum [expr {$sum + [dict get $t branch.$tag.$name]}] }
+        if {![sizing_t::near $sum [dict get $t branch.$tag.total] 1e-5]} { lappend wrong "$tag total" }
+    }
+    set wrong
+} -result {}
+
+test sizing-branch-ztat-split {the ZTAT generator's PTAT part is a times the core current and the two lines sum to its current} -body {
+    set t [sizing_t::table]
+    list [sizing_t::near [dict get $t branch.tt.ztat_ptat] [expr {[dict get $t ztat.a] * [dict get $t core.icore_27]}] 1e-5] \
+        [sizing_t::near [expr {[dict get $t branch.tt.ztat_ptat] + [dict get $t branch.tt.ztat_conv]}] [dict get $t ztat.i_27] 1e-5]
+} -result {1 1}
+
+# By hand: 1 (diode) + 2/2 (PMOS branch) + 4/2 (tail) + 1/2 (second-stage
+# load) + (1/20)/(1/10)/2 (threshold sink) + (1/40)/(1/10)/2 (pull-down)
+test sizing-branch-always-on {the always-on line is the stack's current times 4.875} -body {
+    set t [sizing_t::table]
+    list [dict get $t su.ratio_sum] \
+        [sizing_t::near [dict get $t branch.tt.always_on] [expr {4.875 * [dict get $t su.bias_tt]}] 1e-5] \
+        [sizing_t::near [dict get $t branch.ffhot.always_on] [expr {4.875 * [dict get $t su.bias_ffhot]}] 1e-5]
+} -result {4.875 1 1}
+
+test sizing-branch-divider {the divider line is VDD over 24 rhigh bars, 3.3 V at tt and 3.6 V at ffhot} -body {
+    set t [sizing_t::table]
+    list [sizing_t::near [dict get $t branch.tt.divider] [expr {1e6 * 3.3 / (24 * [dict get $t su.rhigh_bar_tt])}] 1e-5] \
+        [sizing_t::near [dict get $t branch.ffhot.divider] [expr {1e6 * 3.6 / (24 * [dict get $t su.rhigh_bar_ffhot])}] 1e-5]
+} -result {1 1}
+
+test sizing-branch-su-cas {the start-up cascode-gate copy is a fifth of amp_iref and scales with ZTAT as the core's does} -body {
+    set t [sizing_t::table]
+    list [dict get $t branch.tt.su_cas] [sizing_t::near [dict get $t branch.ffhot.su_cas] [expr {[dict get $t branch.ffhot.core_cas] / 5}] 1e-5]
+} -result {0.1 1}
+
+test sizing-bgok-thresholds {BGOK rises at VBGC 24/10 and falls at VBGC 23/10} -body {
+    set t [sizing_t::table]
+    set vbgc [dict get $t core.vbg_27_units]
+    list [format %.2f [dict get $t su.vdd_rise]] [sizing_t::near [dict get $t su.vdd_rise] [expr {$vbgc * 2.4}] 1e-5] \
+        [sizing_t::near [dict get $t su.vdd_fall] [expr {$vbgc * 2.3}] 1e-5]
+} -result {2.50 1 1}
+
+test sizing-ztat-tail-units {the amplifier's tail copy is one unit of the ZTAT diode, near amp_iref} -body {
+    set t [sizing_t::table]
+    list [dict get $t ztat.tail_units] [sizing_t::near [dict get $t ztat.tail_i] 0.5 0.05]
+} -result {1 1}
+
+# Q3 carries a times Q1's current, so its VBE sits nf VT ln(1/a) lower at
+# 27 degC; series resistance and high injection leave well under 1 mV.
+test sizing-ztat-vbe3-hand {VBE3 at 27 degC against VBE1 less nf VT ln(1/a)} -body {
+    set t [sizing_t::table]
+    set hand [expr {[dict get $t vbe.typ.t27] - [dict get $t core.nf] * [bg::vt 27] * log(1.0 / [dict get $t ztat.a])}]
+    expr {abs([dict get $t ztat.vbe3_27] - $hand) <= 1e-3}
+} -result 1
 
 test sizing-amp-idd-row {the amplifier's supply-current row in signoff/bandgap.toml is the table's amplifier line at ff_bcs_3v6_hot to four digits} -body {
     set toml [hxt::slurp [file join $hxt::root signoff bandgap.toml]]
@@ -325,6 +470,36 @@ test sizing-least-index-ab {the sweep's least TC, early in the list} -body {
 test sizing-least-index-ba {the sweep's least TC, late in the list} -body {
     sweep::least_index {8.8 8.0 7.7 9.1}
 } -result 2
+
+test sizing-hand-check-high {a hand figure just past 30 % above the run's fails} -body {
+    set saved $bg::lines
+    set out [list [bg::hand_check t 1e-6 1.301e-6 0.30] [bg::hand_check t 1e-6 1.299e-6 0.30]]
+    set bg::lines $saved
+    set out
+} -result {0 1}
+
+test sizing-hand-check-low {a hand figure just past 30 % below the run's fails} -body {
+    set saved $bg::lines
+    set out [list [bg::hand_check t 1e-6 0.699e-6 0.30] [bg::hand_check t 1e-6 0.701e-6 0.30]]
+    set bg::lines $saved
+    set out
+} -result {0 1}
+
+# By hand: 10 uA/V2 times W/L 0.5/100 times 2.8^2 V2 is 0.392 uA, and with
+# the diode 0.3 V above |VT| the triode term takes 0.09 V2 off.
+test sizing-su-bias-hand-form {the stack's square law in saturation and with its triode term} -body {
+    list [format %.4e [bg::su_bias_hand 20e-6 0.5 3.3 0.4]] [format %.4e [bg::su_bias_hand 20e-6 0.5 3.3 0.8]]
+} -result {3.9200e-07 3.8750e-07}
+
+test sizing-ztat-passes-settle {the ZTAT passes settle on a core whose Q3 follows its current} -body {
+    lassign [sizing_t::fake_ztat 0.0] status units n3 first
+    list $status [expr {$units > $first}]
+} -result {0 1}
+
+test sizing-ztat-passes-move {units that still move in the last ZTAT pass are an error} -body {
+    lassign [sizing_t::fake_ztat -0.04] status msg
+    list $status [string match "the ZTAT generator's units moved from * to * in the last of 4 passes" $msg]
+} -result {1 1}
 
 test sizing-least-greatest {least and greatest of numbers in both orders} -body {
     list [bg::least {3 1 2}] [bg::least {1 3 2}] [bg::greatest {3 1 2}] [bg::greatest {1 2 3}]

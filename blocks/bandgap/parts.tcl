@@ -45,21 +45,22 @@ proc parts::stack {name key x y d g s b} {
     return $out
 }
 
-# One rppd bar of bg(KEY_w) x bg(KEY_l), P up, with labels on its pins
-proc parts::bar {name key x y p m body} {
-    set attrs "name=$name w=\"tcleval(\$bg(${key}_w)u)\" l=\"tcleval(\$bg(${key}_l)u)\" model=rppd body=$body spiceprefix=X b=0 m=1"
-    return "[sch::component sg13g2_pr/rppd.sym $x $y 0 0 $attrs][label $x [expr {$y - 30}] $p 1][label $x [expr {$y + 30}] $m 1]"
+# One resistor bar (rppd unless named) of bg(KEY_w) x bg(KEY_l), P up,
+# with labels on its pins
+proc parts::bar {name key x y p m body {model rppd}} {
+    set attrs "name=$name w=\"tcleval(\$bg(${key}_w)u)\" l=\"tcleval(\$bg(${key}_l)u)\" model=$model body=$body spiceprefix=X b=0 m=1"
+    return "[sch::component sg13g2_pr/$model.sym $x $y 0 0 $attrs][label $x [expr {$y - 30}] $p 1][label $x [expr {$y + 30}] $m 1]"
 }
 
 # A string of bars from the first net of nets to the last, in columns of
 # rows bars from (x, y)
-proc parts::string {name key x y nets body {rows 15}} {
+proc parts::string {name key x y nets body {rows 15} {model rppd}} {
     set out ""
     for {set k 1} {$k < [llength $nets]} {incr k} {
         set col [expr {($k - 1) / $rows}]
         set row [expr {($k - 1) % $rows}]
         append out [bar ${name}_$k $key [expr {$x + 80 * $col}] [expr {$y + 100 * $row}] \
-            [lindex $nets [expr {$k - 1}]] [lindex $nets $k] $body]
+            [lindex $nets [expr {$k - 1}]] [lindex $nets $k] $body $model]
     }
     return $out
 }
@@ -69,6 +70,22 @@ proc parts::npn {name x y c e} {
     set out [sch::component sg13g2_pr/npn13G2.sym $x $y 0 0 "name=$name model=npn13G2 spiceprefix=X Nx=1"]
     append out [label [expr {$x + 20}] [expr {$y - 30}] $c 1] [label [expr {$x - 20}] $y $c 0]
     append out [label [expr {$x + 20}] [expr {$y + 30}] $e 1] [label [expr {$x + 20}] $y $e 1]
+    return $out
+}
+
+# An npn13G2 of one emitter with its four pins on nets of their own
+proc parts::npn3 {name x y c b e sub} {
+    set out [sch::component sg13g2_pr/npn13G2.sym $x $y 0 0 "name=$name model=npn13G2 spiceprefix=X Nx=1"]
+    append out [label [expr {$x + 20}] [expr {$y - 30}] $c 1] [label [expr {$x - 20}] $y $b 0]
+    append out [label [expr {$x + 20}] [expr {$y + 30}] $e 1] [label [expr {$x + 20}] $y $sub 1]
+    return $out
+}
+
+# A cap_cmim of bg(KEY_side) um square from plus to minus
+proc parts::mim {name key x y plus minus} {
+    set out [sch::component sg13g2_pr/cap_cmim.sym $x $y 0 0 \
+        "name=$name model=cap_cmim w=\"tcleval(\$bg(${key}_side)e-6)\" l=\"tcleval(\$bg(${key}_side)e-6)\" m=1 spiceprefix=X"]
+    append out [label $x [expr {$y - 30}] $plus 1][label $x [expr {$y + 30}] $minus 1]
     return $out
 }
 

@@ -17,7 +17,7 @@ contacted and strapped through metal to a label of its net. `make kitlvs`
 runs the kit's own KLayout LVS deck on every cell as a peer of sign-off's
 LVS, and `make rules` measures the margin of every cell to LU.b and to the
 wide-line spacing rules. Of the bandgap the hand analysis, the core
-amplifier and the core loop are built. `sizing/bandgap.tcl` sets R2/R1, the unit counts, the
+amplifier, the core loop and the block's start-up are built. `sizing/bandgap.tcl` sets R2/R1, the unit counts, the
 three trims and the current, offset and supply rejection budgets from
 short ngspice runs of the kit, and writes `blocks/bandgap/sizes.tcl`
 (`doc/bandgap/sizing.md`). The amplifier `bg_amp`, a folded cascode with
@@ -28,7 +28,12 @@ The core loop `bg_core` (npn pair, rppd strings with the VBG trim's taps,
 cascoded PMOS mirror, `bg_amp`) is held to its phase margin, gain margin,
 1 kHz supply rejection and branch current at every corner with the loop
 gain read by Tian's method at its `AOUT` and `PG` break
-(`doc/bandgap/core.md`). Neither cell has a layout yet.
+(`doc/bandgap/core.md`). The block's top `bandgap` closes the core on
+itself with the ZTAT generator `bg_ztat`, which sinks the amplifier's
+bias, and the start-up cell `bg_startup` on an always-on bias, whose BGOK
+is qualified by a supply-good level and a deglitch; 10 us and 1 ms supply
+ramps and a DC solve without a nodeset hold it to its start-up rows at
+every corner (`doc/bandgap/startup.md`). No bandgap cell has a layout yet.
 `signoff/pending` lists every part not built yet, together with the npn array's dVBE rows, which the
 kit's device model puts out of reach. It also lists two faults of the
 tools, each with a reason that starts with `tool:`: the kit's LVS deck
@@ -55,9 +60,10 @@ The main job and the tests are run from the repository's root.
     make rules-kit  # the kit's DRC deck on the rule script's test cells
     make sizing     # the bandgap hand analysis, blocks/bandgap/sizes.tcl and the study deck
     make blocks     # the bandgap cells' schematics typed out and their netlists, in build/
-    make signoff-bandgap  # signoff run signoff/bandgap.toml, then make ampcheck corecheck
+    make signoff-bandgap  # signoff run signoff/bandgap.toml, then make ampcheck corecheck startcheck
     make ampcheck   # the amplifier's bench figures of the last bandgap sign-off against their second routes
     make corecheck  # the core loop's bench figures and zero-state fault of that sign-off against their second routes
+    make startcheck # the supply-good thresholds and t_bgok of that sign-off against their second routes
     make sizing-sweep  # the study deck's R2/R1 sweep against the hand analysis
     make test       # the tests, as .ci/run calls them
 
@@ -111,8 +117,8 @@ types out `sizing/ratio_sweep.spice` from it. Both are committed, and the
 tests check that they are current. `make sizing-sweep` runs the study
 deck and compares its R2/R1 of least box TC, branch current and VBG with
 the table.
-`make blocks` types out `blocks/bandgap/bg_amp.sch`, `bg_core.sch` and
-their symbols into `build/blocks/` with their generators
+`make blocks` types out `blocks/bandgap/bg_amp.sch`, `bg_core.sch`,
+`bg_ztat.sch`, `bg_startup.sch`, the top `bandgap.sch` and their symbols into `build/blocks/` with their generators
 (`blocks/bandgap/*_sch.tcl`, with the pieces in `parts.tcl`) and netlists
 the committed schematics with `blocks/netlist.sh`, which reads `sizes.tcl`
 first because every size in the schematics is a `tcleval` of it; `make
@@ -123,7 +129,10 @@ sets the amplifier's gain, unity-gain frequency, 1 kHz supply rejection
 and offset sigma at tt beside a hand calculation or a simulation of its
 own (`checks/ampcheck.tcl`). `make corecheck` does the same for the core
 loop's VBGC, branch current, phase margin, crossover and 1 kHz rejection,
-and reads the zero-state fault's report (`checks/corecheck.tcl`). Neither
+and reads the zero-state fault's report (`checks/corecheck.tcl`). `make
+startcheck` compares the supply-good thresholds of a DC sweep with those
+of a slow ramp, on both edges, and `t_bgok` with the ramp's time to the
+threshold plus the deglitch (`checks/startcheck.tcl`). None of the three
 runs a sign-off, so a run without those figures fails.
 `make edges` builds cells at the edges of every parameter range
 (`tests/cases/edges/cells.tcl`) and runs signoff's drc and lvs and the ring

@@ -105,10 +105,12 @@ it, at every corner, at both supply ends and at the common modes 0.45,
   to the common mode in ac. The deck's title line says that these
   elements, the branch-current source and the load are the bench's.
 - **Load (DR21).** CL is the gate load of every device that will hang on
-  the output node, 374 mirror units (core legs, PTAT copy at full code,
-  the ZTAT generator's PTAT part and the start-up detector), 3.35 pF at tt
+  the output node, 377 mirror units (core legs, PTAT copy at full code,
+  the ZTAT generator's PTAT part and the start-up detector), 3.377 pF at tt
   (`bg(pg_cap)`), from OUT to VDD, where those PMOS gates' channels and
-  wells lie.
+  wells lie. The figures of sections 5 to 8 come from runs with the
+  earlier 374 units and 3.35 pF, before the ZTAT generator's PTAT part
+  grew from 32 to 35 units.
 - **Figures.** `gain_db` at 1 mHz; `ugf_khz` and `phase_ugf_deg` where the
   gain crosses 0 dB; `vos_uv`, V(INP) - V(INN) at the operating point;
   `idd_ua`, the current from VDD with IBIAS's own; `cmrr_1k_db` and
@@ -137,10 +139,13 @@ until the layout exists ("layout in a later part").
 | amp_vos_sigma | at most 500 uV | 332 uV | tt, 40 samples, 0.70 V |
 | amp_idd | at most 8.743 uA | 7.99 uA | ff_bcs_3v6_hot, 3.6 V |
 
-The limit of `amp_idd` is the sizing's amplifier line at ff_bcs_3v6_hot
-(`branch.ffhot.amp`, 8.74287 uA, its 8 uA scaled as the ZTAT current
-that will feed the tail); `tests/sizing.test` holds the two equal to four
-digits. The bench's IBIAS is a fixed 0.5 uA, not scaled.
+The limit of `amp_idd` was set to the sizing's amplifier line at
+ff_bcs_3v6_hot (`branch.ffhot.amp`, 8.74287 uA, its 8 uA scaled as the
+ZTAT current that feeds the tail). With the ZTAT generator's converter
+run at Q3's own current, that line is now 8.75498 uA, and the row keeps
+its 8.743 uA, so `tests/sizing.test` sizing-amp-idd-row, which holds the
+two equal to four digits, stands as a listed miss in `signoff/pending`.
+The bench's IBIAS is a fixed 0.5 uA, not scaled.
 
 Per corner, least gain at each supply end over the three common modes, the
 spread of the offset over all six points and the greatest supply current:

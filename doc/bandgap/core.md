@@ -94,15 +94,18 @@ the probe, the .nodeset, IBIAS's 0.5 µA source, the load capacitor and
 the reference string are the bench's.
 
 - **Operating point.** A bandgap has a second, zero-current state, and
-  the start-up comes in part 4. Until then a bench-only `.nodeset` steers
+  the start-up lives in the block's top (`doc/bandgap/startup.md`). This
+  cell's bench has none, so a bench-only `.nodeset` steers
   the solver to the wanted state: the sensing nodes at 0.66 V (between
   their hot and cold levels), TOP at 1.17 V, VBGC at 1.04 V, VCP at 1.3 V,
   and `PG` 0.75 V below VDD. It finds the wanted state at every corner,
   supply end and mismatch sample.
-- **Load (DR21).** CL from `PG` to VDD is the gate capacitance of the 174
+- **Load (DR21).** CL from `PG` to VDD is the gate capacitance of the 177
   mirror units outside the core (PTAT copy at full code, the ZTAT
-  generator's PTAT part, the start-up detector), 1.559 pF of the sizing's
-  3.35 pF for 374 units; the core's 200 units are in the cell.
+  generator's PTAT part, the start-up detector), 1.585 pF of the sizing's
+  3.377 pF for 377 units; the core's 200 units are in the cell. The
+  figures below come from the run at ddb9bc4, with 1.559 pF for the
+  earlier 174 units.
 - **Branch current (DR23).** `ibranch_ua` is the voltage across R2a (TOP
   to A) over R2a's resistance at the run's corner and temperature, which
   the bench reads from a reference string of 105 bars of the same unit
@@ -285,8 +288,9 @@ temperature. Nothing was mended.
 - No layout yet: drc, lvs and pex of `bg_core` wait for it, and each row's
   own item stands in `signoff/pending`.
 - The bench feeds IBIAS from an ideal 0.5 µA source and finds the wanted
-  state through its `.nodeset`; the block's own tail copy and start-up come
-  in part 4, whose DC run without a nodeset proves the zero state gone.
+  state through its `.nodeset`. The block's own tail copy and start-up are
+  in its top, whose bench `coredc` solves the DC point without a nodeset
+  (`doc/bandgap/startup.md`).
 - The VBG trim's switches on the R2a taps come in part 5; `VBGC` is wired
   to the nominal tap.
 - The cascode bias copies the amplifier's reference, so its 0.5 µA follows

@@ -30,6 +30,11 @@ and 12 and the figures of sections 8 and 11 are from the run of
 by it. Commit ddb9bc4 added the core mirror's cascodes, their gate bias
 and the loop's compensation MIM; Tables 10 and 12 are from the run of
 `make sizing` at that commit, which printed every other figure unchanged.
+The ZTAT generator as drawn, with Q3 at its own current, and the start-up
+cell with BGOK and its always-on bias were then added. Tables 7, 10, 12,
+13 and 14 and the figures of sections 6, 9, 11, 12 and 13 are from
+`make sizing` on the work tree of 2026-12-26 (93 ngspice runs, about
+27 s), which printed every other figure as the run before the change did.
 The design choices (currents, device sizes, limits of the budgets) are the
 table at the top of the script.
 
@@ -152,21 +157,45 @@ locked corners is listed in Table 6.
 The PTAT output is (nbase + code) / nref units of the core leg's unit, so
 an LSB under 1 % at the typical current needs about 100 units a leg. The
 range must reach the core currents of every corner combination at 27 °C
-and 3 σ of the IPTAT mismatch (5.1 %) either way. The ZTAT generator is a
-PTAT copy of 32 units (0.32 of the core current) and VBE1 / R3, with R3
-of 40 bars of 0.5 × 5 µm (107.2 kΩ), the count of least box TC. Its output
+and 3 σ of the IPTAT mismatch (5.1 %) either way.
+
+The ZTAT generator sums a PTAT part and a VBE / R part on node ZN. A copy
+of a × ptat.nref mirror units on the gate PG feeds the collector of Q3,
+one npn13G2 at Nx = 1, whose emitter sits on ZN. An NMOS follower from
+VDD holds Q3's base ZB, and R3 runs from ZB to ZN. ZN therefore carries
+a I_core + VBE3 / R3, where VBE3 is Q3's VBE at its own current
+a I_core(T), about VT ln(1/a) below Q1's. ZN is the drain and gate of an
+NMOS diode of 20 units, and the amplifier's tail copy sinks from IBIAS
+through round(0.5 µA × 20 / I_ZTAT) units of the same device under a
+cascode of as many units with its gate on ZB.
+
+For each R3 near the one of zero least-squares slope, a is the count of
+units nearest 10 µA at 27 °C, and the R3 of least box TC is taken. The
+first fit takes VBE1 at the core current (32 units, 40 bars). Each of four
+passes then runs Q3 at the last fit's a and fits again, and units or a
+bar count that still move in the last pass stop the script. The output
 mirror has a code of its own, sized for half an LSB under the ±2 % row.
-Both trims are listed in Table 7.
+The ZTAT generator and both trims are listed in Table 7.
 
 | figure | PTAT | ZTAT |
 |---|---|---|
+| PTAT part a, units | | 0.35, 35 units |
+| R3, rppd 0.5 × 5 µm | | 40 bars, 107.2 kΩ |
+| VBE3 at 27 °C, least-squares slope | | 0.69854 V, −1.2096 mV/K |
+| generator current at 27 °C, tt | | 10.013 µA |
+| box TC of the generator before trim, tt | | 32.2 ppm/°C |
+| the amplifier's tail copy | | 1 unit of 20, 0.501 µA |
 | bits | 6 | 5 |
 | nref, nbase (units) | 100, 75 | 67, 52 |
-| LSB at the typical current | 0.999 % | 1.489 % |
-| reach of the codes | −27.4 % to +33.5 % | −19.1 % to +29.2 % |
-| needed | −21.7 % to +25.8 % | −13.5 % to +16.5 % |
+| LSB at the typical current | 0.999 % | 1.495 % |
+| reach of the codes | −27.4 % to +33.5 % | −19.4 % to +28.7 % |
+| needed | −21.9 % to +26.0 % | −13.9 % to +17.0 % |
 | nominal code | 25 | 15 |
-| box TC of the output before trim, tt | | 21.6 ppm/°C |
+
+The generator's box TC is 32.2 ppm/°C against the 60 ppm/°C row, and it
+was 21.6 ppm/°C with VBE1 in the converter. The fit holds the current to
+the unit count nearest 10 µA before it seeks the least TC, so the step of
+one unit (1 % of the current) bounds how close it comes.
 
 At the highest core current the PTAT LSB is 1.26 %. The mirror unit is two
 fingers of sg13_hv_pmos 0.5 × 3 µm at 99.9 nA, with VSG − VTH = 80 mV and
@@ -224,25 +253,37 @@ corner.
 
 Tails are copies of the ZTAT generator's current, which moves 9 % at
 ff_bcs_3v6_hot and 125 °C, and the PTAT output is trimmed at 27 °C. The
-table leaves out the rise of each branch with supply voltage, which the
-`load` bench will measure. The branch currents are listed in Table 10.
+always-on bias and the supply-good divider are taken from kit runs at each
+column's corner, temperature and supply (3.3 V at tt, 3.6 V at
+ff_bcs_3v6_hot). The table leaves out the rise of the other branches with
+supply voltage, which the `load` bench will measure. The branch currents
+are listed in Table 10.
 
 | branch | tt, 27 °C (µA) | ff_bcs_3v6_hot, 125 °C (µA) |
 |---|---|---|
 | core, two legs | 19.97 | 29.37 |
 | PTAT output | 10.00 | 13.49 |
-| ZTAT output | 10.00 | 9.97 |
-| ZTAT generator | 9.97 | 10.90 |
-| core amplifier (tail 4, folding 2 × 1, bias 2) | 8.00 | 8.74 |
+| ZTAT output | 10.00 | 9.99 |
+| ZTAT generator, PTAT part (Q3) | 3.50 | 5.14 |
+| VBE3/R3 converter | 6.52 | 5.82 |
+| core amplifier (tail 4, folding 2 × 1, bias 2) | 8.00 | 8.75 |
 | core mirror cascode bias | 0.50 | 0.55 |
-| buffer (tail 4, follower 10) | 14.00 | 15.30 |
+| buffer (tail 4, follower 10) | 14.00 | 15.32 |
 | VBG load | 2.00 | 2.00 |
-| start-up and BGOK detector | 2.00 | 2.19 |
+| start-up cascode-gate copy | 0.10 | 0.11 |
+| always-on bias, 4.875 × the stack's current | 2.23 | 2.21 |
+| supply-good divider | 0.85 | 1.55 |
 | bias references | 3.00 | 3.28 |
-| total | 79.45 | 95.78 |
+| total | 80.66 | 97.58 |
 
-The total is 95.8 µA at ff_bcs_3v6_hot against the 170 µA design line and
-the 200 µA row. The core mirror's cascode bias, a copy of the amplifier's
+The total is 97.6 µA at ff_bcs_3v6_hot against the 170 µA design line and
+the 200 µA row. The two ZTAT lines sum to the generator's current. The
+start-up cascode-gate copy is a fifth of the amplifier's 0.5 µA reference
+and follows IBIAS. The always-on line counts the branches that conduct
+once BGOK is high at their ratios to the stack's current (section 13). The
+start-up detector then draws only the threshold sink's current, which
+that line holds, and the deglitch charge carries nothing because its node
+sits at VDD. The core mirror's cascode bias, a copy of the amplifier's
 0.5 µA reference into two stacked NMOS diodes, was added with the core
 loop (`doc/bandgap/core.md`).
 
@@ -280,41 +321,106 @@ ff, 125 °C (0.534 V). At 3.0 V it leaves the tail source 1.06 V above its
 0.3 V, and the fold node a window of 0.54 V between the input's VG + VTH
 and the sinks' saturation voltage.
 
-The gate load of the amplifier's output is 374 mirror units (core legs,
+The gate load of the amplifier's output is 377 mirror units (core legs,
 PTAT copy at full code, the ZTAT generator's PTAT part and a four-unit
-start-up detector), 3.35 pF at tt. The amplifier and core benches load the
+start-up detector), 3.38 pF at tt. The amplifier and core benches load the
 node with it (DR21).
 
 ## 12. Area estimate
 
 Each finger is counted as its length plus 1.0 µm by its width plus
-1.5 µm, each rppd bar as its width plus 2 µm by its length plus 3 µm, and
-a ring and routing allowance of 1.5 is put on both. The estimate is listed
-in Table 12.
+1.5 µm, each rppd or rhigh bar as its width plus 2 µm by its length plus
+3 µm, and a ring and routing allowance of 1.5 is put on both. Each MIM
+counts 1.2 times its area. Q3 counts one cell of npn_s, a 25th of its
+measured area. The start-up cell's comparator pair and load count two
+devices each and its logic eight devices of each kind. The estimate is
+listed in Table 12.
 
 | part | um² |
 |---|---|
 | npn array (npn_s as signoff measured it at ab624a0) | 1 783 |
 | rppd: R1, R2a, R2b, R3 and the filter | 10 967 |
 | MIM: the filter's and the core's 40 × 40 µm compensation | 6 533 |
-| PTAT and ZTAT mirrors, 520 units, cascodes and switches as 0.25 more | 15 600 |
+| PTAT and ZTAT mirrors, 523 units, cascodes and switches as 0.25 more | 15 690 |
 | core amplifier: pair, sinks, load, cascodes, tail and bias devices | 8 481 |
 | buffer | 1 260 |
 | core mirror cascodes and their gate bias | 205 |
-| total | 44 828 |
+| ZTAT generator's Q3, one npn | 71 |
+| ZTAT follower, diode, the tail copy and its cascode | 386 |
+| always-on bias: stack, diodes and the branches it feeds | 1 034 |
+| start-up detector, its cascode and gate copy, injection and boost | 238 |
+| BGOK comparator, hysteresis, logic and output | 329 |
+| supply-good divider, 24 rhigh bars of 0.5 × 50 µm | 4 770 |
+| deglitch MIM, 16 × 16 µm | 307 |
+| total | 52 052 |
 
-The estimate is 12.1 % over the 40 000 µm² of the stretch row `area`. The
+The estimate is 30.1 % over the 40 000 µm² of the stretch row `area`. The
 amplifier's count grew from 5 928 µm² when its tail, cascodes and bias
 devices were drawn (`doc/bandgap/amplifier.md`) and its sinks were split
 into four fingers of 2.5 µm to match their reference, and the core loop
 added its compensation MIM and cascodes (`doc/bandgap/core.md`). The
+start-up cell added 6 677 µm², 4 770 µm² of it the divider's bars. The
 sizing's own check of it fails and stands in `signoff/pending` as
 `tests:sizing:sizing-check-area`, and the row itself waits for the layout.
 
-## 13. Limits
+## 13. Start-up, BGOK and the always-on bias
 
-- The branch table holds no supply dependence, and the buffer's 1 MHz
-  figure is gm / gds only.
+The start-up cell runs from an always-on bias that needs no other
+current. A stack of two sg13_hv_pmos 0.5 × 50 µm with its gate at VSUB
+and its well at VDD feeds an NMOS diode of two 1 × 10 µm units, node NB.
+NB and a PMOS diode fed from it bias the cell's branches. The detector is
+a four-unit copy of the core leg on PG under a cascode whose gate copies
+the core cascodes' gate, from a fifth of the amplifier's reference into
+two stacked diodes at the core's current density, and the threshold sink
+on NB loads it. Until the detector reads the core running, a switch
+pulls PG down through a limiter on NB and a second one boosts IBIAS
+through its own limiter. BGOK rises once the core runs and the supply is
+good, after the deglitch MIM has charged. The branches of
+the always-on bias once BGOK is high are listed in Table 13.
+
+| branch | devices | ratio to the stack's current |
+|---|---|---|
+| bias diode | 2 × sg13_hv_nmos 1 / 10 µm | 1 |
+| PMOS diode | 2 × sg13_hv_nmos 1 / 10 µm into 2 × sg13_hv_pmos 1 / 10 µm | 1 |
+| comparator tail | 4 × sg13_hv_pmos 1 / 10 µm | 2 |
+| second-stage load | sg13_hv_pmos 1 / 10 µm | 0.5 |
+| detector's threshold sink | sg13_hv_nmos 1 / 20 µm | 0.25 |
+| comparator output pull-down | sg13_hv_nmos 1 / 40 µm | 0.125 |
+| sum | | 4.875 |
+
+The stack's gate sits at VSUB, so its VSG is the whole supply and not
+VDD − V_NB. In the square law the stack carries
+I = (KP / 2) (W / L) [(VDD − |VT|)² − (V_NB − |VT|)²], with W / L the
+stack's 0.5 / 100 µm. The second term applies only while V_NB exceeds
+|VT|, when the stack's drain end leaves saturation. KP and |VT| are fitted
+to one 0.5 × 50 µm unit at tt and 27 °C with its drain at VSUB, at VSG of
+2.8 and 3.3 V, the second the stack's own VSG. The check
+`su_bias_hand` holds the hand figure within 30 % of the run's. The
+supply-good comparator sets its tap 10 of the divider's 24 rhigh bars
+above VSUB against VBGC. The hysteresis switch shorts the top bar while
+the supply is good, so BGOK falls at VBGC × 23 / 10. The run, the hand
+check and the thresholds are listed in Table 14.
+
+| figure | value |
+|---|---|
+| stack current, tt, 27 °C, 3.3 V | 0.4575 µA, NB at 0.8107 V |
+| stack current, ff, 125 °C, 3.6 V | 0.4537 µA, NB at 0.6915 V |
+| one unit at VSG 2.8 and 3.3 V | 0.6279 and 0.9167 µA |
+| KP, \|VT\| of the fit | 21.79 µA/V², 0.3996 V |
+| hand figure at tt | 0.4491 µA, −1.8 % of the run, against ±30 % |
+| rhigh bar 0.5 × 50 µm, res typ at 27 °C and res bcs at 125 °C | 162.2 kΩ, 96.8 kΩ |
+| supply-good threshold, rising | 2.499 V (VBGC 1.0413 V × 24 / 10) |
+| supply-good threshold, falling | 2.395 V (VBGC × 23 / 10) |
+
+The fitted |VT| extrapolates the square law over 2.8 to 3.3 V of VSG, so
+it stands for the device in that range only. The rising threshold lies
+0.5 V under the 3.0 V least supply.
+
+## 14. Limits
+
+- The branch table holds no supply dependence beyond the runs of the
+  always-on bias and the divider at each column's supply, and the
+  buffer's 1 MHz figure is gm / gds only.
 - A series stack is simulated as one device of the whole length.
 - The trims are analysed at 27 °C on the hand tables. The trim bench and
   its table are later parts.
