@@ -61,15 +61,7 @@ append sch [sch::two devices/capa.sym CL 500 0 PG VDD "value=$c_other m=1"]
 # reference string: n2_top bars at the core's nominal current, read for
 # R2a's resistance at the run's corner and temperature
 append sch [sch::two devices/isource.sym IREF 700 -300 VDD RREF "value=$bg(icore)"]
-set nets RREF
-for {set k 1} {$k < $bg(n2_top)} {incr k} { lappend nets RREF_$k }
-lappend nets GND
-for {set k 1} {$k <= $bg(n2_top)} {incr k} {
-    set col [expr {($k - 1) / 15}]
-    set row [expr {($k - 1) % 15}]
-    append sch [sch::two sg13g2_pr/rppd.sym RR_$k [expr {900 + 80 * $col}] [expr {-300 + 100 * $row}] \
-        [lindex $nets [expr {$k - 1}]] [lindex $nets $k] "w=$bg(rppd_w)u l=$bg(rppd_l)u model=rppd body=GND spiceprefix=X b=0 m=1"]
-}
+append sch [sch::reference_string 900 -300 RREF]
 
 set text "* Conditions
 * - vdd: the corner's supply, from signoff's .param vdd (the rows run it at 3.0 and 3.6 V).

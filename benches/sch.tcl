@@ -35,3 +35,20 @@ proc sch::code {text x y} {
     set text [string map [list "\{" "\\\{" "\}" "\\\}"] $text]
     return [component devices/code_shown.sym $x $y 0 0 "name=MEASURE only_toplevel=true value=\"$text\""]
 }
+
+# A bench's reference string: bg(n2_top) rppd unit bars, R2a's count, from
+# node top to GND in columns of 15 from (x, y), inner nets RREF_1, RREF_2, ...
+proc sch::reference_string {x y top} {
+    global bg
+    set nets $top
+    for {set k 1} {$k < $bg(n2_top)} {incr k} { lappend nets RREF_$k }
+    lappend nets GND
+    set out ""
+    for {set k 1} {$k <= $bg(n2_top)} {incr k} {
+        set col [expr {($k - 1) / 15}]
+        set row [expr {($k - 1) % 15}]
+        append out [two sg13g2_pr/rppd.sym RR_$k [expr {$x + 80 * $col}] [expr {$y + 100 * $row}] \
+            [lindex $nets [expr {$k - 1}]] [lindex $nets $k] "w=$bg(rppd_w)u l=$bg(rppd_l)u model=rppd body=GND spiceprefix=X b=0 m=1"]
+    }
+    return $out
+}

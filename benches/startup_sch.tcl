@@ -62,15 +62,7 @@ proc block {supply} {
     append out [sch::label p_x1_vbgc 100 -40 VBGC 1][sch::label p_x1_bgok 100 0 BGOK 1]
     append out [sch::two devices/capa.sym CB 300 0 BGOK GND "value=$c_bgok m=1"]
     append out [sch::two devices/vsource.sym VREF 700 -300 RREF GND "value=$::v_ref savecurrent=false"]
-    set nets RREF
-    for {set k 1} {$k < $bg(n2_top)} {incr k} { lappend nets RREF_$k }
-    lappend nets GND
-    for {set k 1} {$k <= $bg(n2_top)} {incr k} {
-        set col [expr {($k - 1) / 15}]
-        set row [expr {($k - 1) % 15}]
-        append out [sch::two sg13g2_pr/rppd.sym RR_$k [expr {900 + 80 * $col}] [expr {-300 + 100 * $row}] \
-            [lindex $nets [expr {$k - 1}]] [lindex $nets $k] "w=$bg(rppd_w)u l=$bg(rppd_l)u model=rppd body=GND spiceprefix=X b=0 m=1"]
-    }
+    append out [sch::reference_string 900 -300 RREF]
     return $out
 }
 
