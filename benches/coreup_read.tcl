@@ -126,14 +126,22 @@ proc coreup::waveform {path} {
         }
     }
 
-    # time and the DC point
+    # time and the DC point. wrdata prints nine digits, so two timepoints
+    # of a breakpoint can print alike; the earlier row of such a pair is
+    # dropped, and only time going back is an error.
     set r 2
     set last ""
+    set dropped {}
     foreach t [dict get $out time] {
-        if {$last ne "" && $t <= $last} { error "$path line $r: time [format %.9g $t] not after [format %.9g $last]" }
+        if {$last ne "" && $t < $last} { error "$path line $r: time [format %.9g $t] not after [format %.9g $last]" }
+        if {$last ne "" && $t == $last} { lappend dropped [expr {$r - 3}] }
         set last $t
         incr r
     }
+    foreach i [lreverse $dropped] {
+        dict for {name values} $out { dict set out $name [lreplace $values $i $i] }
+    }
+    if {[llength [dict get $out time]] < 2} { error "$path: fewer than two timepoints" }
     set dc [lindex [dict get $out vbgc_dc] 0]
     if {$dc <= 0} { error "$path line 2: vbgc_dc [format %.9g $dc] is not positive" }
     set r 2

@@ -397,9 +397,14 @@ test coreupread-empty-file {an empty file fails} -body {
     coreupread_t::fault [coreupread_t::file_of ""] --ramp-end 0
 } -match glob -result {1 0 1 {*_wave.dat: line 1 holds no vector names}}
 
-test coreupread-time-same {a time repeated fails} -body {
-    coreupread_t::fault [coreupread_t::edited {{4 0 1.00000000e-06} {4 1 1.00000000e-06}}] --ramp-end 0
-} -match glob -result {1 0 1 {*_wave.dat line 4: time 1e-06 not after 1e-06}}
+test coreupread-time-same {a time printed twice, as wrdata prints two timepoints of a breakpoint, keeps the later row and reads as without the earlier} -body {
+    set grid [coreupread_t::grid 0 20]
+    set rows [coreupread_t::rows $grid {0 0 10 3.3 20 3.3} {0 0 12 0 12.5 3.3 20 3.3} {0 0 10 1.2 20 1.2}]
+    set twice [linsert $rows 13 [lreplace [lindex $rows 13] 3 3 0.0]]
+    set a [coreupread_t::run [coreupread_t::file_of [coreupread_t::text $coreupread_t::head $twice]] --ramp-end 10e-6]
+    set b [coreupread_t::run [coreupread_t::file_of [coreupread_t::text $coreupread_t::head $rows]] --ramp-end 10e-6]
+    list [lindex $a 0] [string equal [lindex $a 1] [lindex $b 1]] [lindex $a 2]
+} -result {0 1 {}}
 
 test coreupread-time-back {time going back fails} -body {
     coreupread_t::fault [coreupread_t::edited {{5 0 5.00000000e-07} {5 1 5.00000000e-07}}] --ramp-end 0

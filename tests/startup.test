@@ -13,6 +13,9 @@ namespace eval startup_t {
     variable models {sg13_hv_pmos sg13_hv_nmos rppd rhigh npn13G2 cap_cmim bg_amp bg_core bg_ztat bg_startup}
     variable kit {sg13_hv_pmos sg13_hv_nmos rppd rhigh npn13G2 cap_cmim}
     variable n 0
+    # bg is declared here first, because a global bg left by another test
+    # file would take the sizes otherwise
+    namespace eval s { variable bg }
     namespace eval s [list source $sizes]
 }
 

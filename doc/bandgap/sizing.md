@@ -30,11 +30,11 @@ and 12 and the figures of sections 8 and 11 are from the run of
 by it. Commit ddb9bc4 added the core mirror's cascodes, their gate bias
 and the loop's compensation MIM; Tables 10 and 12 are from the run of
 `make sizing` at that commit, which printed every other figure unchanged.
-The ZTAT generator as drawn, with Q3 at its own current, and the start-up
-cell with BGOK and its always-on bias were then added. Tables 7, 10, 12,
-13 and 14 and the figures of sections 6, 9, 11, 12 and 13 are from
-`make sizing` on the work tree of 2026-12-26 (93 ngspice runs, about
-27 s), which printed every other figure as the run before the change did.
+Commit 744d408 added the ZTAT generator as drawn, with Q3 at its own
+current, and the start-up cell with BGOK and its always-on bias. Tables 7,
+10, 12, 13 and 14 and the figures of sections 6, 9, 11, 12 and 13 are from
+`make sizing` at that commit (93 ngspice runs, about 27 s), which printed
+every other figure as the run before the change did.
 The design choices (currents, device sizes, limits of the budgets) are the
 table at the top of the script.
 

@@ -165,8 +165,8 @@ failing figure. `tests/coreupread.test` holds the reader's cases.
 
 The project rows bind at every corner on the schematic until the locked
 `startup` rows are judged at the VBG pin in part 5. The figures below come
-from `signoff sim` of each bench on the committed netlists, which `.ci/run`
-repeats in its sign-off.
+from the sign-off of `.ci/run` on a fresh clone at 744d408; `signoff sim`
+of each bench on the same netlists printed the same.
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -227,10 +227,15 @@ the build netlists `bg_startup` again.
 | startup_removed | the injection switch MINJ removed | spec:coreup_bgok/schematic |
 | bgok_stuck_high | the output inverter's gates on VSUB, so BGOK follows VDD | spec:coreup_bgok_false/schematic |
 
-Without MINJ the boost alone leaves the core at zero at tt and
-ss_wcs_3v0_cold in a run outside CI: BGOK never rises and `t_bgok_us`
-reads the run length. With BGOK stuck high that run read 6.08 µs of
-false high at tt.
+In the CI run at 744d408 `startup_removed` was caught at all nine
+corners: without MINJ the boost alone leaves the core at zero, BGOK never
+rises and `t_bgok_us` reads the run length, 100 µs. `bgok_stuck_high`
+gave figures at eight corners, but at ff_bcs_3v6_cold the reader refused
+two rows that wrdata had printed with the same time, so that run gave no
+value and the fault counted as not caught. The reader now drops the
+earlier row of such a pair (`tests/coreupread.test`
+coreupread-time-same), and on that run's own file it reads 4.83 µs of
+false high.
 
 ## 9. Crossings
 
